@@ -1,0 +1,1 @@
+"""Etlay delay cells for IHP SG13G2."""

@@ -1,0 +1,18 @@
+"""Cell assemblers."""
+
+from etlay.cells import dly
+
+FAMILIES = {"dly": dly}
+
+# every cell of the library, by family and string parameters
+CELLS = {
+    "etl_dly2_1": ("dly", {"stages": "2", "drive": "1"}),
+}
+
+
+def build(name):
+    """Return the gdstk cell of a library cell."""
+    if name not in CELLS:
+        raise ValueError("cell %r is not in the library (known: %s)" % (name, ", ".join(sorted(CELLS))))
+    family, parameters = CELLS[name]
+    return FAMILIES[family].build(**parameters)

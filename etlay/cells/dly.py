@@ -1,0 +1,132 @@
+"""Delay chain family."""
+
+from etlay import primitives as p
+from etlay import rules, template
+
+STAGES = ("2", "4")
+DRIVES = ("1", "2")
+BUILT = {("2", "1")}
+
+# device width and length, um
+DELAY_NMOS = (0.30, 0.13)
+DELAY_PMOS = (0.50, 0.13)
+OUTPUT_NMOS = {"1": (0.74, 0.13)}
+OUTPUT_PMOS = {"1": (1.12, 0.13)}
+
+
+def parse(stages, drive):
+    """Check the string parameters and return them."""
+    stages = str(stages).strip()
+    drive = str(drive).strip()
+    if stages not in STAGES:
+        raise ValueError("dly: parameter stages=%r must be one of %s" % (stages, ", ".join(STAGES)))
+    if drive not in DRIVES:
+        raise ValueError("dly: parameter drive=%r must be one of %s" % (drive, ", ".join(DRIVES)))
+    if (stages, drive) not in BUILT:
+        raise ValueError("dly: stages=%r with drive=%r is not drawn yet" % (stages, drive))
+    return stages, drive
+
+
+def name(stages, drive):
+    return "etl_dly%s_%s" % parse(stages, drive)
+
+
+def build(stages="2", drive="1"):
+    """Draw a delay stage and an output inverter sharing one supply column.
+
+    Columns from the left are n1, the stacked delay gates on A, the supply
+    contacts, the output gate on n1, and X.
+    """
+    stages, drive = parse(stages, drive)
+    sheet = p.Sheet()
+    delay_length = DELAY_NMOS[1]
+    output_n, output_p = OUTPUT_NMOS[drive], OUTPUT_PMOS[drive]
+
+    # columns: the supply gap leaves room for the n1 contact on the output gate
+    left = p.snap_up(max(rules.Act_b / 2, rules.pSD_c - template.PSD_OVERHANG))
+    reach = rules.Gat_b + rules.Cnt_d + rules.Cnt_a + rules.M1_c1 + rules.M1_b - rules.Cnt_f
+    jog = rules.Gat_d + rules.Cnt_c + rules.Cnt_a + rules.Cnt_f
+    places, (x_start, x_end) = p.stack_columns(left, [
+        ("contact", 0), ("gate", delay_length), ("gate", delay_length),
+        ("contact", max(reach - output_n[1], jog)), ("gate", output_n[1]), ("contact", 0)])
+    n1_column, gate_a1, gate_a2, supply, gate_out, x_column = places
+    width = p.sites_for(x_end + left) * template.SITE_WIDTH
+
+    # device rows: nMOS from the substrate tap implant, pMOS under the pSD edge
+    n_bottom = template.SUBSTRATE_TAP_PSD[1] + rules.pSD_j
+    p_top = template.PMOS_PSD[1] - rules.pSD_i
+    n_delay_top = n_bottom + DELAY_NMOS[0]
+    n_output_top = n_bottom + output_n[0]
+    p_delay_bottom = p_top - DELAY_PMOS[0]
+    p_output_bottom = p_top - output_p[0]
+    step = supply[0] + rules.Gat_d
+    sheet.add(
+        p.box("Activ", x_start, n_bottom, step, n_delay_top),
+        p.box("Activ", step, n_bottom, x_end, n_output_top),
+        p.box("Activ", x_start, p_delay_bottom, step, p_top),
+        p.box("Activ", step, p_output_bottom, x_end, p_top),
+    )
+
+    # gates
+    gate_bottom = n_bottom - rules.Gat_c
+    gate_top = p_top + rules.Gat_c
+    for x0, x1 in (gate_a1, gate_a2, gate_out):
+        sheet.add(p.gate(x0, x1 - x0, gate_bottom, gate_top))
+
+    # input contact on a bar joining both delay gates
+    a_y = n_delay_top + rules.Cnt_e
+    a_x = (gate_a1[0] + gate_a2[1] - rules.Cnt_a) / 2
+    sheet.add(p.box("GatPoly", gate_a1[0], a_y - rules.Cnt_d, gate_a2[1], a_y + rules.Cnt_a + rules.Cnt_d))
+    sheet.add(p.box("Cont", a_x, a_y, a_x + rules.Cnt_a, a_y + rules.Cnt_a))
+    pad_width = max(rules.Cnt_a, rules.V1_a + 2 * rules.V1_c)
+    pad_x = a_x + rules.Cnt_a / 2 - pad_width / 2
+    track = _track_above(a_y + rules.Cnt_a / 2)
+    a_pad = (pad_x, a_y - rules.M1_c1, pad_x + pad_width, track + rules.V1_a / 2 + rules.V1_c1)
+    sheet.wire("A", *a_pad)
+    sheet.add(p.pin("A", *a_pad))
+
+    # n1 route to the output gate contact, one track above the input pad
+    route_y = _track_above(a_pad[3] + rules.M1_b + rules.Cnt_a / 2) - rules.Cnt_a / 2
+    contact_x = gate_a2[1] + rules.Gat_b + rules.Cnt_d
+    sheet.add(p.poly_contact(contact_x, route_y))
+    sheet.add(p.box("GatPoly", contact_x - rules.Cnt_d, route_y - rules.Cnt_d,
+                    gate_out[1], route_y + rules.Cnt_a + rules.Cnt_d))
+    sheet.wire("n1", n1_column[0], route_y, contact_x + rules.Cnt_a + rules.M1_c1, route_y + rules.Cnt_a)
+
+    # diffusion contacts
+    supply_x = supply[0] + rules.Gat_d + rules.Cnt_c
+    for net, x0, spans in (
+            ("n1", n1_column[0], [(n_bottom, n_delay_top), (p_delay_bottom, p_top)]),
+            ("VSS", supply_x, [(n_bottom, n_output_top)]),
+            ("VDD", supply_x, [(p_output_bottom, p_top)]),
+            ("X", x_column[0], [(n_bottom, n_output_top), (p_output_bottom, p_top)])):
+        strips = []
+        for y0, y1 in spans:
+            contacts, strip = p.contact_row(x0, y0, y1)
+            sheet.add(contacts)
+            strips.append(strip)
+        low = min(s[1] for s in strips)
+        high = max(s[3] for s in strips)
+        if net == "VSS":
+            low = template.VSS_RAIL[1] - rules.M1_a
+        if net == "VDD":
+            high = template.VDD_RAIL[0] + rules.M1_a
+        x1 = x0 + rules.Cnt_a
+        if net == "X":
+            x1 = x0 + max(rules.Cnt_a, rules.V1_a + 2 * rules.V1_c)
+            sheet.add(p.pin("X", x0, low, x1, high))
+        sheet.wire(net, x0, low, x1, high)
+
+    # row
+    for net, rail in p.rails(width).items():
+        sheet.wire(net, *rail)
+        sheet.add(p.pin(net, *rail))
+    sheet.add(p.taps(width))
+    sheet.add(p.boundary(width))
+    return sheet.cell(name(stages, drive))
+
+
+def _track_above(y):
+    """The first horizontal routing track at or above y."""
+    count = -(-round(y / rules.grid) // round(template.TRACK_PITCH / rules.grid))
+    return p.snap(count * template.TRACK_PITCH)

@@ -1,0 +1,52 @@
+"""Port lists from CDL and SPICE."""
+
+from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
+
+
+def _lines(path):
+    """Yield logical lines, with continuations joined."""
+    current = None
+    for raw in Path(path).read_text().splitlines():
+        line = raw.rstrip()
+        if line.startswith("+") and current is not None:
+            current += " " + line[1:].strip()
+            continue
+        if current is not None:
+            yield current
+        current = line
+    if current is not None:
+        yield current
+
+
+def subckt(path, name):
+    """Return the ports of subcircuit name and their directions.
+
+    Directions come from the *.PININFO line (I, O, B); a port without one is B.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError("netlist %s does not exist" % path)
+    ports = None
+    directions = {}
+    for line in _lines(path):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is not None and head == "*.pininfo":
+            for item in words[1:]:
+                port, _, direction = item.partition(":")
+                directions[port] = direction.upper() or "B"
+        elif ports is not None and head.startswith(".ends"):
+            break
+    if ports is None:
+        raise NetlistError("%s has no .subckt line for %s" % (path, name))
+    if not ports:
+        raise NetlistError("subcircuit %s in %s has no ports" % (name, path))
+    return ports, {port: directions.get(port, "B") for port in ports}

@@ -1,0 +1,48 @@
+"""KLayout library Etlay."""
+
+import pya
+
+from etlay.cells import dly
+
+
+def _insert(cell, layout, drawn):
+    """Copy a gdstk cell's polygons and labels into a KLayout cell."""
+    unit = layout.dbu
+    for polygon in drawn.polygons:
+        index = layout.layer(polygon.layer, polygon.datatype)
+        points = [pya.Point(round(x / unit), round(y / unit)) for x, y in polygon.points]
+        cell.shapes(index).insert(pya.Polygon(points))
+    for label in drawn.labels:
+        index = layout.layer(label.layer, label.texttype)
+        x, y = label.origin
+        cell.shapes(index).insert(pya.Text(label.text, round(x / unit), round(y / unit)))
+
+
+class Dly(pya.PCellDeclarationHelper):
+    """Delay chain: stages and output drive as strings."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("stages", self.TypeString, "Stages", default="2")
+        self.param("drive", self.TypeString, "Output drive", default="1")
+
+    def display_text_impl(self):
+        return "dly(stages=%s, drive=%s)" % (self.stages, self.drive)
+
+    def produce_impl(self):
+        _insert(self.cell, self.layout, dly.build(self.stages, self.drive))
+
+
+class Etlay(pya.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "Etlay delay cells for IHP SG13G2"
+        self.technology = "sg13g2"
+        self.layout().register_pcell("dly", Dly())
+        self.register("Etlay")
+
+
+def register():
+    """Register the library once and return it."""
+    library = pya.Library.library_by_name("Etlay")
+    return library if library is not None else Etlay()

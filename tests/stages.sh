@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# Run the unit tests, the build and signoff, and print the wall time of each stage.
+set -u
+make=${1:-make}
+status=0
+declare -a rows
+
+stage() {
+  local name=$1; shift
+  local start=$(date +%s)
+  echo "== stage $name: $*"
+  "$@"
+  local code=$?
+  rows+=("$(printf '%-10s %5ds  exit %d' "$name" $(( $(date +%s) - start )) "$code")")
+  return $code
+}
+
+stage venv $make venv || status=1
+[ $status -eq 0 ] && { stage unit $make unit || status=1; }
+[ $status -eq 0 ] && { stage build $make all || status=1; }
+[ $status -eq 0 ] && { stage signoff signoff run signoff/etlay.toml || status=1; }
+
+echo "== stage times"
+printf '%s\n' "${rows[@]}"
+echo "== pending"
+cat signoff/pending
+exit $status
