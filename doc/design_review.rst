@@ -1,0 +1,96 @@
+Design review
+=============
+
+This table follows each finding of "Design review of the Etlay plan" to the part of Etlay that carries its
+fix, and to the test or run that shows the fix. A finding stays open until its part is built and that test
+or run passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 24 30 10
+
+   * - finding
+     - failing case
+     - part that carries the fix
+     - test or run that shows it
+     - state
+   * - L1
+     - A stuck-open output nMOS of etl_dlyt2_1 is counted a miss at ss, because the test nMOS passes only
+       about 0.74 V to X.
+     - testmode and faults benches, judged at a kit sg13g2_inv_1 capture stage
+     - testmode bench at ss, with the faulty level printed at X and at the capture stage
+     - open
+   * - L2
+     - Leaving out the test nMOS drain contact in the layout alone breaks LVS or extraction.
+     - tests/faults/dlyt2_test_drain_contact.patch, which edits the generator and the CDL
+     - the dlyt2_test_drain_contact [[fault]] failing spec row dlyt2_stuck_open_delay_path, and a clean run
+       of that row
+     - open
+   * - L3
+     - One unconditional arc on etl_dlyt2_1 is timed at T=1 and fails arcs.
+     - Liberty arcs ``when "!T"`` and ``when "T"`` with sdf_cond, and matching specify paths
+     - arcs passing on both arcs at tt and ss
+     - open
+   * - L4
+     - A delay-path-only stuck-open figure hides the test nMOS opens.
+     - spec rows dlyt2_stuck_open and dlyt4_stuck_open over every transistor, and the delay-path rows
+       beside them (declared in signoff/etlay.toml)
+     - faults bench output and the pending list
+     - open
+   * - L5
+     - An S0 and S1 swap changes no logic value, and Icarus without ``-gspecify`` passes it.
+     - timed check (make check-timed) with ``-gspecify`` at each select code
+     - pdly2_select_swap_verilog failing on the patched copy and passing on the clean one
+     - open
+   * - O1
+     - Hold repair never picks an Etlay cell.
+     - cell_footprint containing DLY, the study's stated HOLD_SLACK_MARGIN and report_buffers
+     - the hold-fix study's report
+     - open
+   * - O2
+     - A bench that connects by position drives the kit cell's output (X A VDD VSS against A X VDD VSS).
+     - etlay/netlist.py reads the ports from the .subckt line by name
+     - tests/test_netlist.py on both port orders (run in ``make test``); the kit cells' delay against the
+       kit's Liberty is still to come with the characteriser
+     - open
+   * - O3
+     - S0 to S2, T and D have no arc, so their energy is missing.
+     - pin-level internal power with ``when "A"`` and ``when "!A"``
+     - arcs passing on etl_pdly2_1 and etl_dlyt2_1
+     - open
+   * - O4
+     - The Verilog model's delays go unchecked in an untimed simulation.
+     - as L5
+     - as L5
+     - open
+   * - O5
+     - etl_pdly2_1 cannot meet the area of a single kit gate.
+     - comparison with sg13g2_mux4_1 and three sg13g2_dlygate4sd1_1 (81.65 um²), targets at tt and ss
+     - the comparison table
+     - open
+   * - B1
+     - Characterisation at a fixed 5 ps step costs about 7,300 core-seconds.
+     - one transient a grid point for both edges, step from the input slew, one 5 ps point per arc
+     - the stage times that ``make test`` prints (tests/stages.sh), and the 5 ps comparison
+     - open
+   * - B2
+     - One run for each vector and prior state makes 3,072 fault runs.
+     - one transient a fault and resistance through the characteriser's pool
+     - the faults bench's run count and time in the signoff log
+     - open
+   * - B3
+     - Two cores need about 105 minutes.
+     - block routed beside characterisation from the committed LEF and Liberty, study-hold outside CI
+     - a CI run with two workers
+     - open
+   * - B4
+     - Serial toggle searches take 4 to 9 minutes that more cores do not shorten.
+     - four frequencies a round from the bracket that delay and slew give
+     - the toggle bench's run count
+     - open
+   * - B5
+     - One cell edit recharacterises the library.
+     - per-cell results under build/char/CORNER/CELL; per-cell extraction, LEF and Verilog targets in the
+       Makefile (each GDS still depends on every generator source)
+     - ``make`` after touching one cell characterising that cell alone
+     - open

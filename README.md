@@ -1,0 +1,45 @@
+# Etlay
+
+Etlay is a library of delay, hold-fix and programmable delay cells for the IHP SG13G2 process. The cells
+abut and route with the kit's sg13g2_stdcell on its CoreSite rows (3.78 um high, 0.48 um sites), and every
+cell carries its own substrate and well taps. Each cell is generated from source by a KLayout PCell that
+wraps gdstk builders, and ships a CDL schematic, LEF, a Verilog model and, from the next release on, Liberty
+from the project's own ngspice runs and a one-page datasheet.
+
+## Cells
+
+| cell | pins | state |
+|---|---|---|
+| etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF and Verilog model |
+| etl_hold_1, etl_pdly2_1, etl_dlyt2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
+
+X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1 and the layout rules
+that every cell keeps.
+
+## Build and test
+
+You need the tools of an IHP SG13G2 design machine on PATH: KLayout 0.30 (whose embedded Python is used for
+the PCells), Magic, Netgen, ngspice with the kit's OSDI models, and `signoff`, the project's sign-off
+command. PDK_ROOT must name the folder that holds ihp-sg13g2. The Makefile makes a venv from KLayout's own
+Python, with gdstk and pytest from PyPI.
+
+| command | what it does |
+|---|---|
+| `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`), build/lef/CELL.lef and build/verilog/CELL.v |
+| `make test` | runs the unit tests (pytest), the build, and `signoff run signoff/etlay.toml`, and prints the wall time of each stage and the pending list |
+
+`make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, where signoff's
+rebuilt check compares them with each fresh build. While you work on one cell, `signoff run
+signoff/etlay.toml --only drawn,models` is the quicker loop.
+
+## Sign-off
+
+Only a run of `signoff run signoff/etlay.toml` whose last line is SIGNOFF PASS is signed off. A last line of
+SIGNOFF OPEN means that every failing item stands on the pending list (signoff/pending) with its reason, and
+`make test` prints that list. signoff/etlay.limits.toml is the specification's locked part and must stay
+equal to the locked copy, which `signoff run` compares.
+
+## Packages
+
+Every package that the specification names is served here: gdstk and pytest come from PyPI into the venv,
+and python3-venv and make from Debian, which .ci/run installs where they are missing.
