@@ -64,7 +64,7 @@ NW_d = 0.31
 NW_e = 0.24
 NW_f = 0.24
 
-_RULE_NAME = re.compile(r"^(grid|[A-Z][A-Za-z0-9]*_[a-z][a-z0-9_]*)$")
+_RULE_NAME = re.compile(r"^(grid|[A-Za-z][A-Za-z0-9]*_[a-z0-9][a-z0-9_]*)$")
 
 
 class DeckError(Exception):

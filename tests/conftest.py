@@ -1,0 +1,106 @@
+"""Shared test fixtures."""
+
+import ast
+import os
+import sysconfig
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from etlay import cells
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "etl_dly2_1"
+
+# kit layers as (layer, datatype)
+LAYERS = {
+    "boundary": (189, 4),
+    "metal1": (8, 0),
+    "metal1_text": (8, 25),
+}
+
+
+@pytest.fixture(scope="module")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="module")
+def site_packages():
+    return sysconfig.get_paths()["purelib"]
+
+
+@pytest.fixture(scope="module")
+def layers():
+    return LAYERS
+
+
+@pytest.fixture(scope="module")
+def cell_name():
+    return CELL
+
+
+@pytest.fixture(scope="module")
+def cdl():
+    return ROOT / "cells" / CELL / (CELL + ".cdl")
+
+
+@pytest.fixture(scope="module")
+def rule_constants():
+    """Every float assigned at module level in etlay/rules.py, by name."""
+    tree = ast.parse((ROOT / "etlay" / "rules.py").read_text())
+    constants = {}
+    for node in tree.body:
+        if (isinstance(node, ast.Assign) and isinstance(node.value, ast.Constant)
+                and type(node.value.value) is float):
+            for target in node.targets:
+                constants[target.id] = node.value.value
+    return constants
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    print("conftest: drawing %s with gdstk" % CELL)
+    return cells.build(CELL)
+
+
+@pytest.fixture
+def cell(drawn):
+    # Hand out a deep copy because some tests edit the cell.
+    return drawn.copy(CELL, deep_copy=True)
+
+
+@pytest.fixture(scope="module")
+def write_gds():
+    def write(cell, path):
+        library = gdstk.Library()
+        library.add(cell)
+        library.write_gds(str(path))
+        return path
+    return write
+
+
+@pytest.fixture
+def cell_gds(cell, write_gds, tmp_path):
+    return write_gds(cell, tmp_path / (CELL + ".gds"))
+
+
+@pytest.fixture(scope="module")
+def boundary_box():
+    def find(cell):
+        boxes = [polygon.bounding_box() for polygon in cell.polygons
+                 if (polygon.layer, polygon.datatype) == LAYERS["boundary"]]
+        assert len(boxes) == 1, "%s has %d prBoundary shapes" % (cell.name, len(boxes))
+        return boxes[0]
+    return find
+
+
+@pytest.fixture(scope="module")
+def klayout_env(site_packages):
+    """The environment that the Makefile gives klayout."""
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    env["KLAYOUT_PYTHONPATH"] = os.pathsep.join([str(ROOT), site_packages])
+    env["PDK"] = "ihp-sg13g2"
+    return env

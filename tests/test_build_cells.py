@@ -1,0 +1,80 @@
+"""KLayout cell build tests."""
+
+import subprocess
+
+import klayout.db as db
+import pytest
+
+
+def build_cells(root, env, names, out):
+    command = ["klayout", "-zz", "-r", str(root / "klayout" / "build_cells.py"),
+               "-rd", "names=%s" % names, "-rd", "out=%s" % out]
+    print("test_build_cells: running %s" % " ".join(command))
+    return subprocess.run(command, cwd=root, env=env, capture_output=True, text=True, timeout=120)
+
+
+def read_layout(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def shapes_by_layer(layout):
+    """Region and texts of every layer of the single top cell, by (layer, datatype)."""
+    top = layout.top_cell()
+    result = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(top.begin_shapes_rec(index))
+        texts = sorted((shape.text.string, shape.text.x, shape.text.y)
+                       for shape in top.shapes(index).each(db.Shapes.STexts))
+        result[(info.layer, info.datatype)] = (region, texts)
+    return result
+
+
+@pytest.fixture(scope="module")
+def built(root, klayout_env, cell_name, tmp_path_factory):
+    out = tmp_path_factory.mktemp("klayout")
+    run = build_cells(root, klayout_env, cell_name, out)
+    assert run.returncode == 0, "build_cells failed:\n%s%s" % (run.stdout, run.stderr)
+    return out
+
+
+def test_writes_one_gds(built, cell_name):
+    assert sorted(path.name for path in built.iterdir()) == [cell_name + ".gds"]
+
+
+def test_gds_holds_one_flat_cell(built, cell_name):
+    layout = read_layout(built / (cell_name + ".gds"))
+    assert [cell.name for cell in layout.each_cell()] == [cell_name]
+    assert layout.top_cell().child_cells() == 0
+
+
+def test_gds_matches_gdstk_build(built, cell_name, cell_gds):
+    ours = shapes_by_layer(read_layout(cell_gds))
+    theirs = shapes_by_layer(read_layout(built / (cell_name + ".gds")))
+    assert sorted(ours) == sorted(theirs)
+
+    # compare every layer
+    faults = []
+    for key in sorted(ours):
+        (region, texts), (other_region, other_texts) = ours[key], theirs[key]
+        difference = region ^ other_region
+        if not difference.is_empty():
+            faults.append("%d/%d differs over %d dbu2" % (key + (difference.area(),)))
+        if texts != other_texts:
+            faults.append("%d/%d texts %s against %s" % (key + (texts, other_texts)))
+    assert not faults, "\n".join(faults)
+
+
+@pytest.mark.parametrize("names, parameter", [
+    ("dly:stages=two,drive=1", "stages"),
+    ("dly:stages=2,drive=0", "drive"),
+], ids=["stages", "drive"])
+def test_bad_parameter_fails(root, klayout_env, tmp_path, names, parameter):
+    out = tmp_path / "gds"
+    run = build_cells(root, klayout_env, names, out)
+    assert run.returncode != 0
+    assert "build_cells: error: dly: parameter %s=" % parameter in run.stderr, run.stderr
+    written = sorted(path.name for path in out.iterdir()) if out.exists() else []
+    assert not written, "a failed build wrote %s" % written

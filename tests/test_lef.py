@@ -1,0 +1,189 @@
+"""LEF abstract tests."""
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from etlay import lef, netlist
+from etlay.lef import LefError
+
+DBU = 0.001
+
+L_SHAPE = [(0, 0), (3, 0), (3, 1), (1, 1), (1, 4), (0, 4)]
+U_SHAPE = [(0, 0), (5, 0), (5, 3), (4, 3), (4, 1), (1, 1), (1, 2), (0, 2)]
+
+
+def region(rectangles):
+    result = db.Region()
+    for x0, y0, x1, y1 in rectangles:
+        result.insert(db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU)))
+    return result
+
+
+def polygon_region(polygons):
+    result = db.Region()
+    for polygon in polygons:
+        points = [db.Point(round(x / DBU), round(y / DBU)) for x, y in polygon.points]
+        result.insert(db.Polygon(points))
+    return result
+
+
+def read_lef(text):
+    """Size, site, pins and obstructions of a one-macro LEF, by layer."""
+    macro = {"pins": {}, "obstructions": {}}
+    section = rectangles = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "SIZE":
+            macro["size"] = (float(words[1]), float(words[3]))
+        elif words[0] == "SITE":
+            macro["site"] = words[1]
+        elif words[0] == "PIN":
+            section = macro["pins"].setdefault(words[1], {})
+        elif words[0] == "OBS":
+            section = macro["obstructions"]
+        elif words[0] == "LAYER":
+            rectangles = section.setdefault(words[1], [])
+        elif words[0] == "RECT":
+            rectangles.append(tuple(float(word) for word in words[1:5]))
+    return macro
+
+
+def overlap(first, second):
+    return (min(first[2], second[2]) > max(first[0], second[0])
+            and min(first[3], second[3]) > max(first[1], second[1]))
+
+
+@pytest.fixture
+def ports(cdl, cell_name):
+    return netlist.subckt(cdl, cell_name)
+
+
+@pytest.fixture
+def macro(cell_gds, cdl, tmp_path):
+    output = tmp_path / "cell.lef"
+    assert lef.main([str(cell_gds), str(cdl), "-o", str(output)]) == 0
+    return read_lef(output.read_text())
+
+
+def without_label(cell, text):
+    for label in [label for label in cell.labels if label.text == text]:
+        cell.remove(label)
+    return cell
+
+
+def without_command(text):
+    return [line for line in text.splitlines() if not line.startswith("# Command:")]
+
+
+# rectangle split
+
+@pytest.mark.parametrize("points", [L_SHAPE, U_SHAPE], ids=["L", "U"])
+def test_rectangles_cover_polygon(points):
+    pieces = lef.rectangles(points)
+    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in pieces)
+    assert area == pytest.approx(gdstk.Polygon(points).area())
+    assert (region(pieces) ^ polygon_region([gdstk.Polygon(points)])).is_empty()
+
+
+@pytest.mark.parametrize("points", [L_SHAPE, U_SHAPE], ids=["L", "U"])
+def test_rectangles_do_not_overlap(points):
+    pieces = lef.rectangles(points)
+    pairs = [(a, b) for index, a in enumerate(pieces) for b in pieces[index + 1:] if overlap(a, b)]
+    assert not pairs
+
+
+def test_rectangles_reject_slanted_edge():
+    with pytest.raises(LefError, match="not rectilinear"):
+        lef.rectangles([(0, 0), (2, 0), (2, 1), (1, 2), (0, 2)])
+
+
+# abstract of the built cell
+
+def test_size_is_boundary(macro, cell, boundary_box):
+    (x0, y0), (x1, y1) = boundary_box(cell)
+    assert macro["size"] == (pytest.approx(x1 - x0), pytest.approx(y1 - y0))
+
+
+def test_site_is_core_site(macro):
+    assert macro["site"] == "CoreSite"
+
+
+def test_pin_for_every_port(macro, ports):
+    assert list(macro["pins"]) == ports[0]
+
+
+def test_pins_only_on_metal1(macro):
+    layers = {name: sorted(shapes) for name, shapes in macro["pins"].items()}
+    assert all(names == ["Metal1"] for names in layers.values()), layers
+
+
+def test_unlabelled_metal1_is_obstruction(macro, cell, layers):
+    metal1 = gdstk.boolean([polygon for polygon in cell.polygons
+                            if (polygon.layer, polygon.datatype) == layers["metal1"]], [], "or")
+    points = [label.origin for label in cell.labels]
+    unlabelled = [polygon for polygon in metal1 if not polygon.contain_any(*points)]
+    assert unlabelled, "the cell has no unlabelled Metal1 (n1)"
+    assert sorted(macro["obstructions"]) == ["Metal1"]
+    assert (region(macro["obstructions"]["Metal1"]) ^ polygon_region(unlabelled)).is_empty()
+
+
+# faulty layouts
+
+def test_partial_site_width_fails(cell, boundary_box, layers, ports, write_gds, tmp_path,
+                                  cell_name):
+    (_, y0), (_, y1) = boundary_box(cell)
+    cell.remove(*[polygon for polygon in cell.polygons
+                  if (polygon.layer, polygon.datatype) == layers["boundary"]])
+    number, datatype = layers["boundary"]
+    cell.add(gdstk.rectangle((0, y0), (1.90, y1), layer=number, datatype=datatype))
+    path = write_gds(cell, tmp_path / "narrow.gds")
+    with pytest.raises(LefError, match="1.900 um wide, which is not a whole number"):
+        lef.write(lef.read_cell(path, cell_name), *ports, "test")
+
+
+def test_port_without_label_fails(cell, ports):
+    with pytest.raises(LefError, match="port X of"):
+        lef.write(without_label(cell, "X"), *ports, "test")
+
+
+def test_label_off_metal1_fails(cell, ports, boundary_box, layers):
+    # Place the label right of the boundary, where no Metal1 is drawn.
+    (_, _), (x1, y1) = boundary_box(cell)
+    number, texttype = layers["metal1_text"]
+    without_label(cell, "A").add(gdstk.Label("A", (x1 + 1, y1 / 2), layer=number,
+                                             texttype=texttype))
+    with pytest.raises(LefError, match="label A at .* is on no Metal1 shape"):
+        lef.write(cell, *ports, "test")
+
+
+def test_missing_gds_fails(cdl, cell_name, tmp_path, capsys):
+    gds = tmp_path / (cell_name + ".gds")
+    output = tmp_path / "cell.lef"
+    assert lef.main([str(gds), str(cdl), "-o", str(output)]) == 1
+    assert "lef: error: layout %s does not exist" % gds in capsys.readouterr().err
+    assert not output.exists()
+
+
+# committed view
+
+def test_committed_lef_is_current(root, cell_gds, cdl, cell_name, tmp_path):
+    output = tmp_path / "fresh.lef"
+    assert lef.main([str(cell_gds), str(cdl), "-o", str(output)]) == 0
+    committed = root / "cells" / cell_name / (cell_name + ".lef")
+    assert without_command(committed.read_text()) == without_command(output.read_text())
+
+
+def test_antenna_areas_match_hand_calculation(cell, ports):
+    """A reaches four gates (2 x 0.30 x 0.13 + 2 x 0.50 x 0.13 um²), X two drains 0.34 um long."""
+    pins = lef.abstract(cell, *ports)[3]
+    assert pins["A"] == (pytest.approx(2 * 0.30 * 0.13 + 2 * 0.50 * 0.13, abs=1e-4), 0.0)
+    assert pins["X"][0] == 0.0
+    assert pins["X"][1] == pytest.approx(0.34 * 0.74 + 0.34 * 1.12, abs=1e-4)
+
+
+def test_output_diffusion_area_equals_kit_inverter(cell, ports):
+    """The output stage is sized as sg13g2_inv_1, whose LEF gives Y an ANTENNADIFFAREA of 0.6324."""
+    assert lef.abstract(cell, *ports)[3]["X"][1] == pytest.approx(0.6324, abs=1e-4)

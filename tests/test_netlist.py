@@ -1,0 +1,51 @@
+"""Netlist reader tests."""
+
+from pathlib import Path
+
+import pytest
+
+from etlay import netlist
+from etlay.netlist import NetlistError
+
+CASES = Path(__file__).resolve().parent / "cases" / "ports.cdl"
+
+
+def test_ports_in_subckt_order_across_continuation():
+    ports, _ = netlist.subckt(CASES, "etl_case_cell")
+    assert ports == ["A", "X", "VDD", "VSS"]
+
+
+def test_directions_from_pininfo():
+    _, directions = netlist.subckt(CASES, "etl_case_cell")
+    assert directions == {"A": "I", "X": "O", "VDD": "B", "VSS": "B"}
+
+
+def test_kit_port_order_is_kept():
+    ports, directions = netlist.subckt(CASES, "etl_case_kit_order")
+    assert ports == ["X", "A", "VDD", "VSS"]
+    assert directions["A"] == "I" and directions["X"] == "O"
+
+
+def test_port_without_pininfo_is_inout():
+    _, directions = netlist.subckt(CASES, "etl_case_no_pininfo")
+    assert directions == {"A": "I", "X": "B", "VDD": "B", "VSS": "B"}
+
+
+def test_committed_cdl_ports(cdl, cell_name):
+    assert netlist.subckt(cdl, cell_name) == (
+        ["A", "X", "VDD", "VSS"], {"A": "I", "X": "O", "VDD": "B", "VSS": "B"})
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(NetlistError, match="does not exist"):
+        netlist.subckt(tmp_path / "absent.cdl", "etl_case_cell")
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(NetlistError, match="no .subckt line for etl_case_absent"):
+        netlist.subckt(CASES, "etl_case_absent")
+
+
+def test_subckt_without_ports_fails():
+    with pytest.raises(NetlistError, match="etl_case_empty .* has no ports"):
+        netlist.subckt(CASES, "etl_case_empty")
