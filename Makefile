@@ -51,12 +51,12 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl etlay/lef.py $(VENV)/.done
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl etlay/lef.py etlay/netlist.py etlay/primitives.py etlay/template.py $(VENV)/.done
 	$(PYTHON) -m etlay.lef $< cells/$*/$*.cdl -o $@
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: cells/$$*/$$*.cdl etlay/verilog.py $(VENV)/.done
+build/verilog/%.v: cells/$$*/$$*.cdl etlay/verilog.py etlay/netlist.py $(VENV)/.done
 	$(PYTHON) -m etlay.verilog $< -o $@
 
 # copy the built views over the committed ones

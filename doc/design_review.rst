@@ -94,3 +94,40 @@ or run passes.
        Makefile (each GDS still depends on every generator source)
      - ``make`` after touching one cell characterising that cell alone
      - open
+
+Review of the first build
+-------------------------
+
+The generator stack and etl_dly2_1 were read once more against the plan, with these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - A GDS whose Metal1 pin shapes (pin purpose) were all removed still gave a complete LEF, because
+       etlay/lef.py found pins from labels on drawn Metal1 alone.
+     - Every port must have a pin-purpose shape on its labelled Metal1, and every pin shape must lie on drawn
+       Metal1 and carry a label.
+     - tests/test_lef.py (test_port_without_pin_shape_fails, test_pin_shape_off_drawn_metal_fails,
+       test_pin_shape_without_label_fails)
+     - closed
+   * - The Verilog tests need Icarus Verilog, which .ci/run neither installed nor checked.
+     - .ci/run installs iverilog from Debian where it is missing and fails when no iverilog is on PATH.
+       The README names it.
+     - .ci/run on a fresh clone
+     - closed
+   * - A signal port with no direction on its PININFO line, or a garbled one (X:0), became INOUT in the LEF
+       and the Verilog model.
+     - etlay/netlist.py fails on a signal port without a direction and on any letter but I, O or B. Only VDD
+       and VSS default to B, and an extracted netlist is read without directions.
+     - tests/test_netlist.py (test_signal_port_without_pininfo_fails, test_garbled_direction_fails)
+     - closed
+   * - An edit to etlay/netlist.py left build/verilog/CELL.v up to date, so a stale committed view could
+       pass the rebuilt check.
+     - The LEF and Verilog rules depend on every module that they import.
+     - ``make -n -W etlay/netlist.py build/verilog/etl_dly2_1.v`` prints the rebuild
+     - closed

@@ -113,15 +113,25 @@ def abstract(cell, ports, directions):
         for index in hits:
             if owner.setdefault(index, label.text) != label.text:
                 raise LefError("Metal1 shape carries labels %s and %s" % (owner[index], label.text))
+    pin_layer = primitives.layer("Metal1", "pin")
+    pin_shapes = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == pin_layer], [], "or")
+    for stray in gdstk.boolean(pin_shapes, metal1, "not"):
+        raise LefError("Metal1 pin shape at %s is not on drawn Metal1" % (tuple(stray.points[0]),))
+
     pins = {}
     antennas = {}
     for port in ports:
         shapes = [metal1[index] for index, net in owner.items() if net == port]
         if not shapes:
             raise LefError("port %s of %s has no labelled pin shape on Metal1" % (port, cell.name))
+        if not _touching(pin_shapes, shapes):
+            raise LefError("port %s of %s has no Metal1 pin shape" % (port, cell.name))
         pins[port] = [r for polygon in shapes for r in rectangles(polygon.points)]
         areas = [antenna(cell, polygon) for polygon in shapes]
         antennas[port] = (sum(a[0] for a in areas), sum(a[1] for a in areas))
+    for index, polygon in enumerate(metal1):
+        if index not in owner and _touching(pin_shapes, [polygon]):
+            raise LefError("Metal1 pin shape at %s carries no label" % (tuple(polygon.points[0]),))
     strangers = sorted(set(owner.values()) - set(ports))
     if strangers:
         raise LefError("%s has labels %s that are not ports" % (cell.name, ", ".join(strangers)))

@@ -22,10 +22,16 @@ def _lines(path):
         yield current
 
 
-def subckt(path, name):
+SUPPLIES = ("VDD", "VSS")
+DIRECTIONS = ("I", "O", "B")
+
+
+def subckt(path, name, directions_needed=True):
     """Return the ports of subcircuit name and their directions.
 
-    Directions come from the *.PININFO line (I, O, B); a port without one is B.
+    Directions come from the *.PININFO line (I, O, B).  A supply without one
+    is B; a signal port without one fails, unless directions_needed is false
+    (an extracted netlist has no *.PININFO line), when it is left out.
     """
     path = Path(path)
     if not path.is_file():
@@ -42,11 +48,20 @@ def subckt(path, name):
         elif ports is not None and head == "*.pininfo":
             for item in words[1:]:
                 port, _, direction = item.partition(":")
-                directions[port] = direction.upper() or "B"
+                if direction.upper() not in DIRECTIONS:
+                    raise NetlistError("port %s of %s in %s has direction %r, not one of %s"
+                                       % (port, name, path, direction, " ".join(DIRECTIONS)))
+                directions[port] = direction.upper()
         elif ports is not None and head.startswith(".ends"):
             break
     if ports is None:
         raise NetlistError("%s has no .subckt line for %s" % (path, name))
     if not ports:
         raise NetlistError("subcircuit %s in %s has no ports" % (name, path))
-    return ports, {port: directions.get(port, "B") for port in ports}
+    for port in ports:
+        if port not in directions and port in SUPPLIES:
+            directions[port] = "B"
+        elif port not in directions and directions_needed:
+            raise NetlistError("port %s of %s in %s has no direction on a *.PININFO line"
+                               % (port, name, path))
+    return ports, {port: directions[port] for port in ports if port in directions}

@@ -17,6 +17,7 @@ CELL = "etl_dly2_1"
 LAYERS = {
     "boundary": (189, 4),
     "metal1": (8, 0),
+    "metal1_pin": (8, 2),
     "metal1_text": (8, 25),
 }
 

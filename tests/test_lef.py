@@ -187,3 +187,36 @@ def test_antenna_areas_match_hand_calculation(cell, ports):
 def test_output_diffusion_area_equals_kit_inverter(cell, ports):
     """The output stage is sized as sg13g2_inv_1, whose LEF gives Y an ANTENNADIFFAREA of 0.6324."""
     assert lef.abstract(cell, *ports)[3]["X"][1] == pytest.approx(0.6324, abs=1e-4)
+
+
+def without_pin_shape(cell, box, pin_layer):
+    """Drop the Metal1 pin-purpose shape whose bounding box is box."""
+    pins = [p for p in cell.polygons if (p.layer, p.datatype) == pin_layer
+            and [tuple(round(v, 3) for v in corner) for corner in p.bounding_box()] == box]
+    assert len(pins) == 1, "no single pin shape at %s" % (box,)
+    cell.remove(pins[0])
+    return cell
+
+
+def test_port_without_pin_shape_fails(cell, ports, layers):
+    print("test_lef: removing the Metal1 pin shape of A")
+    a_box = [(0.565, 0.87), (0.775, 1.405)]
+    with pytest.raises(LefError, match="port A of etl_dly2_1 has no Metal1 pin shape"):
+        lef.write(without_pin_shape(cell, a_box, layers["metal1_pin"]), *ports, "test")
+
+
+def test_pin_shape_off_drawn_metal_fails(cell, ports, boundary_box, layers):
+    (_, _), (x1, y1) = boundary_box(cell)
+    number, datatype = layers["metal1_pin"]
+    cell.add(gdstk.rectangle((x1 + 1, 1), (x1 + 1.2, 1.3), layer=number, datatype=datatype))
+    with pytest.raises(LefError, match="pin shape at .* is not on drawn Metal1"):
+        lef.write(cell, *ports, "test")
+
+
+def test_pin_shape_without_label_fails(cell, ports, boundary_box, layers):
+    (_, _), (x1, y1) = boundary_box(cell)
+    for key in ("metal1", "metal1_pin"):
+        number, datatype = layers[key]
+        cell.add(gdstk.rectangle((x1 + 1, 1), (x1 + 1.2, 1.3), layer=number, datatype=datatype))
+    with pytest.raises(LefError, match="pin shape at .* carries no label"):
+        lef.write(cell, *ports, "test")

@@ -26,9 +26,19 @@ def test_kit_port_order_is_kept():
     assert directions["A"] == "I" and directions["X"] == "O"
 
 
-def test_port_without_pininfo_is_inout():
-    _, directions = netlist.subckt(CASES, "etl_case_no_pininfo")
-    assert directions == {"A": "I", "X": "B", "VDD": "B", "VSS": "B"}
+def test_signal_port_without_pininfo_fails():
+    with pytest.raises(NetlistError, match="port X of etl_case_no_pininfo .* has no direction"):
+        netlist.subckt(CASES, "etl_case_no_pininfo")
+
+
+def test_supplies_without_pininfo_are_inout():
+    _, directions = netlist.subckt(CASES, "etl_case_no_pininfo", directions_needed=False)
+    assert directions == {"A": "I", "VDD": "B", "VSS": "B"}
+
+
+def test_garbled_direction_fails():
+    with pytest.raises(NetlistError, match="port X of etl_case_bad_direction .* direction '0'"):
+        netlist.subckt(CASES, "etl_case_bad_direction")
 
 
 def test_committed_cdl_ports(cdl, cell_name):

@@ -19,8 +19,8 @@ that every cell keeps.
 ## Build and test
 
 You need the tools of an IHP SG13G2 design machine on PATH: KLayout 0.30 (whose embedded Python is used for
-the PCells), Magic, Netgen, ngspice with the kit's OSDI models, and `signoff`, the project's sign-off
-command. PDK_ROOT must name the folder that holds ihp-sg13g2. The Makefile makes a venv from KLayout's own
+the PCells), Magic, Netgen, ngspice with the kit's OSDI models, Icarus Verilog, and `signoff`, the
+project's sign-off command. PDK_ROOT must name the folder that holds ihp-sg13g2. The Makefile makes a venv from KLayout's own
 Python, with gdstk and pytest from PyPI.
 
 | command | what it does |
@@ -41,5 +41,6 @@ equal to the locked copy, which `signoff run` compares.
 
 ## Packages
 
-Every package that the specification names is served here: gdstk and pytest come from PyPI into the venv,
-and python3-venv and make from Debian, which .ci/run installs where they are missing.
+Every package that the specification names is served here. gdstk and pytest come from PyPI into the venv,
+and python3-venv, make and iverilog come from Debian, which .ci/run installs where they are missing. The
+unit tests run the Verilog models in whichever Icarus Verilog comes first on PATH.
