@@ -1,7 +1,4 @@
-# Build the GDS of every Etlay cell from the PCells.
-#
-# klayout -zz -r klayout/build_cells.py [-rd names="etl_dly2_1 ..."] [-rd out=build/gds]
-# A cell name may also be given as family:key=value,... to try other parameters.
+# Etlay GDS from the PCells
 
 import os
 import sys
@@ -10,8 +7,6 @@ import pya
 
 from etlay import cells
 from etlay.pcells import register
-
-FAMILY_PARSERS = {"dly": cells.dly.parse}
 
 
 def wanted():
@@ -22,7 +17,7 @@ def wanted():
         if ":" in entry:
             family, text = entry.split(":", 1)
             parameters = dict(item.split("=", 1) for item in text.split(",") if item)
-            if family not in FAMILY_PARSERS:
+            if family not in cells.FAMILIES:
                 raise ValueError("unknown family %r" % family)
             plan.append((None, family, parameters))
         elif entry in cells.CELLS:
@@ -35,7 +30,7 @@ def wanted():
 
 def build(name, family, parameters, folder):
     # check the parameters first, because KLayout keeps a failed PCell as an empty cell
-    checked = FAMILY_PARSERS[family](**parameters)
+    checked = cells.FAMILIES[family].parse(**parameters)
     if name is None:
         name = cells.FAMILIES[family].name(*checked)
     layout = pya.Layout()
@@ -64,7 +59,7 @@ def main():
     try:
         plan = wanted()
         for name, family, parameters in plan:
-            FAMILY_PARSERS[family](**parameters)
+            cells.FAMILIES[family].parse(**parameters)
         for name, family, parameters in plan:
             build(name, family, parameters, folder)
     except (ValueError, TypeError) as error:

@@ -178,7 +178,7 @@ def test_committed_lef_is_current(root, cell_gds, cdl, cell_name, tmp_path):
 
 def test_antenna_areas_match_hand_calculation(cell, ports):
     """A reaches four gates (2 x 0.30 x 0.13 + 2 x 0.50 x 0.13 um²), X two drains 0.34 um long."""
-    pins = lef.abstract(cell, *ports)[3]
+    pins = lef.abstract(cell, ports[0])[3]
     assert pins["A"] == (pytest.approx(2 * 0.30 * 0.13 + 2 * 0.50 * 0.13, abs=1e-4), 0.0)
     assert pins["X"][0] == 0.0
     assert pins["X"][1] == pytest.approx(0.34 * 0.74 + 0.34 * 1.12, abs=1e-4)
@@ -186,7 +186,7 @@ def test_antenna_areas_match_hand_calculation(cell, ports):
 
 def test_output_diffusion_area_equals_kit_inverter(cell, ports):
     """The output stage is sized as sg13g2_inv_1, whose LEF gives Y an ANTENNADIFFAREA of 0.6324."""
-    assert lef.abstract(cell, *ports)[3]["X"][1] == pytest.approx(0.6324, abs=1e-4)
+    assert lef.abstract(cell, ports[0])[3]["X"][1] == pytest.approx(0.6324, abs=1e-4)
 
 
 def without_pin_shape(cell, box, pin_layer):
