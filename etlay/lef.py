@@ -69,13 +69,14 @@ def _touching(pieces, targets):
     return [piece for piece in pieces if gdstk.boolean([piece], targets, "and")]
 
 
-def antenna(cell, metal):
-    """Gate and diffusion area reached through Cont from one Metal1 shape."""
-    def shapes(name):
-        key = primitives.layer(name)
-        return gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == key], [], "or")
+def merged(cell, name, purpose="drawing"):
+    """The cell's shapes on one layer, merged."""
+    key = primitives.layer(name, purpose)
+    return gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == key], [], "or")
 
-    active, poly, contacts = shapes("Activ"), shapes("GatPoly"), shapes("Cont")
+
+def antenna(metal, active, poly, contacts):
+    """Gate and diffusion area reached through Cont from one Metal1 shape."""
     reached = _touching(contacts, [metal])
     diffusion = gdstk.boolean(active, poly, "not")
     gate_area = _area(gdstk.boolean(_touching(poly, reached), active, "and"))
@@ -100,9 +101,8 @@ def abstract(cell, ports):
     if abs(height - template.ROW_HEIGHT) > 1e-6:
         raise LefError("%s is %.3f um high, not the row height %.2f um" % (cell.name, height, template.ROW_HEIGHT))
 
-    drawing = primitives.layer("Metal1")
     text = primitives.layer("Metal1", "text")
-    metal1 = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == drawing], [], "or")
+    metal1 = merged(cell, "Metal1")
     owner = {}
     for label in cell.labels:
         if (label.layer, label.texttype) != text:
@@ -113,10 +113,11 @@ def abstract(cell, ports):
         for index in hits:
             if owner.setdefault(index, label.text) != label.text:
                 raise LefError("Metal1 shape carries labels %s and %s" % (owner[index], label.text))
-    pin_layer = primitives.layer("Metal1", "pin")
-    pin_shapes = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == pin_layer], [], "or")
-    for stray in gdstk.boolean(pin_shapes, metal1, "not"):
-        raise LefError("Metal1 pin shape at %s is not on drawn Metal1" % (tuple(stray.points[0]),))
+    pin_shapes = merged(cell, "Metal1", "pin")
+    strays = gdstk.boolean(pin_shapes, metal1, "not")
+    if strays:
+        raise LefError("Metal1 pin shape at %s is not on drawn Metal1" % (tuple(strays[0].points[0]),))
+    devices = (merged(cell, "Activ"), merged(cell, "GatPoly"), merged(cell, "Cont"))
 
     pins = {}
     antennas = {}
@@ -127,7 +128,7 @@ def abstract(cell, ports):
         if not _touching(pin_shapes, shapes):
             raise LefError("port %s of %s has no Metal1 pin shape" % (port, cell.name))
         pins[port] = [r for polygon in shapes for r in rectangles(polygon.points)]
-        areas = [antenna(cell, polygon) for polygon in shapes]
+        areas = [antenna(polygon, *devices) for polygon in shapes]
         antennas[port] = (sum(a[0] for a in areas), sum(a[1] for a in areas))
     for index, polygon in enumerate(metal1):
         if index not in owner and _touching(pin_shapes, [polygon]):
@@ -139,10 +140,7 @@ def abstract(cell, ports):
     obstructions = {"Metal1": [r for index, polygon in enumerate(metal1) if index not in owner
                                for r in rectangles(polygon.points)]}
     for metal in METALS[1:]:
-        key = primitives.layer(metal)
-        merged = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == key], [], "or")
-        if merged:
-            obstructions[metal] = [r for polygon in merged for r in rectangles(polygon.points)]
+        obstructions[metal] = [r for polygon in merged(cell, metal) for r in rectangles(polygon.points)]
     return width, height, pins, antennas, {k: v for k, v in obstructions.items() if v}
 
 
