@@ -6,7 +6,12 @@ endif
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS := etl_dly2_1
+KIT_CELLS := sg13g2_buf_1 sg13g2_dlygate4sd1_1
+CORNERS := tt ss
 CONFIG := signoff/etlay.toml
+LIMITS := signoff/etlay.limits.toml
+TYPICAL := etlay_typ_1p20V_25C
+SLOW := etlay_slow_1p08V_125C
 
 KLAYOUT_PYTHON := $(shell klayout -zz -r klayout/python.py)
 VENV := build/venv
@@ -18,17 +23,22 @@ export KLAYOUT_PYTHONPATH = $(CURDIR):$(SITE_PACKAGES)
 export PDK := ihp-sg13g2
 
 SOURCES := $(wildcard etlay/*.py etlay/cells/*.py) klayout/build_cells.py
+CHARACTERIZER := $(wildcard etlay/characterize/*.py) etlay/liberty.py etlay/netlist.py etlay/cells/__init__.py
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.json))
+KIT_RESULTS := $(foreach corner,$(CORNERS),$(KIT_CELLS:%=build/char/$(corner)/%/result.json))
+LIBERTY := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
 
-.PHONY: all venv gds extract lef verilog views test unit signoff clean
+.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds extract lef verilog
+all: gds extract characterize lib lef verilog
 
 venv: $(VENV)/.done
 
@@ -44,10 +54,33 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.done
 	@mkdir -p build/gds
 	klayout -zz -r klayout/build_cells.py -rd names=$* -rd out=build/gds
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
+$(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
+
+$(KIT_EXTRACTED): build/extracted/%.spice: $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+# one result a cell and corner, so that an edit recharacterises only its cell
+characterize: $(RESULTS) $(KIT_RESULTS)
+
+define corner_rules
+$(CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: build/extracted/%.spice build/gds/%.gds $(CHARACTERIZER) $(LIMITS) $(VENV)/.done
+	$(PYTHON) -m etlay.characterize $$* --corner $(1)
+
+$(KIT_CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: build/extracted/%.spice $(CHARACTERIZER) $(LIMITS) $(VENV)/.done
+	$(PYTHON) -m etlay.characterize $$* --corner $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+lib: $(LIBERTY)
+
+build/lib/$(TYPICAL).lib: $(CELLS:%=build/char/tt/%/result.json) etlay/characterize/library.py
+	$(PYTHON) -m etlay.characterize.library --corner tt -o $@ $(CELLS)
+
+build/lib/$(SLOW).lib: $(CELLS:%=build/char/ss/%/result.json) etlay/characterize/library.py
+	$(PYTHON) -m etlay.characterize.library --corner ss -o $@ $(CELLS)
 
 lef: $(LEF)
 
@@ -56,18 +89,24 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl etlay/lef.py etlay/netlist.py
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: cells/$$*/$$*.cdl etlay/verilog.py etlay/netlist.py $(VENV)/.done
-	$(PYTHON) -m etlay.verilog $< -o $@
+build/verilog/%.v: cells/$$*/$$*.cdl build/lib/$(TYPICAL).lib build/char/tt/%/result.json etlay/verilog.py etlay/netlist.py etlay/liberty.py $(VENV)/.done
+	$(PYTHON) -m etlay.verilog $< -o $@ --liberty build/lib/$(TYPICAL).lib --pulses build/char/tt/$*/result.json
 
 # copy the built views over the committed ones
-views: lef verilog
+views: lef verilog lib
 	for cell in $(CELLS); do \
 	  cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
 	  cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
+	mkdir -p lib
+	cp $(LIBERTY) lib/
 
 unit: $(VENV)/.done
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/built
+
+# checks of the characterised results against the kit's own Liberty
+reference: $(VENV)/.done
+	$(PYTHON) -m pytest -q tests/built
 
 signoff: all
 	signoff run $(CONFIG)
@@ -76,4 +115,4 @@ test:
 	@bash tests/stages.sh "$(MAKE)"
 
 clean:
-	rm -rf build/gds build/extracted build/lef build/verilog build/signoff
+	rm -rf build/gds build/extracted build/char build/lib build/lef build/verilog build/signoff

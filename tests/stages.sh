@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Run the unit tests, the build and signoff, and print the wall time of each stage.
+# Run the unit tests, the build, the kit reference and signoff, and print the wall time of each stage.
 set -u
 make=${1:-make}
 status=0
@@ -18,10 +18,13 @@ stage() {
 stage venv $make venv || status=1
 [ $status -eq 0 ] && { stage unit $make unit || status=1; }
 [ $status -eq 0 ] && { stage build $make all || status=1; }
+[ $status -eq 0 ] && { stage reference $make reference || status=1; }
 [ $status -eq 0 ] && { stage signoff signoff run signoff/etlay.toml || status=1; }
 
 echo "== stage times"
 printf '%s\n' "${rows[@]}"
+echo "== characterisation core-seconds (ngspice runs of this build)"
+build/venv/bin/python -m etlay.characterize.budget || status=1
 echo "== pending"
 cat signoff/pending
 exit $status

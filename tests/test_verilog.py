@@ -1,14 +1,16 @@
 """Verilog model tests."""
 
+import json
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from etlay import netlist, verilog
+from etlay import liberty, netlist, verilog
 from etlay.netlist import NetlistError
 
 CASES = Path(__file__).resolve().parent / "cases" / "ports.cdl"
+LIBERTY = Path(__file__).resolve().parent / "cases" / "specify.lib"
 
 TESTBENCH = """\
 module testbench;
@@ -17,10 +19,6 @@ module testbench;
   initial begin A = 0; #1 $display("A=%b X=%b", A, X); A = 1; #1 $display("A=%b X=%b", A, X); end
 endmodule
 """
-
-
-def without_command(text):
-    return [line for line in text.splitlines() if not line.startswith("// Command:")]
 
 
 @pytest.fixture
@@ -45,11 +43,50 @@ def test_cell_without_x_fails():
         verilog.model("etl_case_no_x", *netlist.subckt(CASES, "etl_case_no_x"), "test")
 
 
-def test_committed_model_is_current(root, cdl, cell_name, tmp_path):
-    output = tmp_path / (cell_name + ".v")
-    assert verilog.main([str(cdl), "-o", str(output)]) == 0
-    committed = root / "cells" / cell_name / (cell_name + ".v")
-    assert without_command(committed.read_text()) == without_command(output.read_text())
+def test_specify_delays_are_the_stated_entry():
+    # entry (1, 1): rise 1.11 and fall 2.11 in the case tables
+    lines = verilog.paths(liberty.read(LIBERTY), "etl_case_cell")
+    assert lines == ["(A => X) = (1.11, 2.11);"]
+
+
+def test_conditional_arcs_give_conditional_paths():
+    lines = verilog.paths(liberty.read(LIBERTY), "etl_case_test_mode")
+    assert lines == ["if (!T) (A => X) = (1.5, 2.5);", "if (T) (A => X) = (3.5, 4.5);"]
+
+
+def test_cell_missing_from_liberty_fails():
+    with pytest.raises(liberty.LibertyError, match="lacks etl_case_absent"):
+        verilog.paths(liberty.read(LIBERTY), "etl_case_absent")
+
+
+def write_result(path, pulses):
+    path.write_text(json.dumps({"cell": "etl_case_cell", "output": "X",
+                                "arcs": [{"related": "A", "when": ""}], "pulses": pulses}))
+    return path
+
+
+def test_pulse_limits_become_pathpulse(tmp_path):
+    path = write_result(tmp_path / "result.json", [{"arc": "A", "reject_ns": 0.1327, "error_ns": 0.2044}])
+    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.1327, 0.2044);"]
+
+
+def test_result_without_pulses_fails(tmp_path):
+    path = write_result(tmp_path / "result.json", [])
+    with pytest.raises(NetlistError, match="holds no pulse limits"):
+        verilog.pulse_limits(path, "etl_case_cell")
+
+
+def test_garbled_result_fails(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text("{ not json")
+    with pytest.raises(NetlistError, match="cannot be read"):
+        verilog.pulse_limits(path, "etl_case_cell")
+
+
+def test_model_carries_the_specify_block(model):
+    text = verilog.model("etl_case_cell", ["A", "X", "VDD", "VSS"], {"A": "I", "X": "O"}, "test",
+                         ["(A => X) = (1.11, 2.11);"])
+    assert "  specify\n    (A => X) = (1.11, 2.11);\n  endspecify" in text
 
 
 def test_simulated_x_follows_a(model, cell_name, tmp_path):

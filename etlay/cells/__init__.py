@@ -16,3 +16,11 @@ def build(name):
         raise ValueError("cell %r is not in the library (known: %s)" % (name, ", ".join(sorted(CELLS))))
     family, parameters = CELLS[name]
     return FAMILIES[family].build(**parameters)
+
+
+def liberty(name):
+    """Return the Liberty description of a library cell."""
+    if name not in CELLS:
+        raise ValueError("cell %r is not in the library (known: %s)" % (name, ", ".join(sorted(CELLS))))
+    family, parameters = CELLS[name]
+    return FAMILIES[family].liberty(**parameters)

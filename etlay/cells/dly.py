@@ -31,6 +31,18 @@ def name(stages, drive):
     return "etl_dly%s_%s" % parse(stages, drive)
 
 
+def liberty(stages="2", drive="1"):
+    """Return the function, arcs and footprint that the Liberty view carries."""
+    stages, drive = parse(stages, drive)
+    return {
+        "inputs": ["A"],
+        "output": "X",
+        "function": "A",
+        "footprint": "DLY%s" % stages,
+        "arcs": [{"related": "A", "sense": "positive_unate", "when": "", "side": {}}],
+    }
+
+
 def build(stages="2", drive="1"):
     """Draw a delay stage and an output inverter sharing one supply column.
 

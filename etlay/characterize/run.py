@@ -1,0 +1,199 @@
+"""Characterise one cell at one corner."""
+
+import json
+import shutil
+import time
+from pathlib import Path
+
+from etlay import cells as library_cells
+from etlay.characterize import decks, kit, pulse, spice
+from etlay.characterize.kit import CharacterizeError
+
+SETTLE_TRIES = 3
+# the slowest ramp into the largest load has the coarsest step
+CHECK_POINT = (6, 6)
+CHECK_LIMIT = 0.01
+CHECKED = ("delay_rise", "delay_fall", "transition_rise", "transition_fall")
+TABLES = {"delay_rise": "cell_rise", "delay_fall": "cell_fall",
+          "transition_rise": "rise_transition", "transition_fall": "fall_transition"}
+
+
+def agree(coarse, fine, limit=CHECK_LIMIT):
+    """List every checked figure whose coarse value is more than limit off the fine one."""
+    faults = []
+    for name in CHECKED:
+        if abs(coarse[name] - fine[name]) > limit * abs(fine[name]):
+            faults.append("%s is %.4g ns at the table's step and %.4g ns at the %g ps step"
+                          % (name, coarse[name] * 1e9, fine[name] * 1e9, decks.FINE_STEP_NS * 1000))
+    return faults
+
+
+def capacitance_summary(rises, falls):
+    """Return the pin capacitances: mean of both edges, each edge's mean, and each edge's range."""
+    if not rises or not falls:
+        raise CharacterizeError("no input charge was measured")
+    if min(rises + falls) <= 0:
+        raise CharacterizeError("an input charge has the wrong sign (%g pF)" % min(rises + falls))
+    rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
+    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall,
+            "rise_capacitance_range": [min(rises), max(rises)],
+            "fall_capacitance_range": [min(falls), max(falls)]}
+
+
+def _point(values, arc, corner, slew, load, half, leakage_of):
+    """Turn one run's raw results into table entries, in ns, pF and pJ."""
+    vdd = corner.vdd
+    rising_first = arc.sense == "positive_unate"
+    high = dict(arc.side, **{arc.related: 1})
+    low = dict(arc.side, **{arc.related: 0})
+    energy = {}
+    for name, state in (("first", high), ("second", low)):
+        joules = -vdd * values["charge_supply_" + name] - leakage_of(state) * half * 1e-9
+        output_rises = (name == "first") == rising_first
+        if output_rises:
+            joules -= load * 1e-12 * vdd * vdd
+        energy["rise_power" if output_rises else "fall_power"] = joules * 1e12
+    entry = {TABLES[name]: values[name] * 1e9 for name in CHECKED}
+    entry.update(energy)
+    entry["rise_capacitance"] = -values["charge_input_first"] / vdd * 1e12
+    entry["fall_capacitance"] = values["charge_input_second"] / vdd * 1e12
+    return entry
+
+
+def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, count=None, log=print):
+    """Simulate every table point, the leakage states and the step check, and write result.json."""
+    models = kit.models(kit_name)
+    init = kit.spiceinit(kit_name)
+    folder = Path(out) / corner.name / cell.name
+    runs = folder / "runs"
+    shutil.rmtree(runs, ignore_errors=True)
+    result_path = folder / "result.json"
+    result_path.unlink(missing_ok=True)
+    started = time.perf_counter()
+    seconds = 0.0
+    count_runs = 0
+
+    # leakage in every input state
+    states = decks.states(cell)
+    jobs = [spice.Job(runs / ("leakage_%d" % index), decks.leakage(cell, corner, models, state),
+                      decks.LEAKAGE_NAMES) for index, (state, _) in enumerate(states)]
+    outcomes = spice.run_all(jobs, init, count, kit_name)
+    count_runs += len(jobs)
+    seconds += sum(spent for _, spent in outcomes)
+    leakage = []
+    for (state, when), (values, _) in zip(states, outcomes):
+        leakage.append({"when": when, "state": state, "power_pw": values["leakage_power"] * 1e12})
+
+    def leakage_of(state):
+        for item in leakage:
+            if all(item["state"][pin] == level for pin, level in state.items()):
+                return item["power_pw"] * 1e-12
+        raise CharacterizeError("no leakage run matches state %s" % state)
+
+    # table points, with the settle window widened where the output had not settled
+    points = {}
+    for arc in cell.arcs:
+        for i, slew in enumerate(template.slews):
+            for j, load in enumerate(template.loads):
+                ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
+                points[(arc.key(), i, j)] = {"arc": arc, "slew": slew, "load": load, "ramp": ramp,
+                                             "half": ramp + decks.window(load)}
+    pending = list(points)
+    raw = {}
+    for attempt in range(1, SETTLE_TRIES + 1):
+        jobs = []
+        for key in pending:
+            point = points[key]
+            deck = decks.grid(cell, point["arc"], corner, template, models, point["slew"], point["load"],
+                              point["half"], decks.step(point["ramp"], point["load"]))
+            jobs.append(spice.Job(runs / key[0] / ("slew%d_load%d_try%d" % (key[1], key[2], attempt)),
+                                  deck, decks.GRID_NAMES, decks.measured_until(point["half"])))
+        log("characterize: %s at %s, %d table runs (try %d) on %d workers"
+            % (cell.name, corner.name, len(jobs), attempt, count or spice.workers()))
+        outcomes = spice.run_all(jobs, init, count, kit_name)
+        count_runs += len(jobs)
+        seconds += sum(spent for _, spent in outcomes)
+        unsettled = []
+        for key, (values, _) in zip(pending, outcomes):
+            if decks.settled(values, points[key]["arc"], corner.vdd):
+                raw[key] = values
+            else:
+                points[key]["half"] *= 2
+                unsettled.append(key)
+        pending = unsettled
+        if not pending:
+            break
+    if pending:
+        arc_key, i, j = pending[0]
+        raise CharacterizeError("%s at %s: the output had not settled after %d tries at slew %g ns, load %g pF"
+                                % (cell.name, corner.name, SETTLE_TRIES, template.slews[i], template.loads[j]))
+
+    # step check: one point of every arc again at the fine step
+    jobs = []
+    for arc in cell.arcs:
+        key = (arc.key(),) + CHECK_POINT
+        point = points[key]
+        deck = decks.grid(cell, arc, corner, template, models, point["slew"], point["load"], point["half"],
+                          decks.FINE_STEP_NS)
+        jobs.append(spice.Job(runs / key[0] / "step_check", deck, decks.GRID_NAMES,
+                              decks.measured_until(point["half"])))
+    outcomes = spice.run_all(jobs, init, count, kit_name)
+    count_runs += len(jobs)
+    seconds += sum(spent for _, spent in outcomes)
+    checks = []
+    for arc, (fine, _) in zip(cell.arcs, outcomes):
+        key = (arc.key(),) + CHECK_POINT
+        faults = agree(raw[key], fine)
+        if faults:
+            raise CharacterizeError("%s at %s, arc %s: the step check failed: %s"
+                                    % (cell.name, corner.name, arc.key(), "; ".join(faults)))
+        checks.append({"arc": arc.key(), "slew": points[key]["slew"], "load": points[key]["load"],
+                       "table": {name: raw[key][name] * 1e9 for name in CHECKED},
+                       "fine": {name: fine[name] * 1e9 for name in CHECKED}})
+
+    # pulse limits of the Verilog model, for the library's own cells
+    pulses = []
+    if cell.name in library_cells.CELLS:
+        for arc in cell.arcs:
+            values = raw[(arc.key(), 0, pulse.LOAD_ENTRY)]
+            widest = 2 * max(values["delay_rise"], values["delay_fall"]) * 1e9 + template.ramp(template.slews[0], "rise")
+            found, runs_used, spent = pulse.limits(cell, arc, corner, template, models, init,
+                                                   runs / arc.key() / "pulse", kit_name, count, widest)
+            count_runs += runs_used
+            seconds += spent
+            found["arc"] = arc.key()
+            pulses.append(found)
+
+    # tables and pin capacitance
+    arcs = []
+    rises, falls = {}, {}
+    for arc in cell.arcs:
+        tables = {}
+        for (key, i, j), values in sorted(raw.items()):
+            if key != arc.key():
+                continue
+            point = points[(key, i, j)]
+            entry = _point(values, arc, corner, point["slew"], point["load"], point["half"], leakage_of)
+            for name, value in entry.items():
+                if name.endswith("capacitance"):
+                    (rises if name.startswith("rise") else falls).setdefault(arc.related, []).append(value)
+                    continue
+                tables.setdefault(name, [[None] * len(template.loads) for _ in template.slews])[i][j] = value
+        arcs.append({"related": arc.related, "sense": arc.sense, "when": arc.when, "side": arc.side,
+                     "tables": tables})
+    pins = {pin: capacitance_summary(rises.get(pin, []), falls.get(pin, [])) for pin in rises}
+
+    result = {
+        "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+        "temp": corner.temp, "netlist": str(cell.netlist), "ports": cell.ports, "inputs": cell.inputs,
+        "output": cell.output, "function": cell.function, "footprint": cell.footprint, "area": cell.area,
+        "template": template.name, "power_template": template.power_template,
+        "thresholds": template.thresholds, "slews": list(template.slews), "loads": list(template.loads),
+        "arcs": arcs, "pins": pins, "leakage": leakage, "step_checks": checks, "pulses": pulses,
+        "runs": count_runs, "core_seconds": round(seconds, 2),
+    }
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path.write_text(json.dumps(result, indent=1) + "\n")
+    log("characterize: %s at %s, %d runs, %.1f core-seconds in %.1f s, wrote %s"
+        % (cell.name, corner.name, count_runs, seconds, time.perf_counter() - started, result_path))
+    return result

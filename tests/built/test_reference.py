@@ -1,0 +1,68 @@
+"""Kit cells characterised here against the kit's own typical Liberty."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from etlay import liberty
+from etlay.characterize import kit
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dlygate4sd1_1")
+
+# Delays and slews agree within 5%, so a doubled figure or a swapped edge fails: at the
+# chosen entries the kit's rise and fall differ by 13 to 34%.
+TOLERANCE = 0.05
+DELAY_ENTRY = (0, 6)
+SLEW_ENTRY = (3, 3)
+
+# The extracted netlist carries the wiring on A (0.59 fF in sg13g2_dlygate4sd1_1), and the
+# charge is taken over the whole edge, so the figure lies above the kit's. The band still
+# fails a doubled or halved capacitance.
+CAPACITANCE_BAND = (0.8, 1.6)
+
+
+@pytest.fixture(scope="module")
+def kit_library():
+    return liberty.read(kit.kit_liberty(kit.corners(ROOT / "signoff" / "etlay.limits.toml")["tt"]))
+
+
+def result(cell):
+    path = ROOT / "build" / "char" / "tt" / cell / "result.json"
+    assert path.is_file(), "%s is not characterised (make characterize)" % path
+    return json.loads(path.read_text())
+
+
+def near(ours, kits, own, other):
+    print("reference: ours %.4f, kit %.4f (other edge %.4f)" % (ours, kits[own], kits[other]))
+    assert abs(ours / kits[own] - 1) <= TOLERANCE
+    assert abs(ours - kits[own]) < abs(ours - kits[other])
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+@pytest.mark.parametrize("pair,entry", [(("cell_rise", "cell_fall"), DELAY_ENTRY),
+                                        (("rise_transition", "fall_transition"), SLEW_ENTRY)])
+def test_table_entry_matches_kit(kit_library, cell, pair, entry):
+    timing = kit_library.one("cell", cell).one("pin", "X").one("timing")
+    i, j = entry
+    kits = {name: timing.one(name).table()[i][j] for name in pair}
+    tables = result(cell)["arcs"][0]["tables"]
+    for own, other in (pair, pair[::-1]):
+        near(tables[own][i][j], kits, own, other)
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+@pytest.mark.parametrize("edge", ["rise_capacitance", "fall_capacitance"])
+def test_input_capacitance_matches_kit(kit_library, cell, edge):
+    kits = kit_library.one("cell", cell).one("pin", "A").number(edge)
+    ours = result(cell)["pins"]["A"][edge]
+    print("reference: %s %s ours %.5f pF, kit %.5f pF" % (cell, edge, ours, kits))
+    low, high = CAPACITANCE_BAND
+    assert low <= ours / kits <= high
+
+
+def test_kit_cell_ports_are_in_kit_order():
+    words = (ROOT / "build" / "extracted" / "sg13g2_buf_1.spice").read_text().split(".subckt", 1)[1].split()
+    assert words[1:5] == ["X", "A", "VDD", "VSS"]
+    assert result("sg13g2_buf_1")["ports"] == ["X", "A", "VDD", "VSS"]

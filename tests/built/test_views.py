@@ -1,0 +1,65 @@
+"""Built Verilog models against the typical Liberty and the cell."""
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from etlay import liberty, verilog
+
+ROOT = Path(__file__).resolve().parents[2]
+CELL = "etl_dly2_1"
+
+TESTBENCH = """\
+`timescale 1ns/1ps
+module testbench;
+  reg A = 0; wire X; integer edges = 0;
+  {cell} dut (.A(A), .X(X));
+  always @(X) if ($realtime > 1) edges = edges + 1;
+  initial begin
+    #2 A = 1; #{width} A = 0;
+    #3 $display("edges=%0d", edges);
+    $finish;
+  end
+endmodule
+"""
+
+
+def committed_specify():
+    text = (ROOT / "cells" / CELL / (CELL + ".v")).read_text()
+    return re.findall(r"\(A => X\) = \(([^,]+), ([^)]+)\);", text)
+
+
+def test_specify_is_the_typical_entry():
+    table = liberty.read(ROOT / "lib" / "etlay_typ_1p20V_25C.lib").one("cell", CELL).one("pin", "X").one("timing")
+    i, j = verilog.SPECIFY_ENTRY
+    rise, fall = table.one("cell_rise").table()[i][j], table.one("cell_fall").table()[i][j]
+    assert committed_specify() == [(verilog.number(rise), verilog.number(fall))]
+    assert rise != fall
+
+
+def simulate(width, tmp_path):
+    (tmp_path / "testbench.v").write_text(TESTBENCH.format(cell=CELL, width=width))
+    model = ROOT / "cells" / CELL / (CELL + ".v")
+    subprocess.run(["iverilog", "-gspecify", "-o", "run.vvp", str(model), "testbench.v"],
+                   cwd=tmp_path, check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", "run.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    print("views: pulse of %s ns gives %s" % (width, run.stdout.strip()))
+    return [word for word in run.stdout.split() if word.startswith("edges=")]
+
+
+def test_wide_pulse_passes(tmp_path):
+    assert simulate(1.0, tmp_path) == ["edges=2"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: Icarus Verilog 13 ignores PATHPULSE$ and rejects every "
+                                       "pulse narrower than the path delay")
+def test_pulse_the_cell_passes_reaches_x(tmp_path):
+    # Take a pulse past the reject limit, which the cell passes, but shorter than the delay.
+    pulses = json.loads((ROOT / "build" / "char" / "tt" / CELL / "result.json").read_text())["pulses"][0]
+    shortest_delay = min(float(value) for value in committed_specify()[0])
+    width = round((pulses["reject_ns"] + shortest_delay) / 2, 3)
+    assert pulses["reject_ns"] < width < shortest_delay
+    assert simulate(width, tmp_path) == ["edges=2"]

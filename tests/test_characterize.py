@@ -1,0 +1,341 @@
+"""Characteriser tests: output parsing, decks, checks and bookkeeping."""
+
+import json
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from etlay import liberty
+from etlay.characterize import budget, cells, decks, kit, pulse, run, spice
+from etlay.characterize.kit import CharacterizeError
+from etlay.characterize.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = kit.Corner("tt", "tt", 1.2, 25)
+THRESHOLDS = {name: 50.0 for name in kit.THRESHOLDS}
+THRESHOLDS.update({"slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+                   "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+                   "slew_derate_from_library": 1.0})
+TEMPLATE = kit.Template("TIMING_DELAY_7x7ds1", (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074),
+                        (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3), THRESHOLDS, "POWER_7x7ds1")
+
+
+def cell(ports, name="etl_case_cell", sense="positive_unate"):
+    return cells.Cell(name, Path("build/extracted/%s.spice" % name), ports, ["A"], "X", "A", "DLY2", 7.2576,
+                      [cells.Arc("A", sense)])
+
+
+# ngspice output
+
+def test_measures_read_values():
+    text = "delay_rise          =  1.5e-10 targ= 2e-10 trig= 5e-11\ncharge_supply_second=  -3e-15 from= 0 to= 1e-9\n"
+    assert spice.measures(text, ("delay_rise", "charge_supply_second")) == {
+        "delay_rise": 1.5e-10, "charge_supply_second": -3e-15}
+
+
+def test_missing_measure_fails():
+    with pytest.raises(SimulationError, match="delay_fall is missing"):
+        spice.measures("delay_rise = 1e-10\n", ("delay_rise", "delay_fall"), "case.log")
+
+
+def test_failed_measure_fails():
+    with pytest.raises(SimulationError, match="delay_rise is 'failed', not a number"):
+        spice.measures("delay_rise = failed\n", ("delay_rise",))
+
+
+def test_empty_output_fails():
+    with pytest.raises(SimulationError, match="leakage_power is missing"):
+        spice.measures("", decks.LEAKAGE_NAMES)
+
+
+def fake_ngspice(folder, script):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+@pytest.fixture
+def fake_path(tmp_path, monkeypatch):
+    def install(script):
+        tools = fake_ngspice(tmp_path, script)
+        monkeypatch.setenv("PATH", str(tools) + os.pathsep + os.environ["PATH"])
+    return install
+
+
+def test_ngspice_error_exit_fails(fake_path, tmp_path):
+    fake_path("echo 'leakage_power = 1e-10'\nexit 1\n")
+    with pytest.raises(SimulationError, match="ngspice exited with 1"):
+        spice.run(spice.Job(tmp_path / "run", "* case\n.end\n", ("leakage_power",)), "")
+
+
+def test_ngspice_garbled_output_fails(fake_path, tmp_path):
+    fake_path("echo 'leakage_power = 1.2.3e'\n")
+    with pytest.raises(SimulationError, match="not a number"):
+        spice.run(spice.Job(tmp_path / "run", "* case\n.end\n", ("leakage_power",)), "")
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        spice.run(spice.Job(tmp_path / "run", "* case\n.end\n", ("leakage_power",)), "")
+
+
+def test_run_writes_one_thread_start_file(fake_path, tmp_path):
+    fake_path("echo 'leakage_power = 1e-10'\n")
+    values, _ = spice.run(spice.Job(tmp_path / "run", "* case\n.end\n", ("leakage_power",)),
+                          kit.spiceinit())
+    assert values == {"leakage_power": 1e-10}
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+
+
+def test_late_stop_after_the_measured_window_is_accepted():
+    assert spice.late_stop("Timestep too small; time = 4.2e-09, timestep = 1e-24", 4.19)
+
+
+def test_stop_inside_the_measured_window_fails():
+    assert not spice.late_stop("Timestep too small; time = 4.2e-09, timestep = 1e-24", 4.21)
+    assert not spice.late_stop("Timestep too small; time = 4.2e-09, timestep = 1e-24", None)
+    assert not spice.late_stop("no such line", 1.0)
+
+
+def test_worker_count_from_environment(monkeypatch):
+    monkeypatch.setenv("ETLAY_JOBS", "3")
+    assert spice.workers() == 3
+    monkeypatch.setenv("ETLAY_JOBS", "many")
+    with pytest.raises(CharacterizeError, match="not a positive whole number"):
+        spice.workers()
+
+
+# kit and corners
+
+def test_kit_that_is_not_installed_fails():
+    with pytest.raises(CharacterizeError, match="nokit is not installed"):
+        kit.kit_dir("nokit")
+
+
+def test_corner_labels():
+    corners = kit.corners(ROOT / "signoff" / "etlay.limits.toml")
+    assert corners["tt"].label() == "typ_1p20V_25C"
+    assert corners["ss"].label() == "slow_1p08V_125C"
+    assert kit.Corner("ff", "ff", 1.32, -40).label() == "fast_1p32V_m40C"
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="does not exist"):
+        kit.corners(tmp_path / "absent.toml")
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(CharacterizeError, match="cannot be parsed"):
+        kit.corners(path)
+
+
+def test_corner_without_vdd_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(CharacterizeError, match="lacks name, process, vdd or temp"):
+        kit.corners(path)
+
+
+def test_template_from_kit():
+    library = liberty.read(kit.kit_liberty(CORNER))
+    template = kit.template(library)
+    assert template.slews == TEMPLATE.slews and template.loads == TEMPLATE.loads
+    assert template.thresholds == THRESHOLDS
+
+
+def test_template_without_threshold_fails():
+    text = ('library (x) { lu_table_template (TIMING_DELAY_7x7ds1) { variable_1 : input_net_transition;'
+            ' variable_2 : total_output_net_capacitance; index_1 ("1"); index_2 ("1"); } }')
+    with pytest.raises(CharacterizeError, match="input_threshold_pct_rise"):
+        kit.template(liberty.parse(text))
+
+
+def test_ramp_spans_the_whole_swing():
+    # 20 to 80% is 0.6 of the swing
+    assert TEMPLATE.ramp(0.6, "rise") == pytest.approx(1.0)
+
+
+# decks
+
+@pytest.mark.parametrize("ports", [["A", "X", "VDD", "VSS"], ["X", "A", "VDD", "VSS"]])
+def test_device_is_connected_by_port_name(ports):
+    text = decks.grid(cell(ports), cell(ports).arcs[0], CORNER, TEMPLATE, "models.lib", 0.0966, 0.0234, 2.0, 0.005)
+    lines = text.splitlines()
+    assert "Xdut %s etl_case_cell" % " ".join(ports) in lines
+    assert any(line.startswith("Vin A 0 pwl(") for line in lines)
+    assert "Cload X 0 0.0234p" in lines
+
+
+def test_deck_measures_rise_then_fall_of_a_positive_arc():
+    text = decks.grid(cell(["A", "X", "VDD", "VSS"]), cells.Arc("A", "positive_unate"), CORNER, TEMPLATE,
+                      "models.lib", 0.0966, 0.0234, 2.0, 0.005)
+    assert "meas tran delay_rise trig v(A) val=0.6 rise=1 targ v(X) val=0.6 rise=1" in text
+    assert "meas tran transition_fall trig v(X) val=0.96 fall=1 targ v(X) val=0.24 fall=1" in text
+
+
+def test_deck_measures_a_negative_arc_the_other_way():
+    text = decks.grid(cell(["A", "X", "VDD", "VSS"]), cells.Arc("A", "negative_unate"), CORNER, TEMPLATE,
+                      "models.lib", 0.0966, 0.0234, 2.0, 0.005)
+    assert "meas tran delay_fall trig v(A) val=0.6 rise=1 targ v(X) val=0.6 fall=1" in text
+
+
+def test_step_follows_ramp_and_load():
+    assert decks.step(0.05, 0.3) == pytest.approx(0.005)
+    assert decks.step(4.0, 0.001) == pytest.approx(0.0021)
+    assert decks.step(0.001, 0.3) == pytest.approx(0.001)
+
+
+def test_settle_needs_both_rails():
+    arc = cells.Arc("A", "positive_unate")
+    assert decks.settled({"settled_first": 1.19, "settled_second": 0.01}, arc, 1.2)
+    assert not decks.settled({"settled_first": 1.17, "settled_second": 0.01}, arc, 1.2)
+    assert not decks.settled({"settled_first": 1.19, "settled_second": 0.03}, arc, 1.2)
+    negative = cells.Arc("A", "negative_unate")
+    assert decks.settled({"settled_first": 0.01, "settled_second": 1.19}, negative, 1.2)
+
+
+def test_leakage_deck_counts_every_high_source():
+    text = decks.leakage(cell(["A", "X", "VDD", "VSS"]), CORNER, "models.lib", {"A": 1})
+    assert "let leakage_power = -(vdd#branch * 1.2 + vlevel_a#branch * 1.2)" in text
+
+
+def test_states_cover_every_input():
+    two = cells.Cell("c", Path("c.spice"), ["A", "T", "X", "VDD", "VSS"], ["A", "T"], "X", "A", "", 1.0, [])
+    assert [when for _, when in decks.states(two)] == ["!A&!T", "!A&T", "A&!T", "A&T"]
+
+
+# checks and figures
+
+FINE = {"delay_rise": 1.000e-10, "delay_fall": 2.000e-10, "transition_rise": 3.000e-10, "transition_fall": 4.000e-10}
+
+
+def test_step_check_within_one_percent_passes():
+    coarse = dict(FINE, delay_rise=1.0099e-10)
+    assert run.agree(coarse, FINE) == []
+
+
+@pytest.mark.parametrize("value", [1.0101e-10, 0.9899e-10])
+def test_step_check_just_past_one_percent_fails(value):
+    faults = run.agree(dict(FINE, delay_rise=value), FINE)
+    assert len(faults) == 1 and "delay_rise" in faults[0] and "0.1 ns at the 5 ps step" in faults[0]
+
+
+def test_capacitance_range_in_both_orders():
+    first = run.capacitance_summary([1.0, 3.0], [2.0, 4.0])
+    second = run.capacitance_summary([3.0, 1.0], [4.0, 2.0])
+    for summary in (first, second):
+        assert summary["rise_capacitance_range"] == [1.0, 3.0]
+        assert summary["fall_capacitance_range"] == [2.0, 4.0]
+        assert summary["capacitance"] == pytest.approx(2.5)
+
+
+def test_capacitance_of_wrong_sign_fails():
+    with pytest.raises(CharacterizeError, match="wrong sign"):
+        run.capacitance_summary([1.0, -0.1], [1.0])
+
+
+def test_capacitance_without_charge_fails():
+    with pytest.raises(CharacterizeError, match="no input charge"):
+        run.capacitance_summary([], [1.0])
+
+
+def raw(charge_first, charge_second):
+    values = dict(FINE)
+    values.update({"charge_supply_first": charge_first, "charge_supply_second": charge_second,
+                   "charge_input_first": -2.4e-15, "charge_input_second": 2.4e-15})
+    return values
+
+
+def test_energy_takes_the_load_off_the_rising_output_edge():
+    # The supply gives 120 fC (144 fJ) on the rise, of which 0.01 pF at 1.2 V takes 14.4 fJ.
+    entry = run._point(raw(-120e-15, -5e-15), cells.Arc("A", "positive_unate"), CORNER, 0.1, 0.01, 2.0,
+                       lambda state: 0.0)
+    assert entry["rise_power"] == pytest.approx(0.1296, abs=1e-9)
+    assert entry["fall_power"] == pytest.approx(0.006, abs=1e-9)
+    assert entry["rise_capacitance"] == pytest.approx(0.002)
+    assert entry["fall_capacitance"] == pytest.approx(0.002)
+
+
+def test_energy_of_a_negative_arc_charges_the_load_on_the_second_edge():
+    entry = run._point(raw(-5e-15, -120e-15), cells.Arc("A", "negative_unate"), CORNER, 0.1, 0.01, 2.0,
+                       lambda state: 0.0)
+    assert entry["rise_power"] == pytest.approx(0.1296, abs=1e-9)
+    assert entry["fall_power"] == pytest.approx(0.006, abs=1e-9)
+
+
+def test_energy_takes_off_leakage_over_the_window():
+    # 1 uW over 2 ns is 2 fJ
+    entry = run._point(raw(-5e-15, -5e-15), cells.Arc("A", "negative_unate"), CORNER, 0.1, 0.001, 2.0,
+                       lambda state: 1e-6)
+    assert entry["fall_power"] == pytest.approx(0.004, abs=1e-9)
+
+
+# pulse limits
+
+def test_pulse_bracket_narrows_to_the_first_pass():
+    assert pulse.narrow((0.0, 1.0), [0.2, 0.4, 0.6, 0.8], [False, False, True, True]) == (0.4, 0.6)
+    assert pulse.narrow((0.0, 1.0), [0.8, 0.6, 0.4, 0.2], [True, True, False, False]) == (0.4, 0.6)
+
+
+def test_pulse_that_fails_after_a_narrower_pass_fails():
+    with pytest.raises(CharacterizeError, match="fails after a narrower one passed"):
+        pulse.narrow((0.0, 1.0), [0.2, 0.4, 0.6], [True, False, True])
+
+
+def test_pulse_criteria_need_both_polarities():
+    whole = {"first_max": 1.15, "first_min": 0.0, "second_max": 1.2, "second_min": 0.05}
+    assert pulse.reached(whole, "positive_unate", 1.2) == {"reject": True, "error": True}
+    runt_low = dict(whole, second_min=0.5)
+    assert pulse.reached(runt_low, "positive_unate", 1.2) == {"reject": True, "error": False}
+    runt_high = dict(whole, first_max=0.7)
+    assert pulse.reached(runt_high, "positive_unate", 1.2) == {"reject": True, "error": False}
+    lost = dict(whole, first_max=0.5)
+    assert pulse.reached(lost, "positive_unate", 1.2)["reject"] is False
+
+
+# cell descriptions
+
+def test_unknown_cell_fails():
+    with pytest.raises(CharacterizeError, match="neither an Etlay cell nor a kit cell"):
+        cells.describe("nokit_buf_1")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="does not exist"):
+        cells.ports(tmp_path / "absent.spice", "etl_dly2_1")
+
+
+def test_arc_without_side_level_fails():
+    two = cells.Cell("c", Path("c.spice"), ["A", "T", "X", "VDD", "VSS"], ["A", "T"], "X", "A", "", 1.0,
+                     [cells.Arc("A", "positive_unate")])
+    with pytest.raises(CharacterizeError, match="without a level"):
+        cells._check(two)
+
+
+# budget
+
+def test_budget_sums_results(tmp_path, capsys):
+    for corner, seconds in (("tt", 2.5), ("ss", 1.5)):
+        folder = tmp_path / corner / "etl_case_cell"
+        folder.mkdir(parents=True)
+        (folder / "result.json").write_text(json.dumps({"corner": corner, "cell": "etl_case_cell",
+                                                        "runs": 10, "core_seconds": seconds}))
+    assert budget.main(["--results", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].split() == ["all", "20", "4.0"]
+
+
+def test_budget_without_results_fails(tmp_path):
+    assert budget.main(["--results", str(tmp_path)]) == 1
+
+
+def test_budget_with_garbled_result_fails(tmp_path):
+    folder = tmp_path / "tt" / "etl_case_cell"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text('{"corner": "tt"}')
+    assert budget.main(["--results", str(tmp_path)]) == 1
