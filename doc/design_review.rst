@@ -49,10 +49,12 @@ or run passes.
      - open
    * - O2
      - A bench that connects by position drives the kit cell's output (X A VDD VSS against A X VDD VSS).
-     - etlay/netlist.py reads the ports from the .subckt line by name
-     - tests/test_netlist.py on both port orders (run in ``make test``); the kit cells' delay against the
-       kit's Liberty is still to come with the characteriser
-     - open
+     - etlay/netlist.py reads the ports from the .subckt line by name, and the characteriser connects the
+       device by those names
+     - tests/test_netlist.py and tests/test_characterize.py (test_device_is_connected_by_port_name) on both
+       port orders, and tests/built/test_reference.py, which finds sg13g2_buf_1 (ports X A VDD VSS) within
+       5% of the kit's typical Liberty on both edges
+     - closed
    * - O3
      - S0 to S2, T and D have no arc, so their energy is missing.
      - pin-level internal power with ``when "A"`` and ``when "!A"``
@@ -70,8 +72,12 @@ or run passes.
      - open
    * - B1
      - Characterisation at a fixed 5 ps step costs about 7,300 core-seconds.
-     - one transient a grid point for both edges, step from the input slew, one 5 ps point per arc
-     - the stage times that ``make test`` prints (tests/stages.sh), and the 5 ps comparison
+     - one transient a grid point for both edges, step from the input slew and the load, one 5 ps point per
+       arc (etlay/characterize)
+     - ``make test`` prints the core-seconds of every result. etl_dly2_1 took 148 runs and about 40
+       core-seconds at both corners (see the budget section below), and the step check agreed within 0.03%.
+       The projection for the ten cells is over the plan's 2,600 core-seconds, so the finding stays open
+       and signoff/pending holds it as plan:budget:characterisation.
      - open
    * - B2
      - One run for each vector and prior state makes 3,072 fault runs.
@@ -92,8 +98,10 @@ or run passes.
      - One cell edit recharacterises the library.
      - per-cell results under build/char/CORNER/CELL; per-cell extraction, LEF and Verilog targets in the
        Makefile (each GDS still depends on every generator source)
-     - ``make`` after touching one cell characterising that cell alone
-     - open
+     - ``touch cells/etl_dly2_1/etl_dly2_1.cdl; make -n`` lists the extraction, characterisation, Liberty
+       and views of etl_dly2_1 alone, and no kit reference cell. An edit to any generator or characteriser
+       source still remakes every cell, which is the intended dependency.
+     - closed
 
 Review of the first build
 -------------------------
@@ -131,3 +139,80 @@ The generator stack and etl_dly2_1 were read once more against the plan, with th
      - The LEF and Verilog rules depend on every module that they import.
      - ``make -n -W etlay/netlist.py build/verilog/etl_dly2_1.v`` prints the rebuild
      - closed
+
+Characterisation budget
+-----------------------
+
+The figures below come from ``make characterize`` in the CI run of the commit that adds the characteriser
+(``make test`` prints them as the characterisation core-seconds). A core-second is the wall time of one
+one-thread ngspice run, summed over the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corners
+     - runs
+     - core-seconds
+   * - etl_dly2_1
+     - tt (with 44 pulse runs) and ss
+     - 148
+     - about 40
+   * - sg13g2_buf_1 and sg13g2_dlygate4sd1_1 (kit reference)
+     - tt and ss
+     - 208
+     - about 52
+
+The ten cells of the plan are projected from these by their arcs (one each, two for etl_dlyt2_1 and
+etl_dlyt4_1, four for etl_pdly2_1 and eight for etl_pdly3_1) and a run cost that grows with the device
+count (0.3 s for the small cells, about 1 s for etl_pdly2_1 and 2 s for etl_pdly3_1, after the plan's
+timing of a 48-device chain). That gives about 240 core-seconds for the six small cells, 210 for the two
+test-mode cells, 600 for etl_pdly2_1 and 2,300 for etl_pdly3_1, about 3,400 in all against the plan's
+2,600. The pulse runs of the Verilog limits are a third of it. The projection is not a measurement, and
+the figure is measured when etl_pdly2_1 is drawn.
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second reading of the plan raised five cases. Each was checked by reading, and the third also by
+simulation of etl_dly2_1. For the parts not built yet, the rule that answers the case stands in a
+``plan:case`` row of signoff/pending until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - Cells sharing pin D in test mode pull it off its level, because every good cell sinks DC current
+       through its test nMOS, and a stuck-open fault is then missed.
+     - State D's DC current and the most cells on one named kit driver, and run the testmode and faults
+       benches through that driver with that many good cells on D.
+     - the testmode and faults benches, when etl_dlyt2_1 is drawn (plan:case:dlyt_d_load)
+     - open
+   * - An open test nMOS is never caught by a rise in supply current, so stuck_open_pct cannot reach 90%
+       and no release can be cut.
+     - Count a single-vector fall of supply current of at least 1 uA at both fault resistances, and size
+       the test nMOS so that its fighting current exceeds that at ss.
+     - the faults bench (plan:case:stuck_open_current_fall)
+     - open
+   * - The Verilog model rejects every pulse shorter than its path delay, while etl_dly2_1 passes a pulse
+       of 0.133 ns past 50% and one of 0.204 ns whole (typical corner, 0.0186 ns slew, 0.0234 pF).
+     - The characteriser measures both pulse limits, and the model carries them as ``PATHPULSE$``.
+       Icarus Verilog 13 ignores them, which is a listed miss.
+     - tests/built/test_views.py (the expected failure test_pulse_the_cell_passes_reaches_x), and the
+       pulse limits in build/char/tt/etl_dly2_1/result.json
+     - fixed in the model, open in Icarus (plan:miss:icarus_pathpulse)
+   * - A toggle rate measured on one cell hides the pulse shrinking along a chain of cells with unequal
+       rise and fall delays.
+     - Measure toggle_mhz at the end of a chain of eight identical cells, for Etlay and kit cells alike.
+     - the toggle bench (plan:case:toggle_chain)
+     - open
+   * - Changing the select code of a programmable cell while an edge is in its chain gives X an extra
+       pulse that no view shows.
+     - Let the selects change only after A has been stable for the longest tap delay and settle before A's
+       next edge, with Verilog timing checks and Liberty non-sequential setup and hold.
+     - arcs and the timed check on etl_pdly2_1 (plan:case:select_change)
+     - open

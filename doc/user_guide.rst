@@ -58,8 +58,49 @@ delay.
      - 1.12/0.13
 
 The cell is 4 sites wide (1.92 um), 7.2576 um² against 14.5152 um² for sg13g2_dlygate4sd1_1. The area is
-the figure etl_dly2_1.area_um2 of ``signoff run signoff/etlay.toml``. Its delay, slew, capacitance and
-power will be given by the Liberty files, which are not characterised yet.
+the figure etl_dly2_1.area_um2 of ``signoff run signoff/etlay.toml``.
+
+The table below gives the cell beside sg13g2_dlygate4sd1_1, both characterised by ``make characterize``
+from their extracted netlists in the same run, at an input slew of 0.0966 ns and a load of 0.0234 pF
+(the entry that the Verilog model uses). The figures of etl_dly2_1 are those of lib/.
+
+.. list-table:: Typical figures (tt, 1.20 V, 25 °C, and ss, 1.08 V, 125 °C)
+   :header-rows: 1
+
+   * - figure
+     - etl_dly2_1 tt
+     - sg13g2_dlygate4sd1_1 tt
+     - etl_dly2_1 ss
+     - sg13g2_dlygate4sd1_1 ss
+   * - delay, X rise / fall (ns)
+     - 0.200 / 0.204
+     - 0.211 / 0.223
+     - 0.301 / 0.304
+     - 0.320 / 0.339
+   * - slew, X rise / fall (ns)
+     - 0.108 / 0.090
+     - 0.104 / 0.079
+     - 0.169 / 0.147
+     - 0.162 / 0.130
+   * - input capacitance of A (fF)
+     - 2.78
+     - 2.18
+     - 2.69
+     - 2.12
+   * - mean leakage (pW)
+     - 76
+     - 169
+     - 365
+     - 903
+   * - rise plus fall internal energy (fJ)
+     - 10.3
+     - 25.5
+     - 8.5
+     - 20.7
+
+The kit's own Liberty gives sg13g2_dlygate4sd1_1 an input capacitance of 1.49 fF at tt. The difference is
+one of method: Etlay's figure is taken from the extracted netlist, whose wiring on A the kit's figure lacks,
+and over the whole input edge.
 
 The layout places, from left to right, the n1 contacts, the two stacked gates on A, one supply column
 shared by both stages, the output gate on n1 and the X contacts. The input contact sits on a poly bar that
@@ -89,3 +130,79 @@ Every rule value that the generator uses is kept in etlay/rules.py under the kit
 Gat_b, Cnt_c and so on), and a unit test reads each of them back from the kit's DRC deck. The row template
 (rails, taps, implants and well) is kept in etlay/template.py. Layer numbers are read from the kit's layer
 table, sg13g2.lyp, because sg13g2.map lists only the metal layers.
+
+Timing views
+------------
+
+Two Liberty files hold every characterised cell, one for each corner of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - process
+     - VDD
+     - temperature
+   * - lib/etlay_typ_1p20V_25C.lib
+     - tt
+     - 1.20 V
+     - 25 °C
+   * - lib/etlay_slow_1p08V_125C.lib
+     - ss
+     - 1.08 V
+     - 125 °C
+
+The files follow the kit's conventions, so that you can read them beside sg13g2_stdcell: units of ns, pF,
+pW and uA, delays at 50% and slews from 20% to 80% of VDD, and the kit's 7 by 7 template (input slew
+0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). These thresholds and indices are read from the kit's Liberty
+of the same corner when the cells are characterised. Each cell carries its area from the layout's
+prBoundary, leakage in every input state with their mean, the input capacitance of every input (charge
+over swing, with its range over the table) and internal energy for each output edge. The rise energy is
+that drawn from the supplies less leakage and the load's CV², and the fall energy is that drawn less
+leakage.
+
+Every delay cell has a ``cell_footprint`` that contains DLY (etl_dly2_1 has "DLY2"), because the OpenROAD
+hold repair only takes buffers whose footprint marks them as delay cells.
+
+The Verilog model in cells/CELL/CELL.v holds a specify path for each arc of the typical Liberty. Each
+delay is the table entry at an input slew of 0.0966 ns and a load of 0.0234 pF (index 2 of each axis),
+rise first. A ``PATHPULSE$`` specparam gives the narrowest input pulses that the extracted cell passes at
+the typical corner, measured with a 0.0186 ns input slew into the same load. A pulse narrower than the
+first limit never reaches X, one between the limits gives X an unknown value, and a wider one passes
+whole.
+
+Note that Icarus Verilog 13 ignores ``PATHPULSE$`` and rejects every pulse narrower than the path delay,
+so in Icarus a pulse of etl_dly2_1 between 0.133 and 0.200 ns is lost although the cell passes it. Run
+Icarus with ``-gspecify``, because without it the specify delays are ignored as well.
+
+Characterisation
+----------------
+
+``make characterize`` runs ngspice on build/extracted/CELL.spice, the netlist that ``signoff extract``
+writes, with the kit's models at each corner of signoff/etlay.limits.toml. The cell is connected by the
+port names of that netlist's ``.subckt`` line. Each run has its own folder under
+build/char/CORNER/CELL/runs, with the kit's .spiceinit, one thread and a fixed seed, and the runs go to a
+pool of one worker for each usable core (``ETLAY_JOBS`` sets another count).
+
+One transient for each table entry walks the input up and down once with a straight ramp. Its largest time
+step is a tenth of the input ramp, held under 2 ps plus 0.1 ps for each fF of load, so that the sharp
+output edge at a light load is followed too. An entry whose output has not come within 2% of the rail
+before the next edge is run again with twice the window, at most three times, and the run fails after
+that. The entry with the slowest ramp and the largest load, where the step is coarsest, is run again at a
+5 ps step, and the run fails when a delay or slew differs by more than 1%. The pulse limits are searched
+by a fixed count of three rounds of seven widths.
+
+ngspice was seen to stop with a time step too small exactly at the stop time of some runs. Every
+measurement is therefore made in the deck's control block, and such a stop is accepted only after the
+last measured window, where it changes no figure.
+
+Results go to build/char/CORNER/CELL/result.json, one for each cell and corner, and ``make lib`` assembles
+the corner files from them, so that an edit to one cell recharacterises that cell alone. ``make views``
+copies the built Liberty, LEF and Verilog over the committed ones, where signoff's rebuilt check compares
+them with each fresh build. ``make test`` prints the runs and core-seconds of every result, counted as the
+summed wall time of the one-thread runs.
+
+The kit's sg13g2_buf_1 and sg13g2_dlygate4sd1_1 are characterised by the same code from their own
+extracted netlists. ``make reference`` (tests/built) compares one delay entry and one slew entry of each,
+rise and fall, with the kit's typical Liberty within 5%, and their input capacitance within a factor of
+0.8 to 1.6.

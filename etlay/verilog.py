@@ -52,7 +52,11 @@ def paths(library, name):
 
 
 def pulse_limits(path, name):
-    """Return a PATHPULSE$ specparam line for each arc of a characterisation result."""
+    """Return a PATHPULSE$ specparam line for each input of a characterisation result.
+
+    Verilog takes one pair of limits for a path whatever its condition, so a cell with
+    several arcs from one input gets the least limits over them.
+    """
     path = Path(path)
     if not path.is_file():
         raise netlist.NetlistError("characterisation result %s does not exist" % path)
@@ -60,17 +64,21 @@ def pulse_limits(path, name):
         result = json.loads(path.read_text())
         if result["cell"] != name:
             raise netlist.NetlistError("result %s is of %s, not %s" % (path, result["cell"], name))
-        arcs = {arc["related"]: arc for arc in result["arcs"]}
-        lines = []
+        related = {arc.get("key", arc["related"]): arc["related"] for arc in result["arcs"]}
+        least = {}
         for item in result["pulses"]:
-            related = arcs[item["arc"]]["related"] if item["arc"] in arcs else item["arc"].split("_")[0]
-            lines.append("specparam PATHPULSE$%s$%s = (%s, %s);"
-                         % (related, result["output"], number(item["reject_ns"]), number(item["error_ns"])))
-    except (ValueError, KeyError, TypeError) as error:
+            pin = related.get(item["arc"], item["arc"].split("_")[0])
+            reject, error = float(item["reject_ns"]), float(item["error_ns"])
+            if pin in least:
+                reject, error = min(reject, least[pin][0]), min(error, least[pin][1])
+            least[pin] = (reject, error)
+        output = result["output"]
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise netlist.NetlistError("result %s cannot be read: %s" % (path, error))
-    if not lines:
+    if not least:
         raise netlist.NetlistError("result %s holds no pulse limits" % path)
-    return sorted(set(lines))
+    return ["specparam PATHPULSE$%s$%s = (%s, %s);" % (pin, output, number(reject), number(error))
+            for pin, (reject, error) in sorted(least.items())]
 
 
 def model(name, ports, directions, command, specify=()):

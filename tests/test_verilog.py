@@ -70,6 +70,13 @@ def test_pulse_limits_become_pathpulse(tmp_path):
     assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.1327, 0.2044);"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_limits_take_the_least_over_arcs(tmp_path, order):
+    pulses = [{"arc": "A_nS0", "reject_ns": 0.2, "error_ns": 0.25}, {"arc": "A_S0", "reject_ns": 0.15, "error_ns": 0.3}]
+    path = write_result(tmp_path / "result.json", pulses[::order])
+    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.15, 0.25);"]
+
+
 def test_result_without_pulses_fails(tmp_path):
     path = write_result(tmp_path / "result.json", [])
     with pytest.raises(NetlistError, match="holds no pulse limits"):

@@ -151,9 +151,9 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
                        "table": {name: raw[key][name] * 1e9 for name in CHECKED},
                        "fine": {name: fine[name] * 1e9 for name in CHECKED}})
 
-    # pulse limits of the Verilog model, for the library's own cells
+    # pulse limits of the Verilog model, which is timed at the typical corner
     pulses = []
-    if cell.name in library_cells.CELLS:
+    if cell.name in library_cells.CELLS and corner.process == "tt":
         for arc in cell.arcs:
             values = raw[(arc.key(), 0, pulse.LOAD_ENTRY)]
             widest = 2 * max(values["delay_rise"], values["delay_fall"]) * 1e9 + template.ramp(template.slews[0], "rise")

@@ -3,14 +3,14 @@
 Etlay is a library of delay, hold-fix and programmable delay cells for the IHP SG13G2 process. The cells
 abut and route with the kit's sg13g2_stdcell on its CoreSite rows (3.78 um high, 0.48 um sites), and every
 cell carries its own substrate and well taps. Each cell is generated from source by a KLayout PCell that
-wraps gdstk builders, and ships a CDL schematic, LEF, a Verilog model and, from the next release on, Liberty
-from the project's own ngspice runs and a one-page datasheet.
+wraps gdstk builders, and ships a CDL schematic, LEF, a Verilog model with specify paths, and Liberty from
+the project's own ngspice runs at tt and ss. One-page datasheets come with the benches.
 
 ## Cells
 
 | cell | pins | state |
 |---|---|---|
-| etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF and Verilog model |
+| etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths |
 | etl_hold_1, etl_pdly2_1, etl_dlyt2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
 
 X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1 and the layout rules
@@ -25,11 +25,11 @@ Python, with gdstk and pytest from PyPI.
 
 | command | what it does |
 |---|---|
-| `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`), build/lef/CELL.lef and build/verilog/CELL.v |
-| `make test` | runs the unit tests (pytest), the build, and `signoff run signoff/etlay.toml`, and prints the wall time of each stage and the pending list |
+| `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/*.lib, build/lef/CELL.lef and build/verilog/CELL.v |
+| `make test` | runs the unit tests (pytest), the build, the kit reference tests (tests/built), and `signoff run signoff/etlay.toml`, and prints the wall time of each stage, the characterisation core-seconds and the pending list |
 
-`make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, where signoff's
-rebuilt check compares them with each fresh build. While you work on one cell, `signoff run
+`make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, and the built Liberty
+into lib/, where signoff's rebuilt check compares them with each fresh build. While you work on one cell, `signoff run
 signoff/etlay.toml --only drawn,models` is the quicker loop.
 
 ## Sign-off
@@ -43,4 +43,6 @@ equal to the locked copy, which `signoff run` compares.
 
 Every package that the specification names is served here. gdstk and pytest come from PyPI into the venv,
 and python3-venv, make and iverilog come from Debian, which .ci/run installs where they are missing. The
-unit tests run the Verilog models in whichever Icarus Verilog comes first on PATH.
+unit tests run the Verilog models in whichever Icarus Verilog comes first on PATH. The characteriser needs
+ngspice on PATH and the kit's models and .spiceinit under PDK_ROOT. Its Liberty reader is the project's
+own (etlay/liberty.py), so no Liberty package is installed.
