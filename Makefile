@@ -22,8 +22,11 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH = $(CURDIR):$(SITE_PACKAGES)
 export PDK := ihp-sg13g2
 
-SOURCES := $(wildcard etlay/*.py etlay/cells/*.py) klayout/build_cells.py
-CHARACTERIZER := $(wildcard etlay/characterize/*.py) etlay/liberty.py etlay/netlist.py etlay/cells/__init__.py
+SOURCES := etlay/rules.py etlay/template.py etlay/primitives.py etlay/pcells.py $(wildcard etlay/cells/*.py) klayout/build_cells.py
+CHARACTERIZER := $(filter-out etlay/characterize/library.py etlay/characterize/budget.py,$(wildcard etlay/characterize/*.py)) \
+  etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py $(wildcard etlay/cells/*.py)
+KIT_MODELS := $(KIT)/libs.tech/ngspice/models/cornerMOSlv.lib $(KIT)/libs.tech/ngspice/.spiceinit \
+  $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -66,10 +69,10 @@ $(KIT_EXTRACTED): build/extracted/%.spice: $(CONFIG)
 characterize: $(RESULTS) $(KIT_RESULTS)
 
 define corner_rules
-$(CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: build/extracted/%.spice build/gds/%.gds $(CHARACTERIZER) $(LIMITS) $(VENV)/.done
+$(CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: build/extracted/%.spice build/gds/%.gds $(CHARACTERIZER) $(KIT_MODELS) $(LIMITS) $(VENV)/.done
 	$(PYTHON) -m etlay.characterize $$* --corner $(1)
 
-$(KIT_CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: build/extracted/%.spice $(CHARACTERIZER) $(LIMITS) $(VENV)/.done
+$(KIT_CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: build/extracted/%.spice $(CHARACTERIZER) $(KIT_MODELS) $(LIMITS) $(VENV)/.done
 	$(PYTHON) -m etlay.characterize $$* --corner $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))

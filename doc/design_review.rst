@@ -140,6 +140,51 @@ The generator stack and etl_dly2_1 were read once more against the plan, with th
      - ``make -n -W etlay/netlist.py build/verilog/etl_dly2_1.v`` prints the rebuild
      - closed
 
+Review of the characteriser
+---------------------------
+
+The characteriser, the Liberty and Verilog writers and the build were read once more against the plan by
+one reviewer, with these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - The expected failure that lists the Icarus miss passed when it could not run (no result file, no
+       iverilog), because a strict xfail accepts any exception.
+     - The width is checked in an ordinary test, and the expected failure accepts only an assertion on the
+       simulated edges.
+     - With build/char/tt/etl_dly2_1/result.json moved away, ``pytest tests/built`` fails
+       (test_pulse_the_cell_passes_reaches_x among them).
+     - closed
+   * - The kit reference sampled only entries that agree within 2%, while at the entry of the Verilog
+       delays sg13g2_buf_1 comes out 5% below the kit.
+     - Every entry of the four tables is held to a band of 10%, and the bias at fast slews is stated.
+     - tests/built/test_reference.py (test_whole_table_within_band), which prints the least and greatest
+       ratio of each table
+     - closed, cause of the bias open
+   * - The Verilog model held six-digit ngspice figures but is compared exactly, so a late digit moved on
+       another host fails the rebuilt check.
+     - Specify delays and pulse limits are rounded to the 1 ps timescale precision.
+     - tests/test_verilog.py (test_late_digit_leaves_the_model_unchanged) and tests/built/test_views.py
+       (test_specify_is_the_typical_entry_to_the_picosecond)
+     - closed
+   * - An edit to a view writer recharacterised every cell, and a kit model update left the results stale.
+     - The GDS depends on the generator modules alone, Liberty assembly and the budget print are not
+       characteriser prerequisites, and the results depend on the kit's models, .spiceinit and Liberty.
+     - ``make -n -W etlay/verilog.py all`` lists the Verilog rule alone, and ``make -n -W
+       etlay/characterize/library.py all`` the Liberty and Verilog rules
+     - closed
+   * - The budget print summed every result on disk, so a second ``make test`` printed core-seconds that
+       no run had spent.
+     - Each characterisation appends to build/char/ledger.tsv, which the test stages empty before the build.
+     - tests/test_characterize.py (the three budget tests), and the stage print of ``make test``
+     - closed
+
 Characterisation budget
 -----------------------
 

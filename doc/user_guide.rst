@@ -166,7 +166,7 @@ hold repair only takes buffers whose footprint marks them as delay cells.
 
 The Verilog model in cells/CELL/CELL.v holds a specify path for each arc of the typical Liberty. Each
 delay is the table entry at an input slew of 0.0966 ns and a load of 0.0234 pF (index 2 of each axis),
-rise first. A ``PATHPULSE$`` specparam gives the narrowest input pulses that the extracted cell passes at
+rise first, rounded to the model's timescale precision of 1 ps. A ``PATHPULSE$`` specparam gives the narrowest input pulses that the extracted cell passes at
 the typical corner, measured with a 0.0186 ns input slew into the same load. A pulse narrower than the
 first limit never reaches X, one between the limits gives X an unknown value, and a wider one passes
 whole.
@@ -199,10 +199,12 @@ last measured window, where it changes no figure.
 Results go to build/char/CORNER/CELL/result.json, one for each cell and corner, and ``make lib`` assembles
 the corner files from them, so that an edit to one cell recharacterises that cell alone. ``make views``
 copies the built Liberty, LEF and Verilog over the committed ones, where signoff's rebuilt check compares
-them with each fresh build. ``make test`` prints the runs and core-seconds of every result, counted as the
-summed wall time of the one-thread runs.
+them with each fresh build. ``make test`` prints the runs and core-seconds of the cells characterised in
+its build (build/char/ledger.tsv), counted as the summed wall time of the one-thread runs.
 
 The kit's sg13g2_buf_1 and sg13g2_dlygate4sd1_1 are characterised by the same code from their own
 extracted netlists. ``make reference`` (tests/built) compares one delay entry and one slew entry of each,
-rise and fall, with the kit's typical Liberty within 5%, and their input capacitance within a factor of
-0.8 to 1.6.
+rise and fall, with the kit's typical Liberty within 5%, every entry of the four tables within 10%, and
+their input capacitance within a factor of 0.8 to 1.6. At the fastest input slews and light loads the
+delays come out up to 8% below the kit's. The cause is not established, because the kit's Liberty does
+not state its driver waveform, while Etlay drives a straight ramp as signoff's arcs check does.

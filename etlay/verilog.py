@@ -14,11 +14,14 @@ DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 FUNCTION = {"X": "A"}
 
 # table entry of every specify delay: input slew 0.0966 ns, load 0.0234 pF
+# Figures are rounded to 1 ps, so that a rebuild whose simulation moves a late digit
+# writes the same model.
 SPECIFY_ENTRY = (1, 1)
 
 
 def number(value):
-    return "%.6g" % value
+    """Write a figure in ns at the timescale precision of 1 ps."""
+    return "%.3f" % round(value, 3)
 
 
 def condition(when):

@@ -17,6 +17,7 @@ stage() {
 
 stage venv $make venv || status=1
 [ $status -eq 0 ] && { stage unit $make unit || status=1; }
+rm -f build/char/ledger.tsv
 [ $status -eq 0 ] && { stage build $make all || status=1; }
 [ $status -eq 0 ] && { stage reference $make reference || status=1; }
 [ $status -eq 0 ] && { stage signoff signoff run signoff/etlay.toml || status=1; }

@@ -320,22 +320,17 @@ def test_arc_without_side_level_fails():
 
 # budget
 
-def test_budget_sums_results(tmp_path, capsys):
-    for corner, seconds in (("tt", 2.5), ("ss", 1.5)):
-        folder = tmp_path / corner / "etl_case_cell"
-        folder.mkdir(parents=True)
-        (folder / "result.json").write_text(json.dumps({"corner": corner, "cell": "etl_case_cell",
-                                                        "runs": 10, "core_seconds": seconds}))
+def test_budget_sums_the_ledger(tmp_path, capsys):
+    (tmp_path / "ledger.tsv").write_text("tt\tetl_case_cell\t10\t2.50\nss\tetl_case_cell\t10\t1.50\n")
     assert budget.main(["--results", str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines()[-1].split() == ["all", "20", "4.0"]
 
 
-def test_budget_without_results_fails(tmp_path):
-    assert budget.main(["--results", str(tmp_path)]) == 1
+def test_budget_without_ledger_says_nothing_ran(tmp_path, capsys):
+    assert budget.main(["--results", str(tmp_path)]) == 0
+    assert "no cell was characterised" in capsys.readouterr().out
 
 
-def test_budget_with_garbled_result_fails(tmp_path):
-    folder = tmp_path / "tt" / "etl_case_cell"
-    folder.mkdir(parents=True)
-    (folder / "result.json").write_text('{"corner": "tt"}')
+def test_budget_with_garbled_ledger_fails(tmp_path):
+    (tmp_path / "ledger.tsv").write_text("tt\tetl_case_cell\tmany\t2.5\n")
     assert budget.main(["--results", str(tmp_path)]) == 1

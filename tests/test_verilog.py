@@ -46,12 +46,16 @@ def test_cell_without_x_fails():
 def test_specify_delays_are_the_stated_entry():
     # entry (1, 1): rise 1.11 and fall 2.11 in the case tables
     lines = verilog.paths(liberty.read(LIBERTY), "etl_case_cell")
-    assert lines == ["(A => X) = (1.11, 2.11);"]
+    assert lines == ["(A => X) = (1.110, 2.110);"]
+
+
+def test_late_digit_leaves_the_model_unchanged():
+    assert verilog.number(0.199667) == verilog.number(0.199667 * 1.0001) == "0.200"
 
 
 def test_conditional_arcs_give_conditional_paths():
     lines = verilog.paths(liberty.read(LIBERTY), "etl_case_test_mode")
-    assert lines == ["if (!T) (A => X) = (1.5, 2.5);", "if (T) (A => X) = (3.5, 4.5);"]
+    assert lines == ["if (!T) (A => X) = (1.500, 2.500);", "if (T) (A => X) = (3.500, 4.500);"]
 
 
 def test_cell_missing_from_liberty_fails():
@@ -67,14 +71,14 @@ def write_result(path, pulses):
 
 def test_pulse_limits_become_pathpulse(tmp_path):
     path = write_result(tmp_path / "result.json", [{"arc": "A", "reject_ns": 0.1327, "error_ns": 0.2044}])
-    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.1327, 0.2044);"]
+    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.133, 0.204);"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pulse_limits_take_the_least_over_arcs(tmp_path, order):
     pulses = [{"arc": "A_nS0", "reject_ns": 0.2, "error_ns": 0.25}, {"arc": "A_S0", "reject_ns": 0.15, "error_ns": 0.3}]
     path = write_result(tmp_path / "result.json", pulses[::order])
-    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.15, 0.25);"]
+    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.150, 0.250);"]
 
 
 def test_result_without_pulses_fails(tmp_path):

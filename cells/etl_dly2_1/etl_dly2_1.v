@@ -9,8 +9,8 @@ module etl_dly2_1 (A, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.132759, 0.204391);
-    (A => X) = (0.199667, 0.203983);
+    specparam PATHPULSE$A$X = (0.133, 0.204);
+    (A => X) = (0.200, 0.204);
   endspecify
 endmodule
 `endcelldefine

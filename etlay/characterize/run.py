@@ -10,6 +10,8 @@ from etlay.characterize import decks, kit, pulse, spice
 from etlay.characterize.kit import CharacterizeError
 
 SETTLE_TRIES = 3
+# one line a characterisation, emptied by the test stages before a build
+LEDGER = "ledger.tsv"
 # the slowest ramp into the largest load has the coarsest step
 CHECK_POINT = (6, 6)
 CHECK_LIMIT = 0.01
@@ -194,6 +196,8 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
     }
     folder.mkdir(parents=True, exist_ok=True)
     result_path.write_text(json.dumps(result, indent=1) + "\n")
+    with open(Path(out) / LEDGER, "a") as ledger:
+        ledger.write("%s\t%s\t%d\t%.2f\n" % (corner.name, cell.name, count_runs, seconds))
     log("characterize: %s at %s, %d runs, %.1f core-seconds in %.1f s, wrote %s"
         % (cell.name, corner.name, count_runs, seconds, time.perf_counter() - started, result_path))
     return result

@@ -17,6 +17,13 @@ TOLERANCE = 0.05
 DELAY_ENTRY = (0, 6)
 SLEW_ENTRY = (3, 3)
 
+# Over the whole table the figures lie in a band of 10%. At the fastest input slews and
+# light loads they are up to 8% below the kit's, which includes the entry of the Verilog
+# delays. The cause is not established, because the kit's Liberty does not state its driver
+# waveform, and a straight ramp is used here as in signoff's arcs check.
+TABLE_BAND = (0.90, 1.10)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
 # The extracted netlist carries the wiring on A (0.59 fF in sg13g2_dlygate4sd1_1), and the
 # charge is taken over the whole edge, so the figure lies above the kit's. The band still
 # fails a doubled or halved capacitance.
@@ -50,6 +57,17 @@ def test_table_entry_matches_kit(kit_library, cell, pair, entry):
     tables = result(cell)["arcs"][0]["tables"]
     for own, other in (pair, pair[::-1]):
         near(tables[own][i][j], kits, own, other)
+
+
+@pytest.mark.parametrize("cell", KIT_CELLS)
+@pytest.mark.parametrize("name", TABLES)
+def test_whole_table_within_band(kit_library, cell, name):
+    kits = kit_library.one("cell", cell).one("pin", "X").one("timing").one(name).table()
+    ours = result(cell)["arcs"][0]["tables"][name]
+    ratios = [(ours[i][j] / kits[i][j], i, j) for i in range(len(kits)) for j in range(len(kits[0]))]
+    low, high = min(ratios), max(ratios)
+    print("reference: %s %s ratio %.3f at %s to %.3f at %s" % (cell, name, low[0], low[1:], high[0], high[1:]))
+    assert TABLE_BAND[0] <= low[0] and high[0] <= TABLE_BAND[1]
 
 
 @pytest.mark.parametrize("cell", KIT_CELLS)

@@ -32,7 +32,7 @@ def committed_specify():
     return re.findall(r"\(A => X\) = \(([^,]+), ([^)]+)\);", text)
 
 
-def test_specify_is_the_typical_entry():
+def test_specify_is_the_typical_entry_to_the_picosecond():
     table = liberty.read(ROOT / "lib" / "etlay_typ_1p20V_25C.lib").one("cell", CELL).one("pin", "X").one("timing")
     i, j = verilog.SPECIFY_ENTRY
     rise, fall = table.one("cell_rise").table()[i][j], table.one("cell_fall").table()[i][j]
@@ -54,12 +54,22 @@ def test_wide_pulse_passes(tmp_path):
     assert simulate(1.0, tmp_path) == ["edges=2"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: Icarus Verilog 13 ignores PATHPULSE$ and rejects every "
-                                       "pulse narrower than the path delay")
-def test_pulse_the_cell_passes_reaches_x(tmp_path):
-    # Take a pulse past the reject limit, which the cell passes, but shorter than the delay.
+def short_pulse():
+    """Return a width past the reject limit, which the cell passes, but shorter than the delay."""
     pulses = json.loads((ROOT / "build" / "char" / "tt" / CELL / "result.json").read_text())["pulses"][0]
     shortest_delay = min(float(value) for value in committed_specify()[0])
-    width = round((pulses["reject_ns"] + shortest_delay) / 2, 3)
-    assert pulses["reject_ns"] < width < shortest_delay
-    assert simulate(width, tmp_path) == ["edges=2"]
+    return pulses["reject_ns"], round((pulses["reject_ns"] + shortest_delay) / 2, 3), shortest_delay
+
+
+def test_short_pulse_lies_between_limit_and_delay():
+    reject, width, shortest_delay = short_pulse()
+    assert reject < width < shortest_delay
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: Icarus Verilog 13 ignores PATHPULSE$ and rejects every pulse "
+                          "narrower than the path delay")
+def test_pulse_the_cell_passes_reaches_x(tmp_path):
+    _, width, _ = short_pulse()
+    edges = simulate(width, tmp_path)
+    assert edges == ["edges=2"]
