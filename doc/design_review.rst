@@ -74,7 +74,7 @@ or run passes.
      - Characterisation at a fixed 5 ps step costs about 7,300 core-seconds.
      - one transient a grid point for both edges, step from the input slew and the load, one 5 ps point per
        arc (etlay/characterize)
-     - ``make test`` prints the core-seconds of every result. etl_dly2_1 took 148 runs and about 40
+     - ``make test`` prints the core-seconds of every result. etl_dly2_1 took 148 runs and 35.3
        core-seconds at both corners (see the budget section below), and the step check agreed within 0.03%.
        The projection for the ten cells is over the plan's 2,600 core-seconds, so the finding stays open
        and signoff/pending holds it as plan:budget:characterisation.
@@ -188,8 +188,9 @@ one reviewer, with these findings.
 Characterisation budget
 -----------------------
 
-The figures below come from ``make characterize`` in the CI run of the commit that adds the characteriser
-(``make test`` prints them as the characterisation core-seconds). A core-second is the wall time of one
+The figures below come from the build stage of ``bash .ci/run`` on a fresh clone of this release, with an
+empty HOME on an 8-core machine (``make test`` prints them as the characterisation core-seconds). They move
+by about a fifth from run to run, because they are wall times. A core-second is the wall time of one
 one-thread ngspice run, summed over the runs.
 
 .. list-table::
@@ -202,17 +203,17 @@ one-thread ngspice run, summed over the runs.
    * - etl_dly2_1
      - tt (with 44 pulse runs) and ss
      - 148
-     - about 40
+     - 35.3
    * - sg13g2_buf_1 and sg13g2_dlygate4sd1_1 (kit reference)
      - tt and ss
      - 208
-     - about 52
+     - 54.9
 
 The ten cells of the plan are projected from these by their arcs (one each, two for etl_dlyt2_1 and
 etl_dlyt4_1, four for etl_pdly2_1 and eight for etl_pdly3_1) and a run cost that grows with the device
 count (0.3 s for the small cells, about 1 s for etl_pdly2_1 and 2 s for etl_pdly3_1, after the plan's
-timing of a 48-device chain). That gives about 240 core-seconds for the six small cells, 210 for the two
-test-mode cells, 600 for etl_pdly2_1 and 2,300 for etl_pdly3_1, about 3,400 in all against the plan's
+timing of a 48-device chain). That gives about 210 core-seconds for the six small cells, 180 for the two
+test-mode cells, 600 for etl_pdly2_1 and 2,300 for etl_pdly3_1, about 3,300 in all against the plan's
 2,600. The pulse runs of the Verilog limits are a third of it. The projection is not a measurement, and
 the figure is measured when etl_pdly2_1 is drawn.
 
