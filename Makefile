@@ -24,7 +24,7 @@ export PDK := ihp-sg13g2
 
 SOURCES := etlay/rules.py etlay/template.py etlay/primitives.py etlay/pcells.py $(wildcard etlay/cells/*.py) klayout/build_cells.py
 CHARACTERIZER := $(filter-out etlay/characterize/library.py etlay/characterize/budget.py,$(wildcard etlay/characterize/*.py)) \
-  etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py $(wildcard etlay/cells/*.py)
+  etlay/lef.py etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py $(wildcard etlay/cells/*.py)
 KIT_MODELS := $(KIT)/libs.tech/ngspice/models/cornerMOSlv.lib $(KIT)/libs.tech/ngspice/.spiceinit \
   $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 

@@ -334,3 +334,8 @@ def test_budget_without_ledger_says_nothing_ran(tmp_path, capsys):
 def test_budget_with_garbled_ledger_fails(tmp_path):
     (tmp_path / "ledger.tsv").write_text("tt\tetl_case_cell\tmany\t2.5\n")
     assert budget.main(["--results", str(tmp_path)]) == 1
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="does not exist"):
+        cells.layout_area(tmp_path / "absent.gds", "etl_dly2_1")

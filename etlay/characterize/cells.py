@@ -3,9 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import gdstk
-
-from etlay import cells, liberty, netlist, primitives
+from etlay import cells, lef, liberty, netlist, primitives
 from etlay.characterize.kit import CharacterizeError
 
 SUPPLIES = ("VDD", "VSS")
@@ -47,15 +45,12 @@ def ports(path, name):
 
 def layout_area(path, name):
     """Return the prBoundary area of a built layout in um2."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterizeError("layout %s does not exist" % path)
-    library = gdstk.read_gds(str(path))
-    top = [cell for cell in library.top_level() if cell.name == name]
-    if not top:
-        raise CharacterizeError("layout %s has no top cell %s" % (path, name))
+    try:
+        top = lef.read_cell(path, name)
+    except lef.LefError as error:
+        raise CharacterizeError(str(error))
     key = primitives.layer("prBoundary", "boundary")
-    boxes = [polygon.bounding_box() for polygon in top[0].polygons if (polygon.layer, polygon.datatype) == key]
+    boxes = [polygon.bounding_box() for polygon in top.polygons if (polygon.layer, polygon.datatype) == key]
     if len(boxes) != 1:
         raise CharacterizeError("%s has %d prBoundary shapes, not one" % (name, len(boxes)))
     (x0, y0), (x1, y1) = boxes[0]

@@ -14,7 +14,7 @@ GRID_NAMES = (
 LEAKAGE_NAMES = ("leakage_power",)
 
 
-def _header(title, cell, corner, models):
+def header(title, cell, corner, models):
     return [
         "* %s" % title,
         ".lib %s mos_%s" % (models, corner.process),
@@ -54,7 +54,7 @@ def grid(cell, arc, corner, template, models, slew, load, half, largest_step):
     end = measured_until(half)
     stop = end + 2 * largest_step
     related, output = arc.related, cell.output
-    lines = _header("%s %s at %s: input slew %g ns, load %g pF" % (cell.name, arc.key(), corner.name, slew, load),
+    lines = header("%s %s at %s: input slew %g ns, load %g pF" % (cell.name, arc.key(), corner.name, slew, load),
                     cell, corner, models)
     for pin, level in sorted(arc.side.items()):
         lines.append("Vside_%s %s 0 %g" % (pin, pin, vdd if level else 0))
@@ -99,7 +99,7 @@ def states(cell):
 
 def leakage(cell, corner, models, state):
     """Return a deck for the power that every source gives in one input state."""
-    lines = _header("%s leakage at %s" % (cell.name, corner.name), cell, corner, models)
+    lines = header("%s leakage at %s" % (cell.name, corner.name), cell, corner, models)
     terms = ["vdd#branch * %g" % corner.vdd]
     for pin, level in state.items():
         lines.append("Vlevel_%s %s 0 %g" % (pin, pin, corner.vdd if level else 0))

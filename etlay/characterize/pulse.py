@@ -21,7 +21,7 @@ def deck(cell, arc, corner, template, models, width, load):
     rest = high + width + ramp + settle
     low = rest + ramp + settle
     end = low + width + ramp + settle
-    lines = decks._header("%s %s pulse of %.4g ns at %s" % (cell.name, arc.key(), width, corner.name),
+    lines = decks.header("%s %s pulse of %.4g ns at %s" % (cell.name, arc.key(), width, corner.name),
                           cell, corner, models)
     for pin, level in sorted(arc.side.items()):
         lines.append("Vside_%s %s 0 %g" % (pin, pin, vdd if level else 0))
