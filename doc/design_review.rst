@@ -188,7 +188,7 @@ one reviewer, with these findings.
 Characterisation budget
 -----------------------
 
-The figures below come from the build stage of ``bash .ci/run`` on a fresh clone of this release, with an
+The figures below come from the build stage of ``bash .ci/run`` on a fresh clone of commit 04eb69f, with an
 empty HOME on an 8-core machine (``make test`` prints them as the characterisation core-seconds). They move
 by about a fifth from run to run, because they are wall times. A core-second is the wall time of one
 one-thread ngspice run, summed over the runs.
