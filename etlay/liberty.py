@@ -60,6 +60,18 @@ class Group:
         return [_numbers([row], "values") for row in self.complex["values"]]
 
 
+def when_literals(when):
+    """Return the pins and levels of a when that is a product of pins, such as A&!T."""
+    literals = []
+    for literal in when.split("&"):
+        literal = literal.strip()
+        pin = literal.lstrip("!")
+        if not pin.isidentifier() or literal.count("!") > 1:
+            raise LibertyError("when %r is not a product of pins" % when)
+        literals.append((pin, 0 if literal.startswith("!") else 1))
+    return literals
+
+
 def _float(text, what):
     try:
         return float(text)

@@ -26,11 +26,7 @@ def number(value):
 
 def condition(when):
     """Turn a Liberty when such as A&!T into a Verilog expression."""
-    literals = [literal.strip() for literal in when.split("&")]
-    for literal in literals:
-        if not literal.lstrip("!").isidentifier() or literal.count("!") > 1:
-            raise liberty.LibertyError("when %r is not a product of pins" % when)
-    return " && ".join(literals)
+    return " && ".join(("" if level else "!") + pin for pin, level in liberty.when_literals(when))
 
 
 def paths(library, name):
@@ -67,10 +63,9 @@ def pulse_limits(path, name):
         result = json.loads(path.read_text())
         if result["cell"] != name:
             raise netlist.NetlistError("result %s is of %s, not %s" % (path, result["cell"], name))
-        related = {arc.get("key", arc["related"]): arc["related"] for arc in result["arcs"]}
         least = {}
         for item in result["pulses"]:
-            pin = related.get(item["arc"], item["arc"].split("_")[0])
+            pin = item["related"]
             reject, error = float(item["reject_ns"]), float(item["error_ns"])
             if pin in least:
                 reject, error = min(reject, least[pin][0]), min(error, least[pin][1])

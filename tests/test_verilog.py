@@ -53,6 +53,11 @@ def test_late_digit_leaves_the_model_unchanged():
     assert verilog.number(0.199667) == verilog.number(0.199667 * 1.0001) == "0.200"
 
 
+def test_when_that_is_not_a_product_fails():
+    with pytest.raises(liberty.LibertyError, match="not a product of pins"):
+        verilog.condition("A|T")
+
+
 def test_conditional_arcs_give_conditional_paths():
     lines = verilog.paths(liberty.read(LIBERTY), "etl_case_test_mode")
     assert lines == ["if (!T) (A => X) = (1.500, 2.500);", "if (T) (A => X) = (3.500, 4.500);"]
@@ -70,13 +75,14 @@ def write_result(path, pulses):
 
 
 def test_pulse_limits_become_pathpulse(tmp_path):
-    path = write_result(tmp_path / "result.json", [{"arc": "A", "reject_ns": 0.1327, "error_ns": 0.2044}])
+    path = write_result(tmp_path / "result.json", [{"arc": "A", "related": "A", "reject_ns": 0.1327, "error_ns": 0.2044}])
     assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.133, 0.204);"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pulse_limits_take_the_least_over_arcs(tmp_path, order):
-    pulses = [{"arc": "A_nS0", "reject_ns": 0.2, "error_ns": 0.25}, {"arc": "A_S0", "reject_ns": 0.15, "error_ns": 0.3}]
+    pulses = [{"arc": "A_nS0", "related": "A", "reject_ns": 0.2, "error_ns": 0.25},
+              {"arc": "A_S0", "related": "A", "reject_ns": 0.15, "error_ns": 0.3}]
     path = write_result(tmp_path / "result.json", pulses[::order])
     assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.150, 0.250);"]
 

@@ -1,7 +1,6 @@
 """ngspice decks for table points and leakage."""
 
 import itertools
-import math
 
 START_NS = 0.05
 FINE_STEP_NS = 0.005

@@ -5,6 +5,7 @@ import json
 import sys
 from pathlib import Path
 
+from etlay import liberty
 from etlay.characterize import kit
 from etlay.characterize.kit import CharacterizeError
 
@@ -38,14 +39,11 @@ def numbers(values):
 
 def sdf_condition(when):
     """Turn a Liberty when such as A&!T into its SDF form."""
-    terms = []
-    for literal in when.split("&"):
-        literal = literal.strip()
-        pin = literal.lstrip("!")
-        if not pin.isidentifier() or literal.count("!") > 1:
-            raise CharacterizeError("when %r is not a product of pins" % when)
-        terms.append("%s == 1'b%d" % (pin, 0 if literal.startswith("!") else 1))
-    return " && ".join(terms)
+    try:
+        literals = liberty.when_literals(when)
+    except liberty.LibertyError as error:
+        raise CharacterizeError(str(error))
+    return " && ".join("%s == 1'b%d" % literal for literal in literals)
 
 
 def load(folder, corner, cell):

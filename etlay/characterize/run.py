@@ -127,8 +127,8 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
             break
     if pending:
         arc_key, i, j = pending[0]
-        raise CharacterizeError("%s at %s: the output had not settled after %d tries at slew %g ns, load %g pF"
-                                % (cell.name, corner.name, SETTLE_TRIES, template.slews[i], template.loads[j]))
+        raise CharacterizeError("%s at %s, arc %s: the output had not settled after %d tries at slew %g ns, load %g pF"
+                                % (cell.name, corner.name, arc_key, SETTLE_TRIES, template.slews[i], template.loads[j]))
 
     # step check: one point of every arc again at the fine step
     jobs = []
@@ -163,7 +163,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
                                                    runs / arc.key() / "pulse", kit_name, count, widest)
             count_runs += runs_used
             seconds += spent
-            found["arc"] = arc.key()
+            found.update(arc=arc.key(), related=arc.related)
             pulses.append(found)
 
     # tables and pin capacitance
