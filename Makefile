@@ -7,6 +7,8 @@ endif
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS := etl_dly2_1
 KIT_CELLS := sg13g2_buf_1 sg13g2_dlygate4sd1_1
+# kit cells that only the toggle bench simulates: its driver, its load and the other delay gates
+BENCH_KIT_CELLS := sg13g2_buf_4 sg13g2_inv_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 CORNERS := tt ss
 CONFIG := signoff/etlay.toml
 LIMITS := signoff/etlay.limits.toml
@@ -32,12 +34,12 @@ GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice) $(BENCH_KIT_CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.json))
 KIT_RESULTS := $(foreach corner,$(CORNERS),$(KIT_CELLS:%=build/char/$(corner)/%/result.json))
 LIBERTY := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
 
-.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean
+.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 docs docs-check
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -113,6 +115,23 @@ reference: $(VENV)/.done
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the sizing study of etl_dly2_1 (about 15 minutes on 8 cores), outside CI
+study-dly2: extract $(VENV)/.done
+	$(PYTHON) -m etlay.studies.dly2 -o build/study/dly2
+	$(PYTHON) -m etlay.studies.report build/study/dly2/results.csv --run "$(RUN)" -o doc/study_dly2
+
+# the comparison table and the datasheets from the last signoff run; RUN names that run
+docs: $(VENV)/.done
+	@test -n "$(RUN)" || { echo "make docs: give RUN=\"signoff run of commit ...\""; exit 1; }
+	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --run "$(RUN)" -o doc/comparison.rst
+	mkdir -p doc/cells
+	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --run "$(RUN)" -o doc/cells/$$cell.rst || exit 1; done
+
+# the committed documents against the last signoff run: words equal, numbers within 1%
+docs-check: $(VENV)/.done
+	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --check -o doc/comparison.rst
+	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --check -o doc/cells/$$cell.rst || exit 1; done
 
 test:
 	@bash tests/stages.sh "$(MAKE)"

@@ -208,3 +208,35 @@ rise and fall, with the kit's typical Liberty within 5%, every entry of the four
 their input capacitance within a factor of 0.8 to 1.6. At the fastest input slews and light loads the
 delays come out up to 8% below the kit's. The cause is not established, because the kit's Liberty does
 not state its driver waveform, while Etlay drives a straight ramp as signoff's arcs check does.
+
+Toggle rate
+-----------
+
+The toggle bench (etlay/benches/toggle.py) gives the highest input frequency at which a cell's output
+still swings past 10% and 90% of VDD. A kit sg13g2_buf_4 drives A from a square wave with 10 ps edges, X
+drives four kit sg13g2_inv_1, and a frequency passes when X reaches both levels in each of the last ten of
+twenty periods. Every cell is an extracted netlist connected by the port names of its ``.subckt`` line.
+
+The search starts from the rate whose half period is the cell's slower Liberty delay plus its slower output
+slew (at the fastest input slew and the load of the four inverters), and brackets it by a factor of 4
+either way. The first round runs both ends of the bracket and four frequencies spaced evenly in log
+between them, and three more rounds run four frequencies each inside the last pass and the first failure,
+18 transients in all for each cell and corner. The largest time step is a two-hundredth of the period.
+The search fails, rather than report a rate, when the bottom of the bracket fails, the top passes, or a
+frequency passes above one that failed. The bench prints the highest frequency that passed.
+
+signoff runs the bench at tt and ss as the [[bench]] toggle. One run measures etl_dly2_1 and, beside it,
+the kit's sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1, sg13g2_dlygate4sd3_1 and sg13g2_buf_1, so that the
+comparison table (doc/comparison.rst) and the datasheets (doc/cells/) set both sides from one run.
+``python -m etlay.benches.toggle etl_dly2_1 --corner tt`` runs it outside signoff, on build/extracted.
+
+tests/built/test_toggle.py checks the bench's rate for etl_dly2_1 at tt against a second simulation: forty
+periods at a fixed 1 ps step pass 2% below the rate and fail 2% above the lowest frequency at which the
+bench saw the cell fail. It also checks the rate against a hand estimate from the Liberty delay at the
+bench's load: in a two-stage cell one inner node carries nearly all of the delay, so A must hold each level
+for about one cell delay, and the rate must lie within 0.75 to 1.33 times 1 / (2 delay), which a doubled or
+halved rate leaves.
+
+The bench measures one cell, not a chain. In a chain whose cells rise and fall at unequal speeds a pulse
+shrinks at every cell, so a chain can toggle more slowly than one of its cells; that case stands on the
+pending list (plan:case:toggle_chain).

@@ -7,7 +7,7 @@ class NetlistError(Exception):
     pass
 
 
-def _lines(path):
+def logical_lines(path):
     """Yield logical lines, with continuations joined."""
     current = None
     for raw in Path(path).read_text().splitlines():
@@ -38,7 +38,7 @@ def subckt(path, name, directions_needed=True):
         raise NetlistError("netlist %s does not exist" % path)
     ports = None
     directions = {}
-    for line in _lines(path):
+    for line in logical_lines(path):
         words = line.split()
         if not words:
             continue

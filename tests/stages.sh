@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Run the unit tests, the build, the kit reference and signoff, and print the wall time of each stage.
+# Run the unit tests, the build, the kit reference, signoff and the documents' check against its run,
+# and print the wall time of each stage.
 set -u
 make=${1:-make}
 status=0
@@ -21,6 +22,7 @@ rm -f build/char/ledger.tsv
 [ $status -eq 0 ] && { stage build $make all || status=1; }
 [ $status -eq 0 ] && { stage reference $make reference || status=1; }
 [ $status -eq 0 ] && { stage signoff signoff run signoff/etlay.toml || status=1; }
+[ $status -eq 0 ] && { stage docs $make docs-check || status=1; }
 
 echo "== stage times"
 printf '%s\n' "${rows[@]}"

@@ -179,7 +179,7 @@ def test_committed_lef_is_current(root, cell_gds, cdl, cell_name, tmp_path):
 def test_antenna_areas_match_hand_calculation(cell, ports):
     """A reaches four gates (2 x 0.30 x 0.13 + 2 x 0.50 x 0.13 um²), X two drains 0.34 um long."""
     pins = lef.abstract(cell, ports[0])[3]
-    assert pins["A"] == (pytest.approx(2 * 0.30 * 0.13 + 2 * 0.50 * 0.13, abs=1e-4), 0.0)
+    assert pins["A"] == (pytest.approx(2 * 0.35 * 0.13 + 2 * 0.50 * 0.13, abs=1e-4), 0.0)
     assert pins["X"][0] == 0.0
     assert pins["X"][1] == pytest.approx(0.34 * 0.74 + 0.34 * 1.12, abs=1e-4)
 
@@ -200,7 +200,7 @@ def without_pin_shape(cell, box, pin_layer):
 
 def test_port_without_pin_shape_fails(cell, ports, layers):
     print("test_lef: removing the Metal1 pin shape of A")
-    a_box = [(0.565, 0.87), (0.775, 1.405)]
+    a_box = [(0.565, 0.92), (0.775, 1.405)]
     with pytest.raises(LefError, match="port A of etl_dly2_1 has no Metal1 pin shape"):
         lef.write(without_pin_shape(cell, a_box, layers["metal1_pin"]), *ports, "test")
 

@@ -24,13 +24,13 @@ def numbers(tree):
 
 
 def device_sizes(tree):
-    """Literal nodes inside the DELAY_* and OUTPUT_* tables."""
+    """Literal nodes inside the DELAY_*, OUTPUT_* and SIZING tables."""
     nodes = set()
     for node in tree.body:
         if not isinstance(node, ast.Assign):
             continue
         names = [target.id for target in node.targets if isinstance(target, ast.Name)]
-        if any(name.startswith(("DELAY_", "OUTPUT_")) for name in names):
+        if any(name.startswith(("DELAY_", "OUTPUT_", "SIZING")) for name in names):
             nodes.update(id(inner) for inner in ast.walk(node.value)
                          if isinstance(inner, ast.Constant))
     return nodes
@@ -49,7 +49,7 @@ def test_row_height_is_whole_tracks():
 
 @pytest.mark.parametrize("module", ["etlay/cells/dly.py", "etlay/primitives.py"])
 def test_no_rule_value_as_literal(root, rule_constants, module):
-    """Fail on a float literal equal to a rules.py value unless it is a DELAY_*/OUTPUT_* size."""
+    """Fail on a float literal equal to a rules.py value unless it is a DELAY_*/OUTPUT_*/SIZING size."""
     tree = ast.parse((root / module).read_text())
     allowed = device_sizes(tree)
     values = set(rule_constants.values())

@@ -9,8 +9,8 @@ module etl_dly2_1 (A, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.133, 0.204);
-    (A => X) = (0.200, 0.204);
+    specparam PATHPULSE$A$X = (0.136, 0.199);
+    (A => X) = (0.191, 0.205);
   endspecify
 endmodule
 `endcelldefine

@@ -1,17 +1,33 @@
 """Delay chain family."""
 
+from dataclasses import dataclass
+
 from etlay import primitives as p
 from etlay import rules, template
 
 STAGES = ("2", "4")
 DRIVES = ("1", "2")
-BUILT = {("2", "1")}
 
-# device width and length, um
-DELAY_NMOS = (0.30, 0.13)
-DELAY_PMOS = (0.50, 0.13)
-OUTPUT_NMOS = {"1": (0.74, 0.13)}
-OUTPUT_PMOS = {"1": (1.12, 0.13)}
+
+@dataclass(frozen=True)
+class Sizing:
+    """Devices of a two-stage cell: a stacked delay inverter, then an output inverter.
+
+    stack is the count of series devices on each side of the delay inverter, which share their
+    gate columns and so one channel length; widths and lengths are in um.
+    """
+    stack: int
+    length: float
+    nmos_width: float
+    pmos_width: float
+    output_nmos: float
+    output_pmos: float
+    output_length: float = rules.Gat_a
+
+
+SIZING = {("2", "1"): Sizing(stack=2, length=0.13, nmos_width=0.35, pmos_width=0.50,
+                             output_nmos=0.74, output_pmos=1.12)}
+BUILT = set(SIZING)
 
 
 def parse(stages, drive):
@@ -43,34 +59,50 @@ def liberty(stages="2", drive="1"):
     }
 
 
-def build(stages="2", drive="1"):
-    """Draw a delay stage and an output inverter sharing one supply column.
+def _columns(sizing):
+    """Place the columns: n1, the stacked delay gates on A, the supply contacts, the output gate on n1, X.
 
-    Columns from the left are n1, the stacked delay gates on A, the supply
-    contacts, the output gate on n1, and X.
+    The supply gap leaves room for the n1 contact on the output gate.
     """
-    stages, drive = parse(stages, drive)
-    sheet = p.Sheet()
-    delay_length = DELAY_NMOS[1]
-    output_n, output_p = OUTPUT_NMOS[drive], OUTPUT_PMOS[drive]
-
-    # columns: the supply gap leaves room for the n1 contact on the output gate
+    if sizing.stack < 1:
+        raise ValueError("dly: a stack of %r devices cannot be drawn" % sizing.stack)
     left = p.snap_up(max(rules.Act_b / 2, rules.pSD_c - template.PSD_OVERHANG))
     reach = rules.Gat_b + rules.Cnt_d + rules.Cnt_a + rules.M1_c1 + rules.M1_b - rules.Cnt_f
     jog = rules.Gat_d + rules.Cnt_c + rules.Cnt_a + rules.Cnt_f
-    places, (x_start, x_end) = p.stack_columns(left, [
-        ("contact", 0), ("gate", delay_length), ("gate", delay_length),
-        ("contact", max(reach - output_n[1], jog)), ("gate", output_n[1]), ("contact", 0)])
-    n1_column, gate_a1, gate_a2, supply, gate_out, x_column = places
+    places, (x_start, x_end) = p.stack_columns(
+        left, [("contact", 0)] + [("gate", sizing.length)] * sizing.stack
+        + [("contact", max(reach - sizing.output_length, jog)), ("gate", sizing.output_length), ("contact", 0)])
     width = p.sites_for(x_end + left) * template.SITE_WIDTH
+    return places, (x_start, x_end), width
+
+
+def area(sizing):
+    """The area of the cell that a sizing draws, um2."""
+    return round(_columns(sizing)[2] * template.ROW_HEIGHT, 4)
+
+
+def build(stages="2", drive="1", sizing=None):
+    """Draw a delay stage and an output inverter sharing one supply column.
+
+    Columns from the left are n1, the stacked delay gates on A, the supply
+    contacts, the output gate on n1, and X. Only the library's sizing has been
+    through the kit's DRC and LVS; the sizing study reads other sizings' area.
+    """
+    stages, drive = parse(stages, drive)
+    sizing = sizing or SIZING[(stages, drive)]
+    sheet = p.Sheet()
+    places, (x_start, x_end), width = _columns(sizing)
+    n1_column, stack_gates = places[0], places[1:1 + sizing.stack]
+    supply, gate_out, x_column = places[1 + sizing.stack:]
+    gate_a1, gate_a2 = stack_gates[0], stack_gates[-1]
 
     # device rows: nMOS from the substrate tap implant, pMOS under the pSD edge
     n_bottom = template.SUBSTRATE_TAP_PSD[1] + rules.pSD_j
     p_top = template.PMOS_PSD[1] - rules.pSD_i
-    n_delay_top = n_bottom + DELAY_NMOS[0]
-    n_output_top = n_bottom + output_n[0]
-    p_delay_bottom = p_top - DELAY_PMOS[0]
-    p_output_bottom = p_top - output_p[0]
+    n_delay_top = n_bottom + sizing.nmos_width
+    n_output_top = n_bottom + sizing.output_nmos
+    p_delay_bottom = p_top - sizing.pmos_width
+    p_output_bottom = p_top - sizing.output_pmos
     step = supply[0] + rules.Gat_d
     sheet.add(
         p.box("Activ", x_start, n_bottom, step, n_delay_top),
@@ -82,10 +114,10 @@ def build(stages="2", drive="1"):
     # gates
     gate_bottom = n_bottom - rules.Gat_c
     gate_top = p_top + rules.Gat_c
-    for x0, x1 in (gate_a1, gate_a2, gate_out):
+    for x0, x1 in list(stack_gates) + [gate_out]:
         sheet.add(p.gate(x0, x1 - x0, gate_bottom, gate_top))
 
-    # input contact on a bar joining both delay gates
+    # input contact on a bar joining the delay gates
     a_y = n_delay_top + rules.Cnt_e
     a_x = (gate_a1[0] + gate_a2[1] - rules.Cnt_a) / 2
     sheet.add(p.box("GatPoly", gate_a1[0], a_y - rules.Cnt_d, gate_a2[1], a_y + rules.Cnt_a + rules.Cnt_d))

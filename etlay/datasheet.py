@@ -1,0 +1,377 @@
+"""The comparison table with the kit's gates and the one-page datasheets.
+
+Both are made from the committed Liberty of both corners, the kit's Liberty, the CDL and LEF of
+each cell, and the bench figures of one `signoff run` (its spec/values.csv), which the documents name.
+
+    python -m etlay.datasheet comparison etl_dly2_1 --run "..." -o doc/comparison.rst
+    python -m etlay.datasheet sheet etl_dly2_1 --run "..." -o doc/cells/etl_dly2_1.rst
+"""
+
+import argparse
+import csv
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from etlay import liberty, netlist, plot
+from etlay.characterize import kit
+
+CORNERS = ("tt", "ss")
+# the table entry that names a cell's typical delay: input slew 0.0966 ns, load 0.0234 pF
+ENTRY = (1, 1)
+# the kit gates that a delay cell is compared with
+KIT_FAMILIES = ("sg13g2_dlygate", "sg13g2_buf_")
+# the per-corner toggle rows of signoff/etlay.toml, by the cell they measure
+TOGGLE_ROWS = {"dly2": "etl_dly2_1", "kit_dlygate4sd1": "sg13g2_dlygate4sd1_1",
+               "kit_dlygate4sd2": "sg13g2_dlygate4sd2_1", "kit_dlygate4sd3": "sg13g2_dlygate4sd3_1",
+               "kit_buf1": "sg13g2_buf_1"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Figures:
+    """What the documents print of one cell at one corner."""
+    name: str
+    area: float
+    delay_rise: float
+    delay_fall: float
+    capacitance: float
+    toggle_mhz: float = None
+
+    def delay(self):
+        return (self.delay_rise + self.delay_fall) / 2
+
+
+def _timing(library, name, output="X"):
+    cell = library.one("cell", name)
+    timings = cell.one("pin", output).all("timing")
+    if len(timings) != 1:
+        raise DatasheetError("%s has %d timing groups on %s, not one" % (name, len(timings), output))
+    return cell, timings[0]
+
+
+def entry(timing, table, index=ENTRY):
+    return timing.one(table).table()[index[0]][index[1]]
+
+
+def figures(library, name, toggle=None):
+    try:
+        cell, timing = _timing(library, name)
+        return Figures(name, cell.number("area"), entry(timing, "cell_rise"), entry(timing, "cell_fall"),
+                       cell.one("pin", "A").number("capacitance"), toggle)
+    except liberty.LibertyError as error:
+        raise DatasheetError("%s: %s" % (name, error))
+
+
+def kit_gates(library):
+    return sorted(group.name() for group in library.all("cell") if group.name().startswith(KIT_FAMILIES))
+
+
+def nearest(library, delay):
+    """The kit delay gate or buffer whose typical delay is closest; a tie fails."""
+    ranked = sorted((abs(figures(library, name).delay() - delay), name) for name in kit_gates(library))
+    if not ranked:
+        raise DatasheetError("the kit Liberty has no delay gate or buffer")
+    if len(ranked) > 1 and ranked[1][0] - ranked[0][0] < 1e-9:
+        raise DatasheetError("%s and %s are equally near" % (ranked[0][1], ranked[1][1]))
+    return ranked[0][1]
+
+
+def run_figures(path):
+    """The toggle rates of a signoff run's spec/values.csv, by corner and cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError("signoff values %s do not exist (run signoff run first)" % path)
+    rates = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError("signoff values %s lack the columns row, where and value" % path)
+        for row in reader:
+            match = re.match(r"^(?P<key>\w+)_toggle_(?P<corner>tt|ss)$", row["row"])
+            if not match:
+                continue
+            if match.group("key") not in TOGGLE_ROWS:
+                raise DatasheetError("signoff values %s hold a toggle row %s of no known cell" % (path, row["row"]))
+            if row["where"] != match.group("corner"):
+                raise DatasheetError("row %s of %s is at %s" % (row["row"], path, row["where"]))
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError("row %s of %s has the value %r" % (row["row"], path, row["value"]))
+            rates.setdefault(match.group("corner"), {})[TOGGLE_ROWS[match.group("key")]] = value
+    for corner in CORNERS:
+        if not rates.get(corner):
+            raise DatasheetError("signoff values %s have no toggle rate at %s" % (path, corner))
+    return rates
+
+
+def libraries(lib_dir="lib"):
+    corners = kit.corners()
+    own, theirs = {}, {}
+    for name in CORNERS:
+        corner = corners[name]
+        own[name] = liberty.read(Path(lib_dir) / ("etlay_%s.lib" % corner.label()))
+        theirs[name] = liberty.read(kit.kit_liberty(corner))
+    return own, theirs
+
+
+def comparison_rows(cells, own, theirs, rates):
+    """For each Etlay cell and corner: its figures and those of its nearest kit gate."""
+    rows = []
+    for name in cells:
+        gate = nearest(theirs["tt"], figures(own["tt"], name).delay())
+        for corner in CORNERS:
+            for cell in (name, gate):
+                if cell not in rates[corner]:
+                    raise DatasheetError("the run has no toggle rate of %s at %s" % (cell, corner))
+            rows.append((corner, figures(own[corner], name, rates[corner][name]),
+                         figures(theirs[corner], gate, rates[corner][gate])))
+    return rows
+
+
+def _ratio(a, b):
+    return "%.2f" % (a / b)
+
+
+def comparison_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - corner", "     - cell", "     - kit gate",
+             "     - delay (ns)", "     - input capacitance (fF)", "     - area (um²)", "     - toggle rate (MHz)"]
+    for corner, ours, gate in rows:
+        lines += [
+            "   * - %s" % corner,
+            "     - %s" % ours.name,
+            "     - %s" % gate.name,
+            "     - %.3f / %.3f = %s" % (ours.delay(), gate.delay(), _ratio(ours.delay(), gate.delay())),
+            "     - %.2f / %.2f = %s" % (ours.capacitance * 1e3, gate.capacitance * 1e3,
+                                        _ratio(ours.capacitance, gate.capacitance)),
+            "     - %.2f / %.2f = %s" % (ours.area, gate.area, _ratio(ours.area, gate.area)),
+            "     - %.0f / %.0f = %s" % (ours.toggle_mhz, gate.toggle_mhz, _ratio(ours.toggle_mhz, gate.toggle_mhz)),
+        ]
+    return lines
+
+
+def generated(command, sources):
+    return [".. Generated by `%s`" % command, "   from %s; do not edit." % ", ".join(sources), ""]
+
+
+def comparison(cells, own, theirs, rates, run, command):
+    rows = comparison_rows(cells, own, theirs, rates)
+    lines = generated(command, ["lib/etlay_*.lib", "the kit's sg13g2_stdcell Liberty", "the signoff run's spec/values.csv"])
+    lines += ["Comparison with the kit's gates", "===============================", "",
+              "Each Etlay cell beside its nearest kit gate, the sg13g2 delay gate or buffer closest in typical",
+              "delay. Each cell is shown as Etlay / kit = ratio. Delay is the mean of the rising and falling",
+              "delay at input slew 0.0966 ns and load 0.0234 pF, and input capacitance is that of pin A;",
+              "both come from the Liberty files, Etlay's from its own ngspice runs and the kit's from the kit.",
+              "The toggle rates of both cells come from one run of the toggle bench (A driven by sg13g2_buf_4,",
+              "X loading four sg13g2_inv_1, every period of the last ten of twenty past 10% and 90% of VDD),",
+              "on extracted netlists of both.", "",
+              "Figures of: %s." % run, ""]
+    lines += comparison_table(rows)
+    return "\n".join(lines) + "\n"
+
+
+def devices(path, name):
+    """Device lines of a CDL subcircuit: name, kind, drain, gate, source, width and length."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError("schematic %s does not exist" % path)
+    found, inside = [], False
+    for line in netlist.logical_lines(path):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0][0].upper() == "M":
+            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in sizes or "l" not in sizes:
+                raise DatasheetError("device %s of %s has no w or l" % (words[0], name))
+            found.append((words[0], words[5], words[1], words[2], words[3], sizes["w"], sizes["l"]))
+    if not found:
+        raise DatasheetError("%s in %s has no devices" % (name, path))
+    return found
+
+
+def lef_size(path, name):
+    text = Path(path).read_text()
+    match = re.search(r"MACRO %s\b.*?SIZE ([0-9.]+) BY ([0-9.]+) ;" % re.escape(name), text, re.S)
+    if not match:
+        raise DatasheetError("%s has no SIZE for %s" % (path, name))
+    return float(match.group(1)), float(match.group(2))
+
+
+def leakage(library, name):
+    try:
+        groups = library.one("cell", name).all("leakage_power")
+        found = {group.get("when", ""): group.number("value") for group in groups}
+    except liberty.LibertyError as error:
+        raise DatasheetError("%s: %s" % (name, error))
+    if not found:
+        raise DatasheetError("%s has no leakage_power groups" % name)
+    return found
+
+
+def delay_plot(own, name, command):
+    series = []
+    for corner in CORNERS:
+        _, timing = _timing(own[corner], name)
+        loads = timing.one("cell_rise").vector("index_2")
+        for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            row = timing.one(table).table()[ENTRY[0]]
+            series.append({"label": "%s %s" % (corner, edge), "dashed": edge == "fall",
+                           "colour": plot.COLOURS[0 if corner == "tt" else 1],
+                           "points": [(load * 1e3, value) for load, value in zip(loads, row)]})
+    return plot.svg(series, "load (fF)", "delay (ns)", "%s: delay at input slew 0.0966 ns" % name, command)
+
+
+def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
+    rows = [row for row in comparison_rows([name], own, theirs, rates)]
+    width, height = lef_size(lef, name)
+    function = {}
+    for corner in CORNERS:
+        try:
+            cell = own[corner].one("cell", name)
+            function[corner] = (cell.get("cell_footprint", ""), cell.one("pin", "X").get("function", ""))
+        except liberty.LibertyError as error:
+            raise DatasheetError("%s: %s" % (name, error))
+    footprint, logic = function["tt"]
+    title = "%s" % name
+    lines = generated(command, ["lib/etlay_*.lib", str(cdl), str(lef), "the signoff run's spec/values.csv"])
+    lines += [title, "=" * len(title), "",
+              "Delay cell of two stages, a stacked delay inverter and an output inverter: X follows A",
+              "(function %s, footprint %s). Figures at tt (1.20 V, 25 °C) and ss (1.08 V, 125 °C), from"
+              % (logic.strip('"'), footprint.strip('"')),
+              "the Liberty of Etlay's own ngspice runs on the extracted cell and the toggle bench.", "",
+              "Figures of: %s." % run, ""]
+    lines += ["Pins", "----", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - pin", "     - direction", "     - capacitance tt (fF)", "     - capacitance ss (fF)"]
+    for pin in ("A", "X"):
+        caps = []
+        for corner in CORNERS:
+            group = own[corner].one("cell", name).one("pin", pin)
+            caps.append("%.2f" % (group.number("capacitance") * 1e3) if group.get("direction") == "input" else "")
+        direction = own["tt"].one("cell", name).one("pin", pin).get("direction")
+        lines += ["   * - %s" % pin, "     - %s" % direction] + [("     - %s" % cap).rstrip() for cap in caps]
+    lines += ["   * - VDD, VSS", "     - supply", "     -", "     -", ""]
+    lines += ["Schematic", "---------", "", "From %s, drain gate source; widths and lengths in um." % cdl, "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - device", "     - kind", "     - drain", "     - gate", "     - source", "     - W / L"]
+    for device, kind, drain, gate, source, w, l in devices(cdl, name):
+        lines += ["   * - %s" % device, "     - %s" % kind, "     - %s" % drain, "     - %s" % gate,
+                  "     - %s" % source, "     - %s / %s" % (w.rstrip("u"), l.rstrip("u"))]
+    lines += ["", "Size", "----", "",
+              "%.2f um by %.2f um (%d sites of the kit's CoreSite), %.4f um²." % (
+                  width, height, round(width / 0.48), width * height), ""]
+    lines += ["Delay against load", "------------------", "",
+              ".. image:: %s" % plot_name, "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - load (pF)"]
+    _, timing = _timing(own["tt"], name)
+    loads = timing.one("cell_rise").vector("index_2")
+    lines += ["     - %g" % load for load in loads]
+    for corner in CORNERS:
+        _, timing = _timing(own[corner], name)
+        for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            row = timing.one(table).table()[ENTRY[0]]
+            lines += ["   * - %s %s (ns)" % (corner, edge)] + ["     - %.3f" % value for value in row]
+    lines += ["", "Delays at input slew 0.0966 ns; the Liberty holds the whole 7 by 7 table.", ""]
+    lines += ["Toggle rate, capacitance and leakage", "------------------------------------", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - tt", "     - ss"]
+    by_corner = {corner: ours for corner, ours, _ in rows}
+    lines += ["   * - toggle rate (MHz)"] + ["     - %.0f" % by_corner[c].toggle_mhz for c in CORNERS]
+    lines += ["   * - input capacitance (fF)"] + ["     - %.2f" % (by_corner[c].capacitance * 1e3) for c in CORNERS]
+    states = sorted(leakage(own["tt"], name))
+    for state in states:
+        values = [leakage(own[c], name)[state] for c in CORNERS]
+        lines += ["   * - leakage, %s (pW)" % (state or "any")] + ["     - %.1f" % value for value in values]
+    lines += ["", "Beside the nearest kit gate", "---------------------------", ""]
+    lines += comparison_table(rows)
+    return "\n".join(lines) + "\n"
+
+
+_NUMBER = re.compile(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?")
+CHECK_LIMIT = 0.01
+
+
+def differences(committed, built, limit=CHECK_LIMIT):
+    """Lines where a committed document differs from a fresh one: in words, or a number by more than limit.
+
+    The lines that name the run are left out, because a fresh run has another name.
+    """
+    def kept(text):
+        return [line for line in text.splitlines() if not line.startswith("Figures of:")]
+    old, new = kept(committed), kept(built)
+    if len(old) != len(new):
+        return ["the committed document has %d lines and the fresh one %d" % (len(old), len(new))]
+    found = []
+    for number, (a, b) in enumerate(zip(old, new), 1):
+        if _NUMBER.sub("#", a) != _NUMBER.sub("#", b):
+            found.append("line %d: %r against %r" % (number, a, b))
+            continue
+        for x, y in zip(_NUMBER.findall(a), _NUMBER.findall(b)):
+            x, y = float(x), float(y)
+            if abs(x - y) > limit * max(abs(x), abs(y)):
+                found.append("line %d: %g against %g" % (number, x, y))
+    return found
+
+
+def emit(path, text, check):
+    """Write a document, or with check, compare it with the committed one and return what differs."""
+    path = Path(path)
+    if not check:
+        path.write_text(text)
+        return []
+    if not path.is_file():
+        return ["%s does not exist" % path]
+    return ["%s: %s" % (path, item) for item in differences(path.read_text(), text)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m etlay.datasheet", description=__doc__.split("\n")[0])
+    parser.add_argument("what", choices=("comparison", "sheet"))
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--values", default="build/signoff/etlay/spec/values.csv")
+    parser.add_argument("--run", help="the run that made the figures, as the documents name it")
+    parser.add_argument("--lib-dir", default="lib")
+    parser.add_argument("-o", "--out", required=True)
+    parser.add_argument("--check", action="store_true",
+                        help="compare with the committed document instead of writing it (numbers within 1%%)")
+    args = parser.parse_args(argv)
+    command = "python -m etlay.datasheet %s %s --run ... -o %s" % (args.what, " ".join(args.cells), args.out)
+    if args.check and not args.run:
+        args.run = "the run being checked"
+    try:
+        if not args.run:
+            raise DatasheetError("give --run, the run that made the figures")
+        own, theirs = libraries(args.lib_dir)
+        rates = run_figures(args.values)
+        out = Path(args.out)
+        if args.what == "comparison":
+            found = emit(out, comparison(args.cells, own, theirs, rates, args.run, command), args.check)
+        else:
+            if len(args.cells) != 1:
+                raise DatasheetError("a datasheet is of one cell")
+            name = args.cells[0]
+            plot_path = out.with_name(name + "_delay.svg")
+            found = emit(plot_path, delay_plot(own, name, command), args.check)
+            found += emit(out, sheet(name, own, theirs, rates, args.run, command,
+                                     Path("cells") / name / (name + ".cdl"), Path("cells") / name / (name + ".lef"),
+                                     plot_path.name), args.check)
+        if found:
+            raise DatasheetError("the committed documents differ from the fresh ones (make docs RUN=...):\n  "
+                                 + "\n  ".join(found))
+    except (DatasheetError, liberty.LibertyError, kit.CharacterizeError, netlist.NetlistError) as error:
+        print("datasheet: error: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+"""Comparison table and datasheet tests: the nearest kit gate, the run's figures and the schematic."""
+
+from pathlib import Path
+
+import pytest
+
+from etlay import datasheet, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def gates():
+    return liberty.read(CASES / "kit_gates.lib")
+
+
+def test_kit_gates_are_delay_gates_and_buffers(gates):
+    assert datasheet.kit_gates(gates) == ["sg13g2_buf_case", "sg13g2_dlygate_case"]
+
+
+def test_typical_delay_is_the_mean_of_both_edges(gates):
+    assert datasheet.figures(gates, "sg13g2_dlygate_case").delay() == pytest.approx(0.22)
+    assert datasheet.figures(gates, "sg13g2_buf_case").delay() == pytest.approx(0.14)
+
+
+def test_nearest_gate_on_either_side_of_the_midpoint(gates):
+    assert datasheet.nearest(gates, 0.181) == "sg13g2_dlygate_case"
+    assert datasheet.nearest(gates, 0.179) == "sg13g2_buf_case"
+
+
+def test_nearest_gate_whatever_the_order_of_the_library():
+    text = (CASES / "kit_gates.lib").read_text()
+    first = text.index("  cell (sg13g2_dlygate_case)")
+    second = text.index("  cell (sg13g2_buf_case)")
+    third = text.index("  cell (sg13g2_inv_case)")
+    swapped = text[:first] + text[second:third] + text[first:second] + text[third:]
+    library = liberty.parse(swapped)
+    assert datasheet.nearest(library, 0.181) == "sg13g2_dlygate_case"
+    assert datasheet.nearest(library, 0.179) == "sg13g2_buf_case"
+
+
+def test_a_tie_for_nearest_fails(gates):
+    with pytest.raises(datasheet.DatasheetError, match="equally near"):
+        datasheet.nearest(gates, 0.18)
+
+
+def test_run_figures_by_corner_and_cell():
+    rates = datasheet.run_figures(CASES / "values.csv")
+    assert rates == {"tt": {"etl_dly2_1": 3621.7, "sg13g2_dlygate4sd1_1": 4363.5},
+                     "ss": {"etl_dly2_1": 2127.4, "sg13g2_dlygate4sd1_1": 2789.0}}
+
+
+def test_missing_run_figures_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="do not exist"):
+        datasheet.run_figures(tmp_path / "values.csv")
+
+
+def test_run_figures_without_a_corner_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndly2_toggle_tt,tt,3621.7,MHz,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="no toggle rate at ss"):
+        datasheet.run_figures(path)
+
+
+def test_garbled_run_figure_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndly2_toggle_tt,tt,fast,MHz,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="has the value"):
+        datasheet.run_figures(path)
+
+
+def test_run_figure_of_an_unknown_cell_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nnokit_toggle_tt,tt,1.0,MHz,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="no known cell"):
+        datasheet.run_figures(path)
+
+
+def test_run_figures_without_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,value\n")
+    with pytest.raises(datasheet.DatasheetError, match="lack the columns"):
+        datasheet.run_figures(path)
+
+
+def test_comparison_without_the_gate_rate_fails(gates):
+    own = {"tt": gates, "ss": gates}
+    rates = {"tt": {"sg13g2_buf_case": 1.0}, "ss": {"sg13g2_buf_case": 1.0}}
+    with pytest.raises(datasheet.DatasheetError, match="no toggle rate of sg13g2_dlygate_case"):
+        datasheet.comparison_rows(["sg13g2_dlygate_case"], own, {"tt": gates, "ss": gates}, rates)
+
+
+def test_comparison_ratios(gates):
+    own = {"tt": gates, "ss": gates}
+    rates = {corner: {"sg13g2_buf_case": 3000.0, "sg13g2_dlygate_case": 4000.0} for corner in ("tt", "ss")}
+    rows = datasheet.comparison_rows(["sg13g2_buf_case"], own, own, rates)
+    # the buffer's nearest gate is itself
+    assert [gate.name for _, _, gate in rows] == ["sg13g2_buf_case", "sg13g2_buf_case"]
+    lines = datasheet.comparison_table(rows)
+    assert "     - 0.140 / 0.140 = 1.00" in lines
+
+
+def test_schematic_devices_with_continued_lines():
+    found = datasheet.devices(CASES / "ports.cdl", "etl_case_cell")
+    assert found == [("MN1", "sg13_lv_nmos", "X", "A", "VSS", "0.74u", "0.13u"),
+                     ("MP1", "sg13_lv_pmos", "X", "A", "VDD", "1.12u", "0.13u")]
+
+
+def test_schematic_of_a_missing_cell_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no devices"):
+        datasheet.devices(CASES / "ports.cdl", "nokit_cell")
+
+
+def test_lef_size(tmp_path):
+    path = tmp_path / "case.lef"
+    path.write_text("MACRO etl_case\n  SIZE 1.92 BY 3.78 ;\nEND etl_case\n")
+    assert datasheet.lef_size(path, "etl_case") == (1.92, 3.78)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.lef_size(path, "etl_other")
+
+
+def test_check_passes_numbers_within_one_percent_and_other_runs():
+    committed = "Figures of: run A.\n   * - 3622 / 4364 = 0.83\n"
+    assert datasheet.differences(committed, "Figures of: run B.\n   * - 3650 / 4364 = 0.83\n") == []
+
+
+def test_check_finds_a_number_just_past_one_percent():
+    committed = "   * - 3622 / 4364 = 0.83\n"
+    assert datasheet.differences(committed, "   * - 3660 / 4364 = 0.83\n") == ["line 1: 3622 against 3660"]
+    assert datasheet.differences("   * - 3660\n", "   * - 3622\n") == ["line 1: 3660 against 3622"]
+
+
+def test_check_finds_changed_words_and_lines():
+    assert datasheet.differences("kit gate sd1\n", "kit gate buf\n")
+    assert datasheet.differences("a\n", "a\nb\n")
+
+
+def test_check_of_a_missing_document_fails(tmp_path):
+    assert datasheet.emit(tmp_path / "none.rst", "text\n", True) == ["%s does not exist" % (tmp_path / "none.rst")]
