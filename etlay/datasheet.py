@@ -18,8 +18,10 @@ from etlay import liberty, netlist, plot
 from etlay.characterize import kit
 
 CORNERS = ("tt", "ss")
-# the table entry that names a cell's typical delay: input slew 0.0966 ns, load 0.0234 pF
-ENTRY = (1, 1)
+# the point that names a cell's typical delay: input slew 0.0966 ns, load 0.0234 pF; the kit's larger
+# buffers index their tables by other loads, so each table is read at this point by its own indices
+SLEW_NS = 0.0966
+LOAD_PF = 0.0234
 # the kit gates that a delay cell is compared with
 KIT_FAMILIES = ("sg13g2_dlygate", "sg13g2_buf_")
 # the per-corner toggle rows of signoff/etlay.toml, by the cell they measure
@@ -54,8 +56,30 @@ def _timing(library, name, output="X"):
     return cell, timings[0]
 
 
-def entry(timing, table, index=ENTRY):
-    return timing.one(table).table()[index[0]][index[1]]
+def row_at_slew(timing, table, slew=SLEW_NS):
+    """A table's loads and its row of values at an input slew that its index_1 holds."""
+    group = timing.one(table)
+    slews, loads = group.vector("index_1"), group.vector("index_2")
+    rows = group.table()
+    found = [index for index, value in enumerate(slews) if abs(value - slew) < 1e-9]
+    if len(found) != 1 or len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise DatasheetError("table %s does not hold one row at an input slew of %g ns" % (table, slew))
+    return loads, rows[found[0]]
+
+
+def interpolate(loads, row, load):
+    """The value of a row at a load inside its index, linear between the neighbouring entries."""
+    if not loads[0] <= load <= loads[-1]:
+        raise DatasheetError("load %g pF lies outside the table's loads %g to %g pF" % (load, loads[0], loads[-1]))
+    for index in range(len(loads) - 1):
+        if loads[index] <= load <= loads[index + 1]:
+            share = (load - loads[index]) / (loads[index + 1] - loads[index])
+            return row[index] + share * (row[index + 1] - row[index])
+    return row[-1]
+
+
+def entry(timing, table, slew=SLEW_NS, load=LOAD_PF):
+    return interpolate(*row_at_slew(timing, table, slew), load)
 
 
 def figures(library, name, toggle=None):
@@ -103,7 +127,10 @@ def run_figures(path):
                 value = float(row["value"])
             except (TypeError, ValueError):
                 raise DatasheetError("row %s of %s has the value %r" % (row["row"], path, row["value"]))
-            rates.setdefault(match.group("corner"), {})[TOGGLE_ROWS[match.group("key")]] = value
+            cell = TOGGLE_ROWS[match.group("key")]
+            if cell in rates.get(match.group("corner"), {}):
+                raise DatasheetError("signoff values %s hold row %s twice" % (path, row["row"]))
+            rates.setdefault(match.group("corner"), {})[cell] = value
     for corner in CORNERS:
         if not rates.get(corner):
             raise DatasheetError("signoff values %s have no toggle rate at %s" % (path, corner))
@@ -223,9 +250,8 @@ def delay_plot(own, name, command):
     series = []
     for corner in CORNERS:
         _, timing = _timing(own[corner], name)
-        loads = timing.one("cell_rise").vector("index_2")
         for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            row = timing.one(table).table()[ENTRY[0]]
+            loads, row = row_at_slew(timing, table)
             series.append({"label": "%s %s" % (corner, edge), "dashed": edge == "fall",
                            "colour": plot.COLOURS[0 if corner == "tt" else 1],
                            "points": [(load * 1e3, value) for load, value in zip(loads, row)]})
@@ -274,12 +300,14 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
               ".. image:: %s" % plot_name, "", ".. list-table::", "   :header-rows: 1", "",
               "   * - load (pF)"]
     _, timing = _timing(own["tt"], name)
-    loads = timing.one("cell_rise").vector("index_2")
+    loads, _ = row_at_slew(timing, "cell_rise")
     lines += ["     - %g" % load for load in loads]
     for corner in CORNERS:
         _, timing = _timing(own[corner], name)
         for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            row = timing.one(table).table()[ENTRY[0]]
+            these, row = row_at_slew(timing, table)
+            if these != loads:
+                raise DatasheetError("%s has other loads at %s than at tt" % (name, corner))
             lines += ["   * - %s %s (ns)" % (corner, edge)] + ["     - %.3f" % value for value in row]
     lines += ["", "Delays at input slew 0.0966 ns; the Liberty holds the whole 7 by 7 table.", ""]
     lines += ["Toggle rate, capacitance and leakage", "------------------------------------", "",
@@ -288,6 +316,8 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
     lines += ["   * - toggle rate (MHz)"] + ["     - %.0f" % by_corner[c].toggle_mhz for c in CORNERS]
     lines += ["   * - input capacitance (fF)"] + ["     - %.2f" % (by_corner[c].capacitance * 1e3) for c in CORNERS]
     states = sorted(leakage(own["tt"], name))
+    if any(sorted(leakage(own[c], name)) != states for c in CORNERS):
+        raise DatasheetError("%s has other leakage states at tt than at ss" % name)
     for state in states:
         values = [leakage(own[c], name)[state] for c in CORNERS]
         lines += ["   * - leakage, %s (pW)" % (state or "any")] + ["     - %.1f" % value for value in values]
@@ -326,6 +356,7 @@ def emit(path, text, check):
     """Write a document, or with check, compare it with the committed one and return what differs."""
     path = Path(path)
     if not check:
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         return []
     if not path.is_file():

@@ -138,3 +138,35 @@ def test_check_finds_changed_words_and_lines():
 
 def test_check_of_a_missing_document_fails(tmp_path):
     assert datasheet.emit(tmp_path / "none.rst", "text\n", True) == ["%s does not exist" % (tmp_path / "none.rst")]
+
+
+def test_typical_delay_read_by_each_table_s_own_loads():
+    # a buffer whose table starts at 0.001 pF and steps to 0.0468 pF: 0.0234 pF lies half way
+    text = (CASES / "kit_gates.lib").read_text()
+    library = liberty.parse(text.replace(
+        'cell_rise (delay_2x2) { index_1 ("0.0186, 0.0966"); index_2 ("0.001, 0.0234"); values ("0.1, 0.1", "0.1, 0.15"); }',
+        'cell_rise (delay_2x2) { index_1 ("0.0186, 0.0966"); index_2 ("0.001, 0.0468"); values ("0.1, 0.1", "0.1, 0.2"); }'))
+    timing = library.one("cell", "sg13g2_buf_case").one("pin", "X").all("timing")[0]
+    assert datasheet.entry(timing, "cell_rise") == pytest.approx(0.1 + 0.1 * (0.0234 - 0.001) / (0.0468 - 0.001))
+
+
+def test_typical_delay_outside_the_table_fails():
+    library = liberty.parse((CASES / "kit_gates.lib").read_text().replace(
+        'index_2 ("0.001, 0.0234"); values ("0.1, 0.1", "0.1, 0.15")',
+        'index_2 ("0.03, 0.06"); values ("0.1, 0.1", "0.1, 0.15")'))
+    timing = library.one("cell", "sg13g2_buf_case").one("pin", "X").all("timing")[0]
+    with pytest.raises(datasheet.DatasheetError, match="outside the table's loads"):
+        datasheet.entry(timing, "cell_rise")
+
+
+def test_table_without_the_typical_slew_fails(gates):
+    timing = gates.one("cell", "sg13g2_buf_case").one("pin", "X").all("timing")[0]
+    with pytest.raises(datasheet.DatasheetError, match="one row at an input slew"):
+        datasheet.entry(timing, "cell_rise", slew=0.2)
+
+
+def test_run_figures_with_a_row_twice_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndly2_toggle_tt,tt,1.0,MHz,layout\ndly2_toggle_tt,tt,2.0,MHz,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="twice"):
+        datasheet.run_figures(path)

@@ -88,6 +88,13 @@ def test_netlist_without_the_output_port_fails(tmp_path):
         toggle.part("etl_case", path, "A", "X")
 
 
+def test_netlist_with_an_input_the_bench_does_not_drive_fails(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text(".subckt etl_case A S0 X VDD VSS\n.ends etl_case\n")
+    with pytest.raises(toggle.ToggleError, match="ports S0 that the toggle bench does not drive"):
+        toggle.part("etl_case", path, "A", "X")
+
+
 def test_instance_connects_by_port_name(tmp_path):
     path = tmp_path / "case.spice"
     path.write_text(".subckt sg13g2_case X A VDD VSS\n.ends sg13g2_case\n")
@@ -119,7 +126,7 @@ def test_deck_steps_with_the_period_and_judges_the_last_periods(tmp_path):
 
 def test_estimate_from_the_case_library():
     library = liberty.read(CASES / "toggle.lib")
-    # at load 0.0117 pF, half way between 0.001 and 0.0234 pF in the first row:
+    # at load 0.0122 pF, half way between 0.001 and 0.0234 pF in the first row:
     # delay max(0.15, 0.17) = 0.17 ns, slew max(0.06, 0.05) = 0.06 ns
     assert toggle.estimate_mhz(library, "etl_case", "X", 0.0122) == pytest.approx(1e3 / (2 * (0.17 + 0.06)))
 

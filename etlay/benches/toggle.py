@@ -60,6 +60,11 @@ def part(name, netlist, input_pin, output_pin):
     for pin in (input_pin, output_pin, "VDD", "VSS"):
         if pin not in ports:
             raise ToggleError("%s in %s has no port %s" % (name, path, pin))
+    others = [port for port in ports if port not in (input_pin, output_pin, "VDD", "VSS")]
+    if others:
+        # a select or test input would float: such cells need a bench that sets their levels
+        raise ToggleError("%s in %s has ports %s that the toggle bench does not drive"
+                          % (name, path, " ".join(others)))
     return Part(name, path, ports, input_pin, output_pin)
 
 

@@ -146,6 +146,10 @@ def study(candidates, corner, folder, area_of, kit_gates=KIT_GATES):
                               decks.GRID_NAMES, decks.measured_until(half)))
         parts.append(toggle.part(name, cell.netlist, "A", "X"))
     delays = spice.run_all(jobs, init)
+    for part, (values, _) in zip(parts, delays):
+        if not decks.settled(values, cells.Arc("A", "positive_unate"), corner.vdd):
+            raise CharacterizeError("%s at %s: the output did not settle within the delay run's window"
+                                    % (part.name, corner.name))
     driver = toggle.part(toggle.DRIVER, extracted / (toggle.DRIVER + ".spice"), "A", "X")
     load_part = toggle.part(toggle.LOAD, extracted / (toggle.LOAD + ".spice"), "A", "Y")
     estimates = {}
