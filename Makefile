@@ -118,6 +118,7 @@ signoff: all
 
 # the sizing study of etl_dly2_1 (about 15 minutes on 8 cores), outside CI
 study-dly2: extract $(VENV)/.done
+	@test -n "$(RUN)" || { echo "make study-dly2: give RUN=\"make study-dly2 at commit ...\""; exit 1; }
 	$(PYTHON) -m etlay.studies.dly2 -o build/study/dly2
 	$(PYTHON) -m etlay.studies.report build/study/dly2/results.csv --run "$(RUN)" -o doc/study_dly2
 

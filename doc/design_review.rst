@@ -185,6 +185,46 @@ one reviewer, with these findings.
      - tests/test_characterize.py (the three budget tests), and the stage print of ``make test``
      - closed
 
+Review of the toggle bench and the documents
+--------------------------------------------
+
+The toggle bench, its tests, the study scripts and the generator of the comparison table and datasheets
+were read by one reviewer for about ten minutes, with these findings. The reviewer reproduced the first
+two; the rest were found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - The typical delay of every kit gate was read at table position [1][1], but the kit's sg13g2_buf_2
+       to sg13g2_buf_16 index their loads by drive, so sg13g2_buf_4 was read at 0.0936 pF (0.177 ns)
+       and became the nearest gate of etl_dly2_1; the comparison then failed for want of its toggle rate.
+     - Each table is read at 0.0966 ns and 0.0234 pF by its own indices, linear in load, and a table
+       without that slew or load fails.
+     - tests/test_datasheet.py (test_typical_delay_read_by_each_table_s_own_loads and its two failing
+       cases); ``python -m etlay.datasheet comparison etl_dly2_1`` names sg13g2_dlygate4sd1_1 (0.223 ns at
+       tt, against 0.123 ns for sg13g2_buf_4)
+     - closed
+   * - A cell with a select or test input (etl_pdly2_1, etl_dlyt2_1) would have that input left floating
+       by the toggle bench: a copy of etl_dly2_1 with an input S pulling X down passed at 1000 MHz.
+     - The bench fails on any port besides the input, the output and the supplies.
+     - tests/test_toggle.py (test_netlist_with_an_input_the_bench_does_not_drive_fails)
+     - closed
+   * - A leakage state or load index that differs between the corners, or a toggle row given twice in the
+       run's values, gave a traceback or took the last value without a word; ``make docs`` on a checkout
+       without doc/cells/ failed.
+     - Each fails with a message; the datasheet's folder is made.
+     - tests/test_datasheet.py (test_run_figures_with_a_row_twice_fail)
+     - closed
+   * - The sizing study did not check that a delay run's output had settled, as the characteriser does.
+     - A run that has not settled fails the study.
+     - read in etlay/studies/dly2.py; no sizing of the study's run failed it
+     - closed
+
 Characterisation budget
 -----------------------
 

@@ -43,7 +43,7 @@ delay.
    * - MN1A, MN1B
      - n1, A, ns1 and ns1, A, VSS
      - sg13_lv_nmos
-     - 0.30/0.13 each
+     - 0.35/0.13 each
    * - MP1A, MP1B
      - n1, A, ps1 and ps1, A, VDD
      - sg13_lv_pmos
@@ -62,7 +62,12 @@ the figure etl_dly2_1.area_um2 of ``signoff run signoff/etlay.toml``.
 
 The table below gives the cell beside sg13g2_dlygate4sd1_1, both characterised by ``make characterize``
 from their extracted netlists in the same run, at an input slew of 0.0966 ns and a load of 0.0234 pF
-(the entry that the Verilog model uses). The figures of etl_dly2_1 are those of lib/.
+(the entry that the Verilog model uses), from the fresh-clone CI run of commit 3f52770. The figures of
+etl_dly2_1 are those of lib/. Its toggle rate, input capacitance and area beside the kit gate are in
+doc/comparison.rst and its datasheet doc/cells/etl_dly2_1.rst.
+
+The delay nMOS are 0.35 um wide since the sizing study (doc/study_dly2.rst), which widened them from
+0.30 um to raise the toggle rate; the cell stays below the kit gate's toggle rate at both corners.
 
 .. list-table:: Typical figures (tt, 1.20 V, 25 °C, and ss, 1.08 V, 125 °C)
    :header-rows: 1
@@ -73,27 +78,27 @@ from their extracted netlists in the same run, at an input slew of 0.0966 ns and
      - etl_dly2_1 ss
      - sg13g2_dlygate4sd1_1 ss
    * - delay, X rise / fall (ns)
-     - 0.200 / 0.204
+     - 0.191 / 0.205
      - 0.211 / 0.223
-     - 0.301 / 0.304
+     - 0.284 / 0.306
      - 0.320 / 0.339
    * - slew, X rise / fall (ns)
-     - 0.108 / 0.090
+     - 0.107 / 0.090
      - 0.104 / 0.079
-     - 0.169 / 0.147
+     - 0.167 / 0.147
      - 0.162 / 0.130
    * - input capacitance of A (fF)
-     - 2.78
+     - 2.90
      - 2.18
-     - 2.69
+     - 2.80
      - 2.12
    * - mean leakage (pW)
-     - 76
+     - 78
      - 169
-     - 365
+     - 366
      - 903
    * - rise plus fall internal energy (fJ)
-     - 10.3
+     - 10.4
      - 25.5
      - 8.5
      - 20.7
@@ -172,7 +177,7 @@ first limit never reaches X, one between the limits gives X an unknown value, an
 whole.
 
 Note that Icarus Verilog 13 ignores ``PATHPULSE$`` and rejects every pulse narrower than the path delay,
-so in Icarus a pulse of etl_dly2_1 between 0.133 and 0.200 ns is lost although the cell passes it. Run
+so in Icarus a pulse of etl_dly2_1 between 0.136 and 0.191 ns is lost although the cell passes it. Run
 Icarus with ``-gspecify``, because without it the specify delays are ignored as well.
 
 Characterisation
@@ -232,10 +237,9 @@ comparison table (doc/comparison.rst) and the datasheets (doc/cells/) set both s
 
 tests/built/test_toggle.py checks the bench's rate for etl_dly2_1 at tt against a second simulation: forty
 periods at a fixed 1 ps step pass 2% below the rate and fail 2% above the lowest frequency at which the
-bench saw the cell fail. It also checks the rate against a hand estimate from the Liberty delay at the
-bench's load: in a two-stage cell one inner node carries nearly all of the delay, so A must hold each level
-for about one cell delay, and the rate must lie within 0.75 to 1.33 times 1 / (2 delay), which a doubled or
-halved rate leaves.
+bench saw the cell fail. It also checks the rate against a hand estimate, 1 / (2 delay) with the slower
+Liberty delay at the bench's load and the fastest input slew, a rule of thumb read off this cell's runs:
+the rate must lie within 0.75 to 1.33 times the estimate, which a doubled or halved rate leaves.
 
 The bench measures one cell, not a chain. In a chain whose cells rise and fall at unequal speeds a pulse
 shrinks at every cell, so a chain can toggle more slowly than one of its cells; that case stands on the

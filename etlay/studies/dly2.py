@@ -28,6 +28,8 @@ ENTRY = (1, 1)
 KIT_GATES = ("sg13g2_dlygate4sd1_1", "sg13g2_buf_1")
 # the drawn cell, extracted, measured in the same run beside its schematic sizing
 EXTRACTED = "etl_dly2_1"
+# the sizing of the first build, before this study
+FIRST = dly.Sizing(stack=2, length=0.13, nmos_width=0.30, pmos_width=0.50, output_nmos=0.74, output_pmos=1.12)
 # diffusion length of a contacted drain or source, and of a shared node inside a stack, um
 CONTACTED = 0.34
 SHARED = 0.09
@@ -83,9 +85,8 @@ def sizings(grid="all"):
     are always among them.
     """
     output = dly.SIZING[("2", "1")]
-    first = dly.Sizing(2, 0.13, 0.30, 0.50, output.output_nmos, output.output_pmos)
-    found = [first]
-    if dly.SIZING[("2", "1")] != first:
+    found = [FIRST]
+    if dly.SIZING[("2", "1")] != FIRST:
         found.append(dly.SIZING[("2", "1")])
 
     def add(stack, length, nmos, pmos):

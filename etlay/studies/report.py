@@ -14,6 +14,7 @@ from pathlib import Path
 
 from etlay import plot
 from etlay.cells import dly
+from etlay.studies.dly2 import FIRST
 
 CORNERS = ("tt", "ss")
 COMMAND = "python -m etlay.studies.report build/study/dly2/results.csv --run ... -o %s"
@@ -116,14 +117,18 @@ def table(rows, chosen, run):
     for corner in CORNERS:
         here = [row for row in rows if row["corner"] == corner]
         listed = front([row for row in here if is_sizing(row)])
-        listed += [row for row in here if matches(row, chosen) and row not in listed]
+        listed += [row for row in here if (matches(row, chosen) or matches(row, FIRST)) and row not in listed]
         listed += [row for row in here if not is_sizing(row)]
-        lines += ["Sizings at the front of toggle rate against delay, the chosen one and the kit gates, at %s:"
-                  % corner, "", ".. list-table::", "   :header-rows: 1", "",
+        lines += ["Sizings at the front of toggle rate against delay, the first drawn and the chosen one, "
+                  "the kit gates and the extracted cell, at %s:" % corner, "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - cell", "     - stack", "     - L (um)", "     - Wn / Wp (um)", "     - area (um²)",
                   "     - delay rise / fall (ns)", "     - input capacitance (fF)", "     - toggle rate (MHz)"]
         for row in listed:
-            name = label(row) if not is_sizing(row) else ("chosen" if matches(row, chosen) else "")
+            name = label(row) if not is_sizing(row) else row["cell"]
+            if is_sizing(row) and matches(row, chosen):
+                name = "chosen, " + name
+            elif is_sizing(row) and matches(row, FIRST):
+                name = "first drawn, " + name
             sizing = is_sizing(row) or row["stack"] != ""
             lines += ["   * - %s" % name,
                       "     - %s" % (row["stack"] if sizing else ""),
@@ -134,7 +139,7 @@ def table(rows, chosen, run):
                       "     - %.2f" % row["input_ff"],
                       "     - %.0f" % row["toggle_mhz"]]
         lines.append("")
-    return "\n".join(lines)
+    return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
 def main(argv=None):

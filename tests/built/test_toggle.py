@@ -48,10 +48,10 @@ def test_long_fixed_step_run_agrees(found, side):
 
 
 def test_hand_estimate_from_the_delay(found):
-    """In a two-stage cell the inner node carries nearly the whole delay and has no stage to restore
-    it, so A must hold each level for about one cell delay: the rate is about 1 / (2 delay), with
-    the slower of the Liberty delays at the bench's load (four inv_1) and the fastest input slew.
-    A doubled or halved rate falls outside the band of 0.75 to 1.33."""
+    """A hand estimate: the rate of the two-stage cell comes out near 1 / (2 delay), with the slower
+    of its Liberty delays at the bench's load (four inv_1) and the fastest input slew. This is a rule
+    of thumb read off this cell's runs, not a law; a doubled or halved rate leaves the band of 0.75
+    to 1.33 about it."""
     _, _, _, _, _, own, load_pf, item, _ = found
     timing = own.one("cell", CELL).one("pin", "X").all("timing")[0]
     delay = max(toggle.table_at(timing, "cell_rise", load_pf), toggle.table_at(timing, "cell_fall", load_pf))

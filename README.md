@@ -4,17 +4,18 @@ Etlay is a library of delay, hold-fix and programmable delay cells for the IHP S
 abut and route with the kit's sg13g2_stdcell on its CoreSite rows (3.78 um high, 0.48 um sites), and every
 cell carries its own substrate and well taps. Each cell is generated from source by a KLayout PCell that
 wraps gdstk builders, and ships a CDL schematic, LEF, a Verilog model with specify paths, and Liberty from
-the project's own ngspice runs at tt and ss. One-page datasheets come with the benches.
+the project's own ngspice runs at tt and ss, and a one-page datasheet (doc/cells/CELL.rst).
 
 ## Cells
 
 | cell | pins | state |
 |---|---|---|
-| etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths |
+| etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, datasheet doc/cells/etl_dly2_1.rst |
 | etl_hold_1, etl_pdly2_1, etl_dlyt2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
 
-X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1 and the layout rules
-that every cell keeps.
+X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1, the layout rules
+that every cell keeps, the characterisation and the toggle bench. doc/comparison.rst sets each cell beside
+its nearest kit gate, and doc/study_dly2.rst is the sizing study of etl_dly2_1.
 
 ## Build and test
 
@@ -26,10 +27,14 @@ Python, with gdstk and pytest from PyPI.
 | command | what it does |
 |---|---|
 | `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/*.lib, build/lef/CELL.lef and build/verilog/CELL.v |
-| `make test` | runs the unit tests (pytest), the build, the kit reference tests (tests/built), and `signoff run signoff/etlay.toml`, and prints the wall time of each stage, the characterisation core-seconds and the pending list |
+| `make test` | runs the unit tests (pytest), the build, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle bench), and `make docs-check`, and prints the wall time of each stage, the characterisation core-seconds and the pending list |
 
 `make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, and the built Liberty
-into lib/, where signoff's rebuilt check compares them with each fresh build. While you work on one cell, `signoff run
+into lib/, where signoff's rebuilt check compares them with each fresh build. After a `signoff run`,
+`make docs RUN="..."` writes doc/comparison.rst and doc/cells/CELL.rst (with a delay plot) from the Liberty
+files and the run's spec/values.csv, naming the run as RUN says; `make docs-check` compares the committed
+ones with the last run, words equal and numbers within 1%. `make study-dly2 RUN="..."` reruns the sizing
+study of etl_dly2_1 (about 25 minutes on 8 cores, outside CI) and writes its plots and table under doc/. While you work on one cell, `signoff run
 signoff/etlay.toml --only drawn,models` is the quicker loop.
 
 ## Sign-off
