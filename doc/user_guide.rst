@@ -239,7 +239,9 @@ tests/built/test_toggle.py checks the bench's rate for etl_dly2_1 at tt against 
 periods at a fixed 1 ps step pass 2% below the rate and fail 2% above the lowest frequency at which the
 bench saw the cell fail. It also checks the rate against a hand estimate, 1 / (2 delay) with the slower
 Liberty delay at the bench's load and the fastest input slew, a rule of thumb read off this cell's runs:
-the rate must lie within 0.75 to 1.33 times the estimate, which a doubled or halved rate leaves.
+the rate must lie within 0.75 to 1.33 times the estimate, which a doubled or halved rate leaves. An
+estimate from the output slew alone (a 10% to 90% swing of X in each half period) came out 1.63 times the
+bench's rate at commit 3f52770 and is not used.
 
 The bench measures one cell, not a chain. In a chain whose cells rise and fall at unequal speeds a pulse
 shrinks at every cell, so a chain can toggle more slowly than one of its cells; that case stands on the

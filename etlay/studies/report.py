@@ -77,6 +77,17 @@ def label(row):
     return row["cell"] + ", extracted"
 
 
+def marks(here, chosen, key):
+    """Series for the kit gates and the extracted cell, and a black mark on the chosen sizing."""
+    series = [{"label": label(row), "style": "points", "radius": 5, "points": [(row["delay_ns"], row[key])]}
+              for row in here if not is_sizing(row)]
+    picked = [row for row in here if matches(row, chosen)]
+    if picked:
+        series.append({"label": "chosen", "style": "points", "radius": 5, "colour": "#000000",
+                       "points": [(picked[0]["delay_ns"], picked[0][key])]})
+    return series
+
+
 def rate_plot(rows, corner, chosen, title):
     here = [row for row in rows if row["corner"] == corner]
     series = []
@@ -84,31 +95,16 @@ def rate_plot(rows, corner, chosen, title):
         series.append({"label": "stack of %d" % stack, "style": "points",
                        "points": [(row["delay_ns"], row["toggle_mhz"]) for row in here
                                   if is_sizing(row) and row["stack"] == stack]})
-    for row in here:
-        if not is_sizing(row):
-            series.append({"label": label(row), "style": "points", "radius": 5,
-                           "points": [(row["delay_ns"], row["toggle_mhz"])]})
-    picked = [row for row in here if matches(row, chosen)]
-    if picked:
-        series.append({"label": "chosen", "style": "points", "radius": 5, "colour": "#000000",
-                       "points": [(picked[0]["delay_ns"], picked[0]["toggle_mhz"])]})
-    return plot.svg(series, "delay at 0.0966 ns, 0.0234 pF (ns)", "toggle rate (MHz)", title,
-                    COMMAND % "doc/study_dly2")
+    return plot.svg(series + marks(here, chosen, "toggle_mhz"), "delay at 0.0966 ns, 0.0234 pF (ns)",
+                    "toggle rate (MHz)", title, COMMAND % "doc/study_dly2")
 
 
 def area_plot(rows, corner, chosen, title):
     here = [row for row in rows if row["corner"] == corner]
     series = [{"label": "sizings", "style": "points",
                "points": [(row["delay_ns"], row["area_um2"]) for row in here if is_sizing(row)]}]
-    for row in here:
-        if not is_sizing(row):
-            series.append({"label": label(row), "style": "points", "radius": 5,
-                           "points": [(row["delay_ns"], row["area_um2"])]})
-    picked = [row for row in here if matches(row, chosen)]
-    if picked:
-        series.append({"label": "chosen", "style": "points", "radius": 5, "colour": "#000000",
-                       "points": [(picked[0]["delay_ns"], picked[0]["area_um2"])]})
-    return plot.svg(series, "delay at 0.0966 ns, 0.0234 pF (ns)", "area (um²)", title, COMMAND % "doc/study_dly2")
+    return plot.svg(series + marks(here, chosen, "area_um2"), "delay at 0.0966 ns, 0.0234 pF (ns)", "area (um²)",
+                    title, COMMAND % "doc/study_dly2")
 
 
 def table(rows, chosen, run):

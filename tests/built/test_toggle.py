@@ -51,7 +51,9 @@ def test_hand_estimate_from_the_delay(found):
     """A hand estimate: the rate of the two-stage cell comes out near 1 / (2 delay), with the slower
     of its Liberty delays at the bench's load (four inv_1) and the fastest input slew. This is a rule
     of thumb read off this cell's runs, not a law; a doubled or halved rate leaves the band of 0.75
-    to 1.33 about it."""
+    to 1.33 about it. An estimate from the output slew alone (X swinging from 10% to 90%, 4/3 of its
+    20% to 80% slew, in each half period) gave 6019 MHz against the bench's 3693.5 MHz at commit
+    3f52770, 1.63 times too high, so it is not used."""
     _, _, _, _, _, own, load_pf, item, _ = found
     timing = own.one("cell", CELL).one("pin", "X").all("timing")[0]
     delay = max(toggle.table_at(timing, "cell_rise", load_pf), toggle.table_at(timing, "cell_fall", load_pf))

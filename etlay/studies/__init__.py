@@ -1,0 +1,1 @@
+"""Design studies of the cells, run outside CI."""
