@@ -92,8 +92,10 @@ or run passes.
    * - B4
      - Serial toggle searches take 4 to 9 minutes that more cores do not shorten.
      - four frequencies a round from the bracket that delay and slew give
-     - the toggle bench's run count
-     - open
+     - the toggle bench's run count: ``toggle_runs = 90`` at each corner (18 runs a cell for etl_dly2_1
+       and four kit gates) in build/signoff/etlay/spec/toggle/CORNER/command.log, and a spec check of
+       42 s in the fresh-clone CI run of commit 815396d on 8 cores
+     - closed
    * - B5
      - One cell edit recharacterises the library.
      - per-cell results under build/char/CORNER/CELL; per-cell extraction, LEF and Verilog targets in the
