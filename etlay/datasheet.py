@@ -24,7 +24,9 @@ SLEW_NS = 0.0966
 LOAD_PF = 0.0234
 # the kit gates that a delay cell is compared with
 KIT_FAMILIES = ("sg13g2_dlygate", "sg13g2_buf_")
-# the per-corner toggle rows of signoff/etlay.toml, by the cell they measure
+# the chain length of the toggle bench's chain rows, and its per-corner rows of signoff/etlay.toml
+# (KEY_toggle_CORNER and KEY_chain8_toggle_CORNER), by the cell they measure
+CHAIN = 8
 TOGGLE_ROWS = {"dly2": "etl_dly2_1", "kit_dlygate4sd1": "sg13g2_dlygate4sd1_1",
                "kit_dlygate4sd2": "sg13g2_dlygate4sd2_1", "kit_dlygate4sd3": "sg13g2_dlygate4sd3_1",
                "kit_buf1": "sg13g2_buf_1"}
@@ -43,6 +45,7 @@ class Figures:
     delay_fall: float
     capacitance: float
     toggle_mhz: float = None
+    chain_mhz: float = None
 
     def delay(self):
         return (self.delay_rise + self.delay_fall) / 2
@@ -82,11 +85,11 @@ def entry(timing, table, slew=SLEW_NS, load=LOAD_PF):
     return interpolate(*row_at_slew(timing, table, slew), load)
 
 
-def figures(library, name, toggle=None):
+def figures(library, name, toggle=None, chain=None):
     try:
         cell, timing = _timing(library, name)
         return Figures(name, cell.number("area"), entry(timing, "cell_rise"), entry(timing, "cell_fall"),
-                       cell.one("pin", "A").number("capacitance"), toggle)
+                       cell.one("pin", "A").number("capacitance"), toggle, chain)
     except liberty.LibertyError as error:
         raise DatasheetError("%s: %s" % (name, error))
 
@@ -106,7 +109,7 @@ def nearest(library, delay):
 
 
 def run_figures(path):
-    """The toggle rates of a signoff run's spec/values.csv, by corner and cell."""
+    """The toggle rates of a signoff run's spec/values.csv, by corner, cell and chain length (1 or CHAIN)."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError("signoff values %s do not exist (run signoff run first)" % path)
@@ -116,7 +119,7 @@ def run_figures(path):
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise DatasheetError("signoff values %s lack the columns row, where and value" % path)
         for row in reader:
-            match = re.match(r"^(?P<key>\w+)_toggle_(?P<corner>tt|ss)$", row["row"])
+            match = re.match(r"^(?P<key>\w+?)(?P<chain>_chain%d)?_toggle_(?P<corner>tt|ss)$" % CHAIN, row["row"])
             if not match:
                 continue
             if match.group("key") not in TOGGLE_ROWS:
@@ -127,10 +130,10 @@ def run_figures(path):
                 value = float(row["value"])
             except (TypeError, ValueError):
                 raise DatasheetError("row %s of %s has the value %r" % (row["row"], path, row["value"]))
-            cell = TOGGLE_ROWS[match.group("key")]
-            if cell in rates.get(match.group("corner"), {}):
+            key = (TOGGLE_ROWS[match.group("key")], CHAIN if match.group("chain") else 1)
+            if key in rates.get(match.group("corner"), {}):
                 raise DatasheetError("signoff values %s hold row %s twice" % (path, row["row"]))
-            rates.setdefault(match.group("corner"), {})[cell] = value
+            rates.setdefault(match.group("corner"), {})[key] = value
     for corner in CORNERS:
         if not rates.get(corner):
             raise DatasheetError("signoff values %s have no toggle rate at %s" % (path, corner))
@@ -154,10 +157,13 @@ def comparison_rows(cells, own, theirs, rates):
         gate = nearest(theirs["tt"], figures(own["tt"], name).delay())
         for corner in CORNERS:
             for cell in (name, gate):
-                if cell not in rates[corner]:
-                    raise DatasheetError("the run has no toggle rate of %s at %s" % (cell, corner))
-            rows.append((corner, figures(own[corner], name, rates[corner][name]),
-                         figures(theirs[corner], gate, rates[corner][gate])))
+                for chain in (1, CHAIN):
+                    if (cell, chain) not in rates[corner]:
+                        raise DatasheetError("the run has no toggle rate of %s%s at %s"
+                                             % (cell, " in a chain" if chain > 1 else "", corner))
+            here = rates[corner]
+            rows.append((corner, figures(own[corner], name, here[(name, 1)], here[(name, CHAIN)]),
+                         figures(theirs[corner], gate, here[(gate, 1)], here[(gate, CHAIN)])))
     return rows
 
 
@@ -168,7 +174,8 @@ def _ratio(a, b):
 def comparison_table(rows):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - cell", "     - kit gate",
-             "     - delay (ns)", "     - input capacitance (fF)", "     - area (um²)", "     - toggle rate (MHz)"]
+             "     - delay (ns)", "     - input capacitance (fF)", "     - area (um²)", "     - toggle rate (MHz)",
+             "     - toggle rate, chain of %d (MHz)" % CHAIN]
     for corner, ours, gate in rows:
         lines += [
             "   * - %s" % corner,
@@ -179,6 +186,7 @@ def comparison_table(rows):
                                         _ratio(ours.capacitance, gate.capacitance)),
             "     - %.2f / %.2f = %s" % (ours.area, gate.area, _ratio(ours.area, gate.area)),
             "     - %.0f / %.0f = %s" % (ours.toggle_mhz, gate.toggle_mhz, _ratio(ours.toggle_mhz, gate.toggle_mhz)),
+            "     - %.0f / %.0f = %s" % (ours.chain_mhz, gate.chain_mhz, _ratio(ours.chain_mhz, gate.chain_mhz)),
         ]
     return lines
 
@@ -197,7 +205,7 @@ def comparison(cells, own, theirs, rates, run, command):
               "both come from the Liberty files, Etlay's from its own ngspice runs and the kit's from the kit.",
               "The toggle rates of both cells come from one run of the toggle bench (A driven by sg13g2_buf_4,",
               "X loading four sg13g2_inv_1, every period of the last ten of twenty past 10% and 90% of VDD),",
-              "on extracted netlists of both.", "",
+              "on extracted netlists of both, for one cell and for the last of a chain of %d alike." % CHAIN, "",
               "Figures of: %s." % run, ""]
     lines += comparison_table(rows)
     return "\n".join(lines) + "\n"
@@ -314,6 +322,8 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
               ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - tt", "     - ss"]
     by_corner = {corner: ours for corner, ours, _ in rows}
     lines += ["   * - toggle rate (MHz)"] + ["     - %.0f" % by_corner[c].toggle_mhz for c in CORNERS]
+    lines += ["   * - toggle rate, end of a chain of %d (MHz)" % CHAIN] + [
+        "     - %.0f" % by_corner[c].chain_mhz for c in CORNERS]
     lines += ["   * - input capacitance (fF)"] + ["     - %.2f" % (by_corner[c].capacitance * 1e3) for c in CORNERS]
     states = sorted(leakage(own["tt"], name))
     if any(sorted(leakage(own[c], name)) != states for c in CORNERS):

@@ -47,8 +47,10 @@ def test_a_tie_for_nearest_fails(gates):
 
 def test_run_figures_by_corner_and_cell():
     rates = datasheet.run_figures(CASES / "values.csv")
-    assert rates == {"tt": {"etl_dly2_1": 3621.7, "sg13g2_dlygate4sd1_1": 4363.5},
-                     "ss": {"etl_dly2_1": 2127.4, "sg13g2_dlygate4sd1_1": 2789.0}}
+    assert rates == {"tt": {("etl_dly2_1", 1): 3621.7, ("sg13g2_dlygate4sd1_1", 1): 4363.5,
+                            ("etl_dly2_1", 8): 1654.7, ("sg13g2_dlygate4sd1_1", 8): 1954.9},
+                     "ss": {("etl_dly2_1", 1): 2127.4, ("sg13g2_dlygate4sd1_1", 1): 2789.0,
+                            ("etl_dly2_1", 8): 1140.9, ("sg13g2_dlygate4sd1_1", 8): 1271.8}}
 
 
 def test_missing_run_figures_fail(tmp_path):
@@ -86,19 +88,27 @@ def test_run_figures_without_columns_fail(tmp_path):
 
 def test_comparison_without_the_gate_rate_fails(gates):
     own = {"tt": gates, "ss": gates}
-    rates = {"tt": {"sg13g2_buf_case": 1.0}, "ss": {"sg13g2_buf_case": 1.0}}
+    rates = {corner: {("sg13g2_buf_case", 1): 1.0, ("sg13g2_buf_case", 8): 1.0} for corner in ("tt", "ss")}
     with pytest.raises(datasheet.DatasheetError, match="no toggle rate of sg13g2_dlygate_case"):
         datasheet.comparison_rows(["sg13g2_dlygate_case"], own, {"tt": gates, "ss": gates}, rates)
 
 
 def test_comparison_ratios(gates):
     own = {"tt": gates, "ss": gates}
-    rates = {corner: {"sg13g2_buf_case": 3000.0, "sg13g2_dlygate_case": 4000.0} for corner in ("tt", "ss")}
+    rates = {corner: {("sg13g2_buf_case", 1): 3000.0, ("sg13g2_buf_case", 8): 1500.0} for corner in ("tt", "ss")}
     rows = datasheet.comparison_rows(["sg13g2_buf_case"], own, own, rates)
     # the buffer's nearest gate is itself
     assert [gate.name for _, _, gate in rows] == ["sg13g2_buf_case", "sg13g2_buf_case"]
     lines = datasheet.comparison_table(rows)
     assert "     - 0.140 / 0.140 = 1.00" in lines
+    assert "     - 1500 / 1500 = 1.00" in lines
+
+
+def test_comparison_without_the_chain_rate_fails(gates):
+    own = {"tt": gates, "ss": gates}
+    rates = {corner: {("sg13g2_buf_case", 1): 3000.0} for corner in ("tt", "ss")}
+    with pytest.raises(datasheet.DatasheetError, match="no toggle rate of sg13g2_buf_case in a chain"):
+        datasheet.comparison_rows(["sg13g2_buf_case"], own, own, rates)
 
 
 def test_schematic_devices_with_continued_lines():

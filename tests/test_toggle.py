@@ -122,6 +122,24 @@ def test_deck_steps_with_the_period_and_judges_the_last_periods(tmp_path):
     assert "pulse(0 1.2 0 0.01n 0.01n 0.24n 0.5n)" in text
 
 
+def test_chain_deck_links_the_cells_and_judges_the_last(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text(".subckt etl_case A X VDD VSS\n.ends etl_case\n")
+    cell = toggle.part("etl_case", path, "A", "X")
+    lines = toggle.deck(cell, cell, cell, CORNER, [], 0.5, chain=3).splitlines()
+    assert [line for line in lines if line.startswith("Xdut")] == [
+        "Xdut0 a c1 VDD VSS etl_case", "Xdut1 c1 c2 VDD VSS etl_case", "Xdut2 c2 x VDD VSS etl_case"]
+    assert sum(1 for line in lines if line.startswith("Xload") and " x " in line) == toggle.LOADS
+
+
+def test_chain_of_no_cells_fails(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text(".subckt etl_case A X VDD VSS\n.ends etl_case\n")
+    cell = toggle.part("etl_case", path, "A", "X")
+    with pytest.raises(toggle.ToggleError, match="chain of 0"):
+        toggle.deck(cell, cell, cell, CORNER, [], 0.5, chain=0)
+
+
 # the bracket estimate from Liberty, against a hand calculation
 
 def test_estimate_from_the_case_library():
@@ -172,10 +190,11 @@ def stand_in(tmp_path, monkeypatch):
     path.write_text(".subckt etl_case A X VDD VSS\n.ends etl_case\n")
     cell = toggle.part("etl_case", path, "A", "X")
 
-    def run(limit, estimate, mode=""):
+    def run(limit, estimate, mode="", chains=(1,)):
         monkeypatch.setenv("LIMIT_MHZ", str(limit))
         monkeypatch.setenv("STAND_IN_MODE", mode)
-        return toggle.search([cell], cell, cell, CORNER, [], {"etl_case": estimate}, tmp_path / "runs", "", 2)
+        return toggle.search([cell], cell, cell, CORNER, [], {"etl_case": estimate}, tmp_path / "runs", "", 2,
+                             chains)
     return run
 
 
@@ -185,6 +204,13 @@ def test_search_narrows_to_the_limit(stand_in):
     # four rounds of four points shrink a bracket of 16 by 5**4
     assert found.failed / found.passed == pytest.approx(16 ** (1 / 5 ** toggle.ROUNDS), rel=1e-6)
     assert found.runs == toggle.POINTS + 2 + (toggle.ROUNDS - 1) * toggle.POINTS
+
+
+def test_search_of_a_cell_and_its_chain(stand_in):
+    alone, chain = stand_in(1000.0, 800.0, chains=(1, 8))
+    assert (alone.chain, chain.chain) == (1, 8)
+    assert chain.label() == "etl_case_chain8"
+    assert chain.passed <= 1000.0 < chain.failed
 
 
 def test_search_that_passes_at_the_top_of_its_bracket_fails(stand_in):

@@ -2,7 +2,9 @@
 
 A kit sg13g2_buf_4 drives the cell's input from a square wave, and the output drives four kit
 sg13g2_inv_1. A frequency passes when, in each of the last ten of twenty periods, the output rises
-to at least 90% and falls to at most 10% of the supply. The search starts from a bracket that the
+to at least 90% and falls to at most 10% of the supply. Each cell is measured alone (toggle_mhz)
+and as a chain of eight, whose last output carries the load and is judged (chain8_toggle_mhz),
+because a pulse shrinks at every cell whose rise and fall differ. The search starts from a bracket that the
 cell's Liberty delay and output slew give, tries four frequencies side by side in each round for a
 fixed count of rounds, and reports the highest frequency that passed. The bottom of the bracket
 must pass and the top must fail, or the search fails instead of reporting a limit.
@@ -34,6 +36,8 @@ ROUNDS = 4
 POINTS = 4
 # the bracket reaches this factor below and above the estimated rate
 SPREAD = 4.0
+# a chain of this many cells, its last X judged, tells how fast a delay chain toggles
+CHAIN = 8
 STEPS_PER_PERIOD = 200
 SOURCE_EDGE_NS = 0.01
 
@@ -81,8 +85,14 @@ def measure_names(periods=PERIODS, judged=JUDGED):
     return tuple(names)
 
 
-def deck(dut, driver, load, corner, header, period_ns, periods=PERIODS, judged=JUDGED, fixed_step_ns=None):
-    """One transient of a square wave at A; the step follows the period unless fixed_step_ns is given."""
+def deck(dut, driver, load, corner, header, period_ns, periods=PERIODS, judged=JUDGED, fixed_step_ns=None,
+         chain=1):
+    """One transient of a square wave at A of a chain of cells; the loads and the judged x are at its end.
+
+    The step follows the period unless fixed_step_ns is given.
+    """
+    if chain < 1:
+        raise ToggleError("a chain of %r cells cannot be simulated" % chain)
     step = fixed_step_ns or period_ns / STEPS_PER_PERIOD
     edge = min(SOURCE_EDGE_NS, period_ns / 10)
     lines = ["* toggle bench: %s at %s, period %.6g ns" % (dut.name, corner.name, period_ns)]
@@ -95,8 +105,11 @@ def deck(dut, driver, load, corner, header, period_ns, periods=PERIODS, judged=J
         "Vin in 0 pulse(0 %g 0 %.6gn %.6gn %.6gn %.6gn)"
         % (corner.vdd, edge, edge, period_ns / 2 - edge, period_ns),
         instance("drive", driver, {driver.input: "in", driver.output: "a", "VDD": "VDD", "VSS": "VSS"}),
-        instance("dut", dut, {dut.input: "a", dut.output: "x", "VDD": "VDD", "VSS": "VSS"}),
     ]
+    for index in range(chain):
+        nets = {dut.input: "a" if index == 0 else "c%d" % index,
+                dut.output: "x" if index == chain - 1 else "c%d" % (index + 1), "VDD": "VDD", "VSS": "VSS"}
+        lines.append(instance("dut" if chain == 1 else "dut%d" % index, dut, nets))
     for index in range(LOADS):
         lines.append(instance("load%d" % index, load, {load.input: "x", "VDD": "VDD", "VSS": "VSS"}))
     first = fixed_step_ns or step / 2
@@ -175,14 +188,23 @@ class Search:
     dut: Part
     low: float
     high: float
+    chain: int = 1
     passed: float = None
     failed: float = None
     runs: int = 0
 
+    def label(self):
+        return self.dut.name if self.chain == 1 else "%s_chain%d" % (self.dut.name, self.chain)
 
-def search(parts, driver, load, corner, header, estimates, folder, spiceinit, count=None):
-    """Search the toggle rate of each part side by side; return a Search for each."""
-    searches = [Search(dut, estimates[dut.name] / SPREAD, estimates[dut.name] * SPREAD) for dut in parts]
+
+def search(parts, driver, load, corner, header, estimates, folder, spiceinit, count=None, chains=(1,)):
+    """Search the toggle rate of each part, alone and in each chain length, side by side.
+
+    Returns a Search for each part and chain length, parts first. A chain starts from the same
+    bracket as its cell alone.
+    """
+    searches = [Search(dut, estimates[dut.name] / SPREAD, estimates[dut.name] * SPREAD, chain)
+                for dut in parts for chain in chains]
     for round_index in range(ROUNDS):
         jobs, owners = [], []
         for item in searches:
@@ -191,8 +213,9 @@ def search(parts, driver, load, corner, header, estimates, folder, spiceinit, co
             else:
                 frequencies = ladder(item.passed, item.failed, POINTS)
             for point, frequency in enumerate(frequencies):
-                jobs.append(spice.Job(Path(folder) / item.dut.name / ("round%d_%d" % (round_index, point)),
-                                      deck(item.dut, driver, load, corner, header, 1e3 / frequency),
+                jobs.append(spice.Job(Path(folder) / item.label() / ("round%d_%d" % (round_index, point)),
+                                      deck(item.dut, driver, load, corner, header, 1e3 / frequency,
+                                           chain=item.chain),
                                       measure_names()))
                 owners.append((item, frequency))
         results = spice.run_all(jobs, spiceinit, count)
@@ -203,12 +226,12 @@ def search(parts, driver, load, corner, header, estimates, folder, spiceinit, co
             if round_index == 0:
                 verdict = dict(mine)
                 if not verdict[item.low]:
-                    raise ToggleError("%s fails at the bottom of its bracket, %.6g MHz" % (item.dut.name, item.low))
+                    raise ToggleError("%s fails at the bottom of its bracket, %.6g MHz" % (item.label(), item.low))
                 if verdict[item.high]:
-                    raise ToggleError("%s passes at the top of its bracket, %.6g MHz" % (item.dut.name, item.high))
-                item.passed, item.failed = split(*zip(*mine), item.dut.name)
+                    raise ToggleError("%s passes at the top of its bracket, %.6g MHz" % (item.label(), item.high))
+                item.passed, item.failed = split(*zip(*mine), item.label())
             else:
-                passed, failed = split(*zip(*mine), item.dut.name)
+                passed, failed = split(*zip(*mine), item.label())
                 if passed is not None:
                     item.passed = passed
                 if failed is not None:
@@ -268,13 +291,14 @@ def main(argv=None):
         for name in gates:
             estimates[name] = estimate_mhz(kit_library, name, "X", load_pf)
         folder = Path(args.out) / "toggle" / corner.name
-        found = search(parts, driver, load, corner, header, estimates, folder, kit.spiceinit())
+        found = search(parts, driver, load, corner, header, estimates, folder, kit.spiceinit(), chains=(1, CHAIN))
     except (CharacterizeError, liberty.LibertyError) as error:
         print("toggle: error: %s" % error, file=sys.stderr)
         return 1
     for item in found:
         prefix = "" if item.dut.name == args.cell else item.dut.name + "_"
-        print("%stoggle_mhz = %.1f" % (prefix, item.passed))
+        kind = "" if item.chain == 1 else "chain%d_" % item.chain
+        print("%s%stoggle_mhz = %.1f" % (prefix, kind, item.passed))
     print("toggle_runs = %d" % sum(item.runs for item in found))
     return 0
 

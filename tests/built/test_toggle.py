@@ -1,4 +1,5 @@
-"""The toggle rate of etl_dly2_1 at tt against a second simulation and a hand estimate."""
+"""The toggle rates of etl_dly2_1 at tt, alone and at the end of a chain, against a second simulation,
+and the rate alone against a hand estimate."""
 
 from pathlib import Path
 
@@ -30,20 +31,25 @@ def found(tmp_path_factory):
     load_pf = toggle.load_capacitance(kit_library)
     estimates = {CELL: toggle.estimate_mhz(own, CELL, "X", load_pf)}
     folder = tmp_path_factory.mktemp("toggle")
-    (item,) = toggle.search([dut], driver, load, corner, header, estimates, folder, kit.spiceinit())
-    print("toggle: %s at tt passes %.1f MHz and fails %.1f MHz" % (CELL, item.passed, item.failed))
-    return corner, dut, driver, load, header, own, load_pf, item, folder
+    items = toggle.search([dut], driver, load, corner, header, estimates, folder, kit.spiceinit(),
+                          chains=(1, toggle.CHAIN))
+    for item in items:
+        print("toggle: %s at tt passes %.1f MHz and fails %.1f MHz" % (item.label(), item.passed, item.failed))
+    return corner, dut, driver, load, header, own, load_pf, {item.chain: item for item in items}, folder
 
 
+@pytest.mark.parametrize("chain", [1, toggle.CHAIN])
 @pytest.mark.parametrize("side", ["below", "above"])
-def test_long_fixed_step_run_agrees(found, side):
-    corner, dut, driver, load, header, _, _, item, folder = found
+def test_long_fixed_step_run_agrees(found, chain, side):
+    corner, dut, driver, load, header, _, _, items, folder = found
+    item = items[chain]
     frequency = item.passed * (1 - MARGIN) if side == "below" else item.failed * (1 + MARGIN)
-    text = toggle.deck(dut, driver, load, corner, header, 1e3 / frequency, PERIODS, JUDGED, FIXED_STEP_NS)
-    values, _ = spice.run(spice.Job(folder / ("long_" + side), text, toggle.measure_names(PERIODS, JUDGED)),
-                          kit.spiceinit())
+    text = toggle.deck(dut, driver, load, corner, header, 1e3 / frequency, PERIODS, JUDGED, FIXED_STEP_NS, chain)
+    values, _ = spice.run(spice.Job(folder / ("long_%d_%s" % (chain, side)), text,
+                                    toggle.measure_names(PERIODS, JUDGED)), kit.spiceinit())
     verdict = toggle.swings(values, corner.vdd, PERIODS, JUDGED)
-    print("toggle: %.1f MHz, %d periods at a 1 ps step: %s" % (frequency, PERIODS, "passes" if verdict else "fails"))
+    print("toggle: %s, %.1f MHz, %d periods at a 1 ps step: %s"
+          % (item.label(), frequency, PERIODS, "passes" if verdict else "fails"))
     assert verdict == (side == "below")
 
 
@@ -54,7 +60,8 @@ def test_hand_estimate_from_the_delay(found):
     to 1.33 about it. An estimate from the output slew alone (X swinging from 10% to 90%, 4/3 of its
     20% to 80% slew, in each half period) gave 6019 MHz against the bench's 3693.5 MHz at commit
     3f52770, 1.63 times too high, so it is not used."""
-    _, _, _, _, _, own, load_pf, item, _ = found
+    _, _, _, _, _, own, load_pf, items, _ = found
+    item = items[1]
     timing = own.one("cell", CELL).one("pin", "X").all("timing")[0]
     delay = max(toggle.table_at(timing, "cell_rise", load_pf), toggle.table_at(timing, "cell_fall", load_pf))
     estimate = 1e3 / (2 * delay)
