@@ -259,6 +259,16 @@ test-mode cells, 600 for etl_pdly2_1 and 2,300 for etl_pdly3_1, about 3,300 in a
 2,600. The pulse runs of the Verilog limits are a third of it. The projection is not a measurement, and
 the figure is measured when etl_pdly2_1 is drawn.
 
+Toggle bench budget
+-------------------
+
+In the fresh-clone CI run of commit d7ed743 on 8 cores, signoff's spec check, which runs the toggle bench
+at tt and ss (180 transients a corner: five cells alone and in chains of eight, 18 runs each), took
+176 s of wall time, and the reference stage with the bench's second simulation (tests/built) took 81 s,
+against 42 s and 20 s before the chains were added (commit 815396d). The whole run took about 5.3
+minutes. On 2 cores these stages take about four times as long, still well inside the hour that CI
+allows; they were not timed on 2 cores.
+
 Cases from the second review of the plan
 ----------------------------------------
 
@@ -296,8 +306,9 @@ simulation of etl_dly2_1. For the parts not built yet, the rule that answers the
    * - A toggle rate measured on one cell hides the pulse shrinking along a chain of cells with unequal
        rise and fall delays.
      - Measure toggle_mhz at the end of a chain of eight identical cells, for Etlay and kit cells alike.
-     - the toggle bench (plan:case:toggle_chain)
-     - open
+     - the toggle bench prints chain8_toggle_mhz beside toggle_mhz for every cell (per-corner stretch rows
+       and goals in signoff/etlay.toml); tests/built/test_toggle.py checks it against a long fixed-step run
+     - closed
    * - Changing the select code of a programmable cell while an edge is in its chain gives X an extra
        pulse that no view shows.
      - Let the selects change only after A has been stable for the longest tap delay and settle before A's

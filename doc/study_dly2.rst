@@ -40,8 +40,9 @@ measured in the same run. The grid holds 190 sizings: a coarse one (stacks of 1 
 a finer one about its best (stacks of 2 and 3; 0.13 and 0.15 um; nMOS 0.4 to 0.74 um; pMOS 0.8 to
 1.12 um), and narrow stacks of two (nMOS 0.2 to 0.35 um, pMOS 0.4 to 0.7 um).
 
-What was not swept: multi-finger devices, which the PCell does not draw; the output stage, which sets the
-drive; and a chain of cells, which the toggle bench does not measure (plan:case:toggle_chain).
+What was not swept: multi-finger devices, which the PCell does not draw, and the output stage, which
+sets the drive. The study measures each sizing alone; the toggle bench measures the chosen cell and the
+kit gates also at the end of a chain of eight (doc/comparison.rst).
 
 Results
 -------

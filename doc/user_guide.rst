@@ -243,6 +243,9 @@ the rate must lie within 0.75 to 1.33 times the estimate, which a doubled or hal
 estimate from the output slew alone (a 10% to 90% swing of X in each half period) came out 1.63 times the
 bench's rate at commit 3f52770 and is not used.
 
-The bench measures one cell, not a chain. In a chain whose cells rise and fall at unequal speeds a pulse
-shrinks at every cell, so a chain can toggle more slowly than one of its cells; that case stands on the
-pending list (plan:case:toggle_chain).
+In a chain whose cells rise and fall at unequal speeds a pulse shrinks at every cell, so a chain toggles
+more slowly than one of its cells. The bench therefore also measures each cell as a chain of eight alike,
+driven by the same sg13g2_buf_4, with the four sg13g2_inv_1 on the last X, which alone is judged, and
+prints ``chain8_toggle_mhz``. The chain starts from the same bracket as its cell alone and runs in the same
+rounds, so the bench runs 180 transients at each corner. The built test checks the chain's rate against
+the long fixed-step run in the same way.
