@@ -116,7 +116,7 @@ reference: $(VENV)/.done
 signoff: all
 	signoff run $(CONFIG)
 
-# the sizing study of etl_dly2_1 (about 15 minutes on 8 cores), outside CI
+# the sizing study of etl_dly2_1 (24 minutes on 8 cores at commit 3f52770), outside CI
 study-dly2: extract $(VENV)/.done
 	@test -n "$(RUN)" || { echo "make study-dly2: give RUN=\"make study-dly2 at commit ...\""; exit 1; }
 	$(PYTHON) -m etlay.studies.dly2 -o build/study/dly2
@@ -126,7 +126,6 @@ study-dly2: extract $(VENV)/.done
 docs: $(VENV)/.done
 	@test -n "$(RUN)" || { echo "make docs: give RUN=\"signoff run of commit ...\""; exit 1; }
 	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --run "$(RUN)" -o doc/comparison.rst
-	mkdir -p doc/cells
 	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --run "$(RUN)" -o doc/cells/$$cell.rst || exit 1; done
 
 # the committed documents against the last signoff run: words equal, numbers within 1%

@@ -52,37 +52,11 @@ class Figures:
 
 
 def _timing(library, name, output="X"):
-    cell = library.one("cell", name)
-    timings = cell.one("pin", output).all("timing")
-    if len(timings) != 1:
-        raise DatasheetError("%s has %d timing groups on %s, not one" % (name, len(timings), output))
-    return cell, timings[0]
-
-
-def row_at_slew(timing, table, slew=SLEW_NS):
-    """A table's loads and its row of values at an input slew that its index_1 holds."""
-    group = timing.one(table)
-    slews, loads = group.vector("index_1"), group.vector("index_2")
-    rows = group.table()
-    found = [index for index, value in enumerate(slews) if abs(value - slew) < 1e-9]
-    if len(found) != 1 or len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise DatasheetError("table %s does not hold one row at an input slew of %g ns" % (table, slew))
-    return loads, rows[found[0]]
-
-
-def interpolate(loads, row, load):
-    """The value of a row at a load inside its index, linear between the neighbouring entries."""
-    if not loads[0] <= load <= loads[-1]:
-        raise DatasheetError("load %g pF lies outside the table's loads %g to %g pF" % (load, loads[0], loads[-1]))
-    for index in range(len(loads) - 1):
-        if loads[index] <= load <= loads[index + 1]:
-            share = (load - loads[index]) / (loads[index + 1] - loads[index])
-            return row[index] + share * (row[index + 1] - row[index])
-    return row[-1]
+    return library.one("cell", name), liberty.only_timing(library, name, output)
 
 
 def entry(timing, table, slew=SLEW_NS, load=LOAD_PF):
-    return interpolate(*row_at_slew(timing, table, slew), load)
+    return liberty.value_at(timing, table, slew, load)
 
 
 def figures(library, name, toggle=None, chain=None):
@@ -259,7 +233,7 @@ def delay_plot(own, name, command):
     for corner in CORNERS:
         _, timing = _timing(own[corner], name)
         for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            loads, row = row_at_slew(timing, table)
+            loads, row = liberty.row_at_slew(timing, table, SLEW_NS)
             series.append({"label": "%s %s" % (corner, edge), "dashed": edge == "fall",
                            "colour": plot.COLOURS[0 if corner == "tt" else 1],
                            "points": [(load * 1e3, value) for load, value in zip(loads, row)]})
@@ -308,12 +282,12 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
               ".. image:: %s" % plot_name, "", ".. list-table::", "   :header-rows: 1", "",
               "   * - load (pF)"]
     _, timing = _timing(own["tt"], name)
-    loads, _ = row_at_slew(timing, "cell_rise")
+    loads, _ = liberty.row_at_slew(timing, "cell_rise", SLEW_NS)
     lines += ["     - %g" % load for load in loads]
     for corner in CORNERS:
         _, timing = _timing(own[corner], name)
         for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            these, row = row_at_slew(timing, table)
+            these, row = liberty.row_at_slew(timing, table, SLEW_NS)
             if these != loads:
                 raise DatasheetError("%s has other loads at %s than at tt" % (name, corner))
             lines += ["   * - %s %s (ns)" % (corner, edge)] + ["     - %.3f" % value for value in row]

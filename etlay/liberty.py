@@ -60,6 +60,43 @@ class Group:
         return [_numbers([row], "values") for row in self.complex["values"]]
 
 
+def only_timing(library, cell, pin):
+    """The one timing group of a cell's output pin."""
+    timings = library.one("cell", cell).one("pin", pin).all("timing")
+    if len(timings) != 1:
+        raise LibertyError("%s has %d timing groups on %s, not one" % (cell, len(timings), pin))
+    return timings[0]
+
+
+def row_at_slew(timing, table, slew=None):
+    """A table's loads and its row of values at an input slew that its index_1 holds (None: the first)."""
+    group = timing.one(table)
+    slews, loads = group.vector("index_1"), group.vector("index_2")
+    rows = group.table()
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows) or len(loads) < 2:
+        raise LibertyError("table %s has values that do not fit its indices" % table)
+    found = [0] if slew is None else [index for index, value in enumerate(slews) if abs(value - slew) < 1e-9]
+    if len(found) != 1:
+        raise LibertyError("table %s does not hold one row at an input slew of %g ns" % (table, slew))
+    return loads, rows[found[0]]
+
+
+def interpolate(loads, row, load):
+    """The value of a row at a load inside its index, linear between the neighbouring entries."""
+    if not loads[0] <= load <= loads[-1]:
+        raise LibertyError("load %g pF lies outside the table's loads %g to %g pF" % (load, loads[0], loads[-1]))
+    for index in range(len(loads) - 1):
+        if loads[index] <= load <= loads[index + 1]:
+            share = (load - loads[index]) / (loads[index + 1] - loads[index])
+            return row[index] + share * (row[index + 1] - row[index])
+    return row[-1]
+
+
+def value_at(timing, table, slew, load):
+    """A table's value at an input slew of its index (None: the first), linear in load."""
+    return interpolate(*row_at_slew(timing, table, slew), load)
+
+
 def when_literals(when):
     """Return the pins and levels of a when that is a product of pins, such as A&!T."""
     literals = []

@@ -53,37 +53,38 @@ def test_run_figures_by_corner_and_cell():
                             ("etl_dly2_1", 8): 1140.9, ("sg13g2_dlygate4sd1_1", 8): 1271.8}}
 
 
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values_file(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
 def test_missing_run_figures_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="do not exist"):
         datasheet.run_figures(tmp_path / "values.csv")
 
 
 def test_run_figures_without_a_corner_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ndly2_toggle_tt,tt,3621.7,MHz,layout\n")
     with pytest.raises(datasheet.DatasheetError, match="no toggle rate at ss"):
-        datasheet.run_figures(path)
+        datasheet.run_figures(values_file(tmp_path, HEADER + "dly2_toggle_tt,tt,3621.7,MHz,layout\n"))
 
 
 def test_garbled_run_figure_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ndly2_toggle_tt,tt,fast,MHz,layout\n")
     with pytest.raises(datasheet.DatasheetError, match="has the value"):
-        datasheet.run_figures(path)
+        datasheet.run_figures(values_file(tmp_path, HEADER + "dly2_toggle_tt,tt,fast,MHz,layout\n"))
 
 
 def test_run_figure_of_an_unknown_cell_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nnokit_toggle_tt,tt,1.0,MHz,layout\n")
     with pytest.raises(datasheet.DatasheetError, match="no known cell"):
-        datasheet.run_figures(path)
+        datasheet.run_figures(values_file(tmp_path, HEADER + "nokit_toggle_tt,tt,1.0,MHz,layout\n"))
 
 
 def test_run_figures_without_columns_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("name,value\n")
     with pytest.raises(datasheet.DatasheetError, match="lack the columns"):
-        datasheet.run_figures(path)
+        datasheet.run_figures(values_file(tmp_path, "name,value\n"))
 
 
 def test_comparison_without_the_gate_rate_fails(gates):
@@ -165,18 +166,16 @@ def test_typical_delay_outside_the_table_fails():
         'index_2 ("0.001, 0.0234"); values ("0.1, 0.1", "0.1, 0.15")',
         'index_2 ("0.03, 0.06"); values ("0.1, 0.1", "0.1, 0.15")'))
     timing = library.one("cell", "sg13g2_buf_case").one("pin", "X").all("timing")[0]
-    with pytest.raises(datasheet.DatasheetError, match="outside the table's loads"):
+    with pytest.raises(liberty.LibertyError, match="outside the table's loads"):
         datasheet.entry(timing, "cell_rise")
 
 
 def test_table_without_the_typical_slew_fails(gates):
     timing = gates.one("cell", "sg13g2_buf_case").one("pin", "X").all("timing")[0]
-    with pytest.raises(datasheet.DatasheetError, match="one row at an input slew"):
+    with pytest.raises(liberty.LibertyError, match="one row at an input slew"):
         datasheet.entry(timing, "cell_rise", slew=0.2)
 
 
 def test_run_figures_with_a_row_twice_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ndly2_toggle_tt,tt,1.0,MHz,layout\ndly2_toggle_tt,tt,2.0,MHz,layout\n")
     with pytest.raises(datasheet.DatasheetError, match="twice"):
-        datasheet.run_figures(path)
+        datasheet.run_figures(values_file(tmp_path, HEADER + "dly2_toggle_tt,tt,1.0,MHz,layout\ndly2_toggle_tt,tt,2.0,MHz,layout\n"))

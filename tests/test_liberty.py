@@ -52,3 +52,42 @@ def test_garbled_number_fails():
 def test_two_libraries_fail():
     with pytest.raises(LibertyError, match="2 library groups"):
         liberty.parse("library (a) { } library (b) { }")
+
+
+TABLES = """library (case) { cell (c) { pin (X) { timing () {
+  cell_rise (t) { index_1 ("0.0186, 0.0966"); index_2 ("0.001, 0.0234, 0.039"); values ("0.1, 0.2, 0.4", "0.3, 0.5, 0.9"); }
+  cell_fall (t) { index_1 ("0.0186, 0.0966"); index_2 ("0.001, 0.0234"); values ("0.1, 0.2, 0.4", "0.3, 0.5, 0.9"); }
+} } } }"""
+
+
+def test_value_at_a_slew_of_the_index_is_linear_in_load():
+    timing = liberty.only_timing(liberty.parse(TABLES), "c", "X")
+    assert liberty.value_at(timing, "cell_rise", 0.0966, 0.0234) == pytest.approx(0.5)
+    assert liberty.value_at(timing, "cell_rise", 0.0966, (0.0234 + 0.039) / 2) == pytest.approx(0.7)
+    assert liberty.value_at(timing, "cell_rise", None, 0.039) == pytest.approx(0.4)
+
+
+def test_value_just_past_the_loads_fails():
+    timing = liberty.only_timing(liberty.parse(TABLES), "c", "X")
+    with pytest.raises(liberty.LibertyError, match="outside the table's loads"):
+        liberty.value_at(timing, "cell_rise", 0.0966, 0.0391)
+    with pytest.raises(liberty.LibertyError, match="outside the table's loads"):
+        liberty.value_at(timing, "cell_rise", 0.0966, 0.0009)
+
+
+def test_value_at_a_slew_not_in_the_index_fails():
+    timing = liberty.only_timing(liberty.parse(TABLES), "c", "X")
+    with pytest.raises(liberty.LibertyError, match="one row at an input slew"):
+        liberty.value_at(timing, "cell_rise", 0.05, 0.0234)
+
+
+def test_table_whose_values_do_not_fit_its_index_fails():
+    timing = liberty.only_timing(liberty.parse(TABLES), "c", "X")
+    with pytest.raises(liberty.LibertyError, match="do not fit"):
+        liberty.value_at(timing, "cell_fall", 0.0966, 0.01)
+
+
+def test_pin_with_two_timing_groups_fails():
+    text = TABLES.replace("timing () {", "timing () { } timing () {")
+    with pytest.raises(liberty.LibertyError, match="2 timing groups"):
+        liberty.only_timing(liberty.parse(text), "c", "X")

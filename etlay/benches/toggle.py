@@ -131,27 +131,16 @@ def swings(values, vdd, periods=PERIODS, judged=JUDGED):
 
 
 def table_at(timing, table, load):
-    """A table's value at the first input slew, interpolated linearly in load."""
-    group = timing.one(table)
-    loads = group.vector("index_2")
-    row = group.table()[0]
-    if len(row) != len(loads) or len(loads) < 2:
-        raise ToggleError("table %s has %d values for %d loads" % (table, len(row), len(loads)))
-    index = max(0, min(len(loads) - 2, sum(1 for value in loads if value <= load) - 1))
-    share = (load - loads[index]) / (loads[index + 1] - loads[index])
-    return row[index] + share * (row[index + 1] - row[index])
+    """A table's value at its first input slew, linear in load."""
+    return liberty.value_at(timing, table, None, load)
 
 
 def estimate_mhz(library, name, output, load_pf):
     """The rate whose half period is the cell's slower delay plus its slower output slew."""
     try:
-        pin = library.one("cell", name).one("pin", output)
-        timing = pin.all("timing")
-        if len(timing) != 1:
-            raise ToggleError("%s has %d timing groups on %s, not one" % (name, len(timing), output))
-        delay = max(table_at(timing[0], "cell_rise", load_pf), table_at(timing[0], "cell_fall", load_pf))
-        slew = max(table_at(timing[0], "rise_transition", load_pf),
-                   table_at(timing[0], "fall_transition", load_pf))
+        timing = liberty.only_timing(library, name, output)
+        delay = max(table_at(timing, "cell_rise", load_pf), table_at(timing, "cell_fall", load_pf))
+        slew = max(table_at(timing, "rise_transition", load_pf), table_at(timing, "fall_transition", load_pf))
     except liberty.LibertyError as error:
         raise ToggleError("%s: %s" % (name, error))
     if delay <= 0 or slew <= 0:

@@ -62,7 +62,7 @@ def test_hand_estimate_from_the_delay(found):
     3f52770, 1.63 times too high, so it is not used."""
     _, _, _, _, _, own, load_pf, items, _ = found
     item = items[1]
-    timing = own.one("cell", CELL).one("pin", "X").all("timing")[0]
+    timing = liberty.only_timing(own, CELL, "X")
     delay = max(toggle.table_at(timing, "cell_rise", load_pf), toggle.table_at(timing, "cell_fall", load_pf))
     estimate = 1e3 / (2 * delay)
     print("toggle: hand estimate %.1f MHz from a delay of %.4f ns, bench %.1f MHz" % (estimate, delay, item.passed))
