@@ -204,12 +204,12 @@ two; the rest were found by reading.
      - state
    * - The typical delay of every kit gate was read at table position [1][1], but the kit's sg13g2_buf_2
        to sg13g2_buf_16 index their loads by drive, so sg13g2_buf_4 was read at 0.0936 pF (0.177 ns)
-       and became the nearest gate of etl_dly2_1; the comparison then failed for want of its toggle rate.
+       (both from the kit's typical Liberty) and became the nearest gate of etl_dly2_1; the comparison then failed for want of its toggle rate.
      - Each table is read at 0.0966 ns and 0.0234 pF by its own indices, linear in load, and a table
        without that slew or load fails.
      - tests/test_datasheet.py (test_typical_delay_read_by_each_table_s_own_loads and its two failing
        cases); ``python -m etlay.datasheet comparison etl_dly2_1`` names sg13g2_dlygate4sd1_1 (0.223 ns at
-       tt, against 0.123 ns for sg13g2_buf_4)
+       tt in the kit's typical Liberty, against 0.123 ns for sg13g2_buf_4)
      - closed
    * - A cell with a select or test input (etl_pdly2_1, etl_dlyt2_1) would have that input left floating
        by the toggle bench: a copy of etl_dly2_1 with an input S pulling X down passed at 1000 MHz.

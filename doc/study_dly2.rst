@@ -59,9 +59,10 @@ What the sweep shows
 --------------------
 
 The toggle rate falls as the delay rises, and at each delay it spreads widely with the sizing (the
-plots). One run of the toggle deck on the extracted chosen cell at tt shows what fails first: at
-3693.5 MHz, the highest rate that passes, n1 still swings from -0.14 to 1.22 V in the judged periods, and
-X falls to 0.115 V, just under 10% of VDD; at 3750 MHz X stops at 0.136 V. The limit is thus X's falling
+plots). One run of the toggle deck on the extracted chosen cell at tt, on the build of commit 3f52770,
+shows what fails first: at 3693.5 MHz, the highest rate that passes, n1 still swings from -0.14 to
+1.22 V in the judged periods, and X falls to 0.115 V, just under 10% of VDD; at 3750 MHz X stops at
+0.136 V. The limit is thus X's falling
 swing, not n1's, and the cell's rate comes out near 1 / (2 delay) with its slower Liberty delay at the
 bench's load, a rule of thumb that the bench's second-simulation test uses as its hand estimate. The
 kit's gate, by its extracted netlist, is three inverters of minimum length (0.42 um nMOS; 0.42 and 1.0 um

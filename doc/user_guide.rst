@@ -177,7 +177,8 @@ first limit never reaches X, one between the limits gives X an unknown value, an
 whole.
 
 Note that Icarus Verilog 13 ignores ``PATHPULSE$`` and rejects every pulse narrower than the path delay,
-so in Icarus a pulse of etl_dly2_1 between 0.136 and 0.191 ns is lost although the cell passes it. Run
+so in Icarus a pulse of etl_dly2_1 between 0.136 and 0.191 ns (the reject limit and the shorter delay in the
+fresh-clone CI run of commit 3f52770) is lost although the cell passes it. Run
 Icarus with ``-gspecify``, because without it the specify delays are ignored as well.
 
 Characterisation
