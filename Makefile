@@ -26,7 +26,7 @@ export PDK := ihp-sg13g2
 
 SOURCES := etlay/rules.py etlay/template.py etlay/primitives.py etlay/pcells.py $(wildcard etlay/cells/*.py) klayout/build_cells.py
 CHARACTERIZER := $(filter-out etlay/characterize/library.py etlay/characterize/budget.py,$(wildcard etlay/characterize/*.py)) \
-  etlay/lef.py etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py $(wildcard etlay/cells/*.py)
+  etlay/lef.py etlay/access.py etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py $(wildcard etlay/cells/*.py)
 KIT_MODELS := $(KIT)/libs.tech/ngspice/models/cornerMOSlv.lib $(KIT)/libs.tech/ngspice/.spiceinit \
   $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 
@@ -39,7 +39,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.j
 KIT_RESULTS := $(foreach corner,$(CORNERS),$(KIT_CELLS:%=build/char/$(corner)/%/result.json))
 LIBERTY := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
 
-.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 docs docs-check
+.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 docs docs-check block
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -89,7 +89,7 @@ build/lib/$(SLOW).lib: $(CELLS:%=build/char/ss/%/result.json) etlay/characterize
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl etlay/lef.py etlay/netlist.py etlay/primitives.py etlay/template.py $(VENV)/.done
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl etlay/lef.py etlay/access.py etlay/netlist.py etlay/primitives.py etlay/template.py $(VENV)/.done
 	$(PYTHON) -m etlay.lef $< cells/$*/$*.cdl -o $@
 
 verilog: $(VERILOG)
@@ -132,6 +132,28 @@ docs: $(VENV)/.done
 docs-check: $(VENV)/.done
 	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --check -o doc/comparison.rst
 	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --check -o doc/cells/$$cell.rst || exit 1; done
+
+# the test block, from its Verilog to build/block/6_final.gds through OpenROAD-flow-scripts, with the
+# committed LEF and Liberty and the built GDS of every drawn cell, then the count of its Etlay instances
+BLOCK := build/block
+BLOCK_DIRS := WORK_HOME=$(CURDIR)/$(BLOCK) RESULTS_DIR=$(CURDIR)/$(BLOCK) LOG_DIR=$(CURDIR)/$(BLOCK)/logs \
+  REPORTS_DIR=$(CURDIR)/$(BLOCK)/reports OBJECTS_DIR=$(CURDIR)/$(BLOCK)/objects
+BLOCK_VIEWS := ADDITIONAL_LEFS="$(foreach cell,$(CELLS),$(CURDIR)/cells/$(cell)/$(cell).lef)" \
+  ADDITIONAL_TYP_LIBS=$(CURDIR)/lib/$(TYPICAL).lib ADDITIONAL_SLOW_LIBS=$(CURDIR)/lib/$(SLOW).lib \
+  ADDITIONAL_GDS="$(GDS:%=$(CURDIR)/%)"
+
+# Run the flow from build/block because its extraction writes a scratch file into the working folder.
+# HOME and the project's KLayout paths are unset, so that no tool reads a user's settings and the flow's
+# KLayout runs without the kit's macros. TMPDIR is /tmp because Yosys's abc hangs on a long TMPDIR where TERM
+# is unset or dumb. Every run starts afresh, so that it reads the views as committed.
+block: $(GDS) $(VENV)/.done
+	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	cd $(BLOCK) && env -u HOME -u KLAYOUT_PATH -u KLAYOUT_PYTHONPATH TMPDIR=/tmp \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk $(BLOCK_DIRS) $(BLOCK_VIEWS)
+	ETLAY_ODB=$(BLOCK)/6_final.odb ETLAY_SUPPLIES=$(BLOCK)/supplies.txt openroad -no_init -exit etlay/block_supplies.tcl
+	$(PYTHON) -m etlay.block block/etlay_block.v $(BLOCK)/6_final.v $(BLOCK)/supplies.txt
 
 test:
 	@bash tests/stages.sh "$(MAKE)"

@@ -5,7 +5,9 @@ Etlay cells are placed in the rows of an sg13g2_stdcell block like any kit cell.
 number of 0.48 um CoreSite sites wide and 3.78 um high, with its VSS and VDD rails on Metal1 along the
 bottom and top edges. The substrate tap under VSS and the well tap under VDD run along the full width of
 every cell, so a row of Etlay cells needs no tap cell. Signal pins are Metal1 shapes, each of which holds a
-Via1 on one of the horizontal routing tracks (0.42 um pitch from the row's lower edge).
+bar 0.29 um high and at least 0.705 um wide. A Via1 of either orientation lands on the bar under a vertical
+Metal2 track of the ihp-sg13g2 platform (0.42 um pitch from the die origin) at every placement on the site
+grid, flipped or not, where the rows start on a Metal2 track.
 
 etl_dly2_1
 ----------
@@ -109,7 +111,9 @@ and over the whole input edge.
 
 The layout places, from left to right, the n1 contacts, the two stacked gates on A, one supply column
 shared by both stages, the output gate on n1 and the X contacts. The input contact sits on a poly bar that
-joins the stacked gates, and n1 reaches the output gate on Metal1 one track above the A pin.
+joins the stacked gates. Between the VSS and VDD straps of the supply column, three Metal1 bars cross the
+cell one above the other: the A pin bar, the n1 route to the output gate and the X pin bar. The VDD strap
+stops above the X bar, so the output pMOS has two source contacts where it would hold three.
 
 Generating cells
 ----------------
@@ -135,6 +139,11 @@ Every rule value that the generator uses is kept in etlay/rules.py under the kit
 Gat_b, Cnt_c and so on), and a unit test reads each of them back from the kit's DRC deck. The row template
 (rails, taps, implants and well) is kept in etlay/template.py. Layer numbers are read from the kit's layer
 table, sg13g2.lyp, because sg13g2.map lists only the metal layers.
+
+The LEF writer refuses a cell whose signal pin some placement leaves without a Metal2 track on which a
+Via1 lands. To check a LEF by hand, run::
+
+    build/venv/bin/python -m etlay.access cells/etl_dly2_1/etl_dly2_1.lef
 
 Timing views
 ------------

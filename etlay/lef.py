@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from etlay import netlist, primitives, template
+from etlay import access, netlist, primitives, template
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -136,6 +136,15 @@ def abstract(cell, ports):
     strangers = sorted(set(owner.values()) - set(ports))
     if strangers:
         raise LefError("%s has labels %s that are not ports" % (cell.name, ", ".join(strangers)))
+
+    # refuse a signal pin that some placement leaves without a Metal2 track
+    for port in ports:
+        if port in SUPPLIES:
+            continue
+        places = access.missed(pins[port], width)
+        if places:
+            raise LefError("pin %s of %s: no Metal2 track lands a Via1 at %s" % (
+                port, cell.name, ", ".join("site %d %s" % place for place in places)))
 
     obstructions = {"Metal1": [r for index, polygon in enumerate(metal1) if index not in owner
                                for r in rectangles(polygon.points)]}

@@ -20,5 +20,10 @@ PSD_OVERHANG = 0.07
 NWELL = (1.75, 4.17)
 NWELL_OVERHANG = 0.24
 
-# signal pins on the horizontal routing tracks
-TRACK_PITCH = 0.42
+# vertical Metal2 routing tracks, from the die origin, on which rows start
+METAL2_PITCH = 0.42
+
+# a signal pin holds a Metal1 bar on which a Via1 of either orientation lands under a Metal2 track
+# at every placement, whatever the bar's offset on the grid
+PIN_BAR_HEIGHT = 0.29
+PIN_BAR_WIDTH = 0.705

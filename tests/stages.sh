@@ -1,31 +1,47 @@
 #!/usr/bin/env bash
-# Run the unit tests, the build, the kit reference, signoff and the documents' check against its run,
-# and print the wall time of each stage.
+# Run the unit tests, the build with the test block beside it, the kit reference, signoff and the
+# documents' check against its run, and print the wall time and cores of each stage.
 set -u
 make=${1:-make}
 status=0
-declare -a rows
+mkdir -p build
+table=build/stages.txt
+: > "$table"
+cores=$(nproc)
 
 stage() {
-  local name=$1; shift
+  local name=$1 threads=$2; shift 2
   local start=$(date +%s)
-  echo "== stage $name: $*"
+  echo "== stage $name on $threads cores: $*"
   "$@"
   local code=$?
-  rows+=("$(printf '%-10s %5ds  exit %d' "$name" $(( $(date +%s) - start )) "$code")")
+  printf '%-10s %5ds  %2d cores  exit %d\n' "$name" $(( $(date +%s) - start )) "$threads" "$code" >> "$table"
   return $code
 }
 
-stage venv $make venv || status=1
-[ $status -eq 0 ] && { stage unit $make unit || status=1; }
+stage venv 1 $make venv || status=1
+[ $status -eq 0 ] && { stage unit 1 $make unit || status=1; }
 rm -f build/char/ledger.tsv
-[ $status -eq 0 ] && { stage build $make all || status=1; }
-[ $status -eq 0 ] && { stage reference $make reference || status=1; }
-[ $status -eq 0 ] && { stage signoff signoff run signoff/etlay.toml || status=1; }
-[ $status -eq 0 ] && { stage docs $make docs-check || status=1; }
+[ $status -eq 0 ] && { stage gds 1 $make gds || status=1; }
 
-echo "== stage times"
-printf '%s\n' "${rows[@]}"
+# the block flow takes its own cores beside the characterisation
+if [ $status -eq 0 ]; then
+  block_cores=$(sed -n 's/^export NUM_CORES *= *\([0-9]*\).*/\1/p' block/config.mk)
+  [ -n "$block_cores" ] || { echo "stages: block/config.mk sets no NUM_CORES" >&2; exit 1; }
+  build_jobs=$(( cores > block_cores ? cores - block_cores : 1 ))
+  echo "== block flow in the background on $block_cores cores, output in build/block_flow.txt"
+  stage block "$block_cores" $make block > build/block_flow.txt 2>&1 &
+  block_pid=$!
+  stage build "$build_jobs" env ETLAY_JOBS=$build_jobs $make all || status=1
+  wait $block_pid || { status=1; echo "== block flow failed, its output ends:"; }
+  tail -n 25 build/block_flow.txt
+fi
+[ $status -eq 0 ] && { stage reference "$cores" $make reference || status=1; }
+[ $status -eq 0 ] && { stage signoff "$cores" signoff run signoff/etlay.toml || status=1; }
+[ $status -eq 0 ] && { stage docs 1 $make docs-check || status=1; }
+
+echo "== stage times (block and build run side by side)"
+cat "$table"
 echo "== characterisation core-seconds (ngspice runs of this build)"
 build/venv/bin/python -m etlay.characterize.budget || status=1
 echo "== pending"

@@ -200,9 +200,20 @@ def without_pin_shape(cell, box, pin_layer):
 
 def test_port_without_pin_shape_fails(cell, ports, layers):
     print("test_lef: removing the Metal1 pin shape of A")
-    a_box = [(0.565, 0.92), (0.775, 1.405)]
+    a_box = [(0.52, 1.7), (1.225, 1.99)]
     with pytest.raises(LefError, match="port A of etl_dly2_1 has no Metal1 pin shape"):
         lef.write(without_pin_shape(cell, a_box, layers["metal1_pin"]), *ports, "test")
+
+
+def test_pin_cut_short_of_the_tracks_fails(cell, ports, layers):
+    print("test_lef: cutting the A bar back to 0.38 um")
+    cut = gdstk.rectangle((0.9, 1.6), (1.3, 2.1))
+    for key in (layers["metal1"], layers["metal1_pin"]):
+        shapes = [p for p in cell.polygons if (p.layer, p.datatype) == key]
+        cell.remove(*shapes)
+        cell.add(*gdstk.boolean(shapes, [cut], "not", layer=key[0], datatype=key[1]))
+    with pytest.raises(LefError, match="pin A of etl_dly2_1: no Metal2 track lands a Via1 at site 0 N"):
+        lef.write(cell, *ports, "test")
 
 
 def test_pin_shape_off_drawn_metal_fails(cell, ports, boundary_box, layers):

@@ -5,7 +5,7 @@ from collections import Counter
 
 import pytest
 
-from etlay import template
+from etlay import rules, template
 
 
 def numbers(tree):
@@ -42,9 +42,11 @@ def test_template_numbers_are_unique(root):
     assert not repeated, "template.py repeats %s" % repeated
 
 
-def test_row_height_is_whole_tracks():
-    tracks = template.ROW_HEIGHT / template.TRACK_PITCH
-    assert abs(tracks - round(tracks)) < 1e-9, "row height is %.3f track pitches" % tracks
+def test_pin_bar_spans_a_track_pitch_of_via_centres():
+    """A bar this wide lands a Via1 under some track whatever its offset on the layout grid."""
+    long_side = rules.V1_a + 2 * rules.V1_c1
+    assert template.PIN_BAR_WIDTH - long_side >= template.METAL2_PITCH - rules.grid - 1e-9
+    assert template.PIN_BAR_HEIGHT >= long_side - 1e-9
 
 
 @pytest.mark.parametrize("module", ["etlay/cells/dly.py", "etlay/primitives.py"])

@@ -9,8 +9,8 @@ module etl_dly2_1 (A, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.136, 0.199);
-    (A => X) = (0.191, 0.205);
+    specparam PATHPULSE$A$X = (0.139, 0.203);
+    (A => X) = (0.194, 0.210);
   endspecify
 endmodule
 `endcelldefine

@@ -117,49 +117,58 @@ def build(stages="2", drive="1", sizing=None):
     for x0, x1 in list(stack_gates) + [gate_out]:
         sheet.add(p.gate(x0, x1 - x0, gate_bottom, gate_top))
 
-    # input contact on a bar joining the delay gates
-    a_y = n_delay_top + rules.Cnt_e
-    a_x = (gate_a1[0] + gate_a2[1] - rules.Cnt_a) / 2
-    sheet.add(p.box("GatPoly", gate_a1[0], a_y - rules.Cnt_d, gate_a2[1], a_y + rules.Cnt_a + rules.Cnt_d))
-    sheet.add(p.box("Cont", a_x, a_y, a_x + rules.Cnt_a, a_y + rules.Cnt_a))
-    pad_width = max(rules.Cnt_a, rules.V1_a + 2 * rules.V1_c)
-    pad_x = a_x + rules.Cnt_a / 2 - pad_width / 2
-    track = _track_above(a_y + rules.Cnt_a / 2)
-    a_pad = (pad_x, a_y - rules.M1_c1, pad_x + pad_width, track + rules.V1_a / 2 + rules.V1_c1)
-    sheet.wire("A", *a_pad)
-    sheet.add(p.pin("A", *a_pad))
+    # middle band between the supply straps: the n1 route, the A pin bar, the X pin bar
+    supply_x = supply[0] + rules.Gat_d + rules.Cnt_c
+    vss_contacts, vss_strip = p.contact_row(supply_x, n_bottom, n_output_top)
+    bar = template.PIN_BAR_HEIGHT
+    route_y = max(vss_strip[3] + rules.M1_b, n_output_top + rules.Cnt_f,
+                  n_output_top + rules.Gat_d + rules.Cnt_d)
+    a_bar_bottom = route_y + rules.Cnt_a + rules.M1_b
+    x_bar_bottom = a_bar_bottom + bar + rules.M1_b
+    vdd_bottom = x_bar_bottom + bar + rules.M1_b
 
-    # n1 route to the output gate contact, one track above the input pad
-    route_y = _track_above(a_pad[3] + rules.M1_b + rules.Cnt_a / 2) - rules.Cnt_a / 2
+    # supply straps, VDD stopping above the X pin bar
+    vdd_contacts, vdd_strip = p.contact_row(supply_x, max(p_output_bottom, vdd_bottom + rules.M1_c1 - rules.Cnt_c), p_top)
+    sheet.add(vss_contacts, vdd_contacts)
+    sheet.wire("VSS", supply_x, template.VSS_RAIL[1] - rules.M1_a, supply_x + rules.Cnt_a, vss_strip[3])
+    sheet.wire("VDD", supply_x, vdd_strip[1], supply_x + rules.Cnt_a, template.VDD_RAIL[0] + rules.M1_a)
+
+    # n1 route to the output gate contact, below the pin bars
     contact_x = gate_a2[1] + rules.Gat_b + rules.Cnt_d
     sheet.add(p.poly_contact(contact_x, route_y))
     sheet.add(p.box("GatPoly", contact_x - rules.Cnt_d, route_y - rules.Cnt_d,
                     gate_out[1], route_y + rules.Cnt_a + rules.Cnt_d))
     sheet.wire("n1", n1_column[0], route_y, contact_x + rules.Cnt_a + rules.M1_c1, route_y + rules.Cnt_a)
 
-    # diffusion contacts
-    supply_x = supply[0] + rules.Gat_d + rules.Cnt_c
-    for net, x0, spans in (
-            ("n1", n1_column[0], [(n_bottom, n_delay_top), (p_delay_bottom, p_top)]),
-            ("VSS", supply_x, [(n_bottom, n_output_top)]),
-            ("VDD", supply_x, [(p_output_bottom, p_top)]),
-            ("X", x_column[0], [(n_bottom, n_output_top), (p_output_bottom, p_top)])):
+    # A pin bar over its contact on a poly bar joining the delay gates
+    a_y = a_bar_bottom + (bar - rules.Cnt_a) / 2
+    a_x = (gate_a1[0] + gate_a2[1] - rules.Cnt_a) / 2
+    sheet.add(p.box("GatPoly", gate_a1[0], a_y - rules.Cnt_d, gate_a2[1], a_y + rules.Cnt_a + rules.Cnt_d))
+    sheet.add(p.box("Cont", a_x, a_y, a_x + rules.Cnt_a, a_y + rules.Cnt_a))
+    a_left = n1_column[1] + rules.M1_b
+    a_bar = (a_left, a_bar_bottom, a_left + template.PIN_BAR_WIDTH, a_bar_bottom + bar)
+    sheet.wire("A", *a_bar)
+    sheet.add(p.pin("A", *a_bar))
+
+    # drain columns of n1 and X
+    x_right = x_column[0] + max(rules.Cnt_a, rules.V1_a + 2 * rules.V1_c)
+    for net, x0, x1 in (("n1", n1_column[0], n1_column[0] + rules.Cnt_a), ("X", x_column[0], x_right)):
+        spans = [(n_bottom, n_delay_top if net == "n1" else n_output_top),
+                 (p_delay_bottom if net == "n1" else p_output_bottom, p_top)]
         strips = []
         for y0, y1 in spans:
             contacts, strip = p.contact_row(x0, y0, y1)
             sheet.add(contacts)
             strips.append(strip)
-        low = min(s[1] for s in strips)
-        high = max(s[3] for s in strips)
-        if net == "VSS":
-            low = template.VSS_RAIL[1] - rules.M1_a
-        if net == "VDD":
-            high = template.VDD_RAIL[0] + rules.M1_a
-        x1 = x0 + rules.Cnt_a
+        column = (x0, min(s[1] for s in strips), x1, max(s[3] for s in strips))
+        sheet.wire(net, *column)
         if net == "X":
-            x1 = x0 + max(rules.Cnt_a, rules.V1_a + 2 * rules.V1_c)
-            sheet.add(p.pin("X", x0, low, x1, high))
-        sheet.wire(net, x0, low, x1, high)
+            sheet.add(p.pin("X", *column))
+
+    # X pin bar, reaching left over the output gate
+    x_bar = (x_right - template.PIN_BAR_WIDTH, x_bar_bottom, x_right, x_bar_bottom + bar)
+    sheet.wire("X", *x_bar)
+    sheet.add(p.pin("X", *x_bar))
 
     # row
     for net, rail in p.rails(width).items():
@@ -169,8 +178,3 @@ def build(stages="2", drive="1", sizing=None):
     sheet.add(p.boundary(width))
     return sheet.cell(name(stages, drive))
 
-
-def _track_above(y):
-    """The first horizontal routing track at or above y."""
-    count = -(-round(y / rules.grid) // round(template.TRACK_PITCH / rules.grid))
-    return p.snap(count * template.TRACK_PITCH)

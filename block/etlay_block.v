@@ -1,0 +1,48 @@
+// Etlay test block
+
+module etlay_block (
+  input  wire       clk,
+  input  wire       rst_n,
+  input  wire [7:0] data_in,
+  output reg  [7:0] sum
+);
+
+  // launch register
+  reg [7:0] launch;
+
+  always @(posedge clk)
+    launch <= data_in;
+
+  // etl_dly2_1 lane, two pads in series on each bit
+  wire [7:0] dly2_mid;
+  wire [7:0] dly2_out;
+  reg  [7:0] dly2_q;
+
+  etl_dly2_1 dly2_pad0_0 (.A(launch[0]), .X(dly2_mid[0]));
+  etl_dly2_1 dly2_pad1_0 (.A(dly2_mid[0]), .X(dly2_out[0]));
+  etl_dly2_1 dly2_pad0_1 (.A(launch[1]), .X(dly2_mid[1]));
+  etl_dly2_1 dly2_pad1_1 (.A(dly2_mid[1]), .X(dly2_out[1]));
+  etl_dly2_1 dly2_pad0_2 (.A(launch[2]), .X(dly2_mid[2]));
+  etl_dly2_1 dly2_pad1_2 (.A(dly2_mid[2]), .X(dly2_out[2]));
+  etl_dly2_1 dly2_pad0_3 (.A(launch[3]), .X(dly2_mid[3]));
+  etl_dly2_1 dly2_pad1_3 (.A(dly2_mid[3]), .X(dly2_out[3]));
+  etl_dly2_1 dly2_pad0_4 (.A(launch[4]), .X(dly2_mid[4]));
+  etl_dly2_1 dly2_pad1_4 (.A(dly2_mid[4]), .X(dly2_out[4]));
+  etl_dly2_1 dly2_pad0_5 (.A(launch[5]), .X(dly2_mid[5]));
+  etl_dly2_1 dly2_pad1_5 (.A(dly2_mid[5]), .X(dly2_out[5]));
+  etl_dly2_1 dly2_pad0_6 (.A(launch[6]), .X(dly2_mid[6]));
+  etl_dly2_1 dly2_pad1_6 (.A(dly2_mid[6]), .X(dly2_out[6]));
+  etl_dly2_1 dly2_pad0_7 (.A(launch[7]), .X(dly2_mid[7]));
+  etl_dly2_1 dly2_pad1_7 (.A(dly2_mid[7]), .X(dly2_out[7]));
+
+  always @(posedge clk)
+    dly2_q <= dly2_out;
+
+  // accumulator on the last lane
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      sum <= 8'd0;
+    else
+      sum <= sum + dly2_q;
+
+endmodule

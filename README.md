@@ -10,7 +10,7 @@ the project's own ngspice runs at tt and ss, and a one-page datasheet (doc/cells
 
 | cell | pins | state |
 |---|---|---|
-| etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, datasheet doc/cells/etl_dly2_1.rst |
+| etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, datasheet doc/cells/etl_dly2_1.rst, placed and routed in the test block |
 | etl_hold_1, etl_pdly2_1, etl_dlyt2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
 
 X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1, the layout rules
@@ -20,14 +20,16 @@ its nearest kit gate, and doc/study_dly2.rst is the sizing study of etl_dly2_1.
 ## Build and test
 
 You need the tools of an IHP SG13G2 design machine on PATH: KLayout 0.30 (whose embedded Python is used for
-the PCells), Magic, Netgen, ngspice with the kit's OSDI models, Icarus Verilog, and `signoff`, the
-project's sign-off command. PDK_ROOT must name the folder that holds ihp-sg13g2. The Makefile makes a venv from KLayout's own
-Python, with gdstk and pytest from PyPI.
+the PCells), Magic, Netgen, ngspice with the kit's OSDI models, Icarus Verilog, OpenROAD and Yosys, and
+`signoff`, the project's sign-off command. PDK_ROOT must name the folder that holds ihp-sg13g2, and
+FLOW_HOME the flow folder of OpenROAD-flow-scripts. The Makefile makes a venv from KLayout's own Python,
+with gdstk and pytest from PyPI.
 
 | command | what it does |
 |---|---|
 | `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/*.lib, build/lef/CELL.lef and build/verilog/CELL.v |
-| `make test` | runs the unit tests (pytest), the build, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle bench), and `make docs-check`, and prints the wall time of each stage, the characterisation core-seconds and the pending list |
+| `make test` | runs the unit tests (pytest), the build, the kit reference and toggle tests (tests/built), `make block`, `signoff run signoff/etlay.toml` (with the toggle bench), and `make docs-check`, and prints the wall time of each stage, the characterisation core-seconds and the pending list |
+| `make block` | takes the test block (block/, a register pipeline padded with Etlay cells) through OpenROAD-flow-scripts on the ihp-sg13g2 platform into build/block/, with the committed LEF and Liberty and the built GDS, then checks that the final netlist holds every Etlay instance of the block's Verilog as the same cell and no other, each with VDD and VSS on the supply nets (etlay/block.py). FLOW_HOME must name the flow folder |
 
 `make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, and the built Liberty
 into lib/, where signoff's rebuilt check compares them with each fresh build. After a `signoff run`,
