@@ -151,9 +151,10 @@ block: $(GDS) $(VENV)/.done
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	cd $(BLOCK) && env -u HOME -u KLAYOUT_PATH -u KLAYOUT_PYTHONPATH TMPDIR=/tmp \
-	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk $(BLOCK_DIRS) $(BLOCK_VIEWS)
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk $(BLOCK_DIRS) $(BLOCK_VIEWS) \
+	  $(if $(BLOCK_CORES),NUM_CORES=$(BLOCK_CORES))
 	ETLAY_ODB=$(BLOCK)/6_final.odb ETLAY_SUPPLIES=$(BLOCK)/supplies.txt openroad -no_init -exit etlay/block_supplies.tcl
-	$(PYTHON) -m etlay.block block/etlay_block.v $(BLOCK)/6_final.v $(BLOCK)/supplies.txt
+	$(PYTHON) -m etlay.block block/etlay_block.v $(BLOCK)/6_final.v $(BLOCK)/supplies.txt --cells "$(CELLS)"
 
 test:
 	@bash tests/stages.sh "$(MAKE)"

@@ -13,11 +13,9 @@ export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 # flow times the typical corner alone.
 
 # floorplan
-# Both coordinates of the core origin (20.16, 30.24) are multiples of 3.36 um, the least common multiple
-# of the 0.48 um site and the 0.42 um Metal2 pitch, so the rows start on a Metal2 track. The y coordinate
-# is also a multiple of the 3.78 um row height, which the floorplan would otherwise snap it up to. The
-# margin of at least 20 um holds the power ring, and the 100.8 um by 27-row core leaves room for a lane of
-# each central cell not drawn yet.
+# The core origin (20.16, 30.24) is a whole number of sites and rows from the die origin, because the
+# floorplan snaps it up to one. The margin of at least 20 um holds the power ring, and the 100.8 um by
+# 27-row core leaves room for a lane of each central cell not drawn yet.
 export DIE_AREA  = 0 0 141.12 152.46
 export CORE_AREA = 20.16 30.24 120.96 132.30
 
@@ -28,8 +26,10 @@ export CORE_AREA = 20.16 30.24 120.96 132.30
 export GPL_TIMING_DRIVEN   = 0
 export SKIP_BUFFER_REMOVAL = 1
 
-# Keep synthesis, resizing and hold repair from choosing an Etlay cell, so the block holds exactly the
-# instances of its Verilog. Hold repair takes any cell whose footprint contains DLY, etl_dly2_1 too.
+# Keep synthesis, resizing and hold repair from inserting an Etlay cell, because hold repair takes any cell
+# whose footprint contains DLY. This does not stop timing repair from resizing a pad into a kit cell, so
+# the pads rely on the wide setup slack of the 5 ns clock, and the instance check of make block fails on
+# any pad that was resized.
 export DONT_USE_CELLS += etl_*
 
 # metal density and fill
@@ -39,4 +39,5 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # run
 export OR_SEED   = 1
+# two threads beside the characterisation (make block BLOCK_CORES=1 on a small machine)
 export NUM_CORES = 2

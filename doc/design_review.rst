@@ -227,6 +227,64 @@ two; the rest were found by reading.
      - read in etlay/studies/dly2.py; no sizing of the study's run failed it
      - closed
 
+Review of the test block and the pin rule
+-----------------------------------------
+
+The test block, its instance check, the pin access rule and the stage script were read by one reviewer
+for about ten minutes against the plan and the block's requirements, with these six findings. The
+reviewer ran the first, the fourth and the fifth on commit f7a7e9e; the rest were found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - The instance check passed with a pad's port list emptied, garbled or bypassed (a flop's D moved
+       from the pad's X to its A), with two statements run together, with a garbled declaration and with
+       a netlist cut short, because it compared only instance names and cells.
+     - Port lists and declarations are parsed strictly. Each pad must bind the ports of its instance in the
+       block's Verilog, each pin must have a net with another connection in the netlist and in the
+       database, and the other instances of the database and the netlist must be the same.
+     - tests/test_block.py (test_disconnected_or_garbled_pad_fails, test_truncated_netlist_fails,
+       test_other_instances_differ, test_unconnected_pin_in_database_fails); a copy of the real
+       6_final.v with a flop's D moved off a pad fails. Two pads with their nets swapped still pass,
+       because that needs an equivalence check.
+     - closed
+   * - On 2 cores the stage script left the characterisation one worker for the whole build, because it
+       took the block's two cores from it for the flow's minute or so.
+     - The build keeps every core, and the block runs on 2 cores where more than 4 are present, else on 1
+       (make block BLOCK_CORES=1).
+     - the stage table of ``make test``; not timed on a 2-core machine
+     - closed
+   * - Nothing made the block use every drawn cell: a cell added to the build with no lane in the block
+       passed.
+     - make block passes the drawn cells (--cells), and a cell with no instance in the block's Verilog,
+       or none with VDD and VSS, fails.
+     - tests/test_block.py (test_drawn_cell_missing_from_verilog_fails,
+       test_drawn_cell_without_supplies_fails)
+     - closed
+   * - The pin rule tried seven site offsets, so it held only for rows on the 0.06 um grid that sites and
+       tracks share, while the template claimed access at any offset: a 0.700 um bar was accepted.
+     - The rule tries every 5 nm offset of the Metal2 tracks, both ways (168 placements), which a bar of
+       0.705 um meets.
+     - tests/test_access.py (test_bar_one_grid_step_too_narrow_on_the_left_is_missed and
+       _on_the_right_is_missed); ``python -m etlay.access`` passes the committed LEF
+     - closed
+   * - A pad whose instance name holds brackets was reported missing, because the database escapes the
+       brackets and the Verilog does not; a lane written in a generate loop was read under the wrong name.
+     - Both sides are unescaped to one form, and a generate block in the block's Verilog fails.
+     - tests/test_block.py (test_bracketed_pad_name_passes, test_unreadable_verilog_instance_fails)
+     - closed
+   * - block/config.mk said that DONT_USE_CELLS kept the block to the instances of its Verilog, but timing
+       repair after global route may still resize a pad into a kit buffer on a path that fails setup.
+     - The comment and the user guide say that the pads rely on the block's setup slack (3.44 ns at tt in
+       the fresh-clone CI run of commit f7a7e9e), and the instance check fails on a resized pad.
+     - tests/test_block.py (test_swapped_instance_fails)
+     - closed
+
 Characterisation budget
 -----------------------
 
@@ -268,6 +326,13 @@ at tt and ss (180 transients a corner: five cells alone and in chains of eight, 
 against 42 s and 20 s before the chains were added (commit 815396d). The whole run took about 5.3
 minutes. On 2 cores these stages take about four times as long, still well inside the hour that CI
 allows; they were not timed on 2 cores.
+
+Block budget
+------------
+
+In the fresh-clone CI run of commit f7a7e9e on 8 cores, ``make block`` took 79 s on 2 cores beside the
+build stage (30 s on 6 cores), 158 core-seconds against the plan's 600 for one flow run. On 2 cores the
+flow runs on one core beside the characterisation; that was not timed.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -101,6 +101,11 @@ delay is 0.198 ns at tt (0.89 times the kit gate's), its area 7.2576 um² (0.50 
 capacitance 2.90 fF (1.95 times the kit Liberty's 1.49 fF, 1.33 times the kit gate's 2.18 fF by the same
 method). doc/comparison.rst gives both corners.
 
+The study's cells had 0.21 um pins. The A and X pin bars that every cell now carries (described in the Etlay
+user guide) were drawn after it, and in the fresh-clone CI run of commit f7a7e9e they give the chosen
+cell 3606.8 MHz at tt and 2438.6 MHz at ss (0.827 and 0.874 times the kit gate's) and 3.06 fF on A
+(1.40 times the kit gate's 2.18 fF by the same method). The study was not run again with the pin bars.
+
 The toggle-rate target stays unmet and on the pending list (etlay:goals:dly2_toggle_vs_kit_tt and _ss),
 with this study as its reason: no two-stage sizing that keeps the kit gate nearest in delay reaches its
 rate at both corners, and those that come closest need three times its input capacitance. The area

@@ -6,8 +6,8 @@ number of 0.48 um CoreSite sites wide and 3.78 um high, with its VSS and VDD rai
 bottom and top edges. The substrate tap under VSS and the well tap under VDD run along the full width of
 every cell, so a row of Etlay cells needs no tap cell. Signal pins are Metal1 shapes, each of which holds a
 bar 0.29 um high and at least 0.705 um wide. A Via1 of either orientation lands on the bar under a vertical
-Metal2 track of the ihp-sg13g2 platform (0.42 um pitch from the die origin) at every placement on the site
-grid, flipped or not, where the rows start on a Metal2 track.
+Metal2 track of the ihp-sg13g2 platform (0.42 um pitch) at every placement, flipped or not and wherever
+the rows start.
 
 etl_dly2_1
 ----------
@@ -64,12 +64,15 @@ the figure etl_dly2_1.area_um2 of ``signoff run signoff/etlay.toml``.
 
 The table below gives the cell beside sg13g2_dlygate4sd1_1, both characterised by ``make characterize``
 from their extracted netlists in the same run, at an input slew of 0.0966 ns and a load of 0.0234 pF
-(the entry that the Verilog model uses), from the fresh-clone CI run of commit 3f52770. The figures of
+(the entry that the Verilog model uses), from the fresh-clone CI run of commit f7a7e9e. The figures of
 etl_dly2_1 are those of lib/. Its toggle rate, input capacitance and area beside the kit gate are in
 doc/comparison.rst and its datasheet doc/cells/etl_dly2_1.rst.
 
 The delay nMOS are 0.35 um wide since the sizing study (doc/study_dly2.rst), which widened them from
 0.30 um to raise the toggle rate; the cell stays below the kit gate's toggle rate at both corners.
+The pin bars, drawn after the study, couple A and X to n1 and added 0.16 fF on A at tt (3.06 against
+2.90 fF). They cost 2.3% of the toggle rate at tt and 0.3% at ss (3606.8 and 2438.6 MHz against 3693.5
+and 2447 MHz), from the fresh-clone CI runs of commits f7a7e9e and 3f52770.
 
 .. list-table:: Typical figures (tt, 1.20 V, 25 °C, and ss, 1.08 V, 125 °C)
    :header-rows: 1
@@ -80,19 +83,19 @@ The delay nMOS are 0.35 um wide since the sizing study (doc/study_dly2.rst), whi
      - etl_dly2_1 ss
      - sg13g2_dlygate4sd1_1 ss
    * - delay, X rise / fall (ns)
-     - 0.191 / 0.205
+     - 0.194 / 0.210
      - 0.211 / 0.223
-     - 0.284 / 0.306
+     - 0.290 / 0.314
      - 0.320 / 0.339
    * - slew, X rise / fall (ns)
-     - 0.107 / 0.090
+     - 0.108 / 0.091
      - 0.104 / 0.079
-     - 0.167 / 0.147
+     - 0.168 / 0.148
      - 0.162 / 0.130
    * - input capacitance of A (fF)
-     - 2.90
+     - 3.06
      - 2.18
-     - 2.80
+     - 2.97
      - 2.12
    * - mean leakage (pW)
      - 78
@@ -100,9 +103,9 @@ The delay nMOS are 0.35 um wide since the sizing study (doc/study_dly2.rst), whi
      - 366
      - 903
    * - rise plus fall internal energy (fJ)
-     - 10.4
+     - 10.9
      - 25.5
-     - 8.5
+     - 9.0
      - 20.7
 
 The kit's own Liberty gives sg13g2_dlygate4sd1_1 an input capacitance of 1.49 fF at tt. The difference is
@@ -186,8 +189,8 @@ first limit never reaches X, one between the limits gives X an unknown value, an
 whole.
 
 Note that Icarus Verilog 13 ignores ``PATHPULSE$`` and rejects every pulse narrower than the path delay,
-so in Icarus a pulse of etl_dly2_1 between 0.136 and 0.191 ns (the reject limit and the shorter delay in the
-fresh-clone CI run of commit 3f52770) is lost although the cell passes it. Run
+so in Icarus a pulse of etl_dly2_1 between 0.139 and 0.194 ns (the reject limit and the shorter delay in the
+fresh-clone CI run of commit f7a7e9e) is lost although the cell passes it. Run
 Icarus with ``-gspecify``, because without it the specify delays are ignored as well.
 
 Characterisation
@@ -259,3 +262,64 @@ driven by the same sg13g2_buf_4, with the four sg13g2_inv_1 on the last X, which
 prints ``chain8_toggle_mhz``. The chain starts from the same bracket as its cell alone and runs in the same
 rounds, so the bench runs 180 transients at each corner. The built test checks the chain's rate against
 the long fixed-step run in the same way.
+
+Using the cells in OpenROAD-flow-scripts
+----------------------------------------
+
+Etlay cells go into an ihp-sg13g2 design of OpenROAD-flow-scripts through the platform's own variables,
+as block/config.mk and the ``block`` target of the Makefile show.
+
+.. list-table:: Flow variables
+   :header-rows: 1
+
+   * - variable
+     - value
+   * - ADDITIONAL_LEFS
+     - cells/CELL/CELL.lef of each cell
+   * - ADDITIONAL_TYP_LIBS
+     - lib/etlay_typ_1p20V_25C.lib
+   * - ADDITIONAL_SLOW_LIBS
+     - lib/etlay_slow_1p08V_125C.lib
+   * - ADDITIONAL_GDS
+     - build/gds/CELL.gds of each cell
+   * - GPL_TIMING_DRIVEN
+     - 0
+   * - SKIP_BUFFER_REMOVAL
+     - 1
+
+The platform ignores ADDITIONAL_LIBS, so synthesis stops on an unknown module if the Liberty is given
+there. Etlay has no fast-corner Liberty yet, so a flow run with CORNERS that include fast cannot use it.
+
+The flow treats every Etlay cell as a buffer, because X = A, and its buffer removal deletes it.
+Timing-driven global placement removes buffers and the floorplan's timing repair unbuffers, so turn both
+off with the last two variables. Do not mark the cells dont_touch to keep them: that leaves their VDD and
+VSS unconnected and makes hold repair abort. Hold repair takes any cell whose footprint contains DLY, and
+etl_dly2_1's footprint is DLY2, so list etl_* in DONT_USE_CELLS where you place Etlay cells by hand and do
+not want more of them inserted. Timing repair can still resize a pad into a kit buffer of the same
+footprint on a path that fails setup.
+
+The test block in block/ is a register pipeline: an 8-bit launch register, two etl_dly2_1 in series on
+every bit, a capture register and an 8-bit accumulator, on a 5 ns clock. ``make block`` takes it through
+the flow into build/block/ and then runs the instance check (etlay/block.py), which fails unless the final
+netlist holds every Etlay instance of the block's Verilog as the same cell, with VDD and VSS on the supply
+nets. signoff's routed check then runs the kit's DRC and LVS on build/block/6_final.gds.
+
+.. list-table:: Test block, fresh-clone CI run of commit f7a7e9e
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cells of the final netlist
+     - 137, of which 16 etl_dly2_1
+   * - fill cells
+     - 2,254
+   * - core
+     - 100.8 um by 27 rows, 22% used
+   * - worst setup and hold slack at tt
+     - 3.44 ns and 0.28 ns
+   * - detailed-route violations
+     - 0
+   * - kit DRC and LVS (signoff routed)
+     - no violation, 1,396 devices match
+   * - flow wall time
+     - 79 s on 2 cores

@@ -1,7 +1,6 @@
 """Pin access from Metal2."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -66,27 +65,32 @@ def lands(boxes, x):
 
 
 def placements(width):
-    """Local x in nm of the Metal2 tracks over a cell placed at each site of one period, both ways.
+    """Local x in nm of the Metal2 tracks over a cell, for every offset of the tracks and both ways.
 
-    Rows start on a Metal2 track, so the sites and tracks repeat together every least common
-    multiple of their pitches. A flipped cell sees the tracks mirrored about its own middle.
+    A row may start anywhere on the layout grid, so the tracks can fall at any grid offset from a cell's
+    origin. A flipped cell sees the tracks mirrored about its own middle.
     """
-    site, pitch, extent = nm(template.SITE_WIDTH), nm(template.METAL2_PITCH), nm(width)
-    period = math.lcm(site, pitch) // site
+    pitch, extent, step = nm(template.METAL2_PITCH), nm(width), nm(rules.grid)
     result = []
-    for index in range(period):
-        origin = index * site
-        tracks = [k * pitch - origin for k in range(-(-origin // pitch), (origin + extent) // pitch + 1)]
-        result.append((index, "N", tracks))
-        result.append((index, "FN", sorted(extent - x for x in tracks)))
+    for offset in range(0, pitch, step):
+        tracks = list(range(offset, extent + 1, pitch))
+        result.append((offset, "N", tracks))
+        result.append((offset, "FN", sorted(extent - x for x in tracks)))
     return result
 
 
 def missed(pin, width):
-    """The placements at which no Metal2 track lands a Via1 on the pin, as (site, orientation)."""
+    """The placements at which no Metal2 track lands a Via1 on the pin, as (offset in nm, orientation)."""
     boxes = _rectangles(pin)
-    return [(index, orientation) for index, orientation, tracks in placements(width)
+    return [(offset, orientation) for offset, orientation, tracks in placements(width)
             if not any(lands(boxes, x) for x in tracks)]
+
+
+def describe(places):
+    """Name the first few missed placements and count them all."""
+    total = 2 * (nm(template.METAL2_PITCH) // nm(rules.grid))
+    names = ["tracks at %.3f um %s" % (offset / NM, orientation) for offset, orientation in places[:3]]
+    return "%s (%d of %d placements)" % (", ".join(names), len(places), total)
 
 
 def read_lef(path):
@@ -127,8 +131,7 @@ def check_lef(path, supplies=("VDD", "VSS")):
             continue
         places = missed(pin, width)
         if places:
-            faults.append("pin %s: no Metal2 track lands a Via1 at %s" % (
-                name, ", ".join("site %d %s" % place for place in places)))
+            faults.append("pin %s: no Metal2 track lands a Via1 with %s" % (name, describe(places)))
     return faults
 
 

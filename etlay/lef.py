@@ -143,8 +143,8 @@ def abstract(cell, ports):
             continue
         places = access.missed(pins[port], width)
         if places:
-            raise LefError("pin %s of %s: no Metal2 track lands a Via1 at %s" % (
-                port, cell.name, ", ".join("site %d %s" % place for place in places)))
+            raise LefError("pin %s of %s: no Metal2 track lands a Via1 with %s" % (
+                port, cell.name, access.describe(places)))
 
     obstructions = {"Metal1": [r for index, polygon in enumerate(metal1) if index not in owner
                                for r in rectangles(polygon.points)]}

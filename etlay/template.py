@@ -20,7 +20,7 @@ PSD_OVERHANG = 0.07
 NWELL = (1.75, 4.17)
 NWELL_OVERHANG = 0.24
 
-# vertical Metal2 routing tracks, from the die origin, on which rows start
+# pitch of the vertical Metal2 routing tracks
 METAL2_PITCH = 0.42
 
 # a signal pin holds a Metal1 bar on which a Via1 of either orientation lands under a Metal2 track

@@ -24,15 +24,15 @@ stage venv 1 $make venv || status=1
 rm -f build/char/ledger.tsv
 [ $status -eq 0 ] && { stage gds 1 $make gds || status=1; }
 
-# the block flow takes its own cores beside the characterisation
+# the block flow beside the characterisation, which keeps every core
 if [ $status -eq 0 ]; then
   block_cores=$(sed -n 's/^export NUM_CORES *= *\([0-9]*\).*/\1/p' block/config.mk)
   [ -n "$block_cores" ] || { echo "stages: block/config.mk sets no NUM_CORES" >&2; exit 1; }
-  build_jobs=$(( cores > block_cores ? cores - block_cores : 1 ))
+  [ "$cores" -gt 4 ] || block_cores=1
   echo "== block flow in the background on $block_cores cores, output in build/block_flow.txt"
-  stage block "$block_cores" $make block > build/block_flow.txt 2>&1 &
+  stage block "$block_cores" $make block BLOCK_CORES=$block_cores > build/block_flow.txt 2>&1 &
   block_pid=$!
-  stage build "$build_jobs" env ETLAY_JOBS=$build_jobs $make all || status=1
+  stage build "$cores" $make all || status=1
   wait $block_pid || { status=1; echo "== block flow failed, its output ends:"; }
   tail -n 25 build/block_flow.txt
 fi
@@ -42,6 +42,7 @@ fi
 
 echo "== stage times (block and build run side by side)"
 cat "$table"
+awk '$1 == "block" { printf "block      %5d core-seconds (wall time times cores), against a budget of 600\n", $2 * $3 }' "$table"
 echo "== characterisation core-seconds (ngspice runs of this build)"
 build/venv/bin/python -m etlay.characterize.budget || status=1
 echo "== pending"

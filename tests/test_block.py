@@ -1,5 +1,6 @@
 """Block instance check tests."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -13,12 +14,12 @@ FINAL = CASES / "block_final.v"
 SUPPLIES = CASES / "block_supplies.txt"
 
 
-def edited(path, tmp_path, old, new):
-    """Copy a case with one piece of its text replaced."""
+def edited(path, tmp_path, old, new, count=1):
+    """Copy a case with a piece of its text replaced, once or count times."""
     text = path.read_text()
-    assert old in text, "case %s lacks %r" % (path.name, old)
+    assert text.count(old) >= count, "case %s lacks %r" % (path.name, old)
     copy = tmp_path / path.name
-    copy.write_text(text.replace(old, new, 1))
+    copy.write_text(text.replace(old, new, count))
     return copy
 
 
@@ -79,11 +80,21 @@ def test_garbled_netlist_fails(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("instance pad0_1 etl_dly2_1 VDD VSS", "instance pad0_1 etl_dly2_1 VDD", "line 5 cannot be read"),
-    ("instance pad0_1", "cell pad0_1", "line 5 cannot be read"),
-    ("end 4", "", "lacks its end line"),
-    ("end 4", "end four", "end line cannot be read"),
-    ("end 4", "end 5", "count of 5 but lists 4"),
+    ("instance pad0_1 etl_dly2_1 VDD VSS", "instance pad0_1 etl_dly2_1 VDD", "line 18 cannot be read"),
+    ("instance pad0_1 etl_dly2_1", "cell pad0_1", "line 18 cannot be read"),
+    (r"pin pad1_1 X padded\[1\] 1", r"pin pad1_1 X padded\[1\]", "line 26 cannot be read"),
+    (r"pin pad1_1 X padded\[1\] 1", "pin pad1_1 X - 1", "line 26 cannot be read"),
+    (r"pin pad1_1 X padded\[1\] 1", r"pin pad1_1 X padded\[1\] one", "line 26 cannot be read"),
+    (r"pin pad1_1 X padded\[1\] 1", r"pin pad1_1 A mid\[1\] 1", "lists pin A of pad1_1 twice"),
+    ("instance pad1_1 etl_dly2_1 VDD VSS\n", "", "pin of pad1_1 before its instance line"),
+    ("cell output4 sg13g2_buf_1", "cell output4", "line 14 cannot be read"),
+    ("cell output4", "cell pad0_0", "lists instance pad0_0 twice"),
+    ("end 4 8 11", "", "lacks its end line"),
+    ("end 4 8 11", "end four 8 11", "end line cannot be read"),
+    ("end 4 8 11", "end 4", "end line cannot be read"),
+    ("end 4 8 11", "end 5 8 11", "counts 5 8 11 but lists 4 instances, 8 pins and 11 cells"),
+    ("end 4 8 11", "end 4 7 11", "counts 4 7 11 but lists"),
+    ("end 4 8 11", "end 4 8 12", "counts 4 8 12 but lists"),
     ("supplies of build/block/6_final.odb", "", "lacks its header line"),
     ("net VSS GROUND", "", "no GROUND net VSS"),
 ])
@@ -94,7 +105,7 @@ def test_garbled_listing_fails(tmp_path, old, new, message):
 
 def test_empty_listing_fails(tmp_path):
     listing = tmp_path / "supplies.txt"
-    listing.write_text("supplies of 6_final.odb\nnet VDD POWER\nnet VSS GROUND\nend 0\n")
+    listing.write_text("supplies of 6_final.odb\nnet VDD POWER\nnet VSS GROUND\nend 0 0 0\n")
     with pytest.raises(BlockError, match="lists no Etlay instance"):
         block.supplies(listing)
 
@@ -109,3 +120,129 @@ def test_verilog_without_etlay_instance_fails(tmp_path):
 def test_commented_instance_is_not_counted(tmp_path):
     verilog = edited(VERILOG, tmp_path, "  etl_dly2_1 pad0_0", "  // etl_dly2_1 pad0_0")
     assert "pad0_0" not in block.rtl_instances(verilog)
+
+
+def failures(verilog, final, listing, capsys, *options):
+    """Run the check, which must fail, and return its error output."""
+    assert block.main([str(verilog), str(final), str(listing)] + list(options)) == 1
+    return capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" etl_dly2_1 pad1_1 (.A(\\mid[1] ),\n    .X(\\padded[1] ));",
+     " etl_dly2_1 pad1_1 ();",
+     r"etl_dly2_1 pad1_1 binds ports \(\) in the final netlist and \(A X\) in the block Verilog"),
+    (".D(\\padded[1] ),",
+     ".D(\\mid[1] ),",
+     r"etl_dly2_1 pad1_1 pin X on padded\[1\] has no other connection in the final netlist"),
+    (" etl_dly2_1 pad1_1 (.A(\\mid[1] ),\n    .X(\\padded[1] ));",
+     " etl_dly2_1 pad1_1 (%$#garbage!!));",
+     r"statement \d+ cannot be read: 'etl_dly2_1 pad1_1 \(%\$#garbage!!\)\)'"),
+    (" etl_dly2_1 pad1_1 (.A(\\mid[1] ),\n    .X(\\padded[1] ));",
+     " etl_dly2_1 pad1_1 (\\mid[1] , \\padded[1] );",
+     r"statement \d+ cannot be read: 'etl_dly2_1 pad1_1"),
+    (" etl_dly2_1 pad1_1 (.A(\\mid[1] ),\n    .X(\\padded[1] ));",
+     " etl_dly2_1 pad1_1 (.A(\\mid[1] ),\n    .X({\\padded[1] }));",
+     r"statement \d+ cannot be read: 'etl_dly2_1 pad1_1"),
+    (" wire net1;", " wire net1", r"statement \d+ cannot be read: 'wire net1 wire net2'"),
+    (" wire net1;", " wire net1 $$$ ### ;", r"statement \d+ cannot be read: 'wire net1 \$\$\$ ###'"),
+    (" input [1:0] data_in;", " input [1:] data_in;", r"statement \d+ cannot be read: 'input \[1:\] data_in'"),
+    ("module case_block (clk,", "module case_block (clk clock,", "statement 1 cannot be read"),
+])
+def test_disconnected_or_garbled_pad_fails(tmp_path, capsys, old, new, message):
+    final = edited(FINAL, tmp_path, old, new)
+    assert re.search(message, failures(VERILOG, final, SUPPLIES, capsys))
+
+
+def test_truncated_netlist_fails(tmp_path, capsys):
+    text = FINAL.read_text()
+    cut = text.index(" sg13g2_dfrbpq_1 \\data_out[0]$_DFF_P_")
+    final = tmp_path / FINAL.name
+    final.write_text(text[:cut] + "endmodule\n")
+    errors = failures(VERILOG, final, SUPPLIES, capsys)
+    assert "sg13g2_dfrbpq_1 data_out[1]$_DFF_P_ of the database is missing from the final netlist" in errors
+    assert "sg13g2_buf_8 clkbuf_0_clk of the database is missing from the final netlist" in errors
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell input2 sg13g2_buf_1\n", "", "sg13g2_buf_1 input2 of the final netlist is missing from the database"),
+    ("cell input2 sg13g2_buf_1", "cell input2 sg13g2_buf_2",
+     "sg13g2_buf_1 input2 of the final netlist is sg13g2_buf_2 in the database"),
+    ("cell input2 sg13g2_buf_1", "cell input2 sg13g2_buf_1\ncell input9 sg13g2_buf_1",
+     "sg13g2_buf_1 input9 of the database is missing from the final netlist"),
+])
+def test_other_instances_differ(tmp_path, capsys, old, new, message):
+    listing = edited(SUPPLIES, tmp_path, old, new)
+    listing.write_text(listing.read_text().replace("end 4 8 11", "end 4 8 %d" % listing.read_text().count("\ncell ")))
+    assert message in failures(VERILOG, FINAL, listing, capsys)
+
+
+@pytest.mark.parametrize("new, message", [
+    ("pin pad1_1 X - 0", "etl_dly2_1 pad1_1 pin X has no net in the database"),
+    (r"pin pad1_1 X padded\[1\] 0", "etl_dly2_1 pad1_1 pin X on padded[1] has no other connection in the database"),
+    (r"pin pad1_1 X mid\[1\] 2", "etl_dly2_1 pad1_1 pin X is on mid[1] in the database and on padded[1] in the final netlist"),
+])
+def test_unconnected_pin_in_database_fails(tmp_path, capsys, new, message):
+    listing = edited(SUPPLIES, tmp_path, r"pin pad1_1 X padded\[1\] 1", new)
+    assert message in failures(VERILOG, FINAL, listing, capsys)
+
+
+def test_bracketed_pad_name_passes(tmp_path, capsys):
+    verilog = edited(VERILOG, tmp_path, "    pad1_1 (", "    \\pad1[1]  (")
+    final = edited(FINAL, tmp_path, "etl_dly2_1 pad1_1 (", "etl_dly2_1 \\pad1[1]  (")
+    listing = edited(SUPPLIES, tmp_path, "pad1_1", r"pad1\[1\]", count=3)
+    assert block.main([str(verilog), str(final), str(listing), "--cells", "etl_dly2_1"]) == 0
+    assert "etl_dly2_1: 4 in the Verilog, 4 in the final netlist, 4 with VDD and VSS" in capsys.readouterr().out
+    assert "pad1[1]" in block.rtl_instances(verilog)
+    assert "pad1[1]" in block.netlist_instances(final).instances
+    assert "pad1[1]" in block.supplies(listing).instances
+
+
+def test_drawn_cells_pass(capsys):
+    assert block.main([str(VERILOG), str(FINAL), str(SUPPLIES), "--cells", "etl_dly2_1"]) == 0
+    assert "block: PASS" in capsys.readouterr().out
+
+
+def test_drawn_cell_missing_from_verilog_fails(capsys):
+    errors = failures(VERILOG, FINAL, SUPPLIES, capsys, "--cells", "etl_dly2_1 etl_dly4_1")
+    assert "etl_dly4_1 has no instance in the block Verilog" in errors
+
+
+def test_drawn_cell_without_supplies_fails(tmp_path, capsys):
+    listing = edited(SUPPLIES, tmp_path, "etl_dly2_1 VDD VSS", "etl_dly2_1 - VSS", count=4)
+    errors = failures(VERILOG, FINAL, listing, capsys, "--cells", "etl_dly2_1")
+    assert "etl_dly2_1 has no instance with VDD and VSS in the final netlist" in errors
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("", "--cells names no cell"),
+    ("etl_dly2_1 sg13g2_buf_1", "sg13g2_buf_1 of the drawn cells is not an Etlay cell"),
+])
+def test_bad_cell_list_fails(capsys, cells, message):
+    assert message in failures(VERILOG, FINAL, SUPPLIES, capsys, "--cells", cells)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  etl_dly2_1 pad0_0 (.A(launch[0]), .X(mid[0]));",
+     "  genvar i;\n  generate for (i = 0; i < 1; i = i + 1) begin : lane\n"
+     "    etl_dly2_1 pad0_0 (.A(launch[i]), .X(mid[i]));\n  end endgenerate",
+     "line 19 has genvar, but the check reads only Etlay instances written one by one"),
+    ("  etl_dly2_1 pad0_0 (.A(launch[0]), .X(mid[0]));",
+     "  generate\n  etl_dly2_1 pad0_0 (.A(launch[0]), .X(mid[0]));\n  endgenerate",
+     "line 19 has generate"),
+    ("etl_dly2_1 pad0_0 (.A(launch[0]), .X(mid[0]));", "etl_dly2_1 pad0_0 (launch[0], mid[0]);",
+     r"etl_dly2_1 pad0_0 of line 19 binds 'launch\[0\]', not a port by name"),
+    ("etl_dly2_1 pad0_0 (", "etl_dly2_1 pad0_0[1:0] (", "the etl_dly2_1 instance of line 19 cannot be read"),
+    ("etl_dly2_1 pad0_0 (", "etl_dly2_1 #(1) pad0_0 (", "the etl_dly2_1 instance of line 19 cannot be read"),
+    ("(.A(launch[0]), .X(mid[0]));", "(.A(launch[0]), .X(mid[0]))", "the etl_dly2_1 instance of line 19 cannot be read"),
+    (".X(mid[0])", ".A(mid[0])", "etl_dly2_1 pad0_0 binds port A twice"),
+])
+def test_unreadable_verilog_instance_fails(tmp_path, old, new, message):
+    with pytest.raises(BlockError, match=message):
+        block.rtl_instances(edited(VERILOG, tmp_path, old, new))
+
+
+def test_verilog_ports_are_read(tmp_path):
+    verilog = edited(VERILOG, tmp_path, ".X(mid[0])", ".X()")
+    assert block.rtl_instances(verilog)["pad0_0"].ports == {"A": "launch[0]"}
+    assert block.rtl_instances(VERILOG)["pad1_1"].ports == {"A": "mid[1]", "X": "padded[1]"}

@@ -212,7 +212,7 @@ def test_pin_cut_short_of_the_tracks_fails(cell, ports, layers):
         shapes = [p for p in cell.polygons if (p.layer, p.datatype) == key]
         cell.remove(*shapes)
         cell.add(*gdstk.boolean(shapes, [cut], "not", layer=key[0], datatype=key[1]))
-    with pytest.raises(LefError, match="pin A of etl_dly2_1: no Metal2 track lands a Via1 at site 0 N"):
+    with pytest.raises(LefError, match=r"pin A of etl_dly2_1: no Metal2 track lands a Via1 with tracks at 0.000 um N.*\(130 of 168 placements\)"):
         lef.write(cell, *ports, "test")
 
 

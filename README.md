@@ -28,8 +28,8 @@ with gdstk and pytest from PyPI.
 | command | what it does |
 |---|---|
 | `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/*.lib, build/lef/CELL.lef and build/verilog/CELL.v |
-| `make test` | runs the unit tests (pytest), the build, the kit reference and toggle tests (tests/built), `make block`, `signoff run signoff/etlay.toml` (with the toggle bench), and `make docs-check`, and prints the wall time of each stage, the characterisation core-seconds and the pending list |
-| `make block` | takes the test block (block/, a register pipeline padded with Etlay cells) through OpenROAD-flow-scripts on the ihp-sg13g2 platform into build/block/, with the committed LEF and Liberty and the built GDS, then checks that the final netlist holds every Etlay instance of the block's Verilog as the same cell and no other, each with VDD and VSS on the supply nets (etlay/block.py). FLOW_HOME must name the flow folder |
+| `make test` | runs the unit tests (pytest), the build with `make block` beside it, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle bench and the routed check of the block), and `make docs-check`, and prints the wall time and cores of each stage, the characterisation core-seconds and the pending list |
+| `make block` | takes the test block (block/, a register pipeline padded with Etlay cells) through OpenROAD-flow-scripts on the ihp-sg13g2 platform into build/block/, with the committed LEF and Liberty and the built GDS, then checks (etlay/block.py) that the final netlist holds every Etlay instance of the block's Verilog as the same cell and no other, with the same ports, each port connected onward and VDD and VSS on the supply nets, that the database holds the same instances, and that every drawn cell is used. FLOW_HOME must name the flow folder |
 
 `make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, and the built Liberty
 into lib/, where signoff's rebuilt check compares them with each fresh build. After a `signoff run`,
