@@ -160,4 +160,4 @@ test:
 	@bash tests/stages.sh "$(MAKE)"
 
 clean:
-	rm -rf build/gds build/extracted build/char build/lib build/lef build/verilog build/signoff
+	rm -rf build/gds build/extracted build/char build/lib build/lef build/verilog build/signoff build/block

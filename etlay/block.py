@@ -273,6 +273,9 @@ def supplies(path):
 def pin_messages(cell, instance, ports, pins, connections):
     """Return a message for each signal pin of an Etlay instance that reaches nothing else."""
     messages = []
+    if set(pins) != set(ports):
+        messages.append("%s %s has pins (%s) in the database and (%s) in the final netlist"
+                        % (cell, instance, " ".join(sorted(pins)), " ".join(sorted(ports))))
     for pin, net in sorted(ports.items()):
         if connections[net] < 2:
             messages.append("%s %s pin %s on %s has no other connection in the final netlist" % (cell, instance, pin, net))

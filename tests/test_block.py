@@ -187,6 +187,13 @@ def test_unconnected_pin_in_database_fails(tmp_path, capsys, new, message):
     assert message in failures(VERILOG, FINAL, listing, capsys)
 
 
+def test_pin_missing_from_database_fails(tmp_path, capsys):
+    listing = edited(SUPPLIES, tmp_path, "pin pad1_1 X padded\\[1\\] 1\n", "")
+    listing.write_text(listing.read_text().replace("end 4 8 11", "end 4 7 11"))
+    assert "etl_dly2_1 pad1_1 has pins (A) in the database and (A X) in the final netlist" in failures(
+        VERILOG, FINAL, listing, capsys)
+
+
 def test_bracketed_pad_name_passes(tmp_path, capsys):
     verilog = edited(VERILOG, tmp_path, "    pad1_1 (", "    \\pad1[1]  (")
     final = edited(FINAL, tmp_path, "etl_dly2_1 pad1_1 (", "etl_dly2_1 \\pad1[1]  (")
