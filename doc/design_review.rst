@@ -330,9 +330,12 @@ allows; they were not timed on 2 cores.
 Block budget
 ------------
 
-In the fresh-clone CI run of commit f7a7e9e on 8 cores, ``make block`` took 79 s on 2 cores beside the
-build stage (30 s on 6 cores), 158 core-seconds against the plan's 600 for one flow run. On 2 cores the
-flow runs on one core beside the characterisation; that was not timed.
+In the fresh-clone CI run of commit 8d15def on 8 cores, ``make block`` took 85 s on 2 cores beside the
+build stage (24 s on 8 cores), 170 core-seconds against the plan's 600 for one flow run, and the whole
+run took 5.6 minutes. In a fresh-clone CI run of the same commit held to two cores (``taskset -c 0,1``),
+the flow took 124 s on 1 core beside a build of 62 s on 2 cores, signoff 573 s, and the whole run 13.8
+minutes. The block outlasts the present build on either machine, which will change as the other cells
+add their characterisation.
 
 Cases from the second review of the plan
 ----------------------------------------
