@@ -93,6 +93,14 @@ def describe(places):
     return "%s (%d of %d placements)" % (", ".join(names), len(places), total)
 
 
+def fault(pin, width):
+    """Say why a pin lacks access at some placement, or return None."""
+    places = missed(pin, width)
+    if not places:
+        return None
+    return "no Metal2 track lands a Via1 with %s" % describe(places)
+
+
 def read_lef(path):
     """Width and the Metal1 pin rectangles by pin of a one-macro LEF."""
     path = Path(path)
@@ -129,9 +137,9 @@ def check_lef(path, supplies=("VDD", "VSS")):
     for name, pin in pins.items():
         if name in supplies:
             continue
-        places = missed(pin, width)
-        if places:
-            faults.append("pin %s: no Metal2 track lands a Via1 with %s" % (name, describe(places)))
+        reason = fault(pin, width)
+        if reason:
+            faults.append("pin %s: %s" % (name, reason))
     return faults
 
 

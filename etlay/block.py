@@ -356,11 +356,14 @@ def differences(rtl, netlist, listing, cells=()):
     return messages, counts
 
 
+def load(verilog, final, listing):
+    """Read the block Verilog, the final netlist and the listing, or raise BlockError."""
+    return rtl_instances(verilog), netlist_instances(final), supplies(listing)
+
+
 def check(verilog, final, listing, cells=()):
     """Return the differences and counts, or raise BlockError where a file cannot be read."""
-    rtl = rtl_instances(verilog)
-    netlist = netlist_instances(final)
-    return differences(rtl, netlist, supplies(listing), cells)
+    return differences(*load(verilog, final, listing), cells)
 
 
 def main(argv=None):
@@ -376,9 +379,7 @@ def main(argv=None):
         return 1
     print("block: counting Etlay instances of %s in %s and %s" % (args.verilog, args.final, args.supplies))
     try:
-        rtl = rtl_instances(args.verilog)
-        netlist = netlist_instances(args.final)
-        listing = supplies(args.supplies)
+        rtl, netlist, listing = load(args.verilog, args.final, args.supplies)
     except BlockError as error:
         print("block: error: %s" % error, file=sys.stderr)
         return 1

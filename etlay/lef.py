@@ -141,10 +141,9 @@ def abstract(cell, ports):
     for port in ports:
         if port in SUPPLIES:
             continue
-        places = access.missed(pins[port], width)
-        if places:
-            raise LefError("pin %s of %s: no Metal2 track lands a Via1 with %s" % (
-                port, cell.name, access.describe(places)))
+        reason = access.fault(pins[port], width)
+        if reason:
+            raise LefError("pin %s of %s: %s" % (port, cell.name, reason))
 
     obstructions = {"Metal1": [r for index, polygon in enumerate(metal1) if index not in owner
                                for r in rectangles(polygon.points)]}
