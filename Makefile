@@ -5,7 +5,7 @@ $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
 endif
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
-CELLS := etl_dly2_1
+CELLS := etl_dly2_1 etl_hold_1
 KIT_CELLS := sg13g2_buf_1 sg13g2_dlygate4sd1_1
 # kit cells that only the toggle bench simulates: its driver, its load and the other delay gates
 BENCH_KIT_CELLS := sg13g2_buf_4 sg13g2_inv_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
@@ -39,7 +39,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.j
 KIT_RESULTS := $(foreach corner,$(CORNERS),$(KIT_CELLS:%=build/char/$(corner)/%/result.json))
 LIBERTY := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
 
-.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 docs docs-check block
+.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 study-hold-sizing docs docs-check block trial-hold
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -122,6 +122,12 @@ study-dly2: extract $(VENV)/.done
 	$(PYTHON) -m etlay.studies.dly2 -o build/study/dly2
 	$(PYTHON) -m etlay.studies.report build/study/dly2/results.csv --run "$(RUN)" -o doc/study_dly2
 
+# the sizing study of etl_hold_1 (8 minutes with 6 ngspice runs at a time at commit 4aca483), outside CI
+study-hold-sizing: extract $(VENV)/.done
+	@test -n "$(RUN)" || { echo "make study-hold-sizing: give RUN=\"make study-hold-sizing at commit ...\""; exit 1; }
+	$(PYTHON) -m etlay.studies.hold -o build/study/hold
+	$(PYTHON) -m etlay.studies.report --study hold build/study/hold/results.csv --run "$(RUN)" -o doc/study_hold_sizing
+
 # the comparison table and the datasheets from the last signoff run; RUN names that run
 docs: $(VENV)/.done
 	@test -n "$(RUN)" || { echo "make docs: give RUN=\"signoff run of commit ...\""; exit 1; }
@@ -161,3 +167,23 @@ test:
 
 clean:
 	rm -rf build/gds build/extracted build/char build/lib build/lef build/verilog build/signoff build/block
+
+# the hold-fix trial: the test block with TRIAL_CELL allowed for hold repair, into build/trial_hold/, outside CI
+TRIAL := build/trial_hold
+TRIAL_CELL := etl_hold_1
+TRIAL_CORES := 2
+# The block's short register-to-register paths (into the accumulator and the etl_dly2_1 lane's registers)
+# have about 0.3 ns of hold slack before repair, so a 0.5 ns margin leaves hold violations for repair to fix.
+TRIAL_HOLD_MARGIN := 0.5
+TRIAL_DIRS := WORK_HOME=$(CURDIR)/$(TRIAL) RESULTS_DIR=$(CURDIR)/$(TRIAL) LOG_DIR=$(CURDIR)/$(TRIAL)/logs \
+  REPORTS_DIR=$(CURDIR)/$(TRIAL)/reports OBJECTS_DIR=$(CURDIR)/$(TRIAL)/objects
+
+trial-hold: $(GDS) $(VENV)/.done
+	@test -n "$(FLOW_HOME)" || { echo "make trial-hold: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	@test -n "$(filter $(TRIAL_CELL),$(CELLS))" || { echo "make trial-hold: $(TRIAL_CELL) is not a drawn cell (CELLS is $(CELLS)); give TRIAL_CELL=..."; exit 1; }
+	rm -rf $(TRIAL)
+	mkdir -p $(TRIAL)
+	cd $(TRIAL) && env -u HOME -u KLAYOUT_PATH -u KLAYOUT_PYTHONPATH TMPDIR=/tmp \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/trial_hold.mk $(TRIAL_DIRS) $(BLOCK_VIEWS) \
+	  TRIAL_CELL=$(TRIAL_CELL) HOLD_SLACK_MARGIN=$(TRIAL_HOLD_MARGIN) NUM_CORES=$(TRIAL_CORES)
+	$(PYTHON) -m etlay.holdtrial $(TRIAL) --cell $(TRIAL_CELL)

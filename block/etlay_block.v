@@ -38,11 +38,27 @@ module etlay_block (
   always @(posedge clk)
     dly2_q <= dly2_out;
 
-  // accumulator on the last lane
+  // etl_hold_1 lane, one pad on each bit
+  wire [7:0] hold_out;
+  reg  [7:0] hold_q;
+
+  etl_hold_1 hold_pad_0 (.A(launch[0]), .X(hold_out[0]));
+  etl_hold_1 hold_pad_1 (.A(launch[1]), .X(hold_out[1]));
+  etl_hold_1 hold_pad_2 (.A(launch[2]), .X(hold_out[2]));
+  etl_hold_1 hold_pad_3 (.A(launch[3]), .X(hold_out[3]));
+  etl_hold_1 hold_pad_4 (.A(launch[4]), .X(hold_out[4]));
+  etl_hold_1 hold_pad_5 (.A(launch[5]), .X(hold_out[5]));
+  etl_hold_1 hold_pad_6 (.A(launch[6]), .X(hold_out[6]));
+  etl_hold_1 hold_pad_7 (.A(launch[7]), .X(hold_out[7]));
+
+  always @(posedge clk)
+    hold_q <= hold_out;
+
+  // accumulator on both lanes
   always @(posedge clk or negedge rst_n)
     if (!rst_n)
       sum <= 8'd0;
     else
-      sum <= sum + dly2_q;
+      sum <= sum + (dly2_q ^ hold_q);
 
 endmodule

@@ -118,12 +118,121 @@ joins the stacked gates. Between the VSS and VDD straps of the supply column, th
 cell one above the other: the A pin bar, the n1 route to the output gate and the X pin bar. The VDD strap
 stops above the X bar, so the output pMOS has two source contacts where it would hold three.
 
+etl_hold_1
+----------
+
+etl_hold_1 is a four-stage hold-padding cell, drawn for the most delay per area. X follows A through a
+minimum input inverter, two delay inverters with 0.72 um channels and an output inverter sized like the
+sg13g2_inv_1 output stage. The input inverter keeps the input capacitance near the kit's delay gates, and
+the output inverter keeps the output slew independent of the slow inner nodes.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - A
+     - input
+     - data in
+   * - X
+     - output
+     - data out, X = A
+   * - VDD
+     - supply
+     - 1.2 V rail
+   * - VSS
+     - ground
+     - 0 V rail
+
+.. list-table:: Devices (cells/etl_hold_1/etl_hold_1.cdl)
+   :header-rows: 1
+
+   * - device
+     - drain, gate, source
+     - type
+     - W/L (um)
+   * - MN1, MP1
+     - n1, A, VSS and n1, A, VDD
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.30/0.13 each
+   * - MN2, MP2
+     - n2, n1, VSS and n2, n1, VDD
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.30/0.72 each
+   * - MN3, MP3
+     - n3, n2, VSS and n3, n2, VDD
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.30/0.72 each
+   * - MN4
+     - X, n3, VSS
+     - sg13_lv_nmos
+     - 0.74/0.13
+   * - MP4
+     - X, n3, VDD
+     - sg13_lv_pmos
+     - 1.12/0.13
+
+The cell is 9 sites wide (4.32 um), 16.3296 um², the area of sg13g2_dlygate4sd3_1, its nearest kit gate in
+delay. A 0.30 um device is the narrowest that holds a contact, so the delay comes from channel length
+alone. Each long inverter drives the gate of the next, so its delay grows with the square of the channel
+length while the cell grows with its length. The sizing study (doc/study_hold.rst) gives the sweep and the
+rule that chose 0.72 um, the longest channel that fits in 9 sites.
+
+OpenROAD's hold repair ranks buffers by the lesser of the rise and fall delay into the cell's own input
+capacitance, divided by its area. The bench ``hold`` (etlay/benches/hold.py) reads that figure from the
+Liberty of both cells at the tables' smallest input slew (0.0186 ns), with the load set to the pin A
+capacitance of the same Liberty, and the goals of signoff/etlay.toml require at least 1.5 times
+sg13g2_dlygate4sd3_1's at tt and at ss.
+
+.. list-table:: Hold figure, from lib/ and the kit's Liberty
+   :header-rows: 1
+
+   * - figure
+     - etl_hold_1 tt
+     - sg13g2_dlygate4sd3_1 tt
+     - etl_hold_1 ss
+     - sg13g2_dlygate4sd3_1 ss
+   * - delay, X rise / fall (ns)
+     - 0.652 / 0.602
+     - 0.347 / 0.361
+     - 1.064 / 1.000
+     - 0.541 / 0.572
+   * - input capacitance of A (fF)
+     - 1.75
+     - 1.50
+     - 1.71
+     - 1.42
+   * - delay per area (ps/um²)
+     - 36.9
+     - 21.2
+     - 61.3
+     - 33.1
+   * - ratio
+     - 1.74
+     -
+     - 1.85
+     -
+
+At the entry of the Verilog model (input slew 0.0966 ns, load 0.0234 pF) the cell rises in 0.773 ns and
+falls in 0.752 ns at tt, and 1.249 and 1.209 ns at ss. Its leakage is 345 pW at tt and 1296 pW at ss, the
+mean over both states of A. Its footprint is DLY4, so hold repair can take it where DONT_USE_CELLS leaves it
+free (``make trial-hold`` below).
+
+The layout holds two diffusion strips. The first places the n1 contacts, the input gate, a supply column,
+the first delay gate and the n2 contacts, and the second places the n3 contacts, the second delay gate, a
+supply column, the output gate and the X contacts. A Metal1 route at one height crosses each supply column
+from the first drain of its strip to a poly contact on the gate beyond (n1 to the first delay gate, n3 to
+the output gate). The second delay gate reaches back under the n3 contacts by a poly jog to a contact on a
+stub of n2. The A pin bar lies above the n1 route over the input gate, and the X pin bar above the n3 route
+over the output gate.
+
 Generating cells
 ----------------
 
-The KLayout library Etlay holds the PCell dly, whose parameters are strings: stages ("2") and drive ("1").
-Other values of the plan ("4" stages, drive "2") are refused with an error that names the parameter until
-they are drawn. To build the GDS of every cell, run::
+The KLayout library Etlay holds the PCells dly and hold, whose parameters are strings: stages ("2") and
+drive ("1") of dly, and drive ("1") of hold. Other values of the plan ("4" stages, drive "2") are refused
+with an error that names the parameter until they are drawn. To build the GDS of every cell, run::
 
     make gds
 
@@ -178,8 +287,8 @@ over swing, with its range over the table) and internal energy for each output e
 that drawn from the supplies less leakage and the load's CV², and the fall energy is that drawn less
 leakage.
 
-Every delay cell has a ``cell_footprint`` that contains DLY (etl_dly2_1 has "DLY2"), because the OpenROAD
-hold repair only takes buffers whose footprint marks them as delay cells.
+Every delay cell has a ``cell_footprint`` that contains DLY (etl_dly2_1 has "DLY2" and etl_hold_1 "DLY4"),
+because the OpenROAD hold repair only takes buffers whose footprint marks them as delay cells.
 
 The Verilog model in cells/CELL/CELL.v holds a specify path for each arc of the typical Liberty. Each
 delay is the table entry at an input slew of 0.0966 ns and a load of 0.0234 pF (index 2 of each axis),
@@ -293,13 +402,20 @@ there. Etlay has no fast-corner Liberty yet, so a flow run with CORNERS that inc
 The flow treats every Etlay cell as a buffer, because X = A, and its buffer removal deletes it.
 Timing-driven global placement removes buffers and the floorplan's timing repair unbuffers, so turn both
 off with the last two variables. Do not mark the cells dont_touch to keep them: that leaves their VDD and
-VSS unconnected and makes hold repair abort. Hold repair takes any cell whose footprint contains DLY, and
-etl_dly2_1's footprint is DLY2, so list etl_* in DONT_USE_CELLS where you place Etlay cells by hand and do
-not want more of them inserted. Timing repair can still resize a pad into a kit buffer of the same
-footprint on a path that fails setup.
+VSS unconnected and makes hold repair abort. Hold repair takes any cell whose footprint contains DLY
+(etl_dly2_1 has DLY2 and etl_hold_1 DLY4), so list etl_* in DONT_USE_CELLS where you place Etlay cells by
+hand and do not want more of them inserted. Timing repair can still resize a pad into a kit buffer of the
+same footprint on a path that fails setup.
 
-The test block in block/ is a register pipeline: an 8-bit launch register, two etl_dly2_1 in series on
-every bit, a capture register and an 8-bit accumulator, on a 5 ns clock. ``make block`` takes it through
+To let hold repair pad your paths with etl_hold_1, leave etl_hold_1 off DONT_USE_CELLS and keep the other
+Etlay cells on it. Hold repair picks one buffer for the whole design, the candidate with the most delay
+into its own input capacitance per area, and etl_hold_1 ranks above every kit delay gate.
+``make trial-hold`` runs the test block this way with a hold margin of 0.5 ns (HOLD_SLACK_MARGIN) and
+reads the choice from the logs (doc/study_hold.rst).
+
+The test block in block/ is a register pipeline on a 5 ns clock: an 8-bit launch register, two etl_dly2_1
+in series on every bit and one etl_hold_1 on every bit, each lane into its own capture register, and an
+8-bit accumulator of both lanes. ``make block`` takes it through
 the flow into build/block/ and then runs the instance check (etlay/block.py), which fails unless the final
 netlist holds every Etlay instance of the block's Verilog as the same cell, with VDD and VSS on the supply
 nets. signoff's routed check then runs the kit's DRC and LVS on build/block/6_final.gds.

@@ -14,7 +14,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from etlay import liberty, netlist, plot
+from etlay import cells, liberty, netlist, plot
+from etlay.benches import hold
 from etlay.characterize import kit
 
 CORNERS = ("tt", "ss")
@@ -27,7 +28,7 @@ KIT_FAMILIES = ("sg13g2_dlygate", "sg13g2_buf_")
 # the chain length of the toggle bench's chain rows, and its per-corner rows of signoff/etlay.toml
 # (KEY_toggle_CORNER and KEY_chain8_toggle_CORNER), by the cell they measure
 CHAIN = 8
-TOGGLE_ROWS = {"dly2": "etl_dly2_1", "kit_dlygate4sd1": "sg13g2_dlygate4sd1_1",
+TOGGLE_ROWS = {"dly2": "etl_dly2_1", "hold": "etl_hold_1", "kit_dlygate4sd1": "sg13g2_dlygate4sd1_1",
                "kit_dlygate4sd2": "sg13g2_dlygate4sd2_1", "kit_dlygate4sd3": "sg13g2_dlygate4sd3_1",
                "kit_buf1": "sg13g2_buf_1"}
 
@@ -44,6 +45,7 @@ class Figures:
     delay_rise: float
     delay_fall: float
     capacitance: float
+    per_area: float
     toggle_mhz: float = None
     chain_mhz: float = None
 
@@ -63,8 +65,9 @@ def figures(library, name, toggle=None, chain=None):
     try:
         cell, timing = _timing(library, name)
         return Figures(name, cell.number("area"), entry(timing, "cell_rise"), entry(timing, "cell_fall"),
-                       cell.one("pin", "A").number("capacitance"), toggle, chain)
-    except liberty.LibertyError as error:
+                       cell.one("pin", "A").number("capacitance"), hold.figure(library, name).per_area(),
+                       toggle, chain)
+    except (liberty.LibertyError, kit.CharacterizeError) as error:
         raise DatasheetError("%s: %s" % (name, error))
 
 
@@ -148,7 +151,8 @@ def _ratio(a, b):
 def comparison_table(rows):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - cell", "     - kit gate",
-             "     - delay (ns)", "     - input capacitance (fF)", "     - area (um²)", "     - toggle rate (MHz)",
+             "     - delay (ns)", "     - input capacitance (fF)", "     - area (um²)",
+             "     - hold delay per area (ps/um²)", "     - toggle rate (MHz)",
              "     - toggle rate, chain of %d (MHz)" % CHAIN]
     for corner, ours, gate in rows:
         lines += [
@@ -159,6 +163,7 @@ def comparison_table(rows):
             "     - %.2f / %.2f = %s" % (ours.capacitance * 1e3, gate.capacitance * 1e3,
                                         _ratio(ours.capacitance, gate.capacitance)),
             "     - %.2f / %.2f = %s" % (ours.area, gate.area, _ratio(ours.area, gate.area)),
+            "     - %.1f / %.1f = %s" % (ours.per_area, gate.per_area, _ratio(ours.per_area, gate.per_area)),
             "     - %.0f / %.0f = %s" % (ours.toggle_mhz, gate.toggle_mhz, _ratio(ours.toggle_mhz, gate.toggle_mhz)),
             "     - %.0f / %.0f = %s" % (ours.chain_mhz, gate.chain_mhz, _ratio(ours.chain_mhz, gate.chain_mhz)),
         ]
@@ -177,6 +182,9 @@ def comparison(cells, own, theirs, rates, run, command):
               "delay. Each cell is shown as Etlay / kit = ratio. Delay is the mean of the rising and falling",
               "delay at input slew 0.0966 ns and load 0.0234 pF, and input capacitance is that of pin A;",
               "both come from the Liberty files, Etlay's from its own ngspice runs and the kit's from the kit.",
+              "The hold delay per area is the figure by which OpenROAD's hold repair ranks buffers: the lesser",
+              "of the rise and fall delay at input slew 0.0186 ns into a load of the cell's own pin A, over",
+              "its area, from the same Liberty files.",
               "The toggle rates of both cells come from one run of the toggle bench (A driven by sg13g2_buf_4,",
               "X loading four sg13g2_inv_1, every period of the last ten of twenty past 10% and 90% of VDD),",
               "on extracted netlists of both, for one cell and for the last of a chain of %d alike." % CHAIN, "",
@@ -251,10 +259,14 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
         except liberty.LibertyError as error:
             raise DatasheetError("%s: %s" % (name, error))
     footprint, logic = function["tt"]
+    try:
+        summary = cells.summary(name)
+    except ValueError as error:
+        raise DatasheetError(str(error))
     title = "%s" % name
     lines = generated(command, ["lib/etlay_*.lib", str(cdl), str(lef), "the signoff run's spec/values.csv"])
     lines += [title, "=" * len(title), "",
-              "Delay cell of two stages, a stacked delay inverter and an output inverter: X follows A",
+              "%s: X follows A" % summary,
               "(function %s, footprint %s). Figures at tt (1.20 V, 25 °C) and ss (1.08 V, 125 °C), from"
               % (logic.strip('"'), footprint.strip('"')),
               "the Liberty of Etlay's own ngspice runs on the extracted cell and the toggle bench.", "",
@@ -299,6 +311,7 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
     lines += ["   * - toggle rate, end of a chain of %d (MHz)" % CHAIN] + [
         "     - %.0f" % by_corner[c].chain_mhz for c in CORNERS]
     lines += ["   * - input capacitance (fF)"] + ["     - %.2f" % (by_corner[c].capacitance * 1e3) for c in CORNERS]
+    lines += ["   * - hold delay per area (ps/um²)"] + ["     - %.1f" % by_corner[c].per_area for c in CORNERS]
     states = sorted(leakage(own["tt"], name))
     if any(sorted(leakage(own[c], name)) != states for c in CORNERS):
         raise DatasheetError("%s has other leakage states at tt than at ss" % name)

@@ -2,7 +2,7 @@
 
 import pya
 
-from etlay.cells import dly
+from etlay.cells import dly, hold
 
 
 def _insert(cell, layout, drawn):
@@ -33,12 +33,27 @@ class Dly(pya.PCellDeclarationHelper):
         _insert(self.cell, self.layout, dly.build(self.stages, self.drive))
 
 
+class Hold(pya.PCellDeclarationHelper):
+    """Hold-padding cell: output drive as a string."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("drive", self.TypeString, "Output drive", default="1")
+
+    def display_text_impl(self):
+        return "hold(drive=%s)" % self.drive
+
+    def produce_impl(self):
+        _insert(self.cell, self.layout, hold.build(self.drive))
+
+
 class Etlay(pya.Library):
     def __init__(self):
         super().__init__()
         self.description = "Etlay delay cells for IHP SG13G2"
         self.technology = "sg13g2"
         self.layout().register_pcell("dly", Dly())
+        self.layout().register_pcell("hold", Hold())
         self.register("Etlay")
 
 

@@ -178,6 +178,27 @@ def via1(cx, cy):
     ]
 
 
+def drain_column(sheet, net, x0, x1, spans):
+    """Contact rows of one drain in each Activ span, joined by a Metal1 strap; returns the strap."""
+    strips = []
+    for y0, y1 in spans:
+        contacts, strip = contact_row(x0, y0, y1)
+        sheet.add(contacts)
+        strips.append(strip)
+    column = (x0, min(s[1] for s in strips), x1, max(s[3] for s in strips))
+    sheet.wire(net, *column)
+    return column
+
+
+def row(sheet, width):
+    """Rails with their pins, taps and prBoundary of a cell of the given width."""
+    for net, rail in rails(width).items():
+        sheet.wire(net, *rail)
+        sheet.add(pin(net, *rail))
+    sheet.add(taps(width))
+    sheet.add(boundary(width))
+
+
 def sites_for(width):
     """Whole sites that hold a width."""
     return int(math.ceil(width / template.SITE_WIDTH - 1e-6))

@@ -11,7 +11,8 @@ import pytest
 from etlay import cells
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "etl_dly2_1"
+# every drawn cell; the cell fixtures below run each test once for each
+CELLS = sorted(cells.CELLS)
 
 # kit layers as (layer, datatype)
 LAYERS = {
@@ -37,14 +38,14 @@ def layers():
     return LAYERS
 
 
-@pytest.fixture(scope="module")
-def cell_name():
-    return CELL
+@pytest.fixture(scope="module", params=CELLS)
+def cell_name(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def cdl():
-    return ROOT / "cells" / CELL / (CELL + ".cdl")
+def cdl(cell_name):
+    return ROOT / "cells" / cell_name / (cell_name + ".cdl")
 
 
 @pytest.fixture(scope="module")
@@ -61,15 +62,15 @@ def rule_constants():
 
 
 @pytest.fixture(scope="module")
-def drawn():
-    print("conftest: drawing %s with gdstk" % CELL)
-    return cells.build(CELL)
+def drawn(cell_name):
+    print("conftest: drawing %s with gdstk" % cell_name)
+    return cells.build(cell_name)
 
 
 @pytest.fixture
-def cell(drawn):
+def cell(drawn, cell_name):
     # Hand out a deep copy because some tests edit the cell.
-    return drawn.copy(CELL, deep_copy=True)
+    return drawn.copy(cell_name, deep_copy=True)
 
 
 @pytest.fixture(scope="module")
@@ -83,8 +84,8 @@ def write_gds():
 
 
 @pytest.fixture
-def cell_gds(cell, write_gds, tmp_path):
-    return write_gds(cell, tmp_path / (CELL + ".gds"))
+def cell_gds(cell, cell_name, write_gds, tmp_path):
+    return write_gds(cell, tmp_path / (cell_name + ".gds"))
 
 
 @pytest.fixture(scope="module")

@@ -176,10 +176,22 @@ def test_committed_lef_is_current(root, cell_gds, cdl, cell_name, tmp_path):
     assert without_command(committed.read_text()) == without_command(output.read_text())
 
 
-def test_antenna_areas_match_hand_calculation(cell, ports):
-    """A reaches four gates (2 x 0.30 x 0.13 + 2 x 0.50 x 0.13 um²), X two drains 0.34 um long."""
+# gate area on A by hand, um2: the devices of A's stage, width times length, from each CDL
+GATE_AREA = {
+    "etl_dly2_1": 2 * 0.35 * 0.13 + 2 * 0.50 * 0.13,
+    "etl_hold_1": 0.30 * 0.13 + 0.30 * 0.13,
+}
+# the A pin bar of each drawing, as its lower left and upper right corners
+A_BAR = {
+    "etl_dly2_1": [(0.52, 1.7), (1.225, 1.99)],
+    "etl_hold_1": [(0.52, 1.775), (1.225, 2.065)],
+}
+
+
+def test_antenna_areas_match_hand_calculation(cell, cell_name, ports):
+    """X reaches two drains 0.34 um long in every cell, beside the output stage's 0.74 and 1.12 um."""
     pins = lef.abstract(cell, ports[0])[3]
-    assert pins["A"] == (pytest.approx(2 * 0.35 * 0.13 + 2 * 0.50 * 0.13, abs=1e-4), 0.0)
+    assert pins["A"] == (pytest.approx(GATE_AREA[cell_name], abs=1e-4), 0.0)
     assert pins["X"][0] == 0.0
     assert pins["X"][1] == pytest.approx(0.34 * 0.74 + 0.34 * 1.12, abs=1e-4)
 
@@ -198,21 +210,22 @@ def without_pin_shape(cell, box, pin_layer):
     return cell
 
 
-def test_port_without_pin_shape_fails(cell, ports, layers):
+def test_port_without_pin_shape_fails(cell, cell_name, ports, layers):
     print("test_lef: removing the Metal1 pin shape of A")
-    a_box = [(0.52, 1.7), (1.225, 1.99)]
-    with pytest.raises(LefError, match="port A of etl_dly2_1 has no Metal1 pin shape"):
-        lef.write(without_pin_shape(cell, a_box, layers["metal1_pin"]), *ports, "test")
+    with pytest.raises(LefError, match="port A of %s has no Metal1 pin shape" % cell_name):
+        lef.write(without_pin_shape(cell, A_BAR[cell_name], layers["metal1_pin"]), *ports, "test")
 
 
-def test_pin_cut_short_of_the_tracks_fails(cell, ports, layers):
+def test_pin_cut_short_of_the_tracks_fails(cell, cell_name, ports, layers):
     print("test_lef: cutting the A bar back to 0.38 um")
-    cut = gdstk.rectangle((0.9, 1.6), (1.3, 2.1))
+    (x0, y0), (x1, y1) = A_BAR[cell_name]
+    cut = gdstk.rectangle((x0 + 0.38, y0 - 0.1), (x1 + 0.075, y1 + 0.11))
     for key in (layers["metal1"], layers["metal1_pin"]):
         shapes = [p for p in cell.polygons if (p.layer, p.datatype) == key]
         cell.remove(*shapes)
         cell.add(*gdstk.boolean(shapes, [cut], "not", layer=key[0], datatype=key[1]))
-    with pytest.raises(LefError, match=r"pin A of etl_dly2_1: no Metal2 track lands a Via1 with tracks at 0.000 um N.*\(130 of 168 placements\)"):
+    with pytest.raises(LefError, match=r"pin A of %s: no Metal2 track lands a Via1 with tracks at 0.000 um N.*\(130 of 168 placements\)"
+                       % cell_name):
         lef.write(cell, *ports, "test")
 
 

@@ -258,12 +258,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(kit.LIMITS))
     args = parser.parse_args(argv)
     try:
-        if not args.corner:
-            raise ToggleError("no corner: give --corner or set SIGNOFF_CORNER")
-        corners = kit.corners(args.limits)
-        if args.corner not in corners:
-            raise ToggleError("corner %s is not in %s" % (args.corner, args.limits))
-        corner = corners[args.corner]
+        corner = kit.corner(args.corner, args.limits)
         header_file = os.environ.get("SIGNOFF_HEADER")
         header = signoff_header(header_file) if header_file else model_header(corner, kit.models())
         extracted = Path(args.extracted)

@@ -1,12 +1,13 @@
 """Cell assemblers."""
 
-from etlay.cells import dly
+from etlay.cells import dly, hold
 
-FAMILIES = {"dly": dly}
+FAMILIES = {"dly": dly, "hold": hold}
 
 # every cell of the library, by family and string parameters
 CELLS = {
     "etl_dly2_1": ("dly", {"stages": "2", "drive": "1"}),
+    "etl_hold_1": ("hold", {"drive": "1"}),
 }
 
 
@@ -24,3 +25,11 @@ def liberty(name):
         raise ValueError("cell %r is not in the library (known: %s)" % (name, ", ".join(sorted(CELLS))))
     family, parameters = CELLS[name]
     return FAMILIES[family].liberty(**parameters)
+
+
+def summary(name):
+    """Return the datasheet's line on a library cell."""
+    if name not in CELLS:
+        raise ValueError("cell %r is not in the library (known: %s)" % (name, ", ".join(sorted(CELLS))))
+    family, parameters = CELLS[name]
+    return FAMILIES[family].summary(**parameters)

@@ -47,6 +47,12 @@ def name(stages, drive):
     return "etl_dly%s_%s" % parse(stages, drive)
 
 
+def summary(stages="2", drive="1"):
+    """One line on the cell for its datasheet."""
+    parse(stages, drive)
+    return "Delay cell of two stages, a stacked delay inverter and an output inverter"
+
+
 def liberty(stages="2", drive="1"):
     """Return the function, arcs and footprint that the Liberty view carries."""
     stages, drive = parse(stages, drive)
@@ -155,13 +161,7 @@ def build(stages="2", drive="1", sizing=None):
     for net, x0, x1 in (("n1", n1_column[0], n1_column[0] + rules.Cnt_a), ("X", x_column[0], x_right)):
         spans = [(n_bottom, n_delay_top if net == "n1" else n_output_top),
                  (p_delay_bottom if net == "n1" else p_output_bottom, p_top)]
-        strips = []
-        for y0, y1 in spans:
-            contacts, strip = p.contact_row(x0, y0, y1)
-            sheet.add(contacts)
-            strips.append(strip)
-        column = (x0, min(s[1] for s in strips), x1, max(s[3] for s in strips))
-        sheet.wire(net, *column)
+        column = p.drain_column(sheet, net, x0, x1, spans)
         if net == "X":
             sheet.add(p.pin("X", *column))
 
@@ -170,11 +170,6 @@ def build(stages="2", drive="1", sizing=None):
     sheet.wire("X", *x_bar)
     sheet.add(p.pin("X", *x_bar))
 
-    # row
-    for net, rail in p.rails(width).items():
-        sheet.wire(net, *rail)
-        sheet.add(p.pin(net, *rail))
-    sheet.add(p.taps(width))
-    sheet.add(p.boundary(width))
+    p.row(sheet, width)
     return sheet.cell(name(stages, drive))
 

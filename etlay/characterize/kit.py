@@ -62,6 +62,16 @@ def corners(path=LIMITS):
     return found
 
 
+def corner(name, path=LIMITS):
+    """One corner of the limits file by name; a missing name asks for SIGNOFF_CORNER."""
+    if not name:
+        raise CharacterizeError("no corner: give --corner or set SIGNOFF_CORNER")
+    found = corners(path)
+    if name not in found:
+        raise CharacterizeError("corner %s is not in %s" % (name, path))
+    return found[name]
+
+
 def kit_dir(kit=KIT):
     try:
         return rules.kit_root(kit)

@@ -1,19 +1,15 @@
-"""Plots and tables of the etl_dly2_1 sizing study, from the results of python -m etlay.studies.dly2.
-
-    python -m etlay.studies.report build/study/dly2/results.csv --run "..." -o doc/study_dly2
-
-writes doc/study_dly2_CORNER.svg (toggle rate against delay), doc/study_dly2_area.svg (area against
-delay) and doc/study_dly2_results.rst (the sizings at the front of rate against delay, and the kit
-gates), which doc/study_dly2.rst includes.
-"""
+"""Sizing study reports."""
 
 import argparse
 import csv
+import json
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from etlay import plot
-from etlay.cells import dly
+from etlay.cells import dly, hold
+from etlay.studies import hold as hold_study
 from etlay.studies.dly2 import FIRST
 
 CORNERS = ("tt", "ss")
@@ -138,12 +134,422 @@ def table(rows, chosen, run):
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
+# etl_hold_1 study
+
+HOLD_COMMAND = "python -m etlay.studies.report --study hold build/study/hold/results.csv --run ... -o %s"
+HOLD_NUMBERS = ("area_um2", "input_ff", "load_ff", "delay_rise_ns", "delay_fall_ns", "slew_rise_ns", "slew_fall_ns")
+SOURCES = ("schematic", "extracted", "liberty")
+KIT_GATE = hold_study.KIT_GATE
+KIT_SHORT = KIT_GATE.replace("sg13g2_", "")
+# a sizing's lesser delay may be at most this many times the kit gate's, at every corner
+DELAY_BOUND = 2.0
+# a smaller sizing whose ratio is within this share of the best is chosen instead
+AREA_SHARE = 0.01
+# delay per area of etl_hold_1 over the kit gate's, at every corner
+TARGET = 1.5
+
+
+def read_hold(path):
+    """The rows of the etl_hold_1 study, with their numbers parsed."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError("study results %s do not exist (run make study-hold-sizing)" % path)
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in hold_study.FIELDS if name not in (reader.fieldnames or [])]
+        rows = list(reader)
+    if missing:
+        raise ReportError("study results %s lack the columns %s" % (path, ", ".join(missing)))
+    if not rows:
+        raise ReportError("study results %s hold no rows" % path)
+    for line, row in enumerate(rows, start=2):
+        try:
+            if None in row or None in row.values():
+                raise ValueError("the line has another count of fields than the header")
+            if row["source"] not in SOURCES or not row["cell"] or not row["corner"]:
+                raise ValueError("cell %r, source %r, corner %r" % (row["cell"], row["source"], row["corner"]))
+            for key in HOLD_NUMBERS:
+                row[key] = float(row[key])
+            row["runs"] = int(row["runs"])
+            row["toggle_mhz"] = None if row["source"] == "liberty" else float(row["toggle_mhz"])
+            if row["source"] == "schematic" or row["cell"] == hold_study.EXTRACTED:
+                for key in hold_study.SIZING_FIELDS:
+                    row[key] = float(row[key])
+            positive = [row[key] for key in HOLD_NUMBERS]
+            if row["toggle_mhz"] is not None:
+                positive.append(row["toggle_mhz"])
+            if not all(0 < value < float("inf") for value in positive):
+                raise ValueError("a figure is not a positive number")
+        except (KeyError, ValueError, TypeError) as error:
+            raise ReportError("study results %s: line %d cannot be read: %s" % (path, line, error))
+    return rows
+
+
+def read_cost(path):
+    """The run count, wall time and worker count that the study wrote beside its results."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError("the study's cost %s does not exist (run make study-hold-sizing)" % path)
+    try:
+        cost = json.loads(path.read_text())
+        found = {"runs": int(cost["runs"]), "seconds": float(cost["seconds"]), "workers": int(cost["workers"]),
+                 "corners": [str(name) for name in cost["corners"]]}
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError("the study's cost %s cannot be read: %s" % (path, error))
+    if found["runs"] < 1 or found["seconds"] <= 0 or found["workers"] < 1:
+        raise ReportError("the study's cost %s holds a count or a time that is not positive" % path)
+    return found
+
+
+def lesser(row):
+    return min(row["delay_rise_ns"], row["delay_fall_ns"])
+
+
+def per_area(row):
+    """The hold-repair figure, ps/um2."""
+    return lesser(row) * 1e3 / row["area_um2"]
+
+
+def kit_row(rows, corner, source="extracted"):
+    found = [row for row in rows if row["corner"] == corner and row["cell"] == KIT_GATE and row["source"] == source]
+    if len(found) != 1:
+        raise ReportError("the study results hold %d %s rows of %s at %s, not one"
+                          % (len(found), source, KIT_GATE, corner))
+    return found[0]
+
+
+def drawn_row(rows, corner):
+    found = [row for row in rows if row["corner"] == corner and row["cell"] == hold_study.EXTRACTED]
+    if len(found) != 1:
+        raise ReportError("the study results hold %d rows of the extracted %s at %s, not one"
+                          % (len(found), hold_study.EXTRACTED, corner))
+    return found[0]
+
+
+def sizing_of(row):
+    return hold.Sizing(**{key: round(row[key], 6) for key in hold_study.SIZING_FIELDS})
+
+
+def sizing_order(sizing):
+    return (sizing.nmos_width, sizing.pmos_width, sizing.length, sizing.input_nmos, sizing.input_pmos,
+            sizing.output_nmos, sizing.output_pmos, sizing.input_length, sizing.output_length)
+
+
+@dataclass
+class Choice:
+    chosen: hold.Sizing
+    best: hold.Sizing
+    eligible: list
+    ratios: dict
+    areas: dict
+    bounds: dict
+
+    def worse(self, sizing):
+        return min(self.ratios[sizing].values())
+
+
+def choose(rows, corners=CORNERS):
+    """Apply the choice rule to the schematic sizings; fail when no sizing meets the delay bound."""
+    bounds, kit_figures = {}, {}
+    for corner in corners:
+        kit = kit_row(rows, corner)
+        bounds[corner] = DELAY_BOUND * lesser(kit)
+        kit_figures[corner] = per_area(kit)
+    table = {}
+    for row in rows:
+        if row["source"] != "schematic" or row["corner"] not in corners:
+            continue
+        here = table.setdefault(sizing_of(row), {})
+        if row["corner"] in here:
+            raise ReportError("sizing %s appears twice at %s" % (row["cell"], row["corner"]))
+        here[row["corner"]] = row
+    if not table:
+        raise ReportError("the study results hold no schematic sizing")
+    areas = {}
+    for sizing, here in table.items():
+        missing = [corner for corner in corners if corner not in here]
+        if missing:
+            raise ReportError("sizing %s has no row at %s" % (next(iter(here.values()))["cell"], ", ".join(missing)))
+        if len({here[corner]["area_um2"] for corner in corners}) != 1:
+            raise ReportError("sizing %s has another area at each corner" % here[corners[0]]["cell"])
+        areas[sizing] = here[corners[0]]["area_um2"]
+    ratios = {sizing: {corner: per_area(here[corner]) / kit_figures[corner] for corner in corners}
+              for sizing, here in table.items()}
+    eligible = sorted((sizing for sizing, here in table.items()
+                       if all(lesser(here[corner]) <= bounds[corner] for corner in corners)), key=sizing_order)
+    if not eligible:
+        raise ReportError("no sizing has a lesser delay within %g times that of %s at %s, so the rule chooses none"
+                          % (DELAY_BOUND, KIT_GATE, " and ".join(corners)))
+
+    # Pick the best worse-corner ratio, then the smallest area within the share of it.
+    worse = {sizing: min(ratios[sizing].values()) for sizing in eligible}
+    top = max(worse.values())
+    best = min((sizing for sizing in eligible if worse[sizing] == top), key=lambda s: (areas[s], sizing_order(s)))
+    near = [sizing for sizing in eligible if worse[sizing] >= (1 - AREA_SHARE) * top]
+    chosen = min(near, key=lambda s: (areas[s], -worse[s], sizing_order(s)))
+    return Choice(chosen, best, eligible, ratios, areas, bounds)
+
+
+def hold_label(row, choice, drawn):
+    if row["source"] == "liberty":
+        return "%s, kit Liberty" % row["cell"]
+    if row["source"] == "extracted":
+        return "%s, extracted" % row["cell"]
+    notes = [note for note, sizing in (("chosen", choice.chosen), ("drawn", drawn)) if sizing_of(row) == sizing]
+    return row["cell"] + (" (%s)" % ", ".join(notes) if notes else "")
+
+
+def hold_rows(rows, corner):
+    """The sizings in width and length order, then the extracted cell and the kit gate."""
+    here = [row for row in rows if row["corner"] == corner]
+    sizings = sorted((row for row in here if row["source"] == "schematic"),
+                     key=lambda row: sizing_order(sizing_of(row)))
+    return sizings + [drawn_row(rows, corner), kit_row(rows, corner), kit_row(rows, corner, "liberty")]
+
+
+def hold_table(rows, corner, choice, drawn):
+    kit = per_area(kit_row(rows, corner))
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - cell", "     - L (um)", "     - Wn / Wp (um)", "     - area (um²)",
+             "     - input capacitance (fF)", "     - delay rise / fall (ns)", "     - delay per area (ps/um²)",
+             "     - ratio to %s" % KIT_SHORT, "     - within the bound", "     - output slew rise / fall (ns)",
+             "     - toggle rate (MHz)"]
+    for row in hold_rows(rows, corner):
+        sized = row["source"] == "schematic" or row["cell"] == hold_study.EXTRACTED
+        bound = ""
+        if row["source"] == "schematic":
+            bound = "yes" if lesser(row) <= choice.bounds[corner] else "no"
+        lines += ["   * - %s" % hold_label(row, choice, drawn),
+                  "     - %s" % ("%g" % row["length"] if sized else ""),
+                  "     - %s" % ("%g / %g" % (row["nmos_width"], row["pmos_width"]) if sized else ""),
+                  "     - %.4g" % row["area_um2"],
+                  "     - %.2f" % row["input_ff"],
+                  "     - %.3f / %.3f" % (row["delay_rise_ns"], row["delay_fall_ns"]),
+                  "     - %.1f" % per_area(row),
+                  "     - %.2f" % (per_area(row) / kit),
+                  "     - %s" % bound,
+                  "     - %.3f / %.3f" % (row["slew_rise_ns"], row["slew_fall_ns"]),
+                  "     - %s" % ("" if row["toggle_mhz"] is None else "%.0f" % row["toggle_mhz"])]
+    return lines
+
+
+def hold_plot(rows, corner, choice, title, generator):
+    """Delay per area against the lesser delay, one series for each width pair."""
+    here = [row for row in rows if row["corner"] == corner]
+    sizings = [row for row in here if row["source"] == "schematic"]
+    series = []
+    for widths in sorted({(row["nmos_width"], row["pmos_width"]) for row in sizings}):
+        mine = sorted((row for row in sizings if (row["nmos_width"], row["pmos_width"]) == widths),
+                      key=lambda row: row["length"])
+        series.append({"label": "Wn / Wp %g / %g um" % widths, "style": "line",
+                       "points": [(lesser(row), per_area(row)) for row in mine]})
+    for row, label in ((drawn_row(rows, corner), "etl_hold_1, extracted"),
+                       (kit_row(rows, corner), "kit gate, extracted"),
+                       (kit_row(rows, corner, "liberty"), "kit gate, Liberty")):
+        series.append({"label": label, "style": "points", "radius": 5, "points": [(lesser(row), per_area(row))]})
+    picked = [row for row in sizings if sizing_of(row) == choice.chosen]
+    series.append({"label": "chosen", "style": "points", "radius": 5, "colour": "#000000",
+                   "points": [(lesser(picked[0]), per_area(picked[0]))]})
+    figures = [per_area(row) for row in sizings]
+    delays = [lesser(row) for row in sizings]
+    target = TARGET * per_area(kit_row(rows, corner))
+    series.append({"label": "delay bound", "style": "line", "dashed": True, "colour": "#17a2b8",
+                   "points": [(choice.bounds[corner], min(figures + [target])),
+                              (choice.bounds[corner], max(figures + [target]))]})
+    series.append({"label": "target", "style": "line", "dashed": True, "colour": "#7f6000",
+                   "points": [(min(delays), target), (max(delays + [choice.bounds[corner]]), target)]})
+    return plot.svg(series, "lesser delay into its own input capacitance (ns)", "delay per area (ps/um²)",
+                    title, generator)
+
+
+def sizing_text(sizing):
+    return "L %g um, Wn / Wp %g / %g um" % (sizing.length, sizing.nmos_width, sizing.pmos_width)
+
+
+def ratio_text(choice, sizing, corners=CORNERS):
+    return " and ".join("%.2f at %s" % (choice.ratios[sizing][corner], corner) for corner in corners)
+
+
+def percent(value, reference):
+    return "%+.1f%%" % ((value / reference - 1) * 100)
+
+
+def hold_document(rows, choice, cost, run, stem, generator):
+    """The whole page of the etl_hold_1 study; stem names its plots."""
+    drawn = sizing_of(drawn_row(rows, CORNERS[0]))
+    named = {sizing_of(row): row["cell"] for row in rows if row["source"] == "schematic"}
+    chosen = choice.chosen
+    kit_lesser = {corner: lesser(kit_row(rows, corner)) for corner in CORNERS}
+    wiring = hold_study.WIRING
+    grid_size = len(named)
+    lines = [".. Generated by `%s`; do not edit." % generator, "",
+             "Sizing study of etl_hold_1", "==========================", "",
+             "etl_hold_1 pads short paths for hold. It is four inverters in a row: a minimum input inverter, "
+             "two delay inverters with a long channel of one length, and an output inverter sized as "
+             "sg13g2_inv_1 (0.74 um nMOS, 1.12 um pMOS, 0.13 um long). OpenROAD's hold repair uses one buffer "
+             "for a whole design and ranks the candidates by the lesser of the rise and fall delay into the "
+             "buffer's own input capacitance, divided by its area. This study sizes the two delay inverters for "
+             "that figure. The target is at least %g times the figure of %s at tt and at ss." % (TARGET, KIT_GATE),
+             "",
+             "Every figure on this page is from one run: %s. It took %d ngspice runs and %.0f s of wall time, "
+             "with %d ngspice processes at a time." % (run, cost["runs"], cost["seconds"], cost["workers"]), "",
+             "Running the study", "-----------------", "",
+             "You run the study and write this page with::", "",
+             '    make study-hold-sizing RUN="make study-hold-sizing at commit ..."', "",
+             "RUN names the run, and the page quotes it. The target runs etlay/studies/hold.py into "
+             "build/study/hold and then etlay/studies/report.py, and it needs the netlists that ``make extract`` "
+             "writes. The study fails when the extracted etl_hold_1 holds other devices than hold.SIZING['1'] "
+             "or other wiring capacitance than the study states, so after a layout change you extract again and "
+             "update WIRING in etlay/studies/hold.py.", "",
+             "Method", "------", "",
+             "Each sizing is a schematic netlist of the four stages. Its devices carry ``pre_layout=0`` and the "
+             "diffusion of the drawn cell (%g um of contacted drain, %g um of the supply column that two "
+             "inverters share). Each net carries the wiring capacitance of the extracted etl_hold_1, with the "
+             "Cw capacitors of the net summed and placed to VSS:" % (hold_study.CONTACTED, hold_study.SUPPLY), "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - net", "     - wiring capacitance (fF)"]
+    for net in hold.NETS:
+        lines += ["   * - %s" % net, "     - %.2f" % wiring[net]]
+    lines += ["",
+              "The same figures are used for every sizing, although a longer channel widens the cell and "
+              "lengthens its routes. The area of a sizing is that of the layout that the PCell draws for it "
+              "(hold.area, whole sites). Only the drawn sizing has been laid out and extracted.", "",
+              "The study takes these figures of every sizing at each corner of the limits file, with the kit's "
+              "models, through the characteriser's decks and worker pool, one ngspice thread per run:", "",
+              "* the input capacitance as the characteriser takes it, charge over swing on A and the mean of "
+              "both edges, at an input slew of %g ns and a load of 0.001 pF;" % hold_study.SLEW_NS,
+              "* the rise and fall delay and the output slews at an input slew of %g ns into a load equal to "
+              "the sizing's own input capacitance, which is the entry of the hold-repair figure;"
+              % hold_study.SLEW_NS,
+              "* the toggle rate by the toggle bench's search, with its sg13g2_buf_4 driver, four sg13g2_inv_1 "
+              "as load and its swing criterion, started from a bracket about 1 / (2 × slower delay).", "",
+              "The extracted %s, connected by port name, and the extracted etl_hold_1 are measured the same way "
+              "in the same run. The kit Liberty's figures of %s at the same entry, with its Liberty pin A "
+              "capacitance as the load, are printed beside them. Ratios are taken to the simulated kit gate, "
+              "because the kit's Liberty was made by another method." % (KIT_GATE, KIT_GATE), "",
+              "The grid holds %d sizings: delay-stage lengths of %s um, and delay-stage widths (nMOS / pMOS) of "
+              "%s um. The input and output stages keep the defaults of hold.Sizing."
+              % (grid_size, ", ".join("%g" % value for value in hold_study.LENGTHS),
+                 ", ".join("%g / %g" % pair for pair in hold_study.WIDTHS)), "",
+              "Choice rule", "-----------", "",
+              "A sizing is eligible when its lesser delay is at most %g times that of %s at both corners, so "
+              "that one inserted cell costs at most %g times the setup slack of the kit's slowest delay gate. "
+              "Among the eligible sizings, the one with the highest ratio of delay per area to %s at its worse "
+              "corner is the best. A sizing whose ratio is within %g%% of the best and whose area is smaller "
+              "is chosen instead. When no sizing is eligible, the report command fails and chooses none."
+              % (DELAY_BOUND, KIT_GATE, DELAY_BOUND, KIT_GATE, AREA_SHARE * 100), "",
+              "Results", "-------", ""]
+    for corner in CORNERS:
+        lines += [".. image:: %s_%s.svg" % (stem, corner), ""]
+    for corner in CORNERS:
+        lines += ["At %s, the delay bound is %.3f ns (%g times %.3f ns):" % (corner, choice.bounds[corner],
+                                                                           DELAY_BOUND, kit_lesser[corner]), ""]
+        lines += hold_table(rows, corner, choice, drawn) + [""]
+
+    # the choice
+    lines += ["The choice", "----------", "",
+              "%d of the %d sizings are eligible. The rule chooses %s (%s, %.4g um²), with ratios of delay per "
+              "area to %s of %s." % (len(choice.eligible), grid_size, named[chosen], sizing_text(chosen),
+                                     choice.areas[chosen], KIT_GATE, ratio_text(choice, chosen))]
+    if choice.best != chosen:
+        lines[-1] += (" The best ratio belongs to %s (%s, %.4g um², %s), which has the larger area. At its worse "
+                      "corner the chosen sizing's ratio is %.3f against %.3f, %.2f%% below the best and so within "
+                      "the %g%% of the rule."
+                      % (named[choice.best], sizing_text(choice.best), choice.areas[choice.best],
+                         ratio_text(choice, choice.best), choice.worse(chosen), choice.worse(choice.best),
+                         (1 - choice.worse(chosen) / choice.worse(choice.best)) * 100, AREA_SHARE * 100))
+    lines.append("")
+    if chosen == drawn:
+        lines += ["The chosen sizing is the drawn one, hold.SIZING['1'].", ""]
+    else:
+        state = ("eligible, with ratios of %s" % ratio_text(choice, drawn) if drawn in choice.eligible
+                 else "not eligible")
+        lines += ["The chosen sizing is not the drawn one. etl_hold_1 is drawn with hold.SIZING['1'] (%s, "
+                  "%.4g um²), which is %s, and this study did not change it. The cell must be redrawn with the "
+                  "chosen sizing to take the result." % (sizing_text(drawn), choice.areas[drawn], state), ""]
+    picked = {row["corner"]: row for row in rows if row["source"] == "schematic" and sizing_of(row) == chosen}
+    lines += ["Its toggle rate, taken to that of %s, is %s." % (KIT_GATE, " and ".join(
+        "%.2f at %s" % (picked[corner]["toggle_mhz"] / kit_row(rows, corner)["toggle_mhz"], corner)
+        for corner in CORNERS)), ""]
+    met = all(choice.ratios[chosen][corner] >= TARGET for corner in CORNERS)
+    drawn_ratios = {corner: per_area(drawn_row(rows, corner)) / per_area(kit_row(rows, corner)) for corner in CORNERS}
+    lines += ["The chosen sizing %s the target of %g times at tt and at ss. The extracted etl_hold_1 reaches "
+              "%s." % ("meets" if met else "does not meet", TARGET,
+                       " and ".join("%.2f at %s" % (drawn_ratios[corner], corner) for corner in CORNERS)), ""]
+    simulated = {corner: per_area(kit_row(rows, corner)) for corner in CORNERS}
+    listed = {corner: per_area(kit_row(rows, corner, "liberty")) for corner in CORNERS}
+    lines += ["By the kit's Liberty, %s has a delay per area of %s, against %s from its extracted netlist in "
+              "this run. Taken to the Liberty figure, the chosen sizing's ratios would be %s." % (
+                  KIT_GATE, " and ".join("%.1f ps/um² at %s" % (listed[corner], corner) for corner in CORNERS),
+                  " and ".join("%.1f" % simulated[corner] for corner in CORNERS),
+                  " and ".join("%.2f at %s" % (choice.ratios[chosen][corner] * simulated[corner] / listed[corner],
+                                               corner) for corner in CORNERS)), ""]
+
+    # schematic against extracted
+    if drawn not in named:
+        raise ReportError("the study results hold no schematic row of the drawn sizing")
+    lines += ["Schematic against extracted", "---------------------------", "",
+              "The schematic of the drawn sizing (%s) and the extracted etl_hold_1 compare as follows. The last "
+              "column gives the schematic's difference from the extracted cell." % named[drawn], "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - figure", "     - corner", "     - schematic", "     - extracted", "     - difference"]
+    schematic = {row["corner"]: row for row in rows if row["source"] == "schematic" and sizing_of(row) == drawn}
+    for corner in CORNERS:
+        mine, other = schematic[corner], drawn_row(rows, corner)
+        for label, key, form in (("input capacitance (fF)", "input_ff", "%.2f"),
+                                 ("delay rise (ns)", "delay_rise_ns", "%.3f"),
+                                 ("delay fall (ns)", "delay_fall_ns", "%.3f"),
+                                 ("delay per area (ps/um²)", None, "%.1f"),
+                                 ("toggle rate (MHz)", "toggle_mhz", "%.0f")):
+            value = per_area(mine) if key is None else mine[key]
+            reference = per_area(other) if key is None else other[key]
+            lines += ["   * - %s" % label, "     - %s" % corner, "     - " + form % value,
+                      "     - " + form % reference, "     - %s" % percent(value, reference)]
+    lines.append("")
+    if all(schematic[corner]["input_ff"] < drawn_row(rows, corner)["input_ff"] for corner in CORNERS):
+        lines += ["The schematic places each net's wiring capacitance to VSS. In the extracted cell, part of A's "
+                  "wiring capacitance couples it to n1, which swings the other way, so A draws about twice the "
+                  "charge through it. The schematic's input capacitance is therefore lower than the extracted "
+                  "cell's, and its delay is taken into a lighter load.", ""]
+    return "\n".join(line.rstrip() for line in lines) + "\n"
+
+
+def hold_report(results, run, stem):
+    """Write the etl_hold_1 study page and its plots."""
+    rows = read_hold(results)
+    cost = read_cost(Path(results).with_name("cost.json"))
+    for corner in CORNERS:
+        if not any(row["corner"] == corner for row in rows):
+            raise ReportError("study results %s have no rows at %s" % (results, corner))
+    drawn = sizing_of(drawn_row(rows, CORNERS[0]))
+    if drawn != hold.SIZING["1"]:
+        raise ReportError("hold.SIZING[\"1\"] has changed since the study ran (%s then): run the study again"
+                          % sizing_text(drawn))
+    choice = choose(rows)
+    stem = Path(stem)
+    generator = HOLD_COMMAND % stem
+    for corner in CORNERS:
+        stem.with_name(stem.name + "_%s.svg" % corner).write_text(
+            hold_plot(rows, corner, choice, "etl_hold_1 sizings and %s at %s" % (KIT_SHORT, corner),
+                      generator))
+    stem.with_name(stem.name + ".rst").write_text(hold_document(rows, choice, cost, run, stem.name, generator))
+    print("study report: chose %s; wrote %s.rst" % (sizing_text(choice.chosen), stem))
+    return choice
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etlay.studies.report", description=__doc__.split("\n")[0])
     parser.add_argument("results")
     parser.add_argument("--run", required=True)
+    parser.add_argument("--study", choices=("dly2", "hold"), default="dly2")
     parser.add_argument("-o", "--out", required=True, help="the stem of the files written")
     args = parser.parse_args(argv)
+    if args.study == "hold":
+        try:
+            hold_report(args.results, args.run, args.out)
+        except ReportError as error:
+            print("study report: error: %s" % error, file=sys.stderr)
+            return 1
+        return 0
     chosen = dly.SIZING[("2", "1")]
     try:
         rows = read(args.results)
