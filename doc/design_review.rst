@@ -285,6 +285,61 @@ reviewer ran the first, the fourth and the fifth on commit f7a7e9e; the rest wer
      - tests/test_block.py (test_swapped_instance_fails)
      - closed
 
+Review of etl_hold_1
+--------------------
+
+etl_hold_1, its hold figure bench, its sizing study and the hold-fix trial were read by one reviewer for
+about ten minutes against the plan and the cell's requirements, at commit 92961ea. The reviewer ran the
+first and the third on copies of the trial's and the study's inputs and checked the hold figure by hand
+from both Liberty files; the rest were found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - The trial reader reported CHOSEN when the final netlist held none of the chosen cell, for example
+       after a later resize had swapped it for sg13g2_dlygate4sd3_1, which shares its DLY4 footprint.
+     - The verdict is taken from the final netlist: hold buffers of another master than the one repair
+       chose, or another count than repair inserted, fail the trial.
+     - tests/test_holdtrial.py (test_chosen_cell_swapped_in_the_final_netlist_fails,
+       test_every_chosen_cell_swapped_fails)
+     - closed
+   * - Documents and pending rows named their figures' run as the working tree before commit, which no
+       one can find again, and the comparison table lost the name of the run it had.
+     - The documents and rows name the fresh-clone CI run of the landing commit, and the study and the
+       trial were run again at a commit.
+     - the "Figures of" lines of doc/comparison.rst and doc/cells/, doc/study_hold.rst and
+       doc/study_hold_sizing.rst, signoff/pending
+     - closed
+   * - The sizing study's rule ignored the area target and chose the drawn 9-site sizing only because it
+       lay 0.98% under the best ratio, inside a 1% allowance: a 0.3% move of one delay made it choose a
+       10-site sizing that fails the area goal.
+     - A sizing is eligible only within the kit gate's area as well as within twice its delay, and the
+       allowance is gone, so the rule picks the best ratio within the area target.
+     - tests/test_study_hold.py (test_a_sizing_one_site_larger_than_the_kit_gate_is_not_eligible,
+       test_a_sizing_of_the_kit_gate_area_is_eligible, test_no_sizing_within_the_area_fails)
+     - closed
+   * - The bench and the documents said that OpenROAD ranks buffers by the bench's figure, while the tool
+       takes its own input slew and the least over the corners it times.
+     - The bench, the comparison table and the user guide call the figure the one at the stated entry, and
+       the user guide limits the claim of a ranking to what the trial showed.
+     - doc/user_guide.rst, doc/comparison.rst, etlay/benches/hold.py (reading)
+     - closed
+   * - The hold cell's input capacitance was set against the kit Liberty's figure alone, which was taken
+       another way.
+     - The pending row gives the ratio to sg13g2_dlygate4sd3_1 by the same charge over swing on its
+       extracted netlist (0.78) beside the Liberty ratio.
+     - signoff/pending (plan:target:input_capacitance)
+     - closed
+   * - The hold PCell's parameter errors were not tried through KLayout.
+     - The build script is run with a garbled drive and a drive not yet drawn.
+     - tests/test_build_cells.py (test_bad_parameter_fails, hold_drive and hold_not_drawn)
+     - closed
+
 Characterisation budget
 -----------------------
 

@@ -48,7 +48,9 @@ beside a whole signoff run on the same machine.
 OpenROAD's log names the candidates and the chosen buffer, but not their scores. Read from the Liberty at
 the tables' smallest input slew with the load of each cell's own pin A, the figure is 36.9 ps/um² for
 etl_hold_1 and 21.2 ps/um² for sg13g2_dlygate4sd3_1 at tt (the ``hold`` bench of signoff/etlay.toml),
-and lower for the other kit delay gates, so etl_hold_1 ranks first. With etl_dly2_1 offered in its place
+and lower for the other kit delay gates, so etl_hold_1 ranks first at that entry. OpenROAD takes the delay
+at an input slew of its own and the least over the corners it times, and its choice agrees with the
+ranking at that entry. With etl_dly2_1 offered in its place
 (``make trial-hold TRIAL_CELL=etl_dly2_1`` on the same tree, 1 minute 53 seconds), hold repair chose
 sg13g2_dlygate4sd3_1 and inserted 29 of it, leaving a worst hold slack of 0.510 ns, because etl_dly2_1's
 figure is 13.1 ps/um².

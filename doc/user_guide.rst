@@ -183,9 +183,11 @@ OpenROAD's hold repair ranks buffers by the lesser of the rise and fall delay in
 capacitance, divided by its area. The bench ``hold`` (etlay/benches/hold.py) reads that figure from the
 Liberty of both cells at the tables' smallest input slew (0.0186 ns), with the load set to the pin A
 capacitance of the same Liberty, and the goals of signoff/etlay.toml require at least 1.5 times
-sg13g2_dlygate4sd3_1's at tt and at ss.
+sg13g2_dlygate4sd3_1's at tt and at ss. OpenROAD takes the delay at an input slew of its own and the least
+over the corners it times, so the bench's figure is that of the stated entry. The bench also runs the
+extracted cell at the same entry and fails when the Liberty's delay lies more than 5% (or 2 ps) from it.
 
-.. list-table:: Hold figure, from lib/ and the kit's Liberty
+.. list-table:: Hold figure, bench hold of the fresh-clone CI run of commit 92961ea
    :header-rows: 1
 
    * - figure
@@ -214,7 +216,8 @@ sg13g2_dlygate4sd3_1's at tt and at ss.
      - 1.85
      -
 
-At the entry of the Verilog model (input slew 0.0966 ns, load 0.0234 pF) the cell rises in 0.773 ns and
+From lib/, which the fresh-clone CI run of commit 92961ea rebuilt equal, at the entry of the Verilog model
+(input slew 0.0966 ns, load 0.0234 pF) the cell rises in 0.773 ns and
 falls in 0.752 ns at tt, and 1.249 and 1.209 ns at ss. Its leakage is 345 pW at tt and 1296 pW at ss, the
 mean over both states of A. Its footprint is DLY4, so hold repair can take it where DONT_USE_CELLS leaves it
 free (``make trial-hold`` below).
@@ -409,7 +412,8 @@ same footprint on a path that fails setup.
 
 To let hold repair pad your paths with etl_hold_1, leave etl_hold_1 off DONT_USE_CELLS and keep the other
 Etlay cells on it. Hold repair picks one buffer for the whole design, the candidate with the most delay
-into its own input capacitance per area, and etl_hold_1 ranks above every kit delay gate.
+into its own input capacitance per area, and in the trial on the test block at the typical corner it
+chose etl_hold_1 over every kit delay gate.
 ``make trial-hold`` runs the test block this way with a hold margin of 0.5 ns (HOLD_SLACK_MARGIN) and
 reads the choice from the logs (doc/study_hold.rst).
 
@@ -420,22 +424,22 @@ the flow into build/block/ and then runs the instance check (etlay/block.py), wh
 netlist holds every Etlay instance of the block's Verilog as the same cell, with VDD and VSS on the supply
 nets. signoff's routed check then runs the kit's DRC and LVS on build/block/6_final.gds.
 
-.. list-table:: Test block, fresh-clone CI run of commit f7a7e9e
+.. list-table:: Test block, fresh-clone CI run of commit 92961ea
    :header-rows: 1
 
    * - figure
      - value
    * - cells of the final netlist
-     - 137, of which 16 etl_dly2_1
+     - 170, of which 16 etl_dly2_1 and 8 etl_hold_1
    * - fill cells
-     - 2,254
+     - 2,054
    * - core
-     - 100.8 um by 27 rows, 22% used
+     - 100.8 um by 27 rows, 29% used
    * - worst setup and hold slack at tt
-     - 3.44 ns and 0.28 ns
+     - 3.44 ns and 0.34 ns
    * - detailed-route violations
      - 0
    * - kit DRC and LVS (signoff routed)
-     - no violation, 1,396 devices match
+     - no violation, 1,846 devices match
    * - flow wall time
-     - 79 s on 2 cores
+     - 117 s on 2 cores, beside the build

@@ -231,12 +231,13 @@ def judge(cell, stages, holds):
     if not inserted:
         failures.append("no hold repair ran: no stage inserted a hold buffer at a hold margin of %s ns"
                         % " ".join(margins))
+    # The verdict speaks of the final netlist, because a later resize can swap cells of one footprint.
     if sum(holds.values()) != inserted:
-        notes.append("the final netlist holds %d hold buffers, and the stages inserted %d"
-                     % (sum(holds.values()), inserted))
+        failures.append("the final netlist holds %d hold buffers, and the stages inserted %d"
+                        % (sum(holds.values()), inserted))
     if inserted and set(holds) != set(chosen):
-        notes.append("the hold buffers of the final netlist are %s, and hold repair chose %s"
-                     % (" ".join(sorted(holds)) or "none", " ".join(chosen)))
+        failures.append("the hold buffers of the final netlist are %s, and hold repair chose %s"
+                        % (" ".join(sorted(holds)) or "none", " ".join(chosen)))
 
     if failures:
         verdict = None

@@ -67,14 +67,16 @@ def test_gds_matches_gdstk_build(built, cell_name, cell_gds):
     assert not faults, "\n".join(faults)
 
 
-@pytest.mark.parametrize("names, parameter", [
-    ("dly:stages=two,drive=1", "stages"),
-    ("dly:stages=2,drive=0", "drive"),
-], ids=["stages", "drive"])
-def test_bad_parameter_fails(root, klayout_env, tmp_path, names, parameter):
+@pytest.mark.parametrize("names, message", [
+    ("dly:stages=two,drive=1", "dly: parameter stages="),
+    ("dly:stages=2,drive=0", "dly: parameter drive="),
+    ("hold:drive=one", "hold: parameter drive='one'"),
+    ("hold:drive=2", "hold: drive='2' is not drawn yet"),
+], ids=["stages", "drive", "hold_drive", "hold_not_drawn"])
+def test_bad_parameter_fails(root, klayout_env, tmp_path, names, message):
     out = tmp_path / "gds"
     run = build_cells(root, klayout_env, names, out)
     assert run.returncode != 0
-    assert "build_cells: error: dly: parameter %s=" % parameter in run.stderr, run.stderr
+    assert "build_cells: error: %s" % message in run.stderr, run.stderr
     written = sorted(path.name for path in out.iterdir()) if out.exists() else []
     assert not written, "a failed build wrote %s" % written

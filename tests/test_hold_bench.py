@@ -114,3 +114,9 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert hold.main(["etl_hold_1", "--corner", "tt", "--netlist", str(tmp_path / "absent.spice"),
                       "--out", str(tmp_path)]) == 1
     assert "absent.spice of etl_hold_1 does not exist" in capsys.readouterr().err
+
+
+def test_no_corner_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert hold.main(["etl_hold_1"]) == 1
+    assert "no corner: give --corner or set SIGNOFF_CORNER" in capsys.readouterr().err

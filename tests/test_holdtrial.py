@@ -107,14 +107,24 @@ def test_cell_outside_the_hold_candidates_fails(tmp_path, capsys, path):
     assert "etl_dly2_1 (footprint DLY2) is not among the hold candidates of stage %s" % stage in err
 
 
-def test_chosen_cell_missing_from_the_final_netlist_is_noted(tmp_path, capsys):
+def test_chosen_cell_swapped_in_the_final_netlist_fails(tmp_path, capsys):
     folder = trial("chosen", tmp_path)
     edit(folder, FINAL, "etl_hold_1 hold3", "sg13g2_dlygate4sd3_1 hold3")
     code, out, err = run(folder, "etl_hold_1", capsys)
-    assert code == 0, err
+    assert code == 1
     assert "final_hold_masters = etl_hold_1 2 sg13g2_dlygate4sd3_1 1\n" in out
-    assert ("holdtrial: note: the hold buffers of the final netlist are etl_hold_1 sg13g2_dlygate4sd3_1, "
-            "and hold repair chose etl_hold_1") in out
+    assert ("holdtrial: error: the hold buffers of the final netlist are etl_hold_1 sg13g2_dlygate4sd3_1, "
+            "and hold repair chose etl_hold_1") in err
+    assert out.rstrip().endswith("holdtrial: FAIL")
+
+
+def test_every_chosen_cell_swapped_fails(tmp_path, capsys):
+    folder = trial("chosen", tmp_path)
+    for index in (1, 2, 3):
+        edit(folder, FINAL, "etl_hold_1 hold%d" % index, "sg13g2_dlygate4sd3_1 hold%d" % index)
+    code, out, err = run(folder, "etl_hold_1", capsys)
+    assert code == 1
+    assert "the hold buffers of the final netlist are sg13g2_dlygate4sd3_1, and hold repair chose etl_hold_1" in err
 
 
 # hold repair
@@ -132,9 +142,10 @@ def test_one_hold_buffer_counts_as_repair(tmp_path, capsys):
     folder = trial("other", tmp_path)
     repaired(folder, "cts", 1, "sg13g2_dlygate4sd3_1")
     code, out, err = run(folder, "etl_dly2_1", capsys)
-    assert code == 0, err
     assert "inserted = 1\n" in out
-    assert "holdtrial: note: the final netlist holds 3 hold buffers, and the stages inserted 1" in out
+    assert "no hold repair ran" not in err
+    assert code == 1
+    assert "holdtrial: error: the final netlist holds 3 hold buffers, and the stages inserted 1" in err
 
 
 def test_violations_without_a_buffer_are_no_repair(tmp_path, capsys):
@@ -153,6 +164,9 @@ def test_stages_that_choose_different_cells_are_not_chosen(tmp_path, capsys, fir
     folder = trial("chosen", tmp_path)
     repaired(folder, "cts", 2, first)
     repaired(folder, "grt", 1, second)
+    swapped = (1, 2) if first != "etl_hold_1" else (3,)
+    for index in swapped:
+        edit(folder, FINAL, "etl_hold_1 hold%d" % index, "sg13g2_dlygate4sd3_1 hold%d" % index)
     code, out, err = run(folder, "etl_hold_1", capsys)
     assert code == 0, err
     assert "chosen = etl_hold_1 sg13g2_dlygate4sd3_1\n" in out

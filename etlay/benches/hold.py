@@ -41,7 +41,8 @@ class Figure:
 def figure(library, name, input_pin="A", output_pin="X"):
     """Read the figure at the table's smallest input slew and a load of the cell's own input pin.
 
-    OpenROAD's hold repair ranks buffers by this delay, taken where a buffer drives a copy of itself.
+    OpenROAD's hold repair ranks buffers by their delay into their own input pin, but at an input slew and
+    over corners of its own, so this is the figure at the entry that the project states.
     """
     try:
         cell = library.one("cell", name)

@@ -143,8 +143,6 @@ KIT_GATE = hold_study.KIT_GATE
 KIT_SHORT = KIT_GATE.replace("sg13g2_", "")
 # a sizing's lesser delay may be at most this many times the kit gate's, at every corner
 DELAY_BOUND = 2.0
-# a smaller sizing whose ratio is within this share of the best is chosen instead
-AREA_SHARE = 0.01
 # delay per area of etl_hold_1 over the kit gate's, at every corner
 TARGET = 1.5
 
@@ -238,7 +236,6 @@ def sizing_order(sizing):
 @dataclass
 class Choice:
     chosen: hold.Sizing
-    best: hold.Sizing
     eligible: list
     ratios: dict
     areas: dict
@@ -249,12 +246,13 @@ class Choice:
 
 
 def choose(rows, corners=CORNERS):
-    """Apply the choice rule to the schematic sizings; fail when no sizing meets the delay bound."""
+    """Apply the choice rule to the schematic sizings; fail when no sizing meets the area and delay bounds."""
     bounds, kit_figures = {}, {}
     for corner in corners:
         kit = kit_row(rows, corner)
         bounds[corner] = DELAY_BOUND * lesser(kit)
         kit_figures[corner] = per_area(kit)
+    kit_area = kit_row(rows, corners[0])["area_um2"]
     table = {}
     for row in rows:
         if row["source"] != "schematic" or row["corner"] not in corners:
@@ -276,18 +274,18 @@ def choose(rows, corners=CORNERS):
     ratios = {sizing: {corner: per_area(here[corner]) / kit_figures[corner] for corner in corners}
               for sizing, here in table.items()}
     eligible = sorted((sizing for sizing, here in table.items()
-                       if all(lesser(here[corner]) <= bounds[corner] for corner in corners)), key=sizing_order)
+                       if areas[sizing] <= kit_area + 1e-9
+                       and all(lesser(here[corner]) <= bounds[corner] for corner in corners)), key=sizing_order)
     if not eligible:
-        raise ReportError("no sizing has a lesser delay within %g times that of %s at %s, so the rule chooses none"
-                          % (DELAY_BOUND, KIT_GATE, " and ".join(corners)))
+        raise ReportError("no sizing has a lesser delay within %g times that of %s at %s and an area of at most "
+                          "its %g um2, so the rule chooses none"
+                          % (DELAY_BOUND, KIT_GATE, " and ".join(corners), kit_area))
 
-    # Pick the best worse-corner ratio, then the smallest area within the share of it.
+    # Pick the best worse-corner ratio, and of equal ones the smaller area.
     worse = {sizing: min(ratios[sizing].values()) for sizing in eligible}
     top = max(worse.values())
-    best = min((sizing for sizing in eligible if worse[sizing] == top), key=lambda s: (areas[s], sizing_order(s)))
-    near = [sizing for sizing in eligible if worse[sizing] >= (1 - AREA_SHARE) * top]
-    chosen = min(near, key=lambda s: (areas[s], -worse[s], sizing_order(s)))
-    return Choice(chosen, best, eligible, ratios, areas, bounds)
+    chosen = min((sizing for sizing in eligible if worse[sizing] == top), key=lambda s: (areas[s], sizing_order(s)))
+    return Choice(chosen, eligible, ratios, areas, bounds)
 
 
 def hold_label(row, choice, drawn):
@@ -431,12 +429,12 @@ def hold_document(rows, choice, cost, run, stem, generator):
               % (grid_size, ", ".join("%g" % value for value in hold_study.LENGTHS),
                  ", ".join("%g / %g" % pair for pair in hold_study.WIDTHS)), "",
               "Choice rule", "-----------", "",
-              "A sizing is eligible when its lesser delay is at most %g times that of %s at both corners, so "
-              "that one inserted cell costs at most %g times the setup slack of the kit's slowest delay gate. "
-              "Among the eligible sizings, the one with the highest ratio of delay per area to %s at its worse "
-              "corner is the best. A sizing whose ratio is within %g%% of the best and whose area is smaller "
-              "is chosen instead. When no sizing is eligible, the report command fails and chooses none."
-              % (DELAY_BOUND, KIT_GATE, DELAY_BOUND, KIT_GATE, AREA_SHARE * 100), "",
+              "A sizing is eligible when its area is at most that of %s, the plan's area target, and its lesser "
+              "delay is at most %g times that of %s at both corners, so that one inserted cell costs at most %g "
+              "times the setup slack of the kit's slowest delay gate. Among the eligible sizings, the one with "
+              "the highest ratio of delay per area to %s at its worse corner is chosen, and of equal ratios the "
+              "smaller area. When no sizing is eligible, the report command fails and chooses none."
+              % (KIT_GATE, DELAY_BOUND, KIT_GATE, DELAY_BOUND, KIT_GATE), "",
               "Results", "-------", ""]
     for corner in CORNERS:
         lines += [".. image:: %s_%s.svg" % (stem, corner), ""]
@@ -450,13 +448,6 @@ def hold_document(rows, choice, cost, run, stem, generator):
               "%d of the %d sizings are eligible. The rule chooses %s (%s, %.4g um²), with ratios of delay per "
               "area to %s of %s." % (len(choice.eligible), grid_size, named[chosen], sizing_text(chosen),
                                      choice.areas[chosen], KIT_GATE, ratio_text(choice, chosen))]
-    if choice.best != chosen:
-        lines[-1] += (" The best ratio belongs to %s (%s, %.4g um², %s), which has the larger area. At its worse "
-                      "corner the chosen sizing's ratio is %.3f against %.3f, %.2f%% below the best and so within "
-                      "the %g%% of the rule."
-                      % (named[choice.best], sizing_text(choice.best), choice.areas[choice.best],
-                         ratio_text(choice, choice.best), choice.worse(chosen), choice.worse(choice.best),
-                         (1 - choice.worse(chosen) / choice.worse(choice.best)) * 100, AREA_SHARE * 100))
     lines.append("")
     if chosen == drawn:
         lines += ["The chosen sizing is the drawn one, hold.SIZING['1'].", ""]

@@ -41,7 +41,7 @@ ones with the last run, words equal and numbers within 1%. `make study-dly2 RUN=
 study of etl_dly2_1 (about 25 minutes on 8 cores, outside CI) and writes its plots and table under doc/.
 `make study-hold-sizing RUN="..."` does the same for etl_hold_1 (about 8 minutes), and `make trial-hold`
 runs the test block with etl_hold_1 offered to hold repair and reports which cell it inserted (about 2
-minutes on 2 cores, outside CI). While you work on one cell, `signoff run
+to 4 minutes on 2 cores, outside CI). While you work on one cell, `signoff run
 signoff/etlay.toml --only drawn,models` is the quicker loop.
 
 ## Sign-off
