@@ -23,9 +23,8 @@ etlay/holdtrial.py reads the logs and the final netlist. It fails when a log, th
 repair lines are missing or cannot be read, when no hold buffer was inserted, or when the cell under trial
 is not among the hold candidates.
 
-Every figure below is from one run: ``make trial-hold`` on the working tree of this change, before commit,
-with the views in cells/ and lib/ that the commit holds. The run took 4 minutes 23 seconds on 2 cores,
-beside a whole signoff run on the same machine.
+Every figure below is from one run: ``make trial-hold`` at commit ebe6543. The run took 1 minute 55
+seconds on 2 cores, beside the sizing study on the same machine.
 
 .. list-table:: Hold repair after clock tree synthesis, typical corner
    :header-rows: 1
@@ -51,7 +50,7 @@ etl_hold_1 and 21.2 ps/um² for sg13g2_dlygate4sd3_1 at tt (the ``hold`` bench o
 and lower for the other kit delay gates, so etl_hold_1 ranks first at that entry. OpenROAD takes the delay
 at an input slew of its own and the least over the corners it times, and its choice agrees with the
 ranking at that entry. With etl_dly2_1 offered in its place
-(``make trial-hold TRIAL_CELL=etl_dly2_1`` on the same tree, 1 minute 53 seconds), hold repair chose
+(``make trial-hold TRIAL_CELL=etl_dly2_1`` at the same commit, 1 minute 44 seconds), hold repair chose
 sg13g2_dlygate4sd3_1 and inserted 29 of it, leaving a worst hold slack of 0.510 ns, because etl_dly2_1's
 figure is 13.1 ps/um².
 
