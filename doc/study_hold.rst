@@ -46,8 +46,9 @@ seconds on 2 cores, beside the sizing study on the same machine.
 
 OpenROAD's log names the candidates and the chosen buffer, but not their scores. Read from the Liberty at
 the tables' smallest input slew with the load of each cell's own pin A, the figure is 36.9 ps/um² for
-etl_hold_1 and 21.2 ps/um² for sg13g2_dlygate4sd3_1 at tt (the ``hold`` bench of signoff/etlay.toml),
-and lower for the other kit delay gates, so etl_hold_1 ranks first at that entry. OpenROAD takes the delay
+etl_hold_1 and 21.2 ps/um² for sg13g2_dlygate4sd3_1 at tt (the ``hold`` bench in the fresh-clone CI run of
+commit 92961ea). Read the same way from the kit's Liberty, sg13g2_dlygate4sd1_1 has 8.0 and
+sg13g2_dlygate4sd2_1 11.6 ps/um², so etl_hold_1 ranks first at that entry. OpenROAD takes the delay
 at an input slew of its own and the least over the corners it times, and its choice agrees with the
 ranking at that entry. With etl_dly2_1 offered in its place
 (``make trial-hold TRIAL_CELL=etl_dly2_1`` at the same commit, 1 minute 44 seconds), hold repair chose
