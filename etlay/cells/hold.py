@@ -161,14 +161,11 @@ def build(drive="1", sizing=None):
 
     # supply straps below and above the middle band
     vss_tops = []
-    vss = []
     for (n_x, n_height), _ in supplies:
         contacts, strip = p.contact_row(n_x, n_bottom, n_bottom + n_height)
         sheet.add(contacts)
-        vss.append((n_x, strip))
-        vss_tops.append(strip[3])
-    for n_x, strip in vss:
         sheet.wire("VSS", n_x, template.VSS_RAIL[1] - rules.M1_a, n_x + rules.Cnt_a, strip[3])
+        vss_tops.append(strip[3])
 
     # one route height for every contact on poly, above the nMOS rows and the VSS straps
     route_y = max(max(vss_tops) + rules.M1_b, n_highest + rules.Gat_d + rules.Cnt_d, n_highest + rules.Cnt_e)
