@@ -11,6 +11,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "holdtrial"
 CTS = "logs/4_1_cts.log"
 GRT = "logs/5_1_grt.log"
 FINAL = "6_final.v"
+# the master of the final netlist's hold buffers in each case, whose netlists are otherwise one
+HOLD_MASTER = {"chosen": "etl_hold_1", "other": "sg13g2_dlygate4sd3_1", "dontuse": "sg13g2_dlygate4sd3_1"}
 
 FOUND = "[INFO RSZ-0046] Found 2 endpoints with hold violations.\n"
 CLEAN = "[INFO RSZ-0033] No hold violations found.\n"
@@ -19,13 +21,21 @@ CLEAN = "[INFO RSZ-0033] No hold violations found.\n"
 def trial(case, tmp_path):
     """Lay a case out as a trial folder, so that a test can edit it.
 
-    The logs of a case are committed as .txt files because the repository ignores *.log.
+    The logs of a case are committed as .txt files because the repository ignores *.log, and the cases
+    share one final netlist.
     """
     folder = tmp_path / case
     (folder / "logs").mkdir(parents=True)
     for path in (CTS, GRT):
         shutil.copy(CASES / case / Path(path).with_suffix(".txt").name, folder / path)
-    shutil.copy(CASES / case / FINAL, folder / FINAL)
+
+    # Give the shared final netlist the hold buffers of the case.
+    text = (CASES / FINAL).read_text()
+    for index in (1, 2, 3):
+        old = "etl_hold_1 hold%d (" % index
+        assert old in text, "%s lacks %r" % (FINAL, old)
+        text = text.replace(old, "%s hold%d (" % (HOLD_MASTER[case], index))
+    (folder / FINAL).write_text(text)
     return folder
 
 
