@@ -166,7 +166,7 @@ test:
 	@bash tests/stages.sh "$(MAKE)"
 
 clean:
-	rm -rf build/gds build/extracted build/char build/lib build/lef build/verilog build/signoff build/block
+	rm -rf build/gds build/extracted build/char build/lib build/lef build/verilog build/signoff build/block build/trial_hold build/study
 
 # the hold-fix trial: the test block with TRIAL_CELL allowed for hold repair, into build/trial_hold/, outside CI
 TRIAL := build/trial_hold
