@@ -5,7 +5,7 @@ $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
 endif
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
-CELLS := etl_dly2_1 etl_hold_1
+CELLS := etl_dly2_1 etl_hold_1 etl_dlyt2_1
 KIT_CELLS := sg13g2_buf_1 sg13g2_dlygate4sd1_1
 # kit cells that only the toggle bench simulates: its driver, its load and the other delay gates
 BENCH_KIT_CELLS := sg13g2_buf_4 sg13g2_inv_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1

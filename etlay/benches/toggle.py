@@ -54,9 +54,17 @@ class Part:
     ports: tuple
     input: str
     output: str
+    ties: tuple = ()
+
+    def nets(self, **named):
+        """Nets of an instance: the supplies, the tied inputs and those named."""
+        found = {"VDD": "VDD", "VSS": "VSS"}
+        found.update({pin: "VDD" if level else "VSS" for pin, level in self.ties})
+        found.update(named)
+        return found
 
 
-def part(name, netlist, input_pin, output_pin):
+def part(name, netlist, input_pin, output_pin, ties=()):
     path = Path(netlist)
     if not path.is_file():
         raise ToggleError("the netlist %s of %s does not exist (run make extract)" % (path, name))
@@ -64,12 +72,16 @@ def part(name, netlist, input_pin, output_pin):
     for pin in (input_pin, output_pin, "VDD", "VSS"):
         if pin not in ports:
             raise ToggleError("%s in %s has no port %s" % (name, path, pin))
-    others = [port for port in ports if port not in (input_pin, output_pin, "VDD", "VSS")]
+    for pin, level in ties:
+        if pin not in ports or pin in (input_pin, output_pin, "VDD", "VSS") or level not in (0, 1):
+            raise ToggleError("%s in %s cannot tie %s to %r" % (name, path, pin, level))
+    tied = {pin for pin, _ in ties}
+    others = [port for port in ports if port not in (input_pin, output_pin, "VDD", "VSS") and port not in tied]
     if others:
-        # a select or test input would float: such cells need a bench that sets their levels
+        # a select or test input would float: its level must be given
         raise ToggleError("%s in %s has ports %s that the toggle bench does not drive"
                           % (name, path, " ".join(others)))
-    return Part(name, path, ports, input_pin, output_pin)
+    return Part(name, path, ports, input_pin, output_pin, tuple(ties))
 
 
 def instance(label, cell, nets):
@@ -107,8 +119,8 @@ def deck(dut, driver, load, corner, header, period_ns, periods=PERIODS, judged=J
         instance("drive", driver, {driver.input: "in", driver.output: "a", "VDD": "VDD", "VSS": "VSS"}),
     ]
     for index in range(chain):
-        nets = {dut.input: "a" if index == 0 else "c%d" % index,
-                dut.output: "x" if index == chain - 1 else "c%d" % (index + 1), "VDD": "VDD", "VSS": "VSS"}
+        nets = dut.nets(**{dut.input: "a" if index == 0 else "c%d" % index,
+                           dut.output: "x" if index == chain - 1 else "c%d" % (index + 1)})
         lines.append(instance("dut" if chain == 1 else "dut%d" % index, dut, nets))
     for index in range(LOADS):
         lines.append(instance("load%d" % index, load, {load.input: "x", "VDD": "VDD", "VSS": "VSS"}))
@@ -136,11 +148,14 @@ def table_at(timing, table, load):
 
 
 def estimate_mhz(library, name, output, load_pf):
-    """The rate whose half period is the cell's slower delay plus its slower output slew."""
+    """The rate whose half period is the cell's slowest delay plus its slowest output slew, over its arcs."""
     try:
-        timing = liberty.only_timing(library, name, output)
-        delay = max(table_at(timing, "cell_rise", load_pf), table_at(timing, "cell_fall", load_pf))
-        slew = max(table_at(timing, "rise_transition", load_pf), table_at(timing, "fall_transition", load_pf))
+        timings = library.one("cell", name).one("pin", output).all("timing")
+        if not timings:
+            raise liberty.LibertyError("%s has no timing group on %s" % (name, output))
+        delay = max(table_at(timing, table, load_pf) for timing in timings for table in ("cell_rise", "cell_fall"))
+        slew = max(table_at(timing, table, load_pf) for timing in timings
+                   for table in ("rise_transition", "fall_transition"))
     except liberty.LibertyError as error:
         raise ToggleError("%s: %s" % (name, error))
     if delay <= 0 or slew <= 0:
@@ -228,6 +243,17 @@ def search(parts, driver, load, corner, header, estimates, folder, spiceinit, co
     return searches
 
 
+def ties(text):
+    """Read tied inputs such as T=0,D=0."""
+    found = []
+    for item in [item.strip() for item in text.split(",") if item.strip()]:
+        pin, _, level = item.partition("=")
+        if not pin.isidentifier() or level not in ("0", "1"):
+            raise ToggleError("cannot read the tied input %r (give PIN=0 or PIN=1)" % item)
+        found.append((pin, int(level)))
+    return tuple(found)
+
+
 def model_header(corner, models_path):
     return [".lib %s mos_%s" % (models_path, corner.process), ".temp %g" % corner.temp]
 
@@ -252,6 +278,7 @@ def main(argv=None):
                         help="the netlist that holds the cell (default: SIGNOFF_NETLIST, else build/extracted)")
     parser.add_argument("--kit-gates", default=",".join(KIT_GATES),
                         help="comma-separated kit cells to measure beside it ('' for none)")
+    parser.add_argument("--tie", default="", help="inputs of the cell held at a level, such as T=0,D=0")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lib-dir", default="lib")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or "build/bench/toggle")
@@ -266,7 +293,7 @@ def main(argv=None):
         kit_library = liberty.read(kit.kit_liberty(corner))
         own_library = liberty.read(etlay_liberty(corner, args.lib_dir))
         gates = [name for name in args.kit_gates.split(",") if name]
-        parts = [part(args.cell, netlist, "A", "X")]
+        parts = [part(args.cell, netlist, "A", "X", ties(args.tie))]
         parts += [part(name, extracted / (name + ".spice"), "A", "X") for name in gates]
         driver = part(DRIVER, extracted / (DRIVER + ".spice"), "A", "X")
         load = part(LOAD, extracted / (LOAD + ".spice"), "A", "Y")

@@ -1,5 +1,6 @@
 """Cells to characterise: ports, function, arcs and area."""
 
+import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,6 +21,23 @@ class Arc:
     def key(self):
         return self.related + ("_" + self.when.replace("!", "n") if self.when else "")
 
+    def variants(self):
+        """Every side state that the arc allows, each as an arc with fixed levels.
+
+        A side pin given a list of levels is free under the arc's when, and the tables keep the
+        slowest of its levels.
+        """
+        free = sorted(pin for pin, level in self.side.items() if isinstance(level, (list, tuple)))
+        fixed = {pin: level for pin, level in self.side.items() if pin not in free}
+        found = []
+        for levels in itertools.product(*(self.side[pin] for pin in free)):
+            found.append(Arc(self.related, self.sense, self.when, dict(fixed, **dict(zip(free, levels)))))
+        return found
+
+    def label(self):
+        """Name of a fixed side state, such as T0_D1."""
+        return "_".join("%s%d" % (pin, level) for pin, level in sorted(self.side.items())) or "alone"
+
 
 @dataclass
 class Cell:
@@ -32,6 +50,11 @@ class Cell:
     footprint: str
     area: float
     arcs: list
+    normal: dict = field(default_factory=dict)
+
+    def quiet(self):
+        """Inputs with no arc to the output, which get pin-level internal power."""
+        return [pin for pin in self.inputs if pin not in {arc.related for arc in self.arcs}]
 
 
 def ports(path, name):
@@ -72,6 +95,14 @@ def _check(cell):
         if missing:
             raise CharacterizeError("arc %s of %s leaves side inputs %s without a level"
                                     % (arc.key(), cell.name, " ".join(missing)))
+        for pin, level in arc.side.items():
+            levels = level if isinstance(level, (list, tuple)) else [level]
+            if pin not in cell.inputs or pin == arc.related or not levels or any(item not in (0, 1) for item in levels):
+                raise CharacterizeError("arc %s of %s gives side input %s the level %r, not 0, 1 or a list of them"
+                                        % (arc.key(), cell.name, pin, level))
+    for pin, level in cell.normal.items():
+        if pin not in cell.inputs or level not in (0, 1):
+            raise CharacterizeError("%s gives its normal mode as %s=%r, which is no input level" % (cell.name, pin, level))
     return cell
 
 
@@ -86,7 +117,7 @@ def etlay_cell(name, extracted="build/extracted", layouts="build/gds"):
         inputs=list(description["inputs"]), output=description["output"],
         function=description["function"], footprint=description["footprint"],
         area=layout_area(Path(layouts) / (name + ".gds"), name),
-        arcs=[Arc(**arc) for arc in description["arcs"]]))
+        arcs=[Arc(**arc) for arc in description["arcs"]], normal=dict(description.get("normal", {}))))
 
 
 def kit_cell(name, library, extracted="build/extracted"):

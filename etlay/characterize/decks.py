@@ -10,7 +10,10 @@ GRID_NAMES = (
     "charge_supply_first", "charge_supply_second", "charge_input_first", "charge_input_second",
     "settled_first", "settled_second",
 )
-LEAKAGE_NAMES = ("leakage_power",)
+LEAKAGE_NAMES = ("leakage_power", "output_level")
+PIN_NAMES = ("charge_supply_first", "charge_supply_second", "charge_input_first", "charge_input_second")
+# settle time after each edge of an input with no arc, which loads only its own gates
+PIN_WINDOW_NS = 1.0
 
 
 def header(title, cell, corner, models):
@@ -86,6 +89,30 @@ def grid(cell, arc, corner, template, models, slew, load, half, largest_step):
     return "\n".join(lines) + "\n"
 
 
+def pin_power(cell, pin, state, corner, template, models, slew):
+    """Return a deck that walks an input with no arc up and down once, the others held at state."""
+    vdd = corner.vdd
+    rise, fall = template.ramp(slew, "rise"), template.ramp(slew, "fall")
+    half = max(rise, fall) + PIN_WINDOW_NS
+    first = START_NS + half
+    end = measured_until(half)
+    largest_step = step(max(rise, fall), 0)
+    lines = header("%s pin %s at %s: input slew %g ns, %s" % (
+        cell.name, pin, corner.name, slew, " ".join("%s=%d" % item for item in sorted(state.items()))),
+        cell, corner, models)
+    for other, level in sorted(state.items()):
+        lines.append("Vside_%s %s 0 %g" % (other, other, vdd if level else 0))
+    lines.append("Vin %s 0 pwl(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)"
+                 % (pin, START_NS, START_NS + rise, vdd, first, vdd, first + fall))
+    lines.append(".control")
+    lines.append("tran %.6gn %.6gn 0 %.6gn" % (largest_step / 2, end + 2 * largest_step, largest_step))
+    for name, (begin, finish) in (("first", (START_NS, first)), ("second", (first, end))):
+        lines.append("meas tran charge_supply_%s integ i(Vdd) from=%.6gn to=%.6gn" % (name, begin, finish))
+        lines.append("meas tran charge_input_%s integ i(Vin) from=%.6gn to=%.6gn" % (name, begin, finish))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", half
+
+
 def states(cell):
     """Every input state, as a dict of pin levels and its when string."""
     found = []
@@ -97,7 +124,8 @@ def states(cell):
 
 
 def leakage(cell, corner, models, state):
-    """Return a deck for the power that every source gives in one input state."""
+    """Return a deck for the power that every source gives in one input state, the output's level
+    and the current into each input."""
     lines = header("%s leakage at %s" % (cell.name, corner.name), cell, corner, models)
     terms = ["vdd#branch * %g" % corner.vdd]
     for pin, level in state.items():
@@ -105,14 +133,26 @@ def leakage(cell, corner, models, state):
         if level:
             terms.append("vlevel_%s#branch * %g" % (pin.lower(), corner.vdd))
     lines += [".control", "op", "let leakage_power = -(%s)" % " + ".join(terms), "print leakage_power",
-              ".endc", ".end"]
+              "let output_level = v(%s)" % cell.output, "print output_level"]
+    for pin in state:
+        lines += ["let current_%s = -vlevel_%s#branch" % (pin.lower(), pin.lower()), "print current_%s" % pin.lower()]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def settled(values, arc, vdd, share=0.02):
-    """Tell whether the output reached each rail before the next edge and at the end."""
+def leakage_names(state):
+    return LEAKAGE_NAMES + tuple("current_%s" % pin.lower() for pin in state)
+
+
+def settled(values, arc, vdd, levels=None, share=0.02):
+    """Tell whether the output reached its level after each edge before the next edge and at the end.
+
+    levels holds the output's DC level in the arc's high and low input states; it defaults to
+    the rails, and a test-mode state that fights its test nMOS settles short of them.
+    """
+    high_level, low_level = levels if levels is not None else (vdd, 0.0)
     first_high = arc.sense == "positive_unate"
     first = values["settled_first"]
     second = values["settled_second"]
     high, low = (first, second) if first_high else (second, first)
-    return high >= vdd * (1 - share) and low <= vdd * share
+    return abs(high - high_level) <= vdd * share and abs(low - low_level) <= vdd * share

@@ -6,11 +6,17 @@ import sys
 from pathlib import Path
 
 from etlay import liberty
+from etlay.benches import testmode
 from etlay.characterize import kit
 from etlay.characterize.kit import CharacterizeError
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
+# pin-level internal power of an input with no arc, indexed by its own slew
+PASSIVE = "passive_POWER_7x1ds1"
+# the D pins of test-mode cells that may share one kit driver, as the test-mode bench holds them
+SHARED_DRIVER = testmode.D_DRIVER
+SHARED_CELLS = testmode.D_CELLS
 UNITS = [
     "delay_model : table_lookup;",
     "capacitive_load_unit (1,pf);",
@@ -74,6 +80,29 @@ def _table(lines, name, template, slews, loads, values, indent):
     lines.append("%s}" % pad)
 
 
+def normal_leakage(result):
+    """Mean leakage over the states of normal operation, which for a test-mode cell leave out T=1."""
+    normal = result.get("normal", {})
+    states = [item for item in result["leakage"]
+              if all(item["state"].get(pin) == level for pin, level in normal.items())]
+    if not states:
+        raise CharacterizeError("%s has no leakage state in normal operation %s" % (result["cell"], normal))
+    return sum(item["power_pw"] for item in states) / len(states)
+
+
+def test_current(result, pin):
+    """A comment on the DC current of an input outside normal operation and how many cells may share a driver."""
+    normal = result.get("normal", {})
+    if not normal or pin in normal or pin not in result["pins"] or "internal_power" not in result["pins"][pin]:
+        return []
+    currents = [abs(item.get("input_ua", {}).get(pin, 0.0)) for item in result["leakage"]
+                if any(item["state"].get(other) != level for other, level in normal.items())]
+    if not currents:
+        raise CharacterizeError("%s has no leakage state outside normal operation" % result["cell"])
+    return ["      /* DC current in test mode at most %.3g uA; at most %d cells on one %s */"
+            % (max(currents), SHARED_CELLS, SHARED_DRIVER)]
+
+
 def cell_lines(result):
     name = result["cell"]
     slews, loads = result["slews"], result["loads"]
@@ -83,7 +112,7 @@ def cell_lines(result):
     leakage = result["leakage"]
     if not leakage:
         raise CharacterizeError("%s has no leakage state" % name)
-    lines.append("    cell_leakage_power : %s;" % number(sum(item["power_pw"] for item in leakage) / len(leakage)))
+    lines.append("    cell_leakage_power : %s;" % number(normal_leakage(result)))
     for item in leakage:
         lines += ["    leakage_power () {", "      value : %s;" % number(item["power_pw"]),
                   "      when : \"%s\";" % item["when"], "    }"]
@@ -91,14 +120,24 @@ def cell_lines(result):
         if pin not in result["pins"]:
             raise CharacterizeError("input %s of %s has no measured capacitance" % (pin, name))
         summary = result["pins"][pin]
-        lines += ["    pin (%s) {" % pin, "      direction : \"input\";",
+        lines += ["    pin (%s) {" % pin] + test_current(result, pin) + ["      direction : \"input\";",
                   "      max_transition : %s;" % number(slews[-1]),
                   "      capacitance : %s;" % number(summary["capacitance"]),
                   "      rise_capacitance : %s;" % number(summary["rise_capacitance"]),
                   "      rise_capacitance_range (%s, %s);" % tuple(map(number, summary["rise_capacitance_range"])),
                   "      fall_capacitance : %s;" % number(summary["fall_capacitance"]),
-                  "      fall_capacitance_range (%s, %s);" % tuple(map(number, summary["fall_capacitance_range"])),
-                  "    }"]
+                  "      fall_capacitance_range (%s, %s);" % tuple(map(number, summary["fall_capacitance_range"]))]
+        for group in summary.get("internal_power", []):
+            lines += ["      internal_power () {", "        when : \"%s\";" % group["when"]]
+            for table in POWERS:
+                values = group[table]
+                if len(values) != len(slews) or None in values:
+                    raise CharacterizeError("%s of pin %s of %s when %s is not a full row of %d"
+                                            % (table, pin, name, group["when"], len(slews)))
+                lines += ["        %s (%s) {" % (table, PASSIVE), "          index_1 (%s);" % numbers(slews),
+                          "          values (%s);" % numbers(values), "        }"]
+            lines.append("      }")
+        lines.append("    }")
     lines += ["    pin (%s) {" % result["output"], "      direction : \"output\";",
               "      function : \"%s\";" % result["function"],
               "      min_capacitance : %s;" % number(loads[0]),
@@ -160,6 +199,9 @@ def write(corner, results, command):
         lines += ["  %s (%s) {" % (group, template), "    variable_1 : %s;" % variable,
                   "    variable_2 : total_output_net_capacitance;",
                   "    index_1 (%s);" % numbers(first["slews"]), "    index_2 (%s);" % numbers(first["loads"]), "  }"]
+    if any("internal_power" in pin for result in results for pin in result["pins"].values()):
+        lines += ["  power_lut_template (%s) {" % PASSIVE, "    variable_1 : input_transition_time;",
+                  "    index_1 (%s);" % numbers(first["slews"]), "  }"]
     for result in results:
         lines += cell_lines(result)
     lines.append("}")

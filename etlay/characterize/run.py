@@ -1,5 +1,6 @@
 """Characterise one cell at one corner."""
 
+import itertools
 import json
 import shutil
 import time
@@ -7,6 +8,7 @@ from pathlib import Path
 
 from etlay import cells as library_cells
 from etlay.characterize import decks, kit, pulse, spice
+from etlay.characterize.cells import Arc
 from etlay.characterize.kit import CharacterizeError
 
 SETTLE_TRIES = 3
@@ -78,28 +80,39 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
     # leakage in every input state
     states = decks.states(cell)
     jobs = [spice.Job(runs / ("leakage_%d" % index), decks.leakage(cell, corner, models, state),
-                      decks.LEAKAGE_NAMES) for index, (state, _) in enumerate(states)]
+                      decks.leakage_names(state)) for index, (state, _) in enumerate(states)]
     outcomes = spice.run_all(jobs, init, count, kit_name)
     count_runs += len(jobs)
     seconds += sum(spent for _, spent in outcomes)
     leakage = []
     for (state, when), (values, _) in zip(states, outcomes):
-        leakage.append({"when": when, "state": state, "power_pw": values["leakage_power"] * 1e12})
+        leakage.append({"when": when, "state": state, "power_pw": values["leakage_power"] * 1e12,
+                        "output_v": values["output_level"],
+                        "input_ua": {pin: values["current_%s" % pin.lower()] * 1e6 for pin in state}})
 
-    def leakage_of(state):
+    def leakage_item(state):
         for item in leakage:
             if all(item["state"][pin] == level for pin, level in state.items()):
-                return item["power_pw"] * 1e-12
+                return item
         raise CharacterizeError("no leakage run matches state %s" % state)
 
-    # table points, with the settle window widened where the output had not settled
+    def leakage_of(state):
+        return leakage_item(state)["power_pw"] * 1e-12
+
+    def levels(arc):
+        """The output's high and low DC levels in an arc's two input states."""
+        found = [leakage_item(dict(arc.side, **{arc.related: level}))["output_v"] for level in (0, 1)]
+        return max(found), min(found)
+
+    # table points of every side state, with the settle window widened where the output had not settled
     points = {}
     for arc in cell.arcs:
-        for i, slew in enumerate(template.slews):
-            for j, load in enumerate(template.loads):
-                ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
-                points[(arc.key(), i, j)] = {"arc": arc, "slew": slew, "load": load, "ramp": ramp,
-                                             "half": ramp + decks.window(load)}
+        for variant in arc.variants():
+            for i, slew in enumerate(template.slews):
+                for j, load in enumerate(template.loads):
+                    ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
+                    points[(arc.key(), variant.label(), i, j)] = {
+                        "arc": variant, "slew": slew, "load": load, "ramp": ramp, "half": ramp + decks.window(load)}
     pending = list(points)
     raw = {}
     for attempt in range(1, SETTLE_TRIES + 1):
@@ -108,7 +121,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
             point = points[key]
             deck = decks.grid(cell, point["arc"], corner, template, models, point["slew"], point["load"],
                               point["half"], decks.step(point["ramp"], point["load"]))
-            jobs.append(spice.Job(runs / key[0] / ("slew%d_load%d_try%d" % (key[1], key[2], attempt)),
+            jobs.append(spice.Job(runs / key[0] / key[1] / ("slew%d_load%d_try%d" % (key[2], key[3], attempt)),
                                   deck, decks.GRID_NAMES, decks.measured_until(point["half"])))
         log("characterize: %s at %s, %d table runs (try %d) on %d workers"
             % (cell.name, corner.name, len(jobs), attempt, count or spice.workers()))
@@ -117,7 +130,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         seconds += sum(spent for _, spent in outcomes)
         unsettled = []
         for key, (values, _) in zip(pending, outcomes):
-            if decks.settled(values, points[key]["arc"], corner.vdd):
+            if decks.settled(values, points[key]["arc"], corner.vdd, levels(points[key]["arc"])):
                 raw[key] = values
             else:
                 points[key]["half"] *= 2
@@ -126,64 +139,110 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         if not pending:
             break
     if pending:
-        arc_key, i, j = pending[0]
-        raise CharacterizeError("%s at %s, arc %s: the output had not settled after %d tries at slew %g ns, load %g pF"
-                                % (cell.name, corner.name, arc_key, SETTLE_TRIES, template.slews[i], template.loads[j]))
+        arc_key, label, i, j = pending[0]
+        raise CharacterizeError("%s at %s, arc %s with %s: the output had not settled after %d tries at slew %g ns, load %g pF"
+                                % (cell.name, corner.name, arc_key, label, SETTLE_TRIES, template.slews[i], template.loads[j]))
 
-    # step check: one point of every arc again at the fine step
+    # step check: one point of every side state again at the fine step
+    checked = [(arc, variant) for arc in cell.arcs for variant in arc.variants()]
     jobs = []
-    for arc in cell.arcs:
-        key = (arc.key(),) + CHECK_POINT
+    for arc, variant in checked:
+        key = (arc.key(), variant.label()) + CHECK_POINT
         point = points[key]
-        deck = decks.grid(cell, arc, corner, template, models, point["slew"], point["load"], point["half"],
+        deck = decks.grid(cell, variant, corner, template, models, point["slew"], point["load"], point["half"],
                           decks.FINE_STEP_NS)
-        jobs.append(spice.Job(runs / key[0] / "step_check", deck, decks.GRID_NAMES,
+        jobs.append(spice.Job(runs / key[0] / key[1] / "step_check", deck, decks.GRID_NAMES,
                               decks.measured_until(point["half"])))
     outcomes = spice.run_all(jobs, init, count, kit_name)
     count_runs += len(jobs)
     seconds += sum(spent for _, spent in outcomes)
     checks = []
-    for arc, (fine, _) in zip(cell.arcs, outcomes):
-        key = (arc.key(),) + CHECK_POINT
+    for (arc, variant), (fine, _) in zip(checked, outcomes):
+        key = (arc.key(), variant.label()) + CHECK_POINT
         faults = agree(raw[key], fine)
         if faults:
-            raise CharacterizeError("%s at %s, arc %s: the step check failed: %s"
-                                    % (cell.name, corner.name, arc.key(), "; ".join(faults)))
-        checks.append({"arc": arc.key(), "slew": points[key]["slew"], "load": points[key]["load"],
+            raise CharacterizeError("%s at %s, arc %s with %s: the step check failed: %s"
+                                    % (cell.name, corner.name, arc.key(), variant.label(), "; ".join(faults)))
+        checks.append({"arc": arc.key(), "side": variant.side, "slew": points[key]["slew"],
+                       "load": points[key]["load"],
                        "table": {name: raw[key][name] * 1e9 for name in CHECKED},
                        "fine": {name: fine[name] * 1e9 for name in CHECKED}})
 
     # pulse limits of the Verilog model, which is timed at the typical corner
     pulses = []
     if cell.name in library_cells.CELLS and corner.process == "tt":
-        for arc in cell.arcs:
-            values = raw[(arc.key(), 0, pulse.LOAD_ENTRY)]
+        for arc, variant in checked:
+            values = raw[(arc.key(), variant.label(), 0, pulse.LOAD_ENTRY)]
             widest = 2 * max(values["delay_rise"], values["delay_fall"]) * 1e9 + template.ramp(template.slews[0], "rise")
-            found, runs_used, spent = pulse.limits(cell, arc, corner, template, models, init,
-                                                   runs / arc.key() / "pulse", kit_name, count, widest)
+            found, runs_used, spent = pulse.limits(cell, variant, corner, template, models, init,
+                                                   runs / arc.key() / variant.label() / "pulse", kit_name, count, widest)
             count_runs += runs_used
             seconds += spent
-            found.update(arc=arc.key(), related=arc.related)
+            found.update(arc=arc.key(), related=arc.related, side=variant.side)
             pulses.append(found)
 
-    # tables and pin capacitance
+    # tables from the slowest side state of each entry and edge, and pin capacitance
     arcs = []
     rises, falls = {}, {}
     for arc in cell.arcs:
         tables = {}
-        for (key, i, j), values in sorted(raw.items()):
+        chosen = {}
+        for (key, label, i, j), values in sorted(raw.items()):
             if key != arc.key():
                 continue
-            point = points[(key, i, j)]
-            entry = _point(values, arc, corner, point["slew"], point["load"], point["half"], leakage_of)
-            for name, value in entry.items():
-                if name.endswith("capacitance"):
-                    (rises if name.startswith("rise") else falls).setdefault(arc.related, []).append(value)
+            point = points[(key, label, i, j)]
+            entry = _point(values, point["arc"], corner, point["slew"], point["load"], point["half"], leakage_of)
+            rises.setdefault(arc.related, []).append(entry.pop("rise_capacitance"))
+            falls.setdefault(arc.related, []).append(entry.pop("fall_capacitance"))
+            for edge in ("rise", "fall"):
+                delay = entry["cell_" + edge]
+                if (edge, i, j) in chosen and chosen[(edge, i, j)][0] >= delay:
                     continue
-                tables.setdefault(name, [[None] * len(template.loads) for _ in template.slews])[i][j] = value
+                chosen[(edge, i, j)] = (delay, label)
+                for name in ("cell_" + edge, edge + "_transition", edge + "_power"):
+                    tables.setdefault(name, [[None] * len(template.loads) for _ in template.slews])[i][j] = entry[name]
+        slowest = {}
+        for (edge, _, _), (_, label) in chosen.items():
+            slowest.setdefault(edge, {}).setdefault(label, 0)
+            slowest[edge][label] += 1
         arcs.append({"related": arc.related, "sense": arc.sense, "when": arc.when, "side": arc.side,
-                     "tables": tables})
+                     "tables": tables, "slowest": slowest})
     pins = {pin: capacitance_summary(rises.get(pin, []), falls.get(pin, [])) for pin in rises}
+
+    # inputs with no arc: capacitance and internal power at each level of the arcs' input
+    quiet = {}
+    related = sorted({arc.related for arc in cell.arcs})
+    jobs, keys = [], []
+    for pin in cell.quiet():
+        for levels in itertools.product((1, 0), repeat=len(related)):
+            state = dict(zip(related, levels))
+            for other in cell.quiet():
+                if other != pin:
+                    state[other] = cell.normal.get(other, 0)
+            for i, slew in enumerate(template.slews):
+                deck, half = decks.pin_power(cell, pin, state, corner, template, models, slew)
+                jobs.append(spice.Job(runs / ("pin_" + pin) / ("%s_slew%d" % (Arc("", "", side=state).label(), i)), deck,
+                                      decks.PIN_NAMES, decks.measured_until(half)))
+                keys.append((pin, dict(state), i, half))
+    if jobs:
+        log("characterize: %s at %s, %d runs of inputs with no arc" % (cell.name, corner.name, len(jobs)))
+    outcomes = spice.run_all(jobs, init, count, kit_name) if jobs else []
+    count_runs += len(jobs)
+    seconds += sum(spent for _, spent in outcomes)
+    for (pin, state, i, half), (values, _) in zip(keys, outcomes):
+        when = "&".join(name if state[name] else "!" + name for name in related)
+        group = quiet.setdefault(pin, {}).setdefault(when, {"when": when, "side": state,
+                                                            "rise_power": [None] * len(template.slews),
+                                                            "fall_power": [None] * len(template.slews)})
+        high, low = dict(state, **{pin: 1}), dict(state, **{pin: 0})
+        vdd = corner.vdd
+        group["rise_power"][i] = (-vdd * values["charge_supply_first"] - leakage_of(high) * half * 1e-9) * 1e12
+        group["fall_power"][i] = (-vdd * values["charge_supply_second"] - leakage_of(low) * half * 1e-9) * 1e12
+        rises.setdefault(pin, []).append(-values["charge_input_first"] / vdd * 1e12)
+        falls.setdefault(pin, []).append(values["charge_input_second"] / vdd * 1e12)
+    for pin in quiet:
+        pins[pin] = capacitance_summary(rises[pin], falls[pin])
+        pins[pin]["internal_power"] = list(quiet[pin].values())
 
     result = {
         "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -191,7 +250,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         "output": cell.output, "function": cell.function, "footprint": cell.footprint, "area": cell.area,
         "template": template.name, "power_template": template.power_template,
         "thresholds": template.thresholds, "slews": list(template.slews), "loads": list(template.loads),
-        "arcs": arcs, "pins": pins, "leakage": leakage, "step_checks": checks, "pulses": pulses,
+        "arcs": arcs, "pins": pins, "leakage": leakage, "normal": cell.normal, "step_checks": checks, "pulses": pulses,
         "runs": count_runs, "core_seconds": round(seconds, 2),
     }
     folder.mkdir(parents=True, exist_ok=True)
