@@ -87,16 +87,13 @@ def area(sizing):
     return round(_columns(sizing)[2] * template.ROW_HEIGHT, 4)
 
 
-def build(stages="2", drive="1", sizing=None):
-    """Draw a delay stage and an output inverter sharing one supply column.
+def draw(sheet, sizing):
+    """Draw a delay stage and an output inverter sharing one supply column, without the row.
 
     Columns from the left are n1, the stacked delay gates on A, the supply
-    contacts, the output gate on n1, and X. Only the library's sizing has been
-    through the kit's DRC and LVS; the sizing study reads other sizings' area.
+    contacts, the output gate on n1, and X. Returns the places that a cell
+    drawn around this path builds on.
     """
-    stages, drive = parse(stages, drive)
-    sizing = sizing or SIZING[(stages, drive)]
-    sheet = p.Sheet()
     places, (x_start, x_end), width = _columns(sizing)
     n1_column, stack_gates = places[0], places[1:1 + sizing.stack]
     supply, gate_out, x_column = places[1 + sizing.stack:]
@@ -169,7 +166,19 @@ def build(stages="2", drive="1", sizing=None):
     x_bar = (x_right - template.PIN_BAR_WIDTH, x_bar_bottom, x_right, x_bar_bottom + bar)
     sheet.wire("X", *x_bar)
     sheet.add(p.pin("X", *x_bar))
+    return {"width": width, "n_bottom": n_bottom, "gate_out": gate_out, "x_column": (x_column[0], x_right),
+            "route_y": route_y}
 
+
+def build(stages="2", drive="1", sizing=None):
+    """Draw the two stages in one row cell.
+
+    Only the library's sizing has been through the kit's DRC and LVS; the
+    sizing study reads other sizings' area.
+    """
+    stages, drive = parse(stages, drive)
+    sheet = p.Sheet()
+    width = draw(sheet, sizing or SIZING[(stages, drive)])["width"]
     p.row(sheet, width)
     return sheet.cell(name(stages, drive))
 
