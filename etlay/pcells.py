@@ -2,7 +2,7 @@
 
 import pya
 
-from etlay.cells import dly, hold
+from etlay.cells import dly, dlyt, hold
 
 
 def _insert(cell, layout, drawn):
@@ -33,6 +33,21 @@ class Dly(pya.PCellDeclarationHelper):
         _insert(self.cell, self.layout, dly.build(self.stages, self.drive))
 
 
+class Dlyt(pya.PCellDeclarationHelper):
+    """Delay chain with the test path: stages and output drive as strings."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("stages", self.TypeString, "Stages", default="2")
+        self.param("drive", self.TypeString, "Output drive", default="1")
+
+    def display_text_impl(self):
+        return "dlyt(stages=%s, drive=%s)" % (self.stages, self.drive)
+
+    def produce_impl(self):
+        _insert(self.cell, self.layout, dlyt.build(self.stages, self.drive))
+
+
 class Hold(pya.PCellDeclarationHelper):
     """Hold-padding cell: output drive as a string."""
 
@@ -53,6 +68,7 @@ class Etlay(pya.Library):
         self.description = "Etlay delay cells for IHP SG13G2"
         self.technology = "sg13g2"
         self.layout().register_pcell("dly", Dly())
+        self.layout().register_pcell("dlyt", Dlyt())
         self.layout().register_pcell("hold", Hold())
         self.register("Etlay")
 
