@@ -72,7 +72,10 @@ def test_gds_matches_gdstk_build(built, cell_name, cell_gds):
     ("dly:stages=2,drive=0", "dly: parameter drive="),
     ("hold:drive=one", "hold: parameter drive='one'"),
     ("hold:drive=2", "hold: drive='2' is not drawn yet"),
-], ids=["stages", "drive", "hold_drive", "hold_not_drawn"])
+    ("dlyt:stages=three,drive=1", "dlyt: parameter stages='three'"),
+    ("dlyt:stages=2,drive=2", "dlyt: parameter drive='2'"),
+    ("dlyt:stages=4,drive=1", "dlyt: stages='4' with drive='1' is not drawn yet"),
+], ids=["stages", "drive", "hold_drive", "hold_not_drawn", "dlyt_stages", "dlyt_drive", "dlyt_not_drawn"])
 def test_bad_parameter_fails(root, klayout_env, tmp_path, names, message):
     out = tmp_path / "gds"
     run = build_cells(root, klayout_env, names, out)

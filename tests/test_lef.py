@@ -180,11 +180,22 @@ def test_committed_lef_is_current(root, cell_gds, cdl, cell_name, tmp_path):
 GATE_AREA = {
     "etl_dly2_1": 2 * 0.35 * 0.13 + 2 * 0.50 * 0.13,
     "etl_hold_1": 0.30 * 0.13 + 0.30 * 0.13,
+    "etl_dlyt2_1": 2 * 0.35 * 0.13 + 2 * 0.50 * 0.13,
 }
 # the A pin bar of each drawing, as its lower left and upper right corners
 A_BAR = {
     "etl_dly2_1": [(0.52, 1.7), (1.225, 1.99)],
     "etl_hold_1": [(0.52, 1.775), (1.225, 2.065)],
+    "etl_dlyt2_1": [(0.52, 1.7), (1.225, 1.99)],
+}
+# diffusion on X beyond the output stage by hand, um2, the 0.07 um of test strip left of the MT_X gate
+X_EXTRA_DIFFUSION = {
+    "etl_dlyt2_1": 0.07 * 0.15,
+}
+# antenna areas of the test pins by hand, um2, the two 0.15 by 0.50 um gates on T and the 0.30 um square
+# pad on D with 0.07 um of strip each side
+TEST_PINS = {
+    "etl_dlyt2_1": {"T": (2 * 0.15 * 0.50, 0.0), "D": (0.0, 0.30 * 0.30 + 2 * 0.07 * 0.15)},
 }
 
 
@@ -193,12 +204,23 @@ def test_antenna_areas_match_hand_calculation(cell, cell_name, ports):
     pins = lef.abstract(cell, ports[0])[3]
     assert pins["A"] == (pytest.approx(GATE_AREA[cell_name], abs=1e-4), 0.0)
     assert pins["X"][0] == 0.0
-    assert pins["X"][1] == pytest.approx(0.34 * 0.74 + 0.34 * 1.12, abs=1e-4)
+    assert pins["X"][1] == pytest.approx(0.34 * 0.74 + 0.34 * 1.12 + X_EXTRA_DIFFUSION.get(cell_name, 0.0),
+                                         abs=1e-4)
 
 
-def test_output_diffusion_area_equals_kit_inverter(cell, ports):
+def test_t_and_d_areas_match_hand_calculation(cell, cell_name, ports):
+    if cell_name not in TEST_PINS:
+        pytest.skip("%s has no test pins" % cell_name)
+    pins = lef.abstract(cell, ports[0])[3]
+    for port, (gate_area, diffusion_area) in TEST_PINS[cell_name].items():
+        print("test_lef: antenna areas of %s" % port)
+        assert pins[port] == (pytest.approx(gate_area, abs=1e-4), pytest.approx(diffusion_area, abs=1e-4))
+
+
+def test_output_diffusion_area_equals_kit_inverter(cell, cell_name, ports):
     """The output stage is sized as sg13g2_inv_1, whose LEF gives Y an ANTENNADIFFAREA of 0.6324."""
-    assert lef.abstract(cell, ports[0])[3]["X"][1] == pytest.approx(0.6324, abs=1e-4)
+    output_stage = lef.abstract(cell, ports[0])[3]["X"][1] - X_EXTRA_DIFFUSION.get(cell_name, 0.0)
+    assert output_stage == pytest.approx(0.6324, abs=1e-4)
 
 
 def without_pin_shape(cell, box, pin_layer):

@@ -8,6 +8,8 @@ from etlay import netlist
 from etlay.netlist import NetlistError
 
 CASES = Path(__file__).resolve().parent / "cases" / "ports.cdl"
+# inputs between A and X of the cells with the test path
+TEST_PORTS = {"etl_dlyt2_1": ["T", "D"]}
 
 
 def test_ports_in_subckt_order_across_continuation():
@@ -42,8 +44,10 @@ def test_garbled_direction_fails():
 
 
 def test_committed_cdl_ports(cdl, cell_name):
-    assert netlist.subckt(cdl, cell_name) == (
-        ["A", "X", "VDD", "VSS"], {"A": "I", "X": "O", "VDD": "B", "VSS": "B"})
+    ports = TEST_PORTS.get(cell_name, [])
+    directions = {"A": "I", "X": "O", "VDD": "B", "VSS": "B"}
+    directions.update({port: "I" for port in ports})
+    assert netlist.subckt(cdl, cell_name) == (["A"] + ports + ["X", "VDD", "VSS"], directions)
 
 
 def test_missing_file_fails(tmp_path):

@@ -11,6 +11,8 @@ from etlay.netlist import NetlistError
 
 CASES = Path(__file__).resolve().parent / "cases" / "ports.cdl"
 LIBERTY = Path(__file__).resolve().parent / "cases" / "specify.lib"
+# module ports of the cells with more than A and X
+SIGNAL_PORTS = {"etl_dlyt2_1": "A, T, D, X"}
 
 TESTBENCH = """\
 module testbench;
@@ -27,7 +29,8 @@ def model(cdl, cell_name):
 
 
 def test_module_has_signal_ports(model, cell_name):
-    assert "module %s (A, X);" % cell_name in model.splitlines()
+    ports = SIGNAL_PORTS.get(cell_name, "A, X")
+    assert "module %s (%s);" % (cell_name, ports) in model.splitlines()
 
 
 def test_output_buffers_input(model):
