@@ -4,6 +4,8 @@ module etlay_block (
   input  wire       clk,
   input  wire       rst_n,
   input  wire [7:0] data_in,
+  input  wire       test_mode,
+  input  wire       test_data,
   output reg  [7:0] sum
 );
 
@@ -54,11 +56,32 @@ module etlay_block (
   always @(posedge clk)
     hold_q <= hold_out;
 
-  // accumulator on both lanes
+  // etl_dlyt2_1 lane, one pad on each bit, with T and D from ports and D driven through one
+  // sg13g2_buf_4 for every four pads
+  wire [1:0] dlyt2_d;
+  wire [7:0] dlyt2_out;
+  reg  [7:0] dlyt2_q;
+
+  sg13g2_buf_4 dlyt2_d_drive_0 (.A(test_data), .X(dlyt2_d[0]));
+  sg13g2_buf_4 dlyt2_d_drive_1 (.A(test_data), .X(dlyt2_d[1]));
+
+  etl_dlyt2_1 dlyt2_pad_0 (.A(launch[0]), .T(test_mode), .D(dlyt2_d[0]), .X(dlyt2_out[0]));
+  etl_dlyt2_1 dlyt2_pad_1 (.A(launch[1]), .T(test_mode), .D(dlyt2_d[0]), .X(dlyt2_out[1]));
+  etl_dlyt2_1 dlyt2_pad_2 (.A(launch[2]), .T(test_mode), .D(dlyt2_d[0]), .X(dlyt2_out[2]));
+  etl_dlyt2_1 dlyt2_pad_3 (.A(launch[3]), .T(test_mode), .D(dlyt2_d[0]), .X(dlyt2_out[3]));
+  etl_dlyt2_1 dlyt2_pad_4 (.A(launch[4]), .T(test_mode), .D(dlyt2_d[1]), .X(dlyt2_out[4]));
+  etl_dlyt2_1 dlyt2_pad_5 (.A(launch[5]), .T(test_mode), .D(dlyt2_d[1]), .X(dlyt2_out[5]));
+  etl_dlyt2_1 dlyt2_pad_6 (.A(launch[6]), .T(test_mode), .D(dlyt2_d[1]), .X(dlyt2_out[6]));
+  etl_dlyt2_1 dlyt2_pad_7 (.A(launch[7]), .T(test_mode), .D(dlyt2_d[1]), .X(dlyt2_out[7]));
+
+  always @(posedge clk)
+    dlyt2_q <= dlyt2_out;
+
+  // accumulator on every lane
   always @(posedge clk or negedge rst_n)
     if (!rst_n)
       sum <= 8'd0;
     else
-      sum <= sum + (dly2_q ^ hold_q);
+      sum <= sum + (dly2_q ^ hold_q ^ dlyt2_q);
 
 endmodule

@@ -7,6 +7,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from etlay.benches.testmode import D_CELLS, D_DRIVER
+
 PREFIX = "etl_"
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -340,6 +342,21 @@ def differences(rtl, netlist, listing, cells=()):
     for instance, master in sorted(listing.cells.items()):
         if instance not in others:
             messages.append("%s %s of the database is missing from the final netlist" % (master, instance))
+
+    # test data pins: each net on one kit driver, shared by few enough cells
+    loads = {}
+    for instance, item in sorted(final.items()):
+        if item.cell.startswith(PREFIX) and "D" in item.ports:
+            loads.setdefault(item.ports["D"], []).append(instance)
+    for net, users in sorted(loads.items()):
+        drivers = [instance for instance, item in sorted(final.items())
+                   if item.cell == D_DRIVER and item.ports.get("X") == net]
+        if len(drivers) != 1:
+            messages.append("pin D of %s is on net %s, which %d %s drive, not one"
+                            % (" ".join(users), net, len(drivers), D_DRIVER))
+        if len(users) > D_CELLS:
+            messages.append("net %s holds pin D of %d cells (%s), more than the %d that one %s may drive"
+                            % (net, len(users), " ".join(users), D_CELLS, D_DRIVER))
 
     # drawn cells
     written, kept = Counter(item.cell for item in rtl.values()), Counter(etlay.values())

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from etlay import cells, liberty, netlist, plot
-from etlay.benches import hold
+from etlay.benches import hold, testmode
 from etlay.characterize import kit
 
 CORNERS = ("tt", "ss")
@@ -28,7 +28,8 @@ KIT_FAMILIES = ("sg13g2_dlygate", "sg13g2_buf_")
 # the chain length of the toggle bench's chain rows, and its per-corner rows of signoff/etlay.toml
 # (KEY_toggle_CORNER and KEY_chain8_toggle_CORNER), by the cell they measure
 CHAIN = 8
-TOGGLE_ROWS = {"dly2": "etl_dly2_1", "hold": "etl_hold_1", "kit_dlygate4sd1": "sg13g2_dlygate4sd1_1",
+TOGGLE_ROWS = {"dly2": "etl_dly2_1", "hold": "etl_hold_1", "dlyt2": "etl_dlyt2_1",
+               "kit_dlygate4sd1": "sg13g2_dlygate4sd1_1",
                "kit_dlygate4sd2": "sg13g2_dlygate4sd2_1", "kit_dlygate4sd3": "sg13g2_dlygate4sd3_1",
                "kit_buf1": "sg13g2_buf_1"}
 
@@ -54,7 +55,7 @@ class Figures:
 
 
 def _timing(library, name, output="X"):
-    return library.one("cell", name), liberty.only_timing(library, name, output)
+    return library.one("cell", name), liberty.normal_timing(library, name, output)
 
 
 def entry(timing, table, slew=SLEW_NS, load=LOAD_PF):
@@ -115,6 +116,50 @@ def run_figures(path):
         if not rates.get(corner):
             raise DatasheetError("signoff values %s have no toggle rate at %s" % (path, corner))
     return rates
+
+
+def run_values(path):
+    """Every row of a signoff run's spec/values.csv, as {row: {corner: value}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError("signoff values %s do not exist (run signoff run first)" % path)
+    found = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            try:
+                found.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError("signoff values %s hold a row that cannot be read: %r" % (path, row))
+    return found
+
+
+# test-mode rows of signoff/etlay.toml by cell: KEY_ROW, where a row that names no corner holds both
+TEST_ROWS = (
+    ("level_good", "good capture-stage level, from the rail a fault pulls it to (V)", "%.3f"),
+    ("level_faulty", "faulty capture-stage level, counted the same way (V)", "%.3f"),
+    ("detect", "detection time after T rises (ns)", "%.2f"),
+    ("x_good", "good X from its rail in test mode (% of VDD)", "%.2f"),
+    ("fight", "least fighting current of a test nMOS (uA)", "%.1f"),
+    ("d_offset", "D from its rail, %s cells on one %s (%% of VDD)", "%.2f"),
+    ("delay_penalty", "normal-mode delay over the cell without the test path (%)", "%.1f"),
+    ("area_penalty", "area over the cell without the test path (%)", "%.0f"),
+)
+
+
+def test_rows(values, key):
+    """The test-mode figures of a cell by corner, from rows named KEY_ROW or KEY_ROW_CORNER."""
+    rows = []
+    for row, label, form in TEST_ROWS:
+        found = []
+        for corner in CORNERS:
+            by_corner = values.get("%s_%s_%s" % (key, row, corner), values.get("%s_%s" % (key, row), {}))
+            if corner not in by_corner and row == "area_penalty" and "tt" in by_corner:
+                by_corner = {corner: by_corner["tt"]}
+            if corner not in by_corner:
+                raise DatasheetError("the run has no row %s_%s at %s" % (key, row, corner))
+            found.append(form % by_corner[corner])
+        rows.append((label, found))
+    return rows
 
 
 def libraries(lib_dir="lib"):
@@ -248,7 +293,48 @@ def delay_plot(own, name, command):
     return plot.svg(series, "load (fF)", "delay (ns)", "%s: delay at input slew 0.0966 ns" % name, command)
 
 
-def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
+def test_mode(name, own, values):
+    """The datasheet's test-mode section of a cell with pins T and D."""
+    key = {cell: key for key, cell in TOGGLE_ROWS.items()}.get(name)
+    if key is None:
+        raise DatasheetError("%s has no rows of its own in signoff/etlay.toml" % name)
+    lines = ["Test mode", "---------", "",
+             "With T high, a test nMOS joins each stage output to D. A good cell still drives every node, so X",
+             "follows A more slowly (the arc when T), while a stuck-open transistor leaves its node to D. Hold A",
+             "and D at one vector for the test period and read X through a capture gate: a good cell and a",
+             "faulty one read opposite levels. Keep T low in normal operation, where D may take any level.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - tt", "     - ss"]
+    delays, currents = [], []
+    for corner in CORNERS:
+        try:
+            cell = own[corner].one("cell", name)
+            timing = [item for item in cell.one("pin", "X").all("timing") if item.get("when", "") == "T"]
+            if len(timing) != 1:
+                raise DatasheetError("%s has %d timing groups when T at %s" % (name, len(timing), corner))
+            delays.append((entry(timing[0], "cell_rise") + entry(timing[0], "cell_fall")) / 2)
+            vdd = own[corner].number("nom_voltage")
+        except liberty.LibertyError as error:
+            raise DatasheetError("%s: %s" % (name, error))
+        test_states = {when: value for when, value in leakage(own[corner], name).items()
+                       if ("T", 1) in liberty.when_literals(when)}
+        if not test_states:
+            raise DatasheetError("%s has no leakage state with T high at %s" % (name, corner))
+        currents.append(max(test_states.values()) * 1e-12 / vdd * 1e6)
+    lines += ["   * - delay when T, mean of rise and fall (ns)"] + ["     - %.3f" % value for value in delays]
+    lines += ["   * - greatest supply current with T high (uA)"] + ["     - %.1f" % value for value in currents]
+    for label, found in test_rows(values, key):
+        if "%s cells" in label:
+            label = label % (testmode.D_CELLS, testmode.D_DRIVER)
+        lines += ["   * - %s" % label] + ["     - %s" % value for value in found]
+    lines += ["", "The capture-stage figures cover every delay-path transistor opened by %g Mohm, each at its"
+              % (testmode.OPEN_OHMS / 1e6),
+              "best vector, with %d cells on D (the one under test and %d good ones) through one %s."
+              % (testmode.D_CELLS, testmode.D_CELLS - 1, testmode.D_DRIVER),
+              "Give D at most %d cells on one %s." % (testmode.D_CELLS, testmode.D_DRIVER), ""]
+    return lines
+
+
+def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name, run_rows=None):
     rows = [row for row in comparison_rows([name], own, theirs, rates)]
     width, height = lef_size(lef, name)
     function = {}
@@ -273,7 +359,7 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
               "Figures of: %s." % run, ""]
     lines += ["Pins", "----", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - pin", "     - direction", "     - capacitance tt (fF)", "     - capacitance ss (fF)"]
-    for pin in ("A", "X"):
+    for pin in [port for port in netlist.subckt(cdl, name)[0] if port not in netlist.SUPPLIES]:
         caps = []
         for corner in CORNERS:
             group = own[corner].one("cell", name).one("pin", pin)
@@ -318,7 +404,11 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name):
     for state in states:
         values = [leakage(own[c], name)[state] for c in CORNERS]
         lines += ["   * - leakage, %s (pW)" % (state or "any")] + ["     - %.1f" % value for value in values]
-    lines += ["", "Beside the nearest kit gate", "---------------------------", ""]
+    if "T" in netlist.subckt(cdl, name)[0]:
+        lines += [""] + test_mode(name, own, run_rows or {})
+    else:
+        lines.append("")
+    lines += ["Beside the nearest kit gate", "---------------------------", ""]
     lines += comparison_table(rows)
     return "\n".join(lines) + "\n"
 
@@ -391,7 +481,7 @@ def main(argv=None):
             found = emit(plot_path, delay_plot(own, name, command), args.check)
             found += emit(out, sheet(name, own, theirs, rates, args.run, command,
                                      Path("cells") / name / (name + ".cdl"), Path("cells") / name / (name + ".lef"),
-                                     plot_path.name), args.check)
+                                     plot_path.name, run_values(args.values)), args.check)
         if found:
             raise DatasheetError("the committed documents differ from the fresh ones (make docs RUN=...):\n  "
                                  + "\n  ".join(found))

@@ -68,6 +68,18 @@ def only_timing(library, cell, pin):
     return timings[0]
 
 
+def normal_timing(library, cell, pin):
+    """The timing group of a cell's output in normal operation: its only one, else the one when !T."""
+    timings = library.one("cell", cell).one("pin", pin).all("timing")
+    if len(timings) == 1:
+        return timings[0]
+    normal = [timing for timing in timings if timing.get("when", "").replace(" ", "") == "!T"]
+    if len(normal) != 1:
+        raise LibertyError("%s has %d timing groups on %s, and %d of them when \"!T\"" % (cell, len(timings), pin,
+                                                                                        len(normal)))
+    return normal[0]
+
+
 def row_at_slew(timing, table, slew=None):
     """A table's loads and its row of values at an input slew that its index_1 holds (None: the first)."""
     group = timing.one(table)

@@ -1,6 +1,7 @@
 """Block instance check tests."""
 
 import re
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -253,3 +254,30 @@ def test_verilog_ports_are_read(tmp_path):
     verilog = edited(VERILOG, tmp_path, ".X(mid[0])", ".X()")
     assert block.rtl_instances(verilog)["pad0_0"].ports == {"A": "launch[0]"}
     assert block.rtl_instances(VERILOG)["pad1_1"].ports == {"A": "mid[1]", "X": "padded[1]"}
+
+
+def data_pin_messages(count, driver="sg13g2_buf_4"):
+    """Messages on pin D of count test-mode cells that share one net and one driver."""
+    final = {"drive": block.Instance(driver, {"A": "test_data", "X": "d"})}
+    for index in range(count):
+        final["pad_%d" % index] = block.Instance("etl_dlyt2_1", {"A": "a%d" % index, "T": "t", "D": "d",
+                                                                  "X": "x%d" % index})
+    rtl = {name: item for name, item in final.items() if item.cell.startswith("etl_")}
+    listing = block.Listing(nets={}, instances={name: ("etl_dlyt2_1", "VDD", "VSS") for name in rtl},
+                            pins={name: {} for name in rtl}, cells={"drive": driver})
+    messages, _ = block.differences(rtl, block.Netlist(final, Counter()), listing)
+    return [message for message in messages if message.startswith(("pin D of", "net "))]
+
+
+def test_six_cells_on_one_driver_pass():
+    assert data_pin_messages(6) == []
+
+
+def test_seven_cells_on_one_driver_fail():
+    assert data_pin_messages(7) == ["net d holds pin D of 7 cells (pad_0 pad_1 pad_2 pad_3 pad_4 pad_5 pad_6), "
+                                 "more than the 6 that one sg13g2_buf_4 may drive"]
+
+
+def test_data_pin_on_another_driver_fails():
+    assert data_pin_messages(2, "sg13g2_buf_1") == ["pin D of pad_0 pad_1 is on net d, which 0 sg13g2_buf_4 drive, "
+                                                 "not one"]

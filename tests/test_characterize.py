@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from etlay import liberty
-from etlay.characterize import budget, cells, decks, kit, pulse, run, spice
+from etlay.characterize import budget, cells, decks, kit, library, pulse, run, spice
 from etlay.characterize.kit import CharacterizeError
 from etlay.characterize.spice import SimulationError
 
@@ -339,3 +339,113 @@ def test_budget_with_garbled_ledger_fails(tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(CharacterizeError, match="does not exist"):
         cells.layout_area(tmp_path / "absent.gds", "etl_dly2_1")
+
+
+# free side inputs, test-mode levels and inputs with no arc
+
+def test_free_side_input_gives_one_variant_a_level():
+    arc = cells.Arc("A", "positive_unate", "!T", {"T": 0, "D": [0, 1]})
+    variants = arc.variants()
+    assert [variant.side for variant in variants] == [{"T": 0, "D": 0}, {"T": 0, "D": 1}]
+    assert [variant.label() for variant in variants] == ["D0_T0", "D1_T0"]
+    assert all(variant.key() == "A_nT" for variant in variants)
+
+
+def test_fixed_side_inputs_give_one_variant():
+    assert [variant.side for variant in cells.Arc("A", "positive_unate", "", {}).variants()] == [{}]
+
+
+def mode_cell(side, normal=None):
+    return cells.Cell("etl_case", Path("case.spice"), ["A", "T", "D", "X", "VDD", "VSS"], ["A", "T", "D"], "X",
+                      "A", "DLY2", 14.5, [cells.Arc("A", "positive_unate", "!T", side)], normal or {})
+
+
+@pytest.mark.parametrize("side", [{"T": 0, "D": [0, 2]}, {"T": 0, "D": []}, {"T": 2, "D": 0}, {"T": 0}])
+def test_bad_side_level_fails(side):
+    with pytest.raises(CharacterizeError, match="side input|without a level"):
+        cells._check(mode_cell(side))
+
+
+def test_bad_normal_level_fails():
+    with pytest.raises(CharacterizeError, match="normal mode"):
+        cells._check(mode_cell({"T": 0, "D": [0, 1]}, {"T": 2}))
+
+
+def test_inputs_with_no_arc():
+    assert mode_cell({"T": 0, "D": 0}).quiet() == ["T", "D"]
+
+
+def test_settled_against_the_state_levels():
+    arc = cells.Arc("A", "positive_unate")
+    values = {"settled_first": 1.14, "settled_second": 0.01}
+    assert not decks.settled(values, arc, 1.2)
+    assert decks.settled(values, arc, 1.2, (1.137, 0.0))
+    assert not decks.settled(values, arc, 1.2, (1.17, 0.0))
+
+
+def entry(rise, fall, mark):
+    return {"cell_rise": rise, "rise_transition": mark, "rise_power": mark,
+            "cell_fall": fall, "fall_transition": mark, "fall_power": mark}
+
+
+@pytest.mark.parametrize("first,second", [((0.2, 0.1), (0.1, 0.3)), ((0.1, 0.3), (0.2, 0.1))])
+def test_slowest_side_state_in_either_order(first, second):
+    entries = {("D0", 0, 0): entry(*first, 0), ("D1", 0, 0): entry(*second, 1)}
+    tables, slowest = run.slowest_tables(entries, 1, 1)
+    assert tables["cell_rise"] == [[0.2]] and tables["cell_fall"] == [[0.3]]
+    rise_from = 0 if first[0] > second[0] else 1
+    assert tables["rise_transition"] == [[rise_from]] and tables["rise_power"] == [[rise_from]]
+    assert tables["fall_transition"] == [[1 - rise_from]]
+    assert sum(slowest["rise"].values()) == 1 and sum(slowest["fall"].values()) == 1
+
+
+def leakage_result(states):
+    return {"cell": "etl_case", "normal": {"T": 0},
+            "leakage": [{"state": state, "when": when, "power_pw": power, "input_ua": currents}
+                        for state, when, power, currents in states]}
+
+
+def test_normal_leakage_leaves_test_mode_out():
+    result = leakage_result([({"A": 0, "T": 0}, "!A&!T", 100.0, {"T": 0.0}),
+                             ({"A": 1, "T": 0}, "A&!T", 140.0, {"T": 0.0}),
+                             ({"A": 0, "T": 1}, "!A&T", 4e7, {"T": 0.0})])
+    assert library.normal_leakage(result) == pytest.approx(120.0)
+
+
+def test_test_mode_state_in_the_mean_is_seen():
+    # a stand-in test-mode cell whose only normal state fights: the mean must be that state alone
+    result = leakage_result([({"A": 0, "T": 1}, "!A&T", 4e7, {}), ({"A": 1, "T": 0}, "A&!T", 100.0, {})])
+    assert library.normal_leakage(result) == pytest.approx(100.0)
+
+
+def test_normal_leakage_without_a_normal_state_fails():
+    result = leakage_result([({"A": 0, "T": 1}, "!A&T", 4e7, {})])
+    with pytest.raises(CharacterizeError, match="no leakage state in normal operation"):
+        library.normal_leakage(result)
+
+
+def test_leakage_deck_prints_supply_power_and_input_currents():
+    case = mode_cell({"T": 0, "D": 0})
+    text = decks.leakage(case, CORNER, Path("models.lib"), {"A": 1, "T": 1, "D": 0})
+    assert "let supply_power = -(vdd#branch * 1.2)" in text
+    assert "let current_d = -vlevel_d#branch" in text
+    assert decks.leakage_names({"A": 1, "D": 0}) == decks.LEAKAGE_NAMES + ("current_a", "current_d")
+
+
+def test_pin_power_deck_walks_the_pin_with_the_others_held():
+    text, half = decks.pin_power(mode_cell({"T": 0, "D": 0}), "T", {"A": 1, "D": 0}, CORNER, TEMPLATE,
+                                 Path("models.lib"), 0.0186)
+    assert "Vside_A A 0 1.2" in text and "Vside_D D 0 0" in text
+    assert text.count("Vin T 0 pwl(") == 1
+    assert half == pytest.approx(TEMPLATE.ramp(0.0186, "rise") + decks.PIN_WINDOW_NS)
+
+
+def test_test_current_comment_names_the_driver():
+    result = leakage_result([({"A": 0, "T": 0, "D": 0}, "!A&!T&!D", 100.0, {"D": 0.0}),
+                             ({"A": 0, "T": 1, "D": 0}, "!A&T&!D", 4e7, {"D": -33.0}),
+                             ({"A": 0, "T": 1, "D": 1}, "!A&T&D", 3e7, {"D": 27.0})])
+    result["pins"] = {"D": {"internal_power": []}}
+    assert library.test_current(result, "D") == [
+        "      /* DC current in test mode at most 33 uA; at most %d cells on one %s */"
+        % (library.SHARED_CELLS, library.SHARED_DRIVER)]
+    assert library.test_current(result, "T") == []

@@ -95,3 +95,30 @@ def test_sdf_condition_of_a_product():
     assert library.sdf_condition("A&!S1") == "A == 1'b1 && S1 == 1'b0"
     with pytest.raises(CharacterizeError):
         library.sdf_condition("A|B")
+
+
+def with_quiet_pin(result, rise=(0.1, 0.2)):
+    result["inputs"] = ["A", "T"]
+    result["pins"]["T"] = dict(result["pins"]["A"], internal_power=[
+        {"when": "A", "rise_power": list(rise), "fall_power": [0.3, 0.4]},
+        {"when": "!A", "rise_power": [0.5, 0.6], "fall_power": [0.7, 0.8]}])
+    return result
+
+
+def test_input_with_no_arc_gets_pin_power_by_state(result):
+    text = library.write(CORNER, [with_quiet_pin(result)], "test")
+    group = liberty.parse(text)
+    assert group.one("power_lut_template", library.PASSIVE).vector("index_1") == SLEWS
+    powers = group.one("cell", "etl_case_cell").one("pin", "T").all("internal_power")
+    assert [power.get("when") for power in powers] == ["A", "!A"]
+    assert powers[0].one("rise_power").table() == [[0.1, 0.2]]
+    assert powers[1].one("fall_power").table() == [[0.7, 0.8]]
+
+
+def test_pin_power_row_that_is_short_fails(result):
+    with pytest.raises(CharacterizeError, match="rise_power of pin T of etl_case_cell when A is not a full row"):
+        library.write(CORNER, [with_quiet_pin(result, rise=(0.1,))], "test")
+
+
+def test_library_without_pin_power_has_no_passive_template(result):
+    assert library.PASSIVE not in library.write(CORNER, [result], "test")

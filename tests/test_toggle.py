@@ -248,3 +248,43 @@ def test_bench_with_a_missing_header_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert toggle.main(["etl_dly2_1", "--corner", "tt"]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+# tied inputs of a test-mode cell
+
+def test_ties_are_read():
+    assert toggle.ties("T=0, D=1") == (("T", 0), ("D", 1))
+    assert toggle.ties("") == ()
+
+
+@pytest.mark.parametrize("text", ["T=2", "T", "=0", "T=0,D=x"])
+def test_garbled_tie_fails(text):
+    with pytest.raises(toggle.ToggleError, match="cannot read the tied input"):
+        toggle.ties(text)
+
+
+def test_tied_inputs_go_to_the_rails():
+    dut = toggle.part("etl_dlyt2_1", CASES / "dlyt_extracted.spice", "A", "X", (("T", 0), ("D", 1)))
+    nets = dut.nets(A="a", X="x")
+    assert toggle.instance("dut", dut, nets) == "Xdut a VSS VDD x VDD VSS etl_dlyt2_1"
+
+
+def test_untied_input_fails():
+    with pytest.raises(toggle.ToggleError, match="has ports D that the toggle bench does not drive"):
+        toggle.part("etl_dlyt2_1", CASES / "dlyt_extracted.spice", "A", "X", (("T", 0),))
+
+
+@pytest.mark.parametrize("ties", [(("X", 0),), (("Q", 0),), (("T", 3),)])
+def test_tie_of_no_free_input_fails(ties):
+    with pytest.raises(toggle.ToggleError, match="cannot tie"):
+        toggle.part("etl_dlyt2_1", CASES / "dlyt_extracted.spice", "A", "X", ties)
+
+
+def test_slowest_arc_gives_the_estimate():
+    library = liberty.parse((CASES / "penalty.lib").read_text().replace(
+        "direction : \"output\";", "direction : \"output\";").replace(
+        "cell_fall (t) {", "rise_transition (t) { index_1 (\"0.0186, 0.0966\"); index_2 (\"0.001, 0.0234\"); "
+        "values (\"0.05, 0.05\", \"0.05, 0.05\"); }\n        fall_transition (t) { index_1 (\"0.0186, 0.0966\"); "
+        "index_2 (\"0.001, 0.0234\"); values (\"0.05, 0.05\", \"0.05, 0.05\"); }\n        cell_fall (t) {"))
+    # the test-mode arc falls in 0.4 ns, the slowest of both arcs
+    assert toggle.estimate_mhz(library, "etl_dlyt2_1", "X", 0.001) == pytest.approx(1e3 / (2 * (0.4 + 0.05)))

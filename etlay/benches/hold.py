@@ -48,7 +48,7 @@ def figure(library, name, input_pin="A", output_pin="X"):
         cell = library.one("cell", name)
         area = cell.number("area")
         capacitance = cell.one("pin", input_pin).number("capacitance")
-        timing = liberty.only_timing(library, name, output_pin)
+        timing = liberty.normal_timing(library, name, output_pin)
         if timing.get("related_pin", "").strip('"') != input_pin:
             raise HoldError("%s: the timing group of %s is not related to %s" % (name, output_pin, input_pin))
         rise = liberty.value_at(timing, "cell_rise", None, capacitance)

@@ -92,13 +92,13 @@ def liberty_penalty(library, test_cell, base_cell, slew_entry=SLEW_ENTRY, load_e
     """The larger of the rise and fall penalty from the tables of both cells at one entry, !T arc."""
     try:
         timings = library.one("cell", test_cell).one("pin", "X").all("timing")
-        normal = [timing for timing in timings if timing.get("when", "").replace(" ", "") == "!T"]
-        if len(normal) != 1:
-            raise PenaltyError("%s has %d timing groups with when \"!T\", not one" % (test_cell, len(normal)))
+        if len(timings) < 2:
+            raise PenaltyError("%s has %d timing groups on X, not one for each mode" % (test_cell, len(timings)))
+        normal = liberty.normal_timing(library, test_cell, "X")
         base = liberty.only_timing(library, base_cell, "X")
         found = []
         for table in ("cell_rise", "cell_fall"):
-            test_value = normal[0].one(table).table()[slew_entry][load_entry]
+            test_value = normal.one(table).table()[slew_entry][load_entry]
             base_value = base.one(table).table()[slew_entry][load_entry]
             found.append((test_value / base_value - 1) * 100)
     except liberty.LibertyError as error:

@@ -26,7 +26,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 VECTORS = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 
-class TestModeError(CharacterizeError):
+class ModeBenchError(CharacterizeError):
     pass
 
 
@@ -83,7 +83,7 @@ def read_netlist(path, name):
     """Read one subcircuit; it must hold transistors, test nMOS on T among them."""
     path = Path(path)
     if not path.is_file():
-        raise TestModeError("the netlist %s of %s does not exist" % (path, name))
+        raise ModeBenchError("the netlist %s of %s does not exist" % (path, name))
     inside, ports, lines = False, None, []
     for line in path.read_text().replace("\n+", " ").splitlines():
         words = line.split()
@@ -95,15 +95,15 @@ def read_netlist(path, name):
         if inside and words and not words[0].startswith("*"):
             lines.append(line.strip())
     if ports is None:
-        raise TestModeError("%s has no .subckt line for %s" % (path, name))
+        raise ModeBenchError("%s has no .subckt line for %s" % (path, name))
     found = Netlist(name, ports, tuple(lines))
     for port in ("A", "T", "D", "X", "VDD", "VSS"):
         if port not in ports:
-            raise TestModeError("%s in %s has no port %s" % (name, path, port))
+            raise ModeBenchError("%s in %s has no port %s" % (name, path, port))
     if not found.test_devices():
-        raise TestModeError("%s in %s has no transistor with its gate on T" % (name, path))
+        raise ModeBenchError("%s in %s has no transistor with its gate on T" % (name, path))
     if not found.path_devices():
-        raise TestModeError("%s in %s has no transistor in its delay path" % (name, path))
+        raise ModeBenchError("%s in %s has no transistor in its delay path" % (name, path))
     return found
 
 
@@ -111,12 +111,12 @@ def kit_instance(label, name, kit_netlists, nets):
     """An instance of a kit cell connected by the port names of its extracted .subckt line."""
     path = next((path for path in kit_netlists if Path(path).stem == name), None)
     if path is None:
-        raise TestModeError("no netlist of %s was given" % name)
+        raise ModeBenchError("no netlist of %s was given" % name)
     ports = cells.ports(path, name)
     nets = dict(nets, VDD="VDD", VSS="VSS")
     missing = [port for port in ports if port not in nets]
     if missing:
-        raise TestModeError("%s has ports %s that the bench does not connect" % (name, " ".join(missing)))
+        raise ModeBenchError("%s has ports %s that the bench does not connect" % (name, " ".join(missing)))
     return "X%s %s %s" % (label, " ".join(nets[port] for port in ports), name)
 
 
@@ -165,7 +165,7 @@ def read_wave(path):
     """Pairs of time in ns and level in V written by wrdata."""
     path = Path(path)
     if not path.is_file():
-        raise TestModeError("the waveform %s was not written" % path)
+        raise ModeBenchError("the waveform %s was not written" % path)
     wave = []
     for line in path.read_text().splitlines():
         words = line.split()
@@ -174,9 +174,9 @@ def read_wave(path):
         try:
             wave.append((float(words[0]) * 1e9, float(words[1])))
         except (ValueError, IndexError):
-            raise TestModeError("cannot read the waveform line %r of %s" % (line, path))
+            raise ModeBenchError("cannot read the waveform line %r of %s" % (line, path))
     if not wave:
-        raise TestModeError("the waveform %s is empty" % path)
+        raise ModeBenchError("the waveform %s is empty" % path)
     return wave
 
 
@@ -186,7 +186,7 @@ def good_high(level, vdd):
         return True
     if level <= FAULTY_SHARE * vdd:
         return False
-    raise TestModeError("the good capture level %.4f V lies between %d%% and %d%% of %g V"
+    raise ModeBenchError("the good capture level %.4f V lies between %d%% and %d%% of %g V"
                         % (level, FAULTY_SHARE * 100, GOOD_SHARE * 100, vdd))
 
 
@@ -210,7 +210,7 @@ def detect_time(wave, high, vdd, start_ns=PERIOD_NS):
     faulty = [(time, (level <= threshold) if high else (level >= threshold)) for time, level in wave
               if time >= start_ns]
     if not faulty or not faulty[-1][1]:
-        raise TestModeError("the faulty capture output does not end past %.4f V" % threshold)
+        raise ModeBenchError("the faulty capture output does not end past %.4f V" % threshold)
     entered = start_ns
     for (time, inside), (_, before) in zip(faulty[1:], faulty[:-1]):
         if inside and not before:
@@ -273,7 +273,7 @@ def figures(cell, results, rows, vdd):
     """The bench's figures; a missed open fails instead of giving a figure."""
     missed = [row["device"].name for row in rows if not row["detected"]]
     if missed:
-        raise TestModeError("no test vector detects the open of %s" % ", ".join(missed))
+        raise ModeBenchError("no test vector detects the open of %s" % ", ".join(missed))
     good = [results[(None, vector)] for vector in VECTORS]
     x_distance = [min(outcome.x_v, vdd - outcome.x_v) for outcome in good]
     return {
@@ -290,7 +290,7 @@ def figures(cell, results, rows, vdd):
 def kit_netlist(name, extracted):
     path = Path(extracted) / (name + ".spice")
     if not path.is_file():
-        raise TestModeError("the netlist %s of %s does not exist (run make extract)" % (path, name))
+        raise ModeBenchError("the netlist %s of %s does not exist (run make extract)" % (path, name))
     return path
 
 
@@ -298,7 +298,7 @@ def header_lines(corner):
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
         if not Path(path).is_file():
-            raise TestModeError("SIGNOFF_HEADER names %s, which does not exist" % path)
+            raise ModeBenchError("SIGNOFF_HEADER names %s, which does not exist" % path)
         return [".include %s" % Path(path).resolve()]
     return [".lib %s mos_%s" % (kit.models(), corner.process), ".temp %g" % corner.temp]
 

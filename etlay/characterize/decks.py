@@ -10,7 +10,7 @@ GRID_NAMES = (
     "charge_supply_first", "charge_supply_second", "charge_input_first", "charge_input_second",
     "settled_first", "settled_second",
 )
-LEAKAGE_NAMES = ("leakage_power", "output_level")
+LEAKAGE_NAMES = ("leakage_power", "supply_power", "output_level")
 PIN_NAMES = ("charge_supply_first", "charge_supply_second", "charge_input_first", "charge_input_second")
 # settle time after each edge of an input with no arc, which loads only its own gates
 PIN_WINDOW_NS = 1.0
@@ -124,8 +124,8 @@ def states(cell):
 
 
 def leakage(cell, corner, models, state):
-    """Return a deck for the power that every source gives in one input state, the output's level
-    and the current into each input."""
+    """Return a deck for the power that every source gives in one input state, the part that VDD
+    gives, the output's level and the current into each input."""
     lines = header("%s leakage at %s" % (cell.name, corner.name), cell, corner, models)
     terms = ["vdd#branch * %g" % corner.vdd]
     for pin, level in state.items():
@@ -133,6 +133,7 @@ def leakage(cell, corner, models, state):
         if level:
             terms.append("vlevel_%s#branch * %g" % (pin.lower(), corner.vdd))
     lines += [".control", "op", "let leakage_power = -(%s)" % " + ".join(terms), "print leakage_power",
+              "let supply_power = -(%s)" % terms[0], "print supply_power",
               "let output_level = v(%s)" % cell.output, "print output_level"]
     for pin in state:
         lines += ["let current_%s = -vlevel_%s#branch" % (pin.lower(), pin.lower()), "print current_%s" % pin.lower()]

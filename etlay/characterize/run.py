@@ -44,6 +44,26 @@ def capacitance_summary(rises, falls):
             "fall_capacitance_range": [min(falls), max(falls)]}
 
 
+def slowest_tables(entries, rows, columns):
+    """Tables of an arc from its side states' entries, keyed (label, i, j): at each entry and output edge
+    the state with the longer delay gives delay, slew and energy; also how often each state was taken.
+    """
+    tables, chosen = {}, {}
+    for (label, i, j), entry in sorted(entries.items()):
+        for edge in ("rise", "fall"):
+            delay = entry["cell_" + edge]
+            if (edge, i, j) in chosen and chosen[(edge, i, j)][0] >= delay:
+                continue
+            chosen[(edge, i, j)] = (delay, label)
+            for name in ("cell_" + edge, edge + "_transition", edge + "_power"):
+                tables.setdefault(name, [[None] * columns for _ in range(rows)])[i][j] = entry[name]
+    slowest = {}
+    for (edge, _, _), (_, label) in chosen.items():
+        slowest.setdefault(edge, {}).setdefault(label, 0)
+        slowest[edge][label] += 1
+    return tables, slowest
+
+
 def _point(values, arc, corner, slew, load, half, leakage_of):
     """Turn one run's raw results into table entries, in ns, pF and pJ."""
     vdd = corner.vdd
@@ -87,6 +107,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
     leakage = []
     for (state, when), (values, _) in zip(states, outcomes):
         leakage.append({"when": when, "state": state, "power_pw": values["leakage_power"] * 1e12,
+                        "supply_pw": values["supply_power"] * 1e12,
                         "output_v": values["output_level"],
                         "input_ua": {pin: values["current_%s" % pin.lower()] * 1e6 for pin in state}})
 
@@ -97,7 +118,11 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         raise CharacterizeError("no leakage run matches state %s" % state)
 
     def leakage_of(state):
-        return leakage_item(state)["power_pw"] * 1e-12
+        """The power that VDD alone gives in a state, which the energies are taken beyond.
+
+        An input at one in test mode feeds a fighting node too, but its source is no supply.
+        """
+        return leakage_item(state)["supply_pw"] * 1e-12
 
     def levels(arc):
         """The output's high and low DC levels in an arc's two input states."""
@@ -185,8 +210,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
     arcs = []
     rises, falls = {}, {}
     for arc in cell.arcs:
-        tables = {}
-        chosen = {}
+        entries = {}
         for (key, label, i, j), values in sorted(raw.items()):
             if key != arc.key():
                 continue
@@ -194,17 +218,8 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
             entry = _point(values, point["arc"], corner, point["slew"], point["load"], point["half"], leakage_of)
             rises.setdefault(arc.related, []).append(entry.pop("rise_capacitance"))
             falls.setdefault(arc.related, []).append(entry.pop("fall_capacitance"))
-            for edge in ("rise", "fall"):
-                delay = entry["cell_" + edge]
-                if (edge, i, j) in chosen and chosen[(edge, i, j)][0] >= delay:
-                    continue
-                chosen[(edge, i, j)] = (delay, label)
-                for name in ("cell_" + edge, edge + "_transition", edge + "_power"):
-                    tables.setdefault(name, [[None] * len(template.loads) for _ in template.slews])[i][j] = entry[name]
-        slowest = {}
-        for (edge, _, _), (_, label) in chosen.items():
-            slowest.setdefault(edge, {}).setdefault(label, 0)
-            slowest[edge][label] += 1
+            entries[(label, i, j)] = entry
+        tables, slowest = slowest_tables(entries, len(template.slews), len(template.loads))
         arcs.append({"related": arc.related, "sense": arc.sense, "when": arc.when, "side": arc.side,
                      "tables": tables, "slowest": slowest})
     pins = {pin: capacitance_summary(rises.get(pin, []), falls.get(pin, [])) for pin in rises}

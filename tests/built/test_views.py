@@ -7,24 +7,26 @@ from pathlib import Path
 
 import pytest
 
-from etlay import liberty, verilog
+from etlay import cells, liberty, netlist, verilog
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["etl_dly2_1", "etl_hold_1"]
+CELLS = sorted(cells.CELLS)
 
 TESTBENCH = """\
 `timescale 1ns/1ps
 module testbench;
-  reg A = 0; wire X; integer edges = 0;
-  {cell} dut (.A(A), .X(X));
+  reg A = 0; wire X; integer edges = 0; real rose = 0;
+  {cell} dut (.A(A), .X(X){ties});
   always @(X) if ($realtime > 1) edges = edges + 1;
+  always @(posedge X) if (rose == 0) rose = $realtime;
   initial begin
     #2 A = 1; #{width} A = 0;
-    #3 $display("edges=%0d", edges);
+    #3 $display("edges=%0d rise=%0.3f", edges, rose - 2);
     $finish;
   end
 endmodule
 """
+PATH = re.compile(r"(?:if \(([^)]*)\) )?\(A => X\) = \(([^,]+), ([^)]+)\);")
 
 
 @pytest.fixture(params=CELLS)
@@ -33,37 +35,66 @@ def cell(request):
 
 
 def committed_specify(cell):
+    """The model's A to X paths as (condition, rise, fall), condition empty for an unconditional path."""
     text = (ROOT / "cells" / cell / (cell + ".v")).read_text()
-    return re.findall(r"\(A => X\) = \(([^,]+), ([^)]+)\);", text)
+    return PATH.findall(text)
+
+
+def normal_path(cell):
+    """Rise and fall of the path that holds with every other input low."""
+    found = [(rise, fall) for condition, rise, fall in committed_specify(cell)
+             if condition in ("", "!T")]
+    assert len(found) == 1, "%s has %d paths for normal operation" % (cell, len(found))
+    return found[0]
 
 
 def test_specify_is_the_typical_entry_to_the_picosecond(cell):
-    table = liberty.read(ROOT / "lib" / "etlay_typ_1p20V_25C.lib").one("cell", cell).one("pin", "X").one("timing")
+    timings = liberty.read(ROOT / "lib" / "etlay_typ_1p20V_25C.lib").one("cell", cell).one("pin", "X").all("timing")
     i, j = verilog.SPECIFY_ENTRY
-    rise, fall = table.one("cell_rise").table()[i][j], table.one("cell_fall").table()[i][j]
-    assert committed_specify(cell) == [(verilog.number(rise), verilog.number(fall))]
-    assert rise != fall
+    expected = []
+    for timing in timings:
+        rise, fall = timing.one("cell_rise").table()[i][j], timing.one("cell_fall").table()[i][j]
+        when = timing.get("when", "")
+        expected.append((verilog.condition(when) if when else "", verilog.number(rise), verilog.number(fall)))
+        assert rise != fall
+    assert committed_specify(cell) == expected
 
 
-def simulate(cell, width, tmp_path):
-    (tmp_path / "testbench.v").write_text(TESTBENCH.format(cell=cell, width=width))
+def ties(cell, level=0):
+    """Port bindings that hold every input but A at a level."""
+    ports, directions = netlist.subckt(ROOT / "cells" / cell / (cell + ".cdl"), cell)
+    return "".join(", .%s(1'b%d)" % (port, level) for port in ports if directions[port] == "I" and port != "A")
+
+
+def simulate(cell, width, tmp_path, level=0):
+    (tmp_path / "testbench.v").write_text(TESTBENCH.format(cell=cell, width=width, ties=ties(cell, level)))
     model = ROOT / "cells" / cell / (cell + ".v")
     subprocess.run(["iverilog", "-gspecify", "-o", "run.vvp", str(model), "testbench.v"],
                    cwd=tmp_path, check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", "run.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
     print("views: pulse of %s ns through %s gives %s" % (width, cell, run.stdout.strip()))
-    return [word for word in run.stdout.split() if word.startswith("edges=")]
+    return [word for word in run.stdout.split() if word.startswith(("edges=", "rise="))]
 
 
 def test_wide_pulse_passes(cell, tmp_path):
-    assert simulate(cell, 1.0, tmp_path) == ["edges=2"]
+    assert simulate(cell, 1.0, tmp_path)[0] == "edges=2"
+
+
+def test_each_condition_gives_its_path_delay(cell, tmp_path):
+    paths = committed_specify(cell)
+    for condition, rise, _ in paths:
+        level = 1 if condition == "T" else 0
+        if condition not in ("", "!T", "T"):
+            pytest.fail("the test reads no path under %r" % condition)
+        assert simulate(cell, 1.0, tmp_path, level)[1] == "rise=%s" % rise
 
 
 def short_pulse(cell):
     """Return a width past the reject limit, which the cell passes, but shorter than the delay."""
-    pulses = json.loads((ROOT / "build" / "char" / "tt" / cell / "result.json").read_text())["pulses"][0]
-    shortest_delay = min(float(value) for value in committed_specify(cell)[0])
-    return pulses["reject_ns"], round((pulses["reject_ns"] + shortest_delay) / 2, 3), shortest_delay
+    pulses = json.loads((ROOT / "build" / "char" / "tt" / cell / "result.json").read_text())["pulses"]
+    reject = min(item["reject_ns"] for item in pulses)
+    shortest_delay = min(float(value) for value in normal_path(cell))
+    return reject, round((reject + shortest_delay) / 2, 3), shortest_delay
 
 
 def test_short_pulse_lies_between_limit_and_delay(cell):
@@ -76,5 +107,5 @@ def test_short_pulse_lies_between_limit_and_delay(cell):
                           "narrower than the path delay")
 def test_pulse_the_cell_passes_reaches_x(cell, tmp_path):
     _, width, _ = short_pulse(cell)
-    edges = simulate(cell, width, tmp_path)
-    assert edges == ["edges=2"]
+    edges = simulate(cell, width, tmp_path)[0]
+    assert edges == "edges=2"
