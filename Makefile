@@ -39,7 +39,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.j
 KIT_RESULTS := $(foreach corner,$(CORNERS),$(KIT_CELLS:%=build/char/$(corner)/%/result.json))
 LIBERTY := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
 
-.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 study-hold-sizing docs docs-check block trial-hold
+.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 study-hold-sizing study-testmode docs docs-check block trial-hold
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -127,6 +127,11 @@ study-hold-sizing: extract $(VENV)/.done
 	@test -n "$(RUN)" || { echo "make study-hold-sizing: give RUN=\"make study-hold-sizing at commit ...\""; exit 1; }
 	$(PYTHON) -m etlay.studies.hold -o build/study/hold
 	$(PYTHON) -m etlay.studies.report --study hold build/study/hold/results.csv --run "$(RUN)" -o doc/study_hold_sizing
+
+# the test nMOS width study of etl_dlyt2_1 on its extracted netlist, outside CI
+study-testmode: extract $(VENV)/.done
+	@test -n "$(RUN)" || { echo "make study-testmode: give RUN=\"make study-testmode at commit ...\""; exit 1; }
+	$(PYTHON) -m etlay.studies.testmode --out build/study/testmode --run "$(RUN)" -o doc/study_testmode
 
 # the comparison table and the datasheets from the last signoff run; RUN names that run
 docs: $(VENV)/.done
