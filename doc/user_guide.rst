@@ -230,12 +230,132 @@ the output gate). The second delay gate reaches back under the n3 contacts by a 
 stub of n2. The A pin bar lies above the n1 route over the input gate, and the X pin bar above the n3 route
 over the output gate.
 
+etl_dlyt2_1
+-----------
+
+etl_dlyt2_1 is etl_dly2_1 with a test path for the single-vector stuck-open test. A stuck-open transistor in
+a delay stage leaves a cell that is slow but logically correct, which a stuck-at pattern never sees. Each
+stage output (n1 and X) has a test nMOS to D with its gate on T. Hold T low in normal operation, where the
+test nMOS are off and D may take any level. In test mode (T high) a good cell still drives every node and
+X follows A, while an open transistor leaves its node to the test nMOS, which pulls it to D.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - A
+     - input
+     - data in
+   * - T
+     - input
+     - test mode when high
+   * - D
+     - input
+     - test data, the level that a faulty node is pulled to
+   * - X
+     - output
+     - data out, X = A in both modes
+   * - VDD
+     - supply
+     - 1.2 V rail
+   * - VSS
+     - ground
+     - 0 V rail
+
+The delay path is that of etl_dly2_1, device for device. MT_n1 (drain n1) and MT_X (drain X) are
+sg13_lv_nmos of 0.15/0.50 um, both with their gate on T and their source on D. The width is the least of
+the kit's device and was chosen by the width study (doc/study_testmode.rst).
+
+To test a cell, hold A and D at one vector, raise T and read X through a capture gate one test period
+(100 ns) later. The vector that exposes each open pulls the node against the level that its stage should
+drive.
+
+.. list-table:: Vectors (T high)
+   :header-rows: 1
+
+   * - A
+     - D
+     - good X
+     - opens that it detects
+   * - 0
+     - 0
+     - 0
+     - MP1A, MP1B (n1 pulled low, X goes high)
+   * - 1
+     - 1
+     - 1
+     - MN1A, MN1B (n1 pulled up, X goes low)
+   * - 0
+     - 1
+     - 0
+     - MN2 (X pulled up)
+   * - 1
+     - 0
+     - 1
+     - MP2 (X pulled low)
+
+An nMOS passes a high level only to about VDD less its threshold, so an open MN2 lifts X to about 0.73 V
+at ss. Read X through a gate, as the capture stage of the test-mode bench does (a kit sg13g2_inv_1), and
+never compare X itself with 70% of VDD.
+
+A good cell draws a DC current from D in test mode, because one of its nodes always fights its test nMOS.
+Every cell on a D net adds its current, so give D at most six cells on one kit sg13g2_buf_4, which keeps D
+within 10% of its rail. The Liberty states the current on pin D (at most 35.3 uA at tt, 17.7 uA at ss), and
+``make block`` fails a block that puts more cells on one D net or drives D from anything else.
+
+.. list-table:: Test mode, fresh-clone CI run of commit RUNCOMMIT
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - least good level at the capture stage, from the rail a fault pulls it to
+     - 1.200 V
+     - 1.080 V
+   * - greatest faulty level at the capture stage, counted the same way
+     - 0.001 V
+     - 0.002 V
+   * - longest detection time after T rises
+     - 0.73 ns
+     - 1.48 ns
+   * - greatest distance of a good X from its rail
+     - 4.85%
+     - 3.94%
+   * - least fighting current of a test nMOS
+     - 26.6 uA
+     - 13.4 uA
+   * - D from its rail, six cells on one sg13g2_buf_4
+     - 7.51%
+     - 6.09%
+
+The test path costs delay and area in normal operation. The extracted n1 carries 1.50 fF of wiring against
+0.91 fF in etl_dly2_1 for its route to MT_n1, and both nodes carry a test nMOS drain. At an input slew of 0.0966
+ns the normal-mode delay is up to 10.6% over etl_dly2_1's at tt (at 0.001 pF), 9.0% at the Verilog entry
+and 2.5% at 0.3 pF, and up to 12.3% at ss. The cell is 8 sites wide (3.84 um), 14.5152 um², the area of sg13g2_dlygate4sd1_1 and twice
+that of etl_dly2_1. The paper's figures (under 3% delay and under 15% area) come from BiCMOS gates in
+another process and are given for comparison only, and the pending list keeps both as unmet goals.
+
+In test mode X is slower, because each stage fights its test nMOS on one edge. The Liberty holds two arcs
+from A to X, ``when "!T"`` and ``when "T"``, each with its ``sdf_cond``, and the Verilog model has the
+matching conditional specify paths. D is free under both arcs, so each table entry and edge holds the
+slower of D low and D high. T and D have no arc to X and carry pin-level internal power for A low and A
+high. At the Verilog entry the cell rises in 0.208 ns and falls in 0.229 ns at tt in normal mode, and
+0.215 and 0.347 ns in test mode. The datasheet (doc/cells/etl_dlyt2_1.rst) gives the rest.
+
+The layout continues etl_dly2_1's nMOS diffusion beyond X into a 0.15 um strip that holds, from left to
+right, MT_X's gate, the D contact, MT_n1's gate and an n1 contact. The strip widens only at its contacts.
+Both T gates are joined in poly below the strip. The output gate's poly (net n1) runs right under X's
+Metal1 column to a poly contact, and Metal1 carries n1 down to the far contact. D's pin bar lies on its
+contact below that route and T's pin bar above it.
+
 Generating cells
 ----------------
 
-The KLayout library Etlay holds the PCells dly and hold, whose parameters are strings: stages ("2") and
-drive ("1") of dly, and drive ("1") of hold. Other values of the plan ("4" stages, drive "2") are refused
-with an error that names the parameter until they are drawn. To build the GDS of every cell, run::
+The KLayout library Etlay holds the PCells dly, hold and dlyt, whose parameters are strings: stages ("2")
+and drive ("1") of dly and of dlyt, and drive ("1") of hold. Other values of the plan ("4" stages, drive
+"2") are refused with an error that names the parameter until they are drawn. To build the GDS of every cell, run::
 
     make gds
 
@@ -290,7 +410,17 @@ over swing, with its range over the table) and internal energy for each output e
 that drawn from the supplies less leakage and the load's CV², and the fall energy is that drawn less
 leakage.
 
-Every delay cell has a ``cell_footprint`` that contains DLY (etl_dly2_1 has "DLY2" and etl_hold_1 "DLY4"),
+A test-mode cell differs in three ways. Its cell_leakage_power is the mean over the states with T low,
+because with T high a good cell fights its test nMOS and draws microamperes, which stay in the
+``leakage_power`` groups of those states. An input that its arc's ``when`` leaves free (D) is simulated at
+both levels, and each table entry and output edge keeps the slower level's delay, slew and energy. An
+input with no arc (T and D) gets its capacitance and pin-level internal power from its own runs, one
+table over its input slew for A low and one for A high, with the other inputs held in normal operation.
+Energies are taken beyond the leakage that VDD alone gives, because in test mode D feeds a fighting node
+too and is no supply.
+
+Every delay cell has a ``cell_footprint`` that contains DLY (etl_dly2_1 and etl_dlyt2_1 have "DLY2" and
+etl_hold_1 "DLY4"),
 because the OpenROAD hold repair only takes buffers whose footprint marks them as delay cells.
 
 The Verilog model in cells/CELL/CELL.v holds a specify path for each arc of the typical Liberty. Each
@@ -375,6 +505,54 @@ prints ``chain8_toggle_mhz``. The chain starts from the same bracket as its cell
 rounds, so the bench runs 180 transients at each corner. The built test checks the chain's rate against
 the long fixed-step run in the same way.
 
+Test-mode and penalty benches
+-----------------------------
+
+The test-mode bench (etlay/benches/testmode.py) runs the extracted etl_dlyt2_1 with X driving a kit
+sg13g2_inv_1, the capture stage, and D driven through a kit sg13g2_buf_4 that also drives five more good
+cells. Each run holds A and D for a test period of 100 ns with T low, then raises T and holds the vector
+for another period. The bench runs the good cell and each of the six delay-path transistors opened by a
+10 Mohm resistor in series with its drain, every vector for each, and takes for each open the vector that
+separates the good and faulty capture levels most. An open is detected when the good capture level lies
+above 70% of VDD and the faulty one below 30%, or the reverse. A good level that lies between 30% and 70%,
+an open that no vector detects, or a result that ngspice does not give, fails the bench.
+
+.. list-table:: Test-mode bench figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - rows of signoff/etlay.toml
+   * - level_good_v
+     - least good capture level, counted from the rail that a fault pulls it to
+     - at least 70% of VDD (0.84 V at tt, 0.756 V at ss)
+   * - level_faulty_v
+     - greatest faulty capture level, counted the same way
+     - at most 30% of VDD (0.36 V at tt, 0.324 V at ss)
+   * - detect_ns
+     - longest time from T rising until a faulty capture output last enters its faulty band
+     - at most 100 ns
+   * - x_good_pct
+     - greatest distance of a good X from its rail with T high, in percent of VDD
+     - at most 10
+   * - fight_ua
+     - least current that a good cell's test nMOS fights with
+     - at least 1 uA
+   * - d_offset_pct
+     - greatest distance of D from its rail, in percent of VDD
+     - at most 10
+
+tests/built/test_testmode.py checks the bench at ss against two hand-written decks in tests/cases: the
+fighting current with X high against both test nMOS alone at the bench's levels (within 5%), and X with the
+output nMOS open against the test nMOS alone as a source follower into 10 Mohm (within 30 mV).
+
+The penalty bench (etlay/benches/penalty.py) runs the extracted etl_dlyt2_1 in normal mode at both levels of
+D and the extracted etl_dly2_1 at every load of the table at an input slew of 0.0966 ns, as the
+characteriser does, and prints the greatest rise or fall penalty in percent (delay_penalty_pct) and the
+area penalty from both layouts (area_penalty_pct). As a second simulation it reads the same penalty from
+both cells' tables in lib/ at the Verilog entry and fails when the two lie more than one point apart.
+signoff runs both benches at tt and ss on the extracted netlist.
+
 Using the cells in OpenROAD-flow-scripts
 ----------------------------------------
 
@@ -418,11 +596,12 @@ chose etl_hold_1 over every kit delay gate.
 reads the choice from the logs (doc/study_hold.rst).
 
 The test block in block/ is a register pipeline on a 5 ns clock: an 8-bit launch register, two etl_dly2_1
-in series on every bit and one etl_hold_1 on every bit, each lane into its own capture register, and an
-8-bit accumulator of both lanes. ``make block`` takes it through
-the flow into build/block/ and then runs the instance check (etlay/block.py), which fails unless the final
-netlist holds every Etlay instance of the block's Verilog as the same cell, with VDD and VSS on the supply
-nets. signoff's routed check then runs the kit's DRC and LVS on build/block/6_final.gds.
+in series on every bit, one etl_hold_1 on every bit and one etl_dlyt2_1 on every bit, each lane into its
+own capture register, and an 8-bit accumulator of the lanes. T of every etl_dlyt2_1 comes from the port
+test_mode, and D from the port test_data through two sg13g2_buf_4, each driving four cells. ``make block``
+takes it through the flow into build/block/ and then runs the instance check (etlay/block.py), which fails
+unless the final netlist holds every Etlay instance of the block's Verilog as the same cell, with VDD and
+VSS on the supply nets, and every D net driven by one sg13g2_buf_4 with at most six cells on it. signoff's routed check then runs the kit's DRC and LVS on build/block/6_final.gds.
 
 .. list-table:: Test block, fresh-clone CI run of commit 92961ea
    :header-rows: 1

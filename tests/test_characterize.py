@@ -388,15 +388,22 @@ def entry(rise, fall, mark):
             "cell_fall": fall, "fall_transition": mark, "fall_power": mark}
 
 
-@pytest.mark.parametrize("first,second", [((0.2, 0.1), (0.1, 0.3)), ((0.1, 0.3), (0.2, 0.1))])
-def test_slowest_side_state_in_either_order(first, second):
-    entries = {("D0", 0, 0): entry(*first, 0), ("D1", 0, 0): entry(*second, 1)}
-    tables, slowest = run.slowest_tables(entries, 1, 1)
+def entry(rise, fall, slew, energy):
+    return {"cell_rise": rise, "rise_transition": slew, "rise_power": energy,
+            "cell_fall": fall, "fall_transition": slew, "fall_power": energy}
+
+
+@pytest.mark.parametrize("first,second", [((0.2, 0.1, 0.05, 3.0), (0.1, 0.3, 0.09, 1.0)),
+                                          ((0.1, 0.3, 0.09, 1.0), (0.2, 0.1, 0.05, 3.0))])
+def test_each_table_takes_its_worst_side_state_in_either_order(first, second):
+    # the state with the slower rise has the faster rise slew and the larger energy
+    tables, slowest = run.slowest_tables({("D0", 0, 0): entry(*first), ("D1", 0, 0): entry(*second)}, 1, 1)
     assert tables["cell_rise"] == [[0.2]] and tables["cell_fall"] == [[0.3]]
-    rise_from = 0 if first[0] > second[0] else 1
-    assert tables["rise_transition"] == [[rise_from]] and tables["rise_power"] == [[rise_from]]
-    assert tables["fall_transition"] == [[1 - rise_from]]
-    assert sum(slowest["rise"].values()) == 1 and sum(slowest["fall"].values()) == 1
+    assert tables["rise_transition"] == [[0.09]] and tables["fall_transition"] == [[0.09]]
+    assert tables["rise_power"] == [[3.0]] and tables["fall_power"] == [[3.0]]
+    rise_from = "D0" if first[0] > second[0] else "D1"
+    assert slowest["rise"] == {rise_from: 1}
+    assert sum(slowest["fall"].values()) == 1
 
 
 def leakage_result(states):

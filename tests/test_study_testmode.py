@@ -45,12 +45,36 @@ class Corner:
         self.vdd = vdd
 
 
+def timed_row(x_pct, detect_ns):
+    return dict(row(x_pct), detect_ns=detect_ns)
+
+
 def test_choice_takes_the_most_room_under_the_first_condition(monkeypatch):
     monkeypatch.setattr(study, "WIDTHS", (0.15, 0.2, 0.3))
     corners = {"tt": Corner(1.2), "ss": Corner(1.08)}
     rows = {(0.15, "tt"): row(5), (0.15, "ss"): row(4), (0.2, "tt"): row(3), (0.2, "ss"): row(2),
             (0.3, "tt"): row(12), (0.3, "ss"): row(1)}
     assert study.choose(rows, corners) == 0.2
+
+
+def test_choice_weighs_the_second_condition_too(monkeypatch):
+    # 0.15 um has more room under the first condition, but detects too close to the limit
+    monkeypatch.setattr(study, "WIDTHS", (0.15, 0.2))
+    corners = {"tt": Corner(1.2), "ss": Corner(1.08)}
+    rows = {(0.15, "tt"): timed_row(2, 45.0), (0.15, "ss"): timed_row(2, 1.0),
+            (0.2, "tt"): timed_row(4, 2.0), (0.2, "ss"): timed_row(4, 2.0)}
+    assert study.choose(rows, corners) == 0.2
+
+
+def test_equal_room_goes_to_the_narrower_width(monkeypatch):
+    monkeypatch.setattr(study, "WIDTHS", (0.2, 0.15))
+    corners = {"ss": Corner(1.08)}
+    assert study.choose({(0.2, "ss"): row(3), (0.15, "ss"): row(3)}, corners) == 0.15
+
+
+def test_detection_past_half_the_period_is_no_pass():
+    assert study.meets(timed_row(2, testmode.DETECT_LIMIT_NS), 1.08)
+    assert not study.meets(timed_row(2, testmode.DETECT_LIMIT_NS + 0.01), 1.08)
 
 
 def test_width_past_the_first_condition_is_never_chosen(monkeypatch):

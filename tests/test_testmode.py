@@ -71,15 +71,14 @@ def test_detection_just_past_each_threshold(good, faulty, found):
     assert testmode.detected(good * VDD, faulty * VDD, VDD) is found
 
 
-@pytest.mark.parametrize("share,high", [(0.701, True), (0.299, False)])
-def test_good_level_reads_as_one_or_zero(share, high):
-    assert testmode.good_high(share * VDD, VDD) is high
+@pytest.mark.parametrize("vector,high", [((0, 0), True), ((0, 1), True), ((1, 0), False), ((1, 1), False)])
+def test_good_capture_output_is_the_inverse_of_a(vector, high):
+    assert testmode.good_high(vector) is high
 
 
-@pytest.mark.parametrize("share", [0.699, 0.301, 0.5])
-def test_good_level_between_thresholds_fails(share):
-    with pytest.raises(ModeBenchError, match="lies between 30% and 70%"):
-        testmode.good_high(share * VDD, VDD)
+@pytest.mark.parametrize("level,high,found", [(1.0, True, 1.0), (0.08, False, 1.0), (0.5, True, 0.5)])
+def test_levels_are_counted_from_the_faulty_rail(level, high, found):
+    assert testmode.oriented(level, high, VDD) == pytest.approx(found)
 
 
 # detection time
@@ -177,8 +176,8 @@ def rows(cell, goods, faults, times):
 @pytest.mark.parametrize("faults", [(0.01, 0.03), (0.03, 0.01)])
 @pytest.mark.parametrize("times", [(0.5, 1.5), (1.5, 0.5)])
 def test_figures_take_the_worst_in_either_order(goods, faults, times):
-    cell, found = results((1.07, 1.07), (0.01, 0.01))
-    figures = testmode.figures(cell, found, rows(cell, goods, faults, times), VDD)
+    cell, found = results(goods, (0.01, 0.01))
+    figures = testmode.figures(cell, found, rows(cell, (1.07, 1.07), faults, times), VDD)
     assert figures["level_good_v"] == pytest.approx(1.05)
     assert figures["level_faulty_v"] == pytest.approx(0.03)
     assert figures["detect_ns"] == pytest.approx(1.5)
@@ -196,11 +195,19 @@ def test_each_open_takes_its_best_vector():
     assert judged[device.name]["faulty_v"] == pytest.approx(VDD - 0.001)
 
 
-def test_missed_open_fails():
+def test_missed_open_shows_in_the_figures():
     cell, found = results((1.07, 1.07), (0.5, 0.01))
-    rows = testmode.judge(cell, found, VDD)
-    with pytest.raises(ModeBenchError, match="no test vector detects the open of X1"):
-        testmode.figures(cell, found, rows, VDD)
+    figures = testmode.figures(cell, found, testmode.judge(cell, found, VDD), VDD)
+    assert figures["level_faulty_v"] == pytest.approx(0.5)
+    assert figures["detect_ns"] == testmode.PERIOD_NS
+    assert figures["detect_ns"] > testmode.DETECT_LIMIT_NS
+
+
+def test_good_level_just_inside_the_band_shows_in_the_figures():
+    cell, found = results((0.699 * VDD, 1.07), (0.01, 0.01))
+    figures = testmode.figures(cell, found, testmode.judge(cell, found, VDD), VDD)
+    assert figures["level_good_v"] == pytest.approx(0.699 * VDD)
+    assert figures["level_good_v"] < testmode.GOOD_SHARE * VDD
 
 
 # a run that does not give its results

@@ -89,7 +89,7 @@ def penalties(test_delays, base_delays):
 
 
 def liberty_penalty(library, test_cell, base_cell, slew_entry=SLEW_ENTRY, load_entry=CHECK_LOAD_ENTRY):
-    """The larger of the rise and fall penalty from the tables of both cells at one entry, !T arc."""
+    """The rise and fall penalty from the tables of both cells at one entry, !T arc."""
     try:
         timings = library.one("cell", test_cell).one("pin", "X").all("timing")
         if len(timings) < 2:
@@ -103,7 +103,13 @@ def liberty_penalty(library, test_cell, base_cell, slew_entry=SLEW_ENTRY, load_e
             found.append((test_value / base_value - 1) * 100)
     except liberty.LibertyError as error:
         raise PenaltyError(str(error))
-    return max(found)
+    return tuple(found)
+
+
+def disagreements(bench, tables, points=AGREE_POINTS):
+    """Each edge whose penalty from the bench lies more than points from that of the tables."""
+    return ["%s %+.2f%% in the bench against %+.2f%% in the Liberty tables" % (edge, ours, theirs)
+            for edge, ours, theirs in zip(("rise", "fall"), bench, tables) if abs(ours - theirs) > points]
 
 
 def main(argv=None):
@@ -143,12 +149,13 @@ def main(argv=None):
         if not own_path.is_file():
             raise PenaltyError("the Liberty %s does not exist" % own_path)
         from_tables = liberty_penalty(liberty.read(own_path), args.cell, base_name)
-        at_entry = max(found[CHECK_LOAD_ENTRY])
-        print("penalty: at load %g pF the bench gives %+.2f%% and the Liberty tables %+.2f%%"
-              % (template.loads[CHECK_LOAD_ENTRY], at_entry, from_tables))
-        if abs(at_entry - from_tables) > AGREE_POINTS:
-            raise PenaltyError("the Liberty tables give a penalty of %.2f%% at load %g pF, the bench %.2f%%"
-                               % (from_tables, template.loads[CHECK_LOAD_ENTRY], at_entry))
+        at_entry = found[CHECK_LOAD_ENTRY]
+        print("penalty: at load %g pF the bench gives rise %+.2f%% and fall %+.2f%%, the Liberty tables "
+              "rise %+.2f%% and fall %+.2f%%" % ((template.loads[CHECK_LOAD_ENTRY],) + at_entry + from_tables))
+        faults = disagreements(at_entry, from_tables)
+        if faults:
+            raise PenaltyError("at load %g pF the penalty disagrees: %s"
+                               % (template.loads[CHECK_LOAD_ENTRY], "; ".join(faults)))
 
         test_area = cells.layout_area(Path(args.layouts) / (args.cell + ".gds"), args.cell)
         base_area = cells.layout_area(Path(args.layouts) / (base_name + ".gds"), base_name)
@@ -157,7 +164,7 @@ def main(argv=None):
         return 1
     print("penalty: area %.4f against %.4f um2" % (test_area, base_area))
     print("delay_penalty_pct = %.3f" % max(max(pair) for pair in found))
-    print("liberty_penalty_pct = %.3f" % from_tables)
+    print("liberty_penalty_pct = %.3f" % max(from_tables))
     print("area_penalty_pct = %.3f" % ((test_area / base_area - 1) * 100))
     return 0
 

@@ -15,6 +15,9 @@ D_DRIVER = "sg13g2_buf_4"
 # cells that may share one D_DRIVER on pin D: the bench puts this many good cells on D
 D_CELLS = 6
 PERIOD_NS = 100.0
+# the slowest detection the rows allow: half the test period, so that the capture can be strobed before
+# the period ends
+DETECT_LIMIT_NS = PERIOD_NS / 2
 # logic monitoring at the capture stage, as shares of VDD
 GOOD_SHARE = 0.7
 FAULTY_SHARE = 0.3
@@ -180,14 +183,9 @@ def read_wave(path):
     return wave
 
 
-def good_high(level, vdd):
-    """Whether a good capture level reads as one or zero, failing where it reads as neither."""
-    if level >= GOOD_SHARE * vdd:
-        return True
-    if level <= FAULTY_SHARE * vdd:
-        return False
-    raise ModeBenchError("the good capture level %.4f V lies between %d%% and %d%% of %g V"
-                        % (level, FAULTY_SHARE * 100, GOOD_SHARE * 100, vdd))
+def good_high(vector):
+    """Whether a good capture output is high: X follows A, and the capture stage inverts it."""
+    return vector[0] == 0
 
 
 def oriented(level, high, vdd):
@@ -248,14 +246,17 @@ def simulate(cell, corner, header, kit_netlists, folder, spiceinit, count=None):
 
 
 def judge(cell, results, vdd):
-    """Each open's best vector and the bench's figures."""
+    """Each open's best vector: the one whose good and faulty capture levels lie furthest inside their bands.
+
+    An open that no vector detects keeps its best vector, and its detection time is the whole test period.
+    """
     rows = []
     for device in cell.path_devices():
         best = None
         for vector in VECTORS:
             good = results[(None, vector)]
             faulty = results[(device.name, vector)]
-            high = good_high(good.capture_v, vdd)
+            high = good_high(vector)
             margin = min(oriented(good.capture_v, high, vdd) - GOOD_SHARE * vdd,
                          FAULTY_SHARE * vdd - oriented(faulty.capture_v, high, vdd))
             if best is None or margin > best[0]:
@@ -264,20 +265,23 @@ def judge(cell, results, vdd):
         row = {"device": device, "vector": vector, "good_v": good.capture_v, "faulty_v": faulty.capture_v,
                "x_good_v": good.x_v, "x_faulty_v": faulty.x_v, "high": high,
                "detected": detected(good.capture_v, faulty.capture_v, vdd)}
-        row["detect_ns"] = detect_time(faulty.wave, high, vdd) if row["detected"] else None
+        row["detect_ns"] = detect_time(faulty.wave, high, vdd) if row["detected"] else PERIOD_NS
         rows.append(row)
     return rows
 
 
 def figures(cell, results, rows, vdd):
-    """The bench's figures; a missed open fails instead of giving a figure."""
-    missed = [row["device"].name for row in rows if not row["detected"]]
-    if missed:
-        raise ModeBenchError("no test vector detects the open of %s" % ", ".join(missed))
+    """The bench's figures, which the rows of the specification judge; a missed open shows in them.
+
+    The good level is the least over every vector, and the faulty level the greatest over the opens.
+    """
+    if not rows:
+        raise ModeBenchError("no open of %s was judged" % cell.name)
     good = [results[(None, vector)] for vector in VECTORS]
     x_distance = [min(outcome.x_v, vdd - outcome.x_v) for outcome in good]
     return {
-        "level_good_v": min(oriented(row["good_v"], row["high"], vdd) for row in rows),
+        "level_good_v": min(oriented(outcome.capture_v, good_high(vector), vdd)
+                            for vector, outcome in zip(VECTORS, good)),
         "level_faulty_v": max(oriented(row["faulty_v"], row["high"], vdd) for row in rows),
         "detect_ns": max(row["detect_ns"] for row in rows),
         "x_good_pct": max(x_distance) / vdd * 100,
@@ -330,7 +334,7 @@ def main(argv=None):
                   % (row["device"].name, row["device"].model, row["device"].drain, row["device"].source,
                      row["device"].width, row["vector"][0], row["vector"][1], row["good_v"], row["faulty_v"],
                      row["x_good_v"], row["x_faulty_v"],
-                     "detected in %.3f ns" % row["detect_ns"] if row["detected"] else "missed"))
+                     "detected in %.3f ns" % row["detect_ns"] if row["detected"] else "missed in the test period"))
         for vector in VECTORS:
             outcome = results[(None, vector)]
             print("testmode: good A=%d T=1 D=%d: X %.4f V, capture %.4f V, D %.4f V, current into D %.3f uA"

@@ -45,20 +45,21 @@ def capacitance_summary(rises, falls):
 
 
 def slowest_tables(entries, rows, columns):
-    """Tables of an arc from its side states' entries, keyed (label, i, j): at each entry and output edge
-    the state with the longer delay gives delay, slew and energy; also how often each state was taken.
+    """Tables of an arc from its side states' entries, keyed (label, i, j): each table takes at each entry
+    the greatest value over the states, so that delay, slew and energy are each the worst; also how often
+    each state gave the delay.
     """
     tables, chosen = {}, {}
     for (label, i, j), entry in sorted(entries.items()):
         for edge in ("rise", "fall"):
-            delay = entry["cell_" + edge]
-            if (edge, i, j) in chosen and chosen[(edge, i, j)][0] >= delay:
-                continue
-            chosen[(edge, i, j)] = (delay, label)
             for name in ("cell_" + edge, edge + "_transition", edge + "_power"):
-                tables.setdefault(name, [[None] * columns for _ in range(rows)])[i][j] = entry[name]
+                table = tables.setdefault(name, [[None] * columns for _ in range(rows)])
+                if table[i][j] is None or entry[name] > table[i][j]:
+                    table[i][j] = entry[name]
+                    if name == "cell_" + edge:
+                        chosen[(edge, i, j)] = label
     slowest = {}
-    for (edge, _, _), (_, label) in chosen.items():
+    for (edge, _, _), label in chosen.items():
         slowest.setdefault(edge, {}).setdefault(label, 0)
         slowest[edge][label] += 1
     return tables, slowest

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from etlay import plot
 from etlay.benches import testmode
+from etlay.cells import dlyt
 from etlay.characterize import kit
 from etlay.characterize.kit import CharacterizeError
 
@@ -16,6 +17,7 @@ CORNERS = ("tt", "ss")
 # the paper's first condition: a good cell keeps X this near a rail in test mode, in percent of VDD
 X_LIMIT_PCT = 10.0
 FIGURES = ("level_good_v", "level_faulty_v", "detect_ns", "x_good_pct", "fight_ua", "d_offset_pct")
+DRAWN = dlyt.SIZING[("2", "1")].test_width
 
 
 UNITS = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -63,18 +65,26 @@ def meets(row, vdd):
     return (row["x_good_pct"] <= X_LIMIT_PCT
             and row["level_good_v"] >= testmode.GOOD_SHARE * vdd
             and row["level_faulty_v"] <= testmode.FAULTY_SHARE * vdd
-            and row["detect_ns"] <= testmode.PERIOD_NS
+            and row["detect_ns"] <= testmode.DETECT_LIMIT_NS
             and row["fight_ua"] >= 1.0
             and row["d_offset_pct"] <= X_LIMIT_PCT)
 
 
+def margin(row):
+    """The smaller share of room left under the paper's two conditions at one corner."""
+    first = (X_LIMIT_PCT - row["x_good_pct"]) / X_LIMIT_PCT
+    second = (testmode.DETECT_LIMIT_NS - row["detect_ns"]) / testmode.DETECT_LIMIT_NS
+    return min(first, second)
+
+
 def choose(rows, corners):
-    """The width that meets every bar at every corner with the most room under the first condition at ss."""
+    """The width that meets every bar at every corner with the most room under both conditions at the
+    worse corner; a tie goes to the narrower width."""
     passing = [width for width in WIDTHS
                if all(meets(rows[(width, name)], corner.vdd) for name, corner in corners.items())]
     if not passing:
         raise CharacterizeError("no width meets both conditions at every corner")
-    return min(passing, key=lambda width: (rows[(width, "ss")]["x_good_pct"], width))
+    return max(passing, key=lambda width: (min(margin(rows[(width, name)]) for name in corners), -width))
 
 
 def cell_text(value, digits):
@@ -93,7 +103,9 @@ def table(rows, corners, chosen, run_name):
             row = rows[(width, name)]
             mark = "yes" if meets(row, corner.vdd) else ("no: %s" % row["verdict"] if row["verdict"] else "no")
             if width == chosen:
-                mark += " (drawn)"
+                mark += ", chosen"
+            if width == DRAWN:
+                mark += ", drawn"
             values = ["%.2f" % width, name, cell_text(row.get("level_good_v"), 3),
                       cell_text(row.get("level_faulty_v"), 3), cell_text(row.get("detect_ns"), 3),
                       "%.2f" % row["x_good_pct"], "%.2f" % row["fight_ua"], cell_text(row.get("d_offset_pct"), 2),
@@ -135,14 +147,21 @@ def main(argv=None):
         series = [{"label": label, "style": "line",
                    "points": [(rows[(width, name)]["detect_ns"], rows[(width, name)][key]) for width in usable]}
                   for label, key in (("good level", "level_good_v"), ("faulty level", "level_faulty_v"))]
+        series.append({"label": "good X from rail", "style": "line", "dashed": True,
+                       "points": [(rows[(width, name)]["detect_ns"],
+                                   rows[(width, name)]["x_good_pct"] / 100 * corners[name].vdd) for width in usable]})
         Path("%s_%s.svg" % (output, name)).write_text(plot.svg(
             series, "detection time (ns)", "capture-stage level (V)",
             "%s at %s: widths %s um" % (CELL, name, ", ".join("%.2f" % width for width in usable)), generator))
+    if chosen != DRAWN:
+        print("study: error: the rule chose %.2f um, but etl_dlyt2_1 is drawn at %.2f um" % (chosen, DRAWN),
+              file=sys.stderr)
+        return 1
     ss = rows[(chosen, "ss")]
     print("study: chosen width %.2f um; at ss X keeps %.2f%% of VDD from its rail (margin %.2f points under %g%%), "
-          "detection in %.3f ns (margin %.1f ns in the %g ns test period)"
+          "detection in %.3f ns (margin %.1f ns under %g ns, half the test period)"
           % (chosen, ss["x_good_pct"], X_LIMIT_PCT - ss["x_good_pct"], X_LIMIT_PCT, ss["detect_ns"],
-             testmode.PERIOD_NS - ss["detect_ns"], testmode.PERIOD_NS))
+             testmode.DETECT_LIMIT_NS - ss["detect_ns"], testmode.DETECT_LIMIT_NS))
     print("study: %d runs, wrote %s_results.rst and its plots" % (sum(row["runs"] for row in rows.values()), output))
     return 0
 

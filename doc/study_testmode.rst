@@ -1,0 +1,52 @@
+Test nMOS width of etl_dlyt2_1
+==============================
+
+etl_dlyt2_1 is etl_dly2_1 with the test path of Osman and Elmasry ("Highly Testable Design of BiCMOS
+Logic Circuits", Section II.A): one nMOS from each stage output to D, its gate on T. In test mode a good
+stage still drives its node and fights the test nMOS, while a stuck-open transistor leaves its node to the
+test nMOS, which pulls it to D. The width of the test nMOS is chosen by the paper's two conditions.
+
+1. Its on-resistance is well above that of the stage it fights, so that a good cell keeps X within 10% of
+   a rail in test mode at ss.
+2. Its on-resistance is well below that of a stuck-open path (10 Mohm, the fault model's least value), so
+   that a faulty node reaches the wrong level within the test period of 100 ns.
+
+The sweep runs the test-mode bench (etlay/benches/testmode.py) on the extracted netlist of the drawn cell,
+with both test nMOS set to each width at the drawn channel length of 0.5 um. Their drain and source areas
+scale with the width and their perimeters change by twice the width's change, while the rest of the
+extraction stays that of the drawn cell. At each width and corner the bench opens each of the six
+delay-path transistors by 10 Mohm in series with its drain, runs every vector (A and D, T high) after a
+test period in normal mode with A at the vector's level, and reads the capture stage, a kit sg13g2_inv_1
+driven by X. Six cells share D through one kit sg13g2_buf_4, as the user guide allows.
+
+Levels at the capture stage are counted from the rail that a fault pulls them to, so a good level must lie
+above 70% of VDD and a faulty one below 30% at every width. The detection time runs from T rising until
+the faulty capture output last enters its faulty band. A width is taken only where both conditions hold at
+tt and at ss, the least fighting current of a test nMOS is at least 1 uA (so that current monitoring can see
+its open), and D keeps within 10% of its rail. Of those widths the rule takes the one with the most room
+under the first condition at ss.
+
+Result
+------
+
+The rule chose 0.15 um, the least width of the kit's sg13_lv_nmos and the drawn one. At ss a good X keeps
+3.94% of VDD from its rail, a margin of 6.06 points under the first condition's 10%. The slowest open is
+detected 1.475 ns after T rises, a margin of 98.5 ns in the 100 ns test period.
+
+The first condition holds up to 0.25 um at tt and up to 0.30 um at ss. Beyond that a good X sits 18% to
+40% of VDD off its rail, because the stacked first stage can no longer hold n1 against its test nMOS.
+Wider devices detect sooner, but every width detects within 2 ns, so the second condition never binds. D's
+offset binds first, at 0.25 um and tt, where D lies 11.9% off its rail with six cells on one
+sg13g2_buf_4.
+
+.. image:: study_testmode_tt.svg
+
+.. image:: study_testmode_ss.svg
+
+Each point is one width, the widest on the left. The capture stage restores every level, so the good and
+faulty curves stay near the rails while the good X (dashed) leaves its rail as the width grows.
+
+.. include:: study_testmode_results.rst
+
+Run ``make study-testmode RUN="make study-testmode at commit ..."`` to repeat the study. It runs 504
+transients and writes doc/study_testmode_results.rst and both plots.
