@@ -18,8 +18,10 @@ or run passes.
      - A stuck-open output nMOS of etl_dlyt2_1 is counted a miss at ss, because the test nMOS passes only
        about 0.74 V to X.
      - testmode and faults benches, judged at a kit sg13g2_inv_1 capture stage
-     - testmode bench at ss, with the faulty level printed at X and at the capture stage
-     - open
+     - the testmode bench at ss prints X at 0.732 V and the capture stage at 0.002 V with the output nMOS
+       open (fresh-clone CI run of commit RUNCOMMIT), and tests/built/test_testmode.py finds the same X
+       within 1 mV from the test nMOS alone as a source follower; the faults bench is not built yet
+     - closed for the testmode bench, open for the faults bench
    * - L2
      - Leaving out the test nMOS drain contact in the layout alone breaks LVS or extraction.
      - tests/faults/dlyt2_test_drain_contact.patch, which edits the generator and the CDL
@@ -29,8 +31,10 @@ or run passes.
    * - L3
      - One unconditional arc on etl_dlyt2_1 is timed at T=1 and fails arcs.
      - Liberty arcs ``when "!T"`` and ``when "T"`` with sdf_cond, and matching specify paths
-     - arcs passing on both arcs at tt and ss
-     - open
+     - signoff's arcs check passes both arcs of etl_dlyt2_1 at tt and ss (fresh-clone CI run of commit
+       RUNCOMMIT), and tests/built/test_views.py runs the Verilog model with T low and high and finds each
+       path's delay
+     - closed
    * - L4
      - A delay-path-only stuck-open figure hides the test nMOS opens.
      - spec rows dlyt2_stuck_open and dlyt4_stuck_open over every transistor, and the delay-path rows
@@ -58,8 +62,9 @@ or run passes.
    * - O3
      - S0 to S2, T and D have no arc, so their energy is missing.
      - pin-level internal power with ``when "A"`` and ``when "!A"``
-     - arcs passing on etl_pdly2_1 and etl_dlyt2_1
-     - open
+     - arcs passing on etl_dlyt2_1 (energy of T and D at tt and ss, fresh-clone CI run of commit RUNCOMMIT)
+       and on etl_pdly2_1, which is not drawn yet
+     - closed for etl_dlyt2_1, open for etl_pdly2_1
    * - O4
      - The Verilog model's delays go unchecked in an untimed simulation.
      - as L5
@@ -411,14 +416,19 @@ simulation of etl_dly2_1. For the parts not built yet, the rule that answers the
        through its test nMOS, and a stuck-open fault is then missed.
      - State D's DC current and the most cells on one named kit driver, and run the testmode and faults
        benches through that driver with that many good cells on D.
-     - the testmode and faults benches, when etl_dlyt2_1 is drawn (plan:case:dlyt_d_load)
-     - open
+     - for etl_dlyt2_1 the Liberty comment on pin D and the user guide give at most six cells on one
+       sg13g2_buf_4, the testmode bench runs that load and its row dlyt2_d_offset holds D within 10% (7.51%
+       at tt), make block fails more cells or another driver (tests/test_block.py); the faults bench is not
+       built yet (plan:case:dlyt_d_load)
+     - closed for the testmode bench, open for the faults bench
    * - An open test nMOS is never caught by a rise in supply current, so stuck_open_pct cannot reach 90%
        and no release can be cut.
      - Count a single-vector fall of supply current of at least 1 uA at both fault resistances, and size
        the test nMOS so that its fighting current exceeds that at ss.
-     - the faults bench (plan:case:stuck_open_current_fall)
-     - open
+     - the row dlyt2_fight of the testmode bench holds each test nMOS's fighting current at 1 uA or more
+       (13.4 uA at ss); the faults bench that counts the fall is not built yet
+       (plan:case:stuck_open_current_fall)
+     - sizing closed, open for the faults bench
    * - The Verilog model rejects every pulse shorter than its path delay, while etl_dly2_1 passes a pulse
        of 0.133 ns past 50% and one of 0.204 ns whole (typical corner, 0.0186 ns slew, 0.0234 pF).
      - The characteriser measures both pulse limits, and the model carries them as ``PATHPULSE$``.
@@ -438,3 +448,57 @@ simulation of etl_dly2_1. For the parts not built yet, the rule that answers the
        next edge, with Verilog timing checks and Liberty non-sequential setup and hold.
      - arcs and the timed check on etl_pdly2_1 (plan:case:select_change)
      - open
+
+Review of etl_dlyt2_1
+---------------------
+
+etl_dlyt2_1, its test-mode and penalty benches, the characteriser's handling of free side inputs and of
+inputs with no arc, the width study and the block's rule on pin D were read by one reviewer for about ten
+minutes against the plan and the cell's requirements, at commit 3951616. The reviewer read the Liberty
+tables against the characteriser's run logs under build/char and ran the unit tests of both benches; the
+rest were found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - Under ``when "T"`` the output slew came from the level of D with the slower delay, so at 15 of 98
+       entries at ss (23 at tt) the Liberty's slew was up to 52% below that of the other level (ss, slew
+       0.3294 ns, load 0.001 pF: 0.0640 against 0.0971 ns).
+     - Each table (delay, slew, energy) takes its own greatest value over the levels of D at every entry
+       and edge.
+     - tests/test_characterize.py (test_each_table_takes_its_worst_side_state_in_either_order, where the
+       slower delay and the slower slew come from different levels), and signoff's arcs check passing on
+       both arcs (fresh-clone CI run of commit RUNCOMMIT)
+     - closed
+   * - The penalty bench compared the larger of the rise and fall penalties with the larger one from the
+       Liberty, so swapped edges (bench rise 10.6%, fall 3.0%, tables the reverse) passed.
+     - The bench compares each edge with the same edge of the tables and fails when either lies more than
+       one point away.
+     - tests/test_penalty.py (test_swapped_edges_disagree, test_disagreement_just_past_one_point)
+     - closed
+   * - The penalty bench had no tests of its own runs, so a missing or unparsed delay could go unseen.
+     - Tests run the bench with a fake ngspice.
+     - tests/test_penalty.py: a missing and an unparsed result, an output that never settles, a Liberty
+       that disagrees and a missing Liberty each fail
+     - closed
+   * - The test-mode rows could never fail, because the bench stopped on a good level between 30% and 70%
+       or a missed open before printing, and the detection time could not pass 100 ns.
+     - The bench prints its figures whatever they are, with the good level taken over every vector and
+       oriented by the logic value (X follows A), a missed open's faulty level as measured and its
+       detection time as the whole test period, and the row dlyt2_detect bounds detection at half the
+       period (50 ns).
+     - tests/test_testmode.py (test_missed_open_shows_in_the_figures,
+       test_good_level_just_inside_the_band_shows_in_the_figures)
+     - closed
+   * - The width study always chose the narrowest passing width from the first condition alone, and
+       nothing compared its choice with the drawn width.
+     - The rule takes the width with the greatest least margin over both conditions and both corners, and
+       the study fails when its choice is not the drawn width.
+     - tests/test_study_testmode.py (test_choice_weighs_the_second_condition_too), and
+       ``make study-testmode`` at commit 228b0d2 choosing 0.15 um, the drawn width
+     - closed

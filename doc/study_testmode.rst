@@ -21,17 +21,22 @@ driven by X. Six cells share D through one kit sg13g2_buf_4, as the user guide a
 
 Levels at the capture stage are counted from the rail that a fault pulls them to, so a good level must lie
 above 70% of VDD and a faulty one below 30% at every width. The detection time runs from T rising until
-the faulty capture output last enters its faulty band. A width is taken only where both conditions hold at
-tt and at ss, the least fighting current of a test nMOS is at least 1 uA (so that current monitoring can see
-its open), and D keeps within 10% of its rail. Of those widths the rule takes the one with the most room
-under the first condition at ss.
+the faulty capture output last enters its faulty band, and it must lie within half the test period (50 ns),
+so that the capture can be strobed before the period ends. A width is taken only where both conditions hold
+at tt and at ss, the least fighting current of a test nMOS is at least 1 uA (so that current monitoring can
+see its open), and D keeps within 10% of its rail. For each such width the room left under each condition
+is taken as a share of its bound (10% of VDD for X, 50 ns for detection), and the rule takes the width
+whose least share over both conditions and both corners is greatest. The study fails when that width is
+not the drawn one.
 
 Result
 ------
 
 The rule chose 0.15 um, the least width of the kit's sg13_lv_nmos and the drawn one. At ss a good X keeps
-3.94% of VDD from its rail, a margin of 6.06 points under the first condition's 10%. The slowest open is
-detected 1.475 ns after T rises, a margin of 98.5 ns in the 100 ns test period.
+3.94% of VDD from its rail, a margin of 6.06 points under the first condition's 10% (4.85% and 5.15 points
+at tt). The slowest open is detected 1.475 ns after T rises at ss, a margin of 48.5 ns under 50 ns, and
+0.725 ns at tt. The first condition binds the choice, because its room shrinks with the width while the
+second condition's grows.
 
 The first condition holds up to 0.25 um at tt and up to 0.30 um at ss. Beyond that a good X sits 18% to
 40% of VDD off its rail, because the stacked first stage can no longer hold n1 against its test nMOS.

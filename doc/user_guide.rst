@@ -514,8 +514,10 @@ cells. Each run holds A and D for a test period of 100 ns with T low, then raise
 for another period. The bench runs the good cell and each of the six delay-path transistors opened by a
 10 Mohm resistor in series with its drain, every vector for each, and takes for each open the vector that
 separates the good and faulty capture levels most. An open is detected when the good capture level lies
-above 70% of VDD and the faulty one below 30%, or the reverse. A good level that lies between 30% and 70%,
-an open that no vector detects, or a result that ngspice does not give, fails the bench.
+above 70% of VDD and the faulty one below 30%, or the reverse. Levels are counted from the rail that a
+fault pulls the capture output to, which is VSS where A is low, because X follows A and the capture stage
+inverts it. A good level short of its band or an open that no vector detects shows in the figures, which
+the rows of signoff/etlay.toml judge, while a result that ngspice does not give fails the bench.
 
 .. list-table:: Test-mode bench figures
    :header-rows: 1
@@ -530,8 +532,9 @@ an open that no vector detects, or a result that ngspice does not give, fails th
      - greatest faulty capture level, counted the same way
      - at most 30% of VDD (0.36 V at tt, 0.324 V at ss)
    * - detect_ns
-     - longest time from T rising until a faulty capture output last enters its faulty band
-     - at most 100 ns
+     - longest time from T rising until a faulty capture output last enters its faulty band, the test
+       period if it never does
+     - at most 50 ns, half the test period, so that the capture can be strobed before the period ends
    * - x_good_pct
      - greatest distance of a good X from its rail with T high, in percent of VDD
      - at most 10

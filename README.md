@@ -12,12 +12,13 @@ the project's own ngspice runs at tt and ss, and a one-page datasheet (doc/cells
 |---|---|---|
 | etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, datasheet doc/cells/etl_dly2_1.rst, placed and routed in the test block |
 | etl_hold_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, hold delay per area against sg13g2_dlygate4sd3_1, datasheet doc/cells/etl_hold_1.rst, placed and routed in the test block |
-| etl_pdly2_1, etl_dlyt2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
+| etl_dlyt2_1 | A T D X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss with a normal-mode and a test-mode arc, Verilog model with conditional specify paths, toggle rate, test-mode levels and detection time, delay and area penalty of the test path, datasheet doc/cells/etl_dlyt2_1.rst, placed and routed in the test block; its stuck-open figures wait for the faults bench |
+| etl_pdly2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
 
-X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1 and etl_hold_1, the layout rules
-that every cell keeps, the characterisation and the toggle bench. doc/comparison.rst sets each cell beside
-its nearest kit gate, and doc/study_dly2.rst and doc/study_hold.rst are the sizing studies of etl_dly2_1 and
-etl_hold_1.
+X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1, etl_hold_1 and
+etl_dlyt2_1, the layout rules that every cell keeps, the characterisation and the benches. doc/comparison.rst
+sets each cell beside its nearest kit gate, doc/study_dly2.rst and doc/study_hold.rst are the sizing studies
+of etl_dly2_1 and etl_hold_1, and doc/study_testmode.rst is the test nMOS width study of etl_dlyt2_1.
 
 ## Build and test
 
@@ -39,7 +40,8 @@ into lib/, where signoff's rebuilt check compares them with each fresh build. Af
 files and the run's spec/values.csv, naming the run as RUN says; `make docs-check` compares the committed
 ones with the last run, words equal and numbers within 1%. `make study-dly2 RUN="..."` reruns the sizing
 study of etl_dly2_1 (about 25 minutes on 8 cores, outside CI) and writes its plots and table under doc/.
-`make study-hold-sizing RUN="..."` does the same for etl_hold_1 (about 8 minutes), and `make trial-hold`
+`make study-hold-sizing RUN="..."` does the same for etl_hold_1 (about 8 minutes), `make study-testmode
+RUN="..."` runs the width study of etl_dlyt2_1 (about 4 minutes), and `make trial-hold`
 runs the test block with etl_hold_1 offered to hold repair and reports which cell it inserted (about 2
 to 4 minutes on 2 cores, outside CI). While you work on one cell, `signoff run
 signoff/etlay.toml --only drawn,models` is the quicker loop.
