@@ -19,7 +19,7 @@ or run passes.
        about 0.74 V to X.
      - testmode and faults benches, judged at a kit sg13g2_inv_1 capture stage
      - the testmode bench at ss prints X at 0.732 V and the capture stage at 0.002 V with the output nMOS
-       open (fresh-clone CI run of commit RUNCOMMIT), and tests/built/test_testmode.py finds the same X
+       open (fresh-clone CI run of commit a7aabfb), and tests/built/test_testmode.py finds the same X
        within 1 mV from the test nMOS alone as a source follower; the faults bench is not built yet
      - closed for the testmode bench, open for the faults bench
    * - L2
@@ -32,7 +32,7 @@ or run passes.
      - One unconditional arc on etl_dlyt2_1 is timed at T=1 and fails arcs.
      - Liberty arcs ``when "!T"`` and ``when "T"`` with sdf_cond, and matching specify paths
      - signoff's arcs check passes both arcs of etl_dlyt2_1 at tt and ss (fresh-clone CI run of commit
-       RUNCOMMIT), and tests/built/test_views.py runs the Verilog model with T low and high and finds each
+       a7aabfb), and tests/built/test_views.py runs the Verilog model with T low and high and finds each
        path's delay
      - closed
    * - L4
@@ -62,7 +62,7 @@ or run passes.
    * - O3
      - S0 to S2, T and D have no arc, so their energy is missing.
      - pin-level internal power with ``when "A"`` and ``when "!A"``
-     - arcs passing on etl_dlyt2_1 (energy of T and D at tt and ss, fresh-clone CI run of commit RUNCOMMIT)
+     - arcs passing on etl_dlyt2_1 (energy of T and D at tt and ss, fresh-clone CI run of commit a7aabfb)
        and on etl_pdly2_1, which is not drawn yet
      - closed for etl_dlyt2_1, open for etl_pdly2_1
    * - O4
@@ -473,7 +473,7 @@ rest were found by reading.
        and edge.
      - tests/test_characterize.py (test_each_table_takes_its_worst_side_state_in_either_order, where the
        slower delay and the slower slew come from different levels), and signoff's arcs check passing on
-       both arcs (fresh-clone CI run of commit RUNCOMMIT)
+       both arcs (fresh-clone CI run of commit a7aabfb)
      - closed
    * - The penalty bench compared the larger of the rise and fall penalties with the larger one from the
        Liberty, so swapped edges (bench rise 10.6%, fall 3.0%, tables the reverse) passed.

@@ -305,7 +305,7 @@ Every cell on a D net adds its current, so give D at most six cells on one kit s
 within 10% of its rail. The Liberty states the current on pin D (at most 35.3 uA at tt, 17.7 uA at ss), and
 ``make block`` fails a block that puts more cells on one D net or drives D from anything else.
 
-.. list-table:: Test mode, fresh-clone CI run of commit RUNCOMMIT
+.. list-table:: Test mode, fresh-clone CI run of commit a7aabfb
    :header-rows: 1
 
    * - figure
