@@ -7,7 +7,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from etlay.benches.testmode import D_CELLS, D_DRIVER
+from etlay.cells.dlyt import D_CELLS, D_DRIVER
 
 PREFIX = "etl_"
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}

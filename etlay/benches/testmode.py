@@ -7,13 +7,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from etlay.benches import toggle
+from etlay.cells import dlyt
 from etlay.characterize import cells, kit, spice
 from etlay.characterize.kit import CharacterizeError
 
 CAPTURE = "sg13g2_inv_1"
-D_DRIVER = "sg13g2_buf_4"
-# cells that may share one D_DRIVER on pin D: the bench puts this many good cells on D
-D_CELLS = 6
+# the bench puts as many cells on D, through the same kit driver, as a cell's D may share
+D_DRIVER = dlyt.D_DRIVER
+D_CELLS = dlyt.D_CELLS
 PERIOD_NS = 100.0
 # the slowest detection the rows allow: half the test period, so that the capture can be strobed before
 # the period ends
@@ -298,15 +300,6 @@ def kit_netlist(name, extracted):
     return path
 
 
-def header_lines(corner):
-    path = os.environ.get("SIGNOFF_HEADER")
-    if path:
-        if not Path(path).is_file():
-            raise ModeBenchError("SIGNOFF_HEADER names %s, which does not exist" % path)
-        return [".include %s" % Path(path).resolve()]
-    return [".lib %s mos_%s" % (kit.models(), corner.process), ".temp %g" % corner.temp]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etlay.benches.testmode", description=__doc__.split("\n")[0])
     parser.add_argument("cell", help="the Etlay test-mode cell")
@@ -325,7 +318,9 @@ def main(argv=None):
         kit_netlists = [kit_netlist(name, args.extracted) for name in (CAPTURE, D_DRIVER)]
         print("testmode: %s at %s, %d delay-path opens of %g Mohm, %d good cells on D through %s"
               % (args.cell, corner.name, len(cell.path_devices()), OPEN_OHMS / 1e6, D_CELLS, D_DRIVER))
-        results, runs = simulate(cell, corner, header_lines(corner), kit_netlists,
+        header_file = os.environ.get("SIGNOFF_HEADER")
+        header = toggle.signoff_header(header_file) if header_file else toggle.model_header(corner, kit.models())
+        results, runs = simulate(cell, corner, header, kit_netlists,
                                  Path(args.out) / "testmode" / corner.name, kit.spiceinit())
         rows = judge(cell, results, corner.vdd)
         for row in rows:

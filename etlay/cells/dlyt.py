@@ -27,6 +27,10 @@ BUILT = set(SIZING)
 # stage outputs, each served by its test nMOS MT_<node>
 NODES = ("n1", "X")
 
+# every good cell draws DC current from D in test mode, so this many cells at most share one kit driver on D
+D_DRIVER = "sg13g2_buf_4"
+D_CELLS = 6
+
 
 def parse(stages, drive):
     """Check the string parameters and return them."""

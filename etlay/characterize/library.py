@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from etlay import liberty
-from etlay.benches import testmode
+from etlay.cells import dlyt
 from etlay.characterize import kit
 from etlay.characterize.kit import CharacterizeError
 
@@ -14,9 +14,9 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
 # pin-level internal power of an input with no arc, indexed by its own slew
 PASSIVE = "passive_POWER_7x1ds1"
-# the D pins of test-mode cells that may share one kit driver, as the test-mode bench holds them
-SHARED_DRIVER = testmode.D_DRIVER
-SHARED_CELLS = testmode.D_CELLS
+# the D pins of test-mode cells that may share one kit driver
+SHARED_DRIVER = dlyt.D_DRIVER
+SHARED_CELLS = dlyt.D_CELLS
 UNITS = [
     "delay_model : table_lookup;",
     "capacitive_load_unit (1,pf);",

@@ -207,7 +207,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
             found.update(arc=arc.key(), related=arc.related, side=variant.side)
             pulses.append(found)
 
-    # tables from the slowest side state of each entry and edge, and pin capacitance
+    # tables from the worst side state of each entry, edge and table, and pin capacitance
     arcs = []
     rises, falls = {}, {}
     for arc in cell.arcs:

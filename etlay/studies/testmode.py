@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from etlay import plot
-from etlay.benches import testmode
+from etlay.benches import testmode, toggle
 from etlay.cells import dlyt
 from etlay.characterize import kit
 from etlay.characterize.kit import CharacterizeError
@@ -128,7 +128,7 @@ def main(argv=None):
         kit_netlists = [testmode.kit_netlist(name, args.extracted) for name in (testmode.CAPTURE, testmode.D_DRIVER)]
         rows = {}
         for name, corner in corners.items():
-            header = [".lib %s mos_%s" % (kit.models(), corner.process), ".temp %g" % corner.temp]
+            header = toggle.model_header(corner, kit.models())
             for width in WIDTHS:
                 print("study: %s at %s, test nMOS width %.2f um" % (CELL, name, width))
                 rows[(width, name)] = run(resized(cell, width), corner, header, kit_netlists,

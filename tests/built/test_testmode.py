@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from etlay.benches import testmode
+from etlay.benches import testmode, toggle
 from etlay.characterize import kit, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,7 +21,7 @@ def bench(tmp_path_factory):
     corner = kit.corners(ROOT / "signoff" / "etlay.limits.toml")["ss"]
     extracted = ROOT / "build" / "extracted"
     cell = testmode.read_netlist(extracted / (CELL + ".spice"), CELL)
-    header = [".lib %s mos_%s" % (kit.models(), corner.process), ".temp %g" % corner.temp]
+    header = toggle.model_header(corner, kit.models())
     kit_netlists = [testmode.kit_netlist(name, extracted) for name in (testmode.CAPTURE, testmode.D_DRIVER)]
     results, _ = testmode.simulate(cell, corner, header, kit_netlists, tmp_path_factory.mktemp("testmode"),
                                    kit.spiceinit())
