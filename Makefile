@@ -133,16 +133,18 @@ study-testmode: extract $(VENV)/.done
 	@test -n "$(RUN)" || { echo "make study-testmode: give RUN=\"make study-testmode at commit ...\""; exit 1; }
 	$(PYTHON) -m etlay.studies.testmode --out build/study/testmode --run "$(RUN)" -o doc/study_testmode
 
-# the comparison table and the datasheets from the last signoff run; RUN names that run
+# the comparison table, the datasheets and the fault report from the last signoff run; RUN names that run
 docs: $(VENV)/.done
 	@test -n "$(RUN)" || { echo "make docs: give RUN=\"signoff run of commit ...\""; exit 1; }
 	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --run "$(RUN)" -o doc/comparison.rst
 	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --run "$(RUN)" -o doc/cells/$$cell.rst || exit 1; done
+	$(PYTHON) -m etlay.faults.report etl_dlyt2_1 --run "$(RUN)" -o doc/faults_dlyt2.rst
 
 # the committed documents against the last signoff run: words equal, numbers within 1%
 docs-check: $(VENV)/.done
 	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --check -o doc/comparison.rst
 	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --check -o doc/cells/$$cell.rst || exit 1; done
+	$(PYTHON) -m etlay.faults.report etl_dlyt2_1 --check -o doc/faults_dlyt2.rst
 
 # the test block, from its Verilog to build/block/6_final.gds through OpenROAD-flow-scripts, with the
 # committed LEF and Liberty and the built GDS of every drawn cell, then the count of its Etlay instances

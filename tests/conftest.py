@@ -2,6 +2,7 @@
 
 import ast
 import os
+import stat
 import sysconfig
 from pathlib import Path
 
@@ -106,3 +107,16 @@ def klayout_env(site_packages):
     env["KLAYOUT_PYTHONPATH"] = os.pathsep.join([str(ROOT), site_packages])
     env["PDK"] = "ihp-sg13g2"
     return env
+
+
+@pytest.fixture
+def fake_path(tmp_path, monkeypatch):
+    """Put a fake ngspice that runs the given shell lines first on PATH."""
+    def install(script):
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        path = folder / "ngspice"
+        path.write_text("#!/bin/sh\n" + script)
+        path.chmod(path.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", "%s%s%s" % (folder, os.pathsep, os.environ["PATH"]))
+    return install

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Run the unit tests, the build with the test block beside it, the kit reference, signoff and the
-# documents' check against its run, and print the wall time and cores of each stage.
+# documents' check against its run, print the faults that no single vector detects, and print the wall
+# time and cores of each stage.
 set -u
 make=${1:-make}
 status=0
@@ -39,6 +40,10 @@ fi
 [ $status -eq 0 ] && { stage reference "$cores" $make reference || status=1; }
 [ $status -eq 0 ] && { stage signoff "$cores" signoff run signoff/etlay.toml || status=1; }
 [ $status -eq 0 ] && { stage docs 1 $make docs-check || status=1; }
+if [ $status -eq 0 ]; then
+  echo "== faults that no single vector detects"
+  build/venv/bin/python -m etlay.faults.report etl_dlyt2_1 --misses || status=1
+fi
 
 echo "== stage times (block and build run side by side)"
 cat "$table"

@@ -1,8 +1,6 @@
 """Characteriser tests: output parsing, decks, checks and bookkeeping."""
 
 import json
-import os
-import stat
 from pathlib import Path
 
 import pytest
@@ -48,21 +46,6 @@ def test_failed_measure_fails():
 def test_empty_output_fails():
     with pytest.raises(SimulationError, match="leakage_power is missing"):
         spice.measures("", decks.LEAKAGE_NAMES)
-
-
-def fake_ngspice(folder, script):
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return folder
-
-
-@pytest.fixture
-def fake_path(tmp_path, monkeypatch):
-    def install(script):
-        tools = fake_ngspice(tmp_path, script)
-        monkeypatch.setenv("PATH", str(tools) + os.pathsep + os.environ["PATH"])
-    return install
 
 
 def test_ngspice_error_exit_fails(fake_path, tmp_path):

@@ -1,7 +1,5 @@
 """Test-mode bench tests: netlist reading, fault insertion, level judgement and figures."""
 
-import os
-import stat
 from pathlib import Path
 
 import pytest
@@ -211,19 +209,6 @@ def test_good_level_just_inside_the_band_shows_in_the_figures():
 
 
 # a run that does not give its results
-
-@pytest.fixture
-def fake_path(tmp_path, monkeypatch):
-    """Put a fake ngspice first on PATH."""
-    def install(script):
-        folder = tmp_path / "bin"
-        folder.mkdir(exist_ok=True)
-        path = folder / "ngspice"
-        path.write_text("#!/bin/sh\n" + script)
-        path.chmod(path.stat().st_mode | stat.S_IEXEC)
-        monkeypatch.setenv("PATH", "%s%s%s" % (folder, os.pathsep, os.environ["PATH"]))
-    return install
-
 
 def bench(tmp_path, capsys):
     extracted = tmp_path / "extracted"
