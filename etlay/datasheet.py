@@ -141,6 +141,9 @@ TEST_ROWS = (
     ("x_good", "good X from its rail in test mode (% of VDD)", "%.2f"),
     ("fight", "least fighting current of a test nMOS (uA)", "%.1f"),
     ("d_offset", "D from its rail, %s cells on one %s (%% of VDD)", "%.2f"),
+    ("stuck_open", "stuck-open faults detected by one vector, every transistor (%)", "%.0f"),
+    ("stuck_open_delay_path", "stuck-open faults detected by one vector, delay path (%)", "%.0f"),
+    ("stuck_on", "stuck-on faults detected by one vector, every transistor (%)", "%.0f"),
     ("delay_penalty", "normal-mode delay over the cell without the test path (%)", "%.1f"),
     ("area_penalty", "area over the cell without the test path (%)", "%.0f"),
 )
@@ -330,7 +333,10 @@ def test_mode(name, own, values):
               % (testmode.OPEN_OHMS / 1e6),
               "best vector, with %d cells on D (the one under test and %d good ones) through one %s."
               % (testmode.D_CELLS, testmode.D_CELLS - 1, testmode.D_DRIVER),
-              "Give D at most %d cells on one %s." % (testmode.D_CELLS, testmode.D_DRIVER), ""]
+              "Give D at most %d cells on one %s." % (testmode.D_CELLS, testmode.D_DRIVER),
+              "The fault figures count every transistor stuck open (10 Mohm and 1 Gohm) and stuck on (1 ohm",
+              "and 10 kohm), each detected when one vector shows it after both prior states at both",
+              "resistances. The fault report (doc/faults_%s.rst) lists every fault." % key, ""]
     return lines
 
 

@@ -39,11 +39,11 @@ if [ $status -eq 0 ]; then
 fi
 [ $status -eq 0 ] && { stage reference "$cores" $make reference || status=1; }
 [ $status -eq 0 ] && { stage signoff "$cores" signoff run signoff/etlay.toml || status=1; }
-[ $status -eq 0 ] && { stage docs 1 $make docs-check || status=1; }
-if [ $status -eq 0 ]; then
+if [ -d build/signoff/etlay/spec/faults_dlyt2 ]; then
   echo "== faults that no single vector detects"
   build/venv/bin/python -m etlay.faults.report etl_dlyt2_1 --misses || status=1
 fi
+[ $status -eq 0 ] && { stage docs 1 $make docs-check || status=1; }
 
 echo "== stage times (block and build run side by side)"
 cat "$table"

@@ -179,3 +179,21 @@ def test_table_without_the_typical_slew_fails(gates):
 def test_run_figures_with_a_row_twice_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="twice"):
         datasheet.run_figures(values_file(tmp_path, HEADER + "dly2_toggle_tt,tt,1.0,MHz,layout\ndly2_toggle_tt,tt,2.0,MHz,layout\n"))
+
+
+def test_mode_rows_read_each_corner_from_its_own_row_or_a_shared_one():
+    values = {}
+    for row, _, _ in datasheet.TEST_ROWS:
+        values["dlyt2_%s" % row] = {"tt": 1.0, "ss": 2.0}
+    values["dlyt2_level_good_tt"] = {"tt": 1.2}
+    values["dlyt2_level_good_ss"] = {"ss": 1.08}
+    rows = dict(datasheet.test_rows(values, "dlyt2"))
+    assert rows["good capture-stage level, from the rail a fault pulls it to (V)"] == ["1.200", "1.080"]
+    assert rows["stuck-on faults detected by one vector, every transistor (%)"] == ["1", "2"]
+
+
+def test_mode_rows_without_a_fault_figure_fail():
+    values = {"dlyt2_%s" % row: {"tt": 1.0, "ss": 2.0} for row, _, _ in datasheet.TEST_ROWS}
+    values["dlyt2_stuck_on"] = {"tt": 50.0}
+    with pytest.raises(datasheet.DatasheetError, match="no row dlyt2_stuck_on at ss"):
+        datasheet.test_rows(values, "dlyt2")

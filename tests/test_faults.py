@@ -115,7 +115,7 @@ def test_deck_strobes_every_vector_period_before_its_end(tmp_path):
     assert "Xdut a t d x vdd_dut VSS etl_dlyt2_1_dut" in lines
     assert "Vdut vdd_dut 0 1.2" in lines
     assert sum(1 for line in lines if line.startswith("Xother")) == faults.D_CELLS - 1
-    assert "tran 1n 3200n" in lines
+    assert "tran 5n 3200n" in lines
     assert "meas tran cap_1 find v(y) at=199n" in lines
     assert "meas tran idd_31 find i(Vdut) at=3199n" in lines
     assert len([line for line in lines if line.startswith("meas tran")]) == len(faults.measure_names()) == 48
@@ -154,10 +154,25 @@ def test_current_detection_just_past_each_threshold_in_both_directions(good, fau
 
 def test_application_names_each_way_it_shows():
     good, faulty = Reading(HIGH, 30e-6, 0.05), Reading(LOW, 0.1e-6, 0.05)
-    assert faults.way(good, faulty, VDD) == "logic and current"
-    assert faults.way(good, Reading(HIGH, 0.1e-6, 0.05), VDD) == "current"
+    assert faults.way(good, faulty, VDD) == "logic and current fall"
+    assert faults.way(good, Reading(HIGH, 0.1e-6, 0.05), VDD) == "current fall"
+    assert faults.way(Reading(HIGH, 1e-10, 0.05), Reading(HIGH, 2e-6, 0.05), VDD) == "current rise"
     assert faults.way(good, Reading(LOW, 30e-6, 0.05), VDD) == "logic"
     assert faults.way(good, Reading(HIGH, 30e-6, 0.05), VDD) == ""
+
+
+@pytest.mark.parametrize("good, faulty", [(0.7 * VDD, 0.2 * VDD), (0.8 * VDD, 0.3 * VDD),
+                                          (0.3 * VDD, 0.8 * VDD), (0.2 * VDD, 0.7 * VDD)])
+def test_level_on_a_threshold_is_not_past_it(good, faulty):
+    assert not faults.logic_detected(good, faulty, VDD)
+
+
+def test_current_exactly_100_times_the_other_is_not_over_it():
+    low = 0.05e-6
+    assert faults.current_change(low, faults.CURRENT_RATIO * low) == ""
+    assert faults.current_change(faults.CURRENT_RATIO * low, low) == ""
+    assert faults.current_change(low, faults.CURRENT_RATIO * low * 1.001) == "rise"
+    assert faults.current_change(faults.CURRENT_RATIO * low * 1.001, low) == "fall"
 
 
 # judgement

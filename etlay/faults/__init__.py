@@ -36,7 +36,7 @@ PRIORS = (0, 1)
 
 # Strobe 1 ns before the next edge, when the levels and the supply current have settled.
 STROBE_NS = 1.0
-STEP_NS = PERIOD_NS / 100
+STEP_NS = PERIOD_NS / 20
 
 
 class FaultError(CharacterizeError):
@@ -212,29 +212,37 @@ def logic_margin(good, faulty, vdd):
 
 def logic_detected(good, faulty, vdd):
     """Good above 70% and faulty below 30% of VDD, or the reverse."""
-    return ((good >= GOOD_SHARE * vdd and faulty <= FAULTY_SHARE * vdd)
-            or (good <= FAULTY_SHARE * vdd and faulty >= GOOD_SHARE * vdd))
+    return ((good > GOOD_SHARE * vdd and faulty < FAULTY_SHARE * vdd)
+            or (good < FAULTY_SHARE * vdd and faulty > GOOD_SHARE * vdd))
 
 
-def current_detected(good, faulty):
-    """The faulty supply current over 100 times the good one and at least 1 uA above it, or the reverse.
+def current_change(good, faulty):
+    """'rise' when the faulty supply current is over 100 times the good one and at least 1 uA above it,
+    'fall' for the reverse, else ''.
 
     A fall counts as a rise does, because an open test nMOS removes the current with which a good
     cell fights it. Currents are taken by magnitude.
     """
     good, faulty = abs(good), abs(faulty)
-    rise = faulty >= CURRENT_RATIO * good and faulty - good >= CURRENT_LEAST_A
-    fall = good >= CURRENT_RATIO * faulty and good - faulty >= CURRENT_LEAST_A
-    return rise or fall
+    if faulty > CURRENT_RATIO * good and faulty - good >= CURRENT_LEAST_A:
+        return "rise"
+    if good > CURRENT_RATIO * faulty and good - faulty >= CURRENT_LEAST_A:
+        return "fall"
+    return ""
+
+
+def current_detected(good, faulty):
+    return bool(current_change(good, faulty))
 
 
 def way(good, faulty, vdd):
-    """How one application of a vector shows the fault: logic, current, both or neither ('')."""
+    """How one application of a vector shows the fault: by logic, by a current rise or fall, both or neither ('')."""
     by = []
     if logic_detected(good.capture_v, faulty.capture_v, vdd):
         by.append("logic")
-    if current_detected(good.idd_a, faulty.idd_a):
-        by.append("current")
+    change = current_change(good.idd_a, faulty.idd_a)
+    if change:
+        by.append("current " + change)
     return " and ".join(by)
 
 

@@ -44,9 +44,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = kit.corner(args.corner, args.limits)
-        if not 0 < args.step_ns <= faults.STROBE_NS:
-            raise faults.FaultError("a time step of %g ns does not resolve the strobe %g ns before each edge"
-                                    % (args.step_ns, faults.STROBE_NS))
+        if not 0 < args.step_ns <= faults.PERIOD_NS / 10:
+            raise faults.FaultError("a time step of %g ns is not between 0 and a tenth of the %g ns period"
+                                    % (args.step_ns, faults.PERIOD_NS))
         out = Path(args.out or Path("build/bench") / ("faults_" + args.cell) / corner.name)
         netlist = args.netlist or str(Path(args.extracted) / (args.cell + ".spice"))
         cell = testmode.read_netlist(netlist, args.cell)

@@ -76,5 +76,5 @@ def test_hand_deck_shows_the_open_and_hides_the_stuck_on_stack_device(bench, pri
     good = faults.Reading(found["good_v"], found["good_ua"] * 1e-6, 0.0)
     shown = faults.way(good, faults.Reading(found["open_v"], found["open_ua"] * 1e-6, 0.0), corner.vdd)
     hidden = faults.way(good, faults.Reading(found["on_v"], found["on_ua"] * 1e-6, 0.0), corner.vdd)
-    assert shown == "logic and current"
+    assert shown == "logic and current fall"
     assert hidden == ""
