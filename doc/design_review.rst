@@ -20,14 +20,16 @@ or run passes.
      - testmode and faults benches, judged at a kit sg13g2_inv_1 capture stage
      - the testmode bench at ss prints X at 0.732 V and the capture stage at 0.002 V with the output nMOS
        open (fresh-clone CI run of commit a7aabfb), and tests/built/test_testmode.py finds the same X
-       within 1 mV from the test nMOS alone as a source follower; the faults bench is not built yet
-     - closed for the testmode bench, open for the faults bench
+       within 1 mV from the test nMOS alone as a source follower; the faults bench detects the output
+       nMOS stuck open at ss by logic at the same capture stage (0.002 V at 10 Mohm, CIRUN)
+     - closed
    * - L2
      - Leaving out the test nMOS drain contact in the layout alone breaks LVS or extraction.
      - tests/faults/dlyt2_test_drain_contact.patch, which edits the generator and the CDL
-     - the dlyt2_test_drain_contact [[fault]] failing spec row dlyt2_stuck_open_delay_path, and a clean run
-       of that row
-     - open
+     - signoff's faults check: on the patched copy the row dlyt2_stuck_open_delay_path fails at 33.3% at
+       tt and ss, and passes at 100% on the clean cell (CIRUN); a signoff run of drc, lvs and pex on a
+       patched copy passed all three for every drawn cell
+     - closed
    * - L3
      - One unconditional arc on etl_dlyt2_1 is timed at T=1 and fails arcs.
      - Liberty arcs ``when "!T"`` and ``when "T"`` with sdf_cond, and matching specify paths
@@ -39,8 +41,11 @@ or run passes.
      - A delay-path-only stuck-open figure hides the test nMOS opens.
      - spec rows dlyt2_stuck_open and dlyt4_stuck_open over every transistor, and the delay-path rows
        beside them (declared in signoff/etlay.toml)
-     - faults bench output and the pending list
-     - open
+     - the faults bench counts every transistor in stuck_open_pct (100% at tt and ss, CIRUN); the two
+       test nMOS opens are caught only by a fall of the cell's own supply current, which the fault report
+       marks and the user guide explains; tests/test_faults.py
+       (test_shares_leave_the_test_nmos_out_of_the_delay_path)
+     - closed
    * - L5
      - An S0 and S1 swap changes no logic value, and Icarus without ``-gspecify`` passes it.
      - timed check (make check-timed) with ``-gspecify`` at each select code
@@ -87,8 +92,11 @@ or run passes.
    * - B2
      - One run for each vector and prior state makes 3,072 fault runs.
      - one transient a fault and resistance through the characteriser's pool
-     - the faults bench's run count and time in the signoff log
-     - open
+     - the faults bench prints faults_runs = 33 and faults_run_s at each corner in the signoff log (CIRUN);
+       run alone at a 5 ns step it takes about 33 core-seconds a corner (user and system time at commit
+       6a07163), and under signoff, where the benches share the cores, faults_run_s reads several times
+       that; the benches as a whole are over their budget (plan:budget:benches)
+     - closed for the fault campaign, open for the benches
    * - B3
      - Two cores need about 105 minutes.
      - block routed beside characterisation from the committed LEF and Liberty, study-hold outside CI
@@ -418,17 +426,19 @@ simulation of etl_dly2_1. For the parts not built yet, the rule that answers the
        benches through that driver with that many good cells on D.
      - for etl_dlyt2_1 the Liberty comment on pin D and the user guide give at most six cells on one
        sg13g2_buf_4, the testmode bench runs that load and its row dlyt2_d_offset holds D within 10% (7.51%
-       at tt), make block fails more cells or another driver (tests/test_block.py); the faults bench is not
-       built yet (plan:case:dlyt_d_load)
-     - closed for the testmode bench, open for the faults bench
+       at tt), make block fails more cells or another driver (tests/test_block.py); the faults bench drives
+       D the same way (tests/test_faults.py, test_deck_strobes_every_vector_period_before_its_end);
+       etl_dlyt4_1 is not built yet (plan:case:dlyt_d_load)
+     - closed for etl_dlyt2_1
    * - An open test nMOS is never caught by a rise in supply current, so stuck_open_pct cannot reach 90%
        and no release can be cut.
      - Count a single-vector fall of supply current of at least 1 uA at both fault resistances, and size
        the test nMOS so that its fighting current exceeds that at ss.
      - the row dlyt2_fight of the testmode bench holds each test nMOS's fighting current at 1 uA or more
-       (13.4 uA at ss); the faults bench that counts the fall is not built yet
-       (plan:case:stuck_open_current_fall)
-     - sizing closed, open for the faults bench
+       (13.4 uA at ss); the faults bench counts a fall (tests/test_faults.py,
+       test_current_detection_just_past_each_threshold_in_both_directions) and detects both test nMOS
+       opens at 10 Mohm and 1 Gohm at tt and ss by it (CIRUN)
+     - closed
    * - The Verilog model rejects every pulse shorter than its path delay, while etl_dly2_1 passes a pulse
        of 0.133 ns past 50% and one of 0.204 ns whole (typical corner, 0.0186 ns slew, 0.0234 pF).
      - The characteriser measures both pulse limits, and the model carries them as ``PATHPULSE$``.
@@ -502,3 +512,56 @@ rest were found by reading.
      - tests/test_study_testmode.py (test_choice_weighs_the_second_condition_too), and
        ``make study-testmode`` at commit 228b0d2 choosing 0.15 um, the drawn width
      - closed
+
+Review of the fault bench
+-------------------------
+
+The fault bench, its report, the hand-written deck and the planted drain-contact fault were read by one
+reviewer for about ten minutes at commit 0c1564a, against the plan's fault injection and the bench's
+requirements. The reviewer ran the unit tests, re-judged the runs of a signoff faults check from their
+ngspice logs, ran the hand deck at tt and timed one fault deck at two steps. The rest was found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - The current rule counts a fall, so both test nMOS opens count as detected (stuck_open_pct 100%
+       instead of 75% by a rise alone), although every cell of a block fights its test nMOS at once and
+       a chip's supply current would hide the fall of one cell.
+     - Not changed, because the plan's case on an open test nMOS asks the bench to count a fall of at
+       least 1 uA. The bench and the report now name each current detection as a rise or a fall, and the
+       user guide states that a fall can be seen only where one cell's supply, or a few cells', is
+       measured.
+     - tests/test_faults.py (test_application_names_each_way_it_shows), and the fault report's rows of
+       MT_n1 and MT_X (current fall, CIRUN)
+     - kept, limitation stated
+   * - The fault report was not committed, so docs-check would fail, and the misses were printed only
+       when every stage before had passed.
+     - The report is generated from the signoff run and committed, and CI prints the misses whenever
+       signoff has written fault results.
+     - CIRUN prints the misses after signoff and passes docs-check
+     - closed
+   * - The campaign's cost was not compared with the plan, and at a 1 ns step the fault bench took about
+       160 core-seconds a corner under signoff's load, with the planted copy repeating it.
+     - The step is a twentieth of the period (5 ns). Runs at 0.25, 1 and 5 ns gave the same verdicts and
+       best vectors. The benches' core-seconds are set against the plan's 900 on the pending list.
+     - the user guide's fault bench section (step comparison), faults_run_s in the signoff log, and
+       plan:budget:benches
+     - closed for the fault campaign, open for the benches
+   * - The thresholds were inclusive, where a level must lie above 70% or below 30% of VDD and a
+       current over 100 times the other.
+     - The comparisons are strict, and at least 1 uA stays inclusive.
+     - tests/test_faults.py (test_level_on_a_threshold_is_not_past_it,
+       test_current_exactly_100_times_the_other_is_not_over_it)
+     - closed
+   * - At 1 Gohm a floating node keeps its charge through a 100 ns prior state, so the prior state does
+       not set it.
+     - Left as it is, because the 10 Mohm end, where the prior states do set the node, must detect the
+       fault too. The user guide says so.
+     - found by reading, and not tested
+     - noted
+

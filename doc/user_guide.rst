@@ -556,6 +556,93 @@ area penalty from both layouts (area_penalty_pct). As a second simulation it rea
 both cells' tables in lib/ at the Verilog entry and fails when the two lie more than one point apart.
 signoff runs both benches at tt and ss on the extracted netlist.
 
+Fault bench
+-----------
+
+The fault bench (etlay/faults) injects a stuck-open and a stuck-on fault into every transistor of the
+extracted cell, one at a time, and looks for one input vector that exposes each. The fault models are those
+of "Fault Characterization and Testability Issue of Low Capacitance Full-Swing BiCMOS Logic Circuits"
+(Rahman, Faisal and Rashid, Section 2.1). A stuck-open fault is a resistor in series with the transistor's
+first terminal as the extraction writes it, simulated at 10 Mohm and at 1 Gohm. A stuck-on fault is a
+resistor across the channel, simulated at 1 ohm and at 10 kohm. The cell sits where the test-mode bench
+puts it: X drives a kit sg13g2_inv_1 (the capture stage), and D comes through one kit sg13g2_buf_4 that
+also drives five more good cells. The cell under test has a VDD source of its own, whose current is the
+supply current that the bench monitors.
+
+A vector is one input state (A, T, D), held for the test period of 100 ns. Each of the eight vectors is
+applied twice, once after a normal-mode state with A low and once after one with A high, with D already at
+the vector's level, so that a node that an open leaves floating may hold either charge. One transient walks
+all 32 periods for the good cell and one for each fault and resistance, so a cell of N transistors takes
+4N + 1 transients at each corner on the characteriser's pool of one-thread ngspice workers. The capture
+level and the supply current are strobed 1 ns before each period ends.
+
+One application of a vector shows a fault when the good and faulty capture levels lie in opposite bands
+(one above 70% of VDD and the other below 30%), or when one supply current is over 100 times the other and
+at least 1 uA above it. Currents are compared by magnitude, and a fall counts as a rise does, because an
+open test nMOS only removes the current with which a good cell fights it. A fault is detected when one
+vector shows it in all four of its applications: after both prior states, at both ends of its resistance
+range. At 1 Gohm a floating node keeps its charge through a whole prior state, so the 10 Mohm end is the
+one where both prior states set it.
+
+Current monitoring reads the supply of one cell, as the paper does for one gate. In a block every cell in
+test mode fights its test nMOS at once, so the fall of about 30 uA that shows an open test nMOS can be seen
+only where the supply current of one cell, or of a few, is measured. The report marks these faults
+"current fall".
+
+.. list-table:: Fault bench figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - rows of signoff/etlay.toml
+   * - stuck_open_pct
+     - stuck-open faults detected, every transistor (%)
+     - at least 90 (dlyt2_stuck_open, dlyt4_stuck_open)
+   * - stuck_open_delay_path_pct
+     - stuck-open faults detected, the test nMOS left out (%)
+     - at least 90 (dlyt2_stuck_open_delay_path, dlyt4_stuck_open_delay_path)
+   * - stuck_on_pct
+     - stuck-on faults detected, every transistor (%)
+     - none
+   * - faults_runs, faults_run_s
+     - transients, and the sum of their ngspice wall seconds, which are core-seconds only while each run
+       has a core of its own
+     - none
+
+The bench prints one line for each fault and writes every judged fault to faults.json in its run folder.
+``make docs`` turns the results of both corners of a signoff run into the fault report
+(doc/faults_dlyt2.rst), which names each transistor by its schematic device and gives its best vector, both
+capture levels, both supply currents and the verdict at each resistance. The CI run prints the missed
+faults after signoff. To run the bench alone at one corner::
+
+    build/venv/bin/python -m etlay.faults etl_dlyt2_1 --corner ss
+
+The transient is integrated by Gear's method, because the trapezoidal rule rings in the supply current of
+a settled cell (about 1 uA where the cell leaks 0.1 nA). Its largest step is a twentieth of the period
+(5 ns), which the breakpoints at the input edges refine. STEPRUNS
+
+Run alone on 8 cores, the bench takes about 33 core-seconds a corner for etl_dlyt2_1 (user and system time
+at commit 6a07163), 67 for both corners. The plan gives 900 core-seconds to every bench and the fault study
+together, and the other benches already take about 1,890, most of it in the toggle searches, so the
+pending list keeps the bench budget open (plan:budget:benches).
+
+tests/built/test_faults.py runs the good cell, the output pMOS stuck open at 10 Mohm and the first-stage
+nMOS at VSS stuck on at 1 ohm at tt and ss, and compares them at A=1, T=1, D=0 after both prior states
+with a hand-written deck in tests/cases (faults_second.sp), the cell written from its schematic and D
+held at the bench's level. The capture levels agree within 20 mV and the supply currents within 5%, and
+the deck shows the open by logic and by current and leaves the stuck-on nMOS unseen, as the bench does.
+
+etl_dlyt2_1 misses only the stuck-on faults of the four transistors of its first stage's stacks (MN1A,
+MN1B, MP1A and MP1B). A shorted transistor in a stack of two leaves its partner to switch the stage, so the
+cell keeps its logic and draws no more current and is only faster. No static vector detects them, and the
+specification sets no bound on stuck_on_pct, which signoff records as the stretch row dlyt2_stuck_on.
+
+The planted fault dlyt2_test_drain_contact (tests/faults/dlyt2_test_drain_contact.patch) leaves the drain
+contact of MT_n1 out of the generator and gives that drain its own net in the schematic. The copy passes
+DRC, LVS and extraction, but n1 loses its test path, and the bench finds only two of the six stuck-open
+faults of the delay path (33%), so the row dlyt2_stuck_open_delay_path fails. In CIRUN signoff's faults
+check found that row failing on the patched copy at tt and ss.
+
 Using the cells in OpenROAD-flow-scripts
 ----------------------------------------
 

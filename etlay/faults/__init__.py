@@ -333,7 +333,7 @@ def figures(verdicts):
 def simulate(cell, corner, header, kit_netlists, folder, spiceinit, count=None, step_ns=STEP_NS):
     """Run the good cell and every fault, one transient each, through the worker pool.
 
-    Returns the good readings, the faulty readings by fault label, the run count and the core-seconds.
+    Returns the good readings, the faulty readings by fault label, the run count and the summed wall seconds of the runs.
     """
     names = measure_names()
     every = faults(cell)
@@ -361,7 +361,7 @@ def record(verdicts, found, corner, runs, seconds):
                               "good_a": application.good.idd_a, "faulty_a": application.faulty.idd_a,
                               "by": application.by} for application in verdict.applications],
         })
-    return {"corner": corner.name, "vdd": corner.vdd, "runs": runs, "core_seconds": round(seconds, 1),
+    return {"corner": corner.name, "vdd": corner.vdd, "runs": runs, "run_seconds": round(seconds, 1),
             "figures": found, "faults": rows}
 
 

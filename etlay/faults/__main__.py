@@ -73,7 +73,8 @@ def main(argv=None):
     for name, value in found.items():
         print("%s = %.4f" % (name, value))
     print("faults_runs = %d" % runs)
-    print("faults_core_s = %.1f" % seconds)
+    # The runs' wall seconds are core-seconds only while each run has a core of its own.
+    print("faults_run_s = %.1f" % seconds)
     return 0
 
 

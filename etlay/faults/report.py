@@ -29,7 +29,7 @@ def load(path):
         raise ReportError("fault results %s do not exist (run signoff run first)" % path)
     try:
         data = json.loads(path.read_text())
-        for key in ("corner", "vdd", "runs", "core_seconds", "figures", "faults"):
+        for key in ("corner", "vdd", "runs", "run_seconds", "figures", "faults"):
             data[key]
         for name, _ in FIGURES:
             float(data["figures"][name])
@@ -116,8 +116,8 @@ def document(cell, results, names, run, command):
     rows = [(label, *["%.1f" % results[corner]["figures"][name] for corner in CORNERS]) for name, label in FIGURES]
     rows.append(("transients", *["%d" % results[corner]["runs"] for corner in CORNERS]))
     lines += table(("Figure", *CORNERS), rows) + [""]
-    lines += [textwrap.fill("The core-seconds of the transients are printed by the bench in each run's log "
-                            "and are left out here, because they follow the machine.", WIDTH), ""]
+    lines += [textwrap.fill("The bench prints the transients' run time in each run's log. It is left out "
+                            "here, because it follows the machine and its load.", WIDTH), ""]
     lines += ["Missed faults", "-------------", ""]
     missed = [line for corner in CORNERS for line in misses(results[corner], names)]
     lines += ["- %s" % line for line in missed] or ["None."]
