@@ -21,14 +21,14 @@ or run passes.
      - the testmode bench at ss prints X at 0.732 V and the capture stage at 0.002 V with the output nMOS
        open (fresh-clone CI run of commit a7aabfb), and tests/built/test_testmode.py finds the same X
        within 1 mV from the test nMOS alone as a source follower; the faults bench detects the output
-       nMOS stuck open at ss by logic at the same capture stage (0.002 V at 10 Mohm, CIRUN)
+       nMOS stuck open at ss by logic at the same capture stage (0.002 V at 10 Mohm, fresh-clone CI run of commit 0334684)
      - closed
    * - L2
      - Leaving out the test nMOS drain contact in the layout alone breaks LVS or extraction.
      - tests/faults/dlyt2_test_drain_contact.patch, which edits the generator and the CDL
      - signoff's faults check: on the patched copy the row dlyt2_stuck_open_delay_path fails at 33.3% at
-       tt and ss, and passes at 100% on the clean cell (CIRUN); a signoff run of drc, lvs and pex on a
-       patched copy passed all three for every drawn cell
+       tt and ss, and passes at 100% on the clean cell (fresh-clone CI run of commit 0334684); a local signoff run of drc, lvs and pex on
+       a clone of commit 0c1564a with the patch applied passed all three for every drawn cell
      - closed
    * - L3
      - One unconditional arc on etl_dlyt2_1 is timed at T=1 and fails arcs.
@@ -41,7 +41,7 @@ or run passes.
      - A delay-path-only stuck-open figure hides the test nMOS opens.
      - spec rows dlyt2_stuck_open and dlyt4_stuck_open over every transistor, and the delay-path rows
        beside them (declared in signoff/etlay.toml)
-     - the faults bench counts every transistor in stuck_open_pct (100% at tt and ss, CIRUN); the two
+     - the faults bench counts every transistor in stuck_open_pct (100% at tt and ss, fresh-clone CI run of commit 0334684); the two
        test nMOS opens are caught only by a fall of the cell's own supply current, which the fault report
        marks and the user guide explains; tests/test_faults.py
        (test_shares_leave_the_test_nmos_out_of_the_delay_path)
@@ -92,10 +92,10 @@ or run passes.
    * - B2
      - One run for each vector and prior state makes 3,072 fault runs.
      - one transient a fault and resistance through the characteriser's pool
-     - the faults bench prints faults_runs = 33 and faults_run_s at each corner in the signoff log (CIRUN);
+     - the faults bench prints faults_runs = 33 and faults_run_s at each corner in the signoff log (fresh-clone CI run of commit 0334684);
        run alone at a 5 ns step it takes about 33 core-seconds a corner (user and system time at commit
-       6a07163), and under signoff, where the benches share the cores, faults_run_s reads several times
-       that; the benches as a whole are over their budget (plan:budget:benches)
+       6a07163), and under signoff, where the benches share the cores, faults_run_s reads 256 and 258 s in
+       that run; the benches as a whole are over their budget (plan:budget:benches)
      - closed for the fault campaign, open for the benches
    * - B3
      - Two cores need about 105 minutes.
@@ -437,7 +437,7 @@ simulation of etl_dly2_1. For the parts not built yet, the rule that answers the
      - the row dlyt2_fight of the testmode bench holds each test nMOS's fighting current at 1 uA or more
        (13.4 uA at ss); the faults bench counts a fall (tests/test_faults.py,
        test_current_detection_just_past_each_threshold_in_both_directions) and detects both test nMOS
-       opens at 10 Mohm and 1 Gohm at tt and ss by it (CIRUN)
+       opens at 10 Mohm and 1 Gohm at tt and ss by it (fresh-clone CI run of commit 0334684)
      - closed
    * - The Verilog model rejects every pulse shorter than its path delay, while etl_dly2_1 passes a pulse
        of 0.133 ns past 50% and one of 0.204 ns whole (typical corner, 0.0186 ns slew, 0.0234 pF).
@@ -537,16 +537,16 @@ ngspice logs, ran the hand deck at tt and timed one fault deck at two steps. The
        user guide states that a fall can be seen only where one cell's supply, or a few cells', is
        measured.
      - tests/test_faults.py (test_application_names_each_way_it_shows), and the fault report's rows of
-       MT_n1 and MT_X (current fall, CIRUN)
+       MT_n1 and MT_X (current fall, fresh-clone CI run of commit 0334684)
      - kept, limitation stated
    * - The fault report was not committed, so docs-check would fail, and the misses were printed only
        when every stage before had passed.
      - The report is generated from the signoff run and committed, and CI prints the misses whenever
        signoff has written fault results.
-     - CIRUN prints the misses after signoff and passes docs-check
+     - the fresh-clone CI run of commit 0334684 prints the misses after signoff and passes docs-check
      - closed
-   * - The campaign's cost was not compared with the plan, and at a 1 ns step the fault bench took about
-       160 core-seconds a corner under signoff's load, with the planted copy repeating it.
+   * - The campaign's cost was not compared with the plan, and at a 1 ns step the fault bench's runs took
+       about 160 s a corner in sum under signoff's load, with the planted copy repeating them.
      - The step is a twentieth of the period (5 ns). Runs at 0.25, 1 and 5 ns gave the same verdicts and
        best vectors. The benches' core-seconds are set against the plan's 900 on the pending list.
      - the user guide's fault bench section (step comparison), faults_run_s in the signoff log, and

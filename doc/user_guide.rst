@@ -337,6 +337,10 @@ and 2.5% at 0.3 pF, and up to 12.3% at ss. The cell is 8 sites wide (3.84 um), 1
 that of etl_dly2_1. The paper's figures (under 3% delay and under 15% area) come from BiCMOS gates in
 another process and are given for comparison only, and the pending list keeps both as unmet goals.
 
+The fault bench (below) detects every stuck-open transistor of the cell with one vector at tt and ss, the
+test nMOS included, and half of the stuck-on ones (fresh-clone CI run of commit 0334684). The fault report
+(doc/faults_dlyt2.rst) gives each fault's best vector, capture levels, supply currents and verdict.
+
 In test mode X is slower, because each stage fights its test nMOS on one edge. The Liberty holds two arcs
 from A to X, ``when "!T"`` and ``when "T"``, each with its ``sdf_cond``, and the Verilog model has the
 matching conditional specify paths. D is free under both arcs, so each table entry and edge holds the
@@ -642,8 +646,8 @@ specification sets no bound on stuck_on_pct, which signoff records as the stretc
 The planted fault dlyt2_test_drain_contact (tests/faults/dlyt2_test_drain_contact.patch) leaves the drain
 contact of MT_n1 out of the generator and gives that drain its own net in the schematic. The copy passes
 DRC, LVS and extraction, but n1 loses its test path, and the bench finds only two of the six stuck-open
-faults of the delay path (33%), so the row dlyt2_stuck_open_delay_path fails. In CIRUN signoff's faults
-check found that row failing on the patched copy at tt and ss.
+faults of the delay path (33%), so the row dlyt2_stuck_open_delay_path fails. In the fresh-clone CI run of commit 0334684, signoff's
+faults check found that row failing on the patched copy at tt and ss.
 
 Using the cells in OpenROAD-flow-scripts
 ----------------------------------------

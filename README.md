@@ -12,13 +12,14 @@ the project's own ngspice runs at tt and ss, and a one-page datasheet (doc/cells
 |---|---|---|
 | etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, datasheet doc/cells/etl_dly2_1.rst, placed and routed in the test block |
 | etl_hold_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, hold delay per area against sg13g2_dlygate4sd3_1, datasheet doc/cells/etl_hold_1.rst, placed and routed in the test block |
-| etl_dlyt2_1 | A T D X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss with a normal-mode and a test-mode arc, Verilog model with conditional specify paths, toggle rate, test-mode levels and detection time, delay and area penalty of the test path, datasheet doc/cells/etl_dlyt2_1.rst, placed and routed in the test block; its stuck-open figures wait for the faults bench |
+| etl_dlyt2_1 | A T D X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss with a normal-mode and a test-mode arc, Verilog model with conditional specify paths, toggle rate, test-mode levels and detection time, delay and area penalty of the test path, stuck-open and stuck-on fault injection with the fault report doc/faults_dlyt2.rst, datasheet doc/cells/etl_dlyt2_1.rst, placed and routed in the test block |
 | etl_pdly2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
 
 X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1, etl_hold_1 and
 etl_dlyt2_1, the layout rules that every cell keeps, the characterisation and the benches. doc/comparison.rst
 sets each cell beside its nearest kit gate, doc/study_dly2.rst and doc/study_hold.rst are the sizing studies
-of etl_dly2_1 and etl_hold_1, and doc/study_testmode.rst is the test nMOS width study of etl_dlyt2_1.
+of etl_dly2_1 and etl_hold_1, doc/study_testmode.rst is the test nMOS width study of etl_dlyt2_1, and doc/faults_dlyt2.rst lists every
+injected fault of etl_dlyt2_1 with its best vector and verdict.
 
 ## Build and test
 
@@ -31,13 +32,14 @@ with gdstk and pytest from PyPI.
 | command | what it does |
 |---|---|
 | `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/*.lib, build/lef/CELL.lef and build/verilog/CELL.v |
-| `make test` | runs the unit tests (pytest), the build with `make block` beside it, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle bench and the routed check of the block), and `make docs-check`, and prints the wall time and cores of each stage, the characterisation core-seconds and the pending list |
+| `make test` | runs the unit tests (pytest), the build with `make block` beside it, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle, test-mode and fault benches, the planted faults and the routed check of the block), the faults that no single vector detects and `make docs-check`, and prints the wall time and cores of each stage, the characterisation core-seconds and the pending list |
 | `make block` | takes the test block (block/, a register pipeline padded with Etlay cells) through OpenROAD-flow-scripts on the ihp-sg13g2 platform into build/block/, with the committed LEF and Liberty and the built GDS, then checks (etlay/block.py) that the final netlist holds every Etlay instance of the block's Verilog as the same cell and no other, with the same ports, each port connected onward and VDD and VSS on the supply nets, that the database holds the same instances, and that every drawn cell is used. FLOW_HOME must name the flow folder |
 
 `make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, and the built Liberty
 into lib/, where signoff's rebuilt check compares them with each fresh build. After a `signoff run`,
 `make docs RUN="..."` writes doc/comparison.rst and doc/cells/CELL.rst (with a delay plot) from the Liberty
-files and the run's spec/values.csv, naming the run as RUN says; `make docs-check` compares the committed
+files and the run's spec/values.csv, and doc/faults_dlyt2.rst from the fault bench's results, naming the run
+as RUN says; `make docs-check` compares the committed
 ones with the last run, words equal and numbers within 1%. `make study-dly2 RUN="..."` reruns the sizing
 study of etl_dly2_1 (about 25 minutes on 8 cores, outside CI) and writes its plots and table under doc/.
 `make study-hold-sizing RUN="..."` does the same for etl_hold_1 (about 8 minutes), `make study-testmode
