@@ -149,7 +149,7 @@ def test_logic_detection_just_past_each_threshold(good, faulty, found):
     (-30e-6, 0.29e-6, True),
 ])
 def test_current_detection_just_past_each_threshold_in_both_directions(good, faulty, found):
-    assert faults.current_detected(good, faulty) is found
+    assert bool(faults.current_change(good, faulty)) is found
 
 
 def test_application_names_each_way_it_shows():
@@ -312,8 +312,7 @@ def run_bench(tmp_path, capsys):
     extracted = tmp_path / "extracted"
     extracted.mkdir(exist_ok=True)
     (extracted / "etl_dlyt2_1.spice").write_text(NETLIST.read_text())
-    for name, ports in ((faults.CAPTURE, "Y A VDD VSS"), (faults.D_DRIVER, "X A VDD VSS")):
-        (extracted / (name + ".spice")).write_text(".subckt %s %s\n.ends %s\n" % (name, ports, name))
+    kit_stand_ins(extracted)
     code = bench.main(["etl_dlyt2_1", "--corner", "ss", "--extracted", str(extracted),
                        "--out", str(tmp_path / "out"), "--limits", str(kit.LIMITS)])
     return code, capsys.readouterr()

@@ -231,10 +231,6 @@ def current_change(good, faulty):
     return ""
 
 
-def current_detected(good, faulty):
-    return bool(current_change(good, faulty))
-
-
 def way(good, faulty, vdd):
     """How one application of a vector shows the fault: by logic, by a current rise or fall, both or neither ('')."""
     by = []

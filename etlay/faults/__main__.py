@@ -11,7 +11,7 @@ from etlay.characterize import kit
 from etlay.characterize.kit import CharacterizeError
 
 
-def describe(verdict, vdd):
+def describe(verdict):
     """One line on a judged fault: its best vector and, at each resistance, its weakest application."""
     device = verdict.device
     parts = []
@@ -67,7 +67,7 @@ def main(argv=None):
         print("faults: error: %s" % error, file=sys.stderr)
         return 1
     for verdict in verdicts:
-        print("faults: %s" % describe(verdict, corner.vdd))
+        print("faults: %s" % describe(verdict))
     misses = [verdict for verdict in verdicts if not verdict.detected]
     print("faults: %d of %d faults detected, %d missed" % (len(verdicts) - len(misses), len(verdicts), len(misses)))
     for name, value in found.items():
