@@ -22,20 +22,21 @@ def library(old=None, new=None):
 
 
 def test_penalties_are_percent_of_the_base_delay():
-    assert penalties_of([(0.11, 0.24)], [(0.1, 0.2)]) == [(pytest.approx(10.0), pytest.approx(20.0))]
-
-
-def penalties_of(test, base):
-    return penalty.penalties(test, base)
+    assert penalty.penalties([[(0.11, 0.24)]], [[(0.1, 0.2)]]) == [[(pytest.approx(10.0), pytest.approx(20.0))]]
 
 
 def test_slower_test_cell_gives_positive_and_faster_negative_penalty():
-    found = penalties_of([(0.12, 0.09)], [(0.1, 0.1)])
-    assert found[0][0] == pytest.approx(20.0)
-    assert found[0][1] == pytest.approx(-10.0)
+    found = penalty.penalties([[(0.12, 0.09)]], [[(0.1, 0.1)]])
+    assert found[0][0][0] == pytest.approx(20.0)
+    assert found[0][0][1] == pytest.approx(-10.0)
 
 
-@pytest.mark.parametrize("test,base", [([(0.1, 0.1)], [(0.1, 0.1), (0.2, 0.2)]), ([], [])])
+@pytest.mark.parametrize("test,base", [
+    ([[(0.1, 0.1)]], [[(0.1, 0.1), (0.2, 0.2)]]),
+    ([[(0.1, 0.1)], [(0.1, 0.1)]], [[(0.1, 0.1)]]),
+    ([], []),
+    ([[]], [[]]),
+])
 def test_unequal_or_empty_runs_fail(test, base):
     with pytest.raises(PenaltyError, match="were run at"):
         penalty.penalties(test, base)
@@ -43,11 +44,38 @@ def test_unequal_or_empty_runs_fail(test, base):
 
 def test_delay_that_is_not_positive_fails():
     with pytest.raises(PenaltyError, match="not positive"):
-        penalty.penalties([(0.0, 0.1)], [(0.1, 0.1)])
+        penalty.penalties([[(0.0, 0.1)]], [[(0.1, 0.1)]])
+
+
+# two tables whose worst penalties sit at other entries and on other edges
+FIRST = [[(1.0, 2.0), (3.0, 4.0)], [(5.0, 13.0), (6.0, 7.0)]]
+SECOND = [[(1.0, 2.0), (13.0, 4.0)], [(5.0, 11.0), (6.0, 7.0)]]
+
+
+def test_worst_is_found_at_its_entry_and_edge():
+    assert penalty.worst(FIRST) == (13.0, "fall", 1, 0)
+    assert penalty.worst(SECOND) == (13.0, "rise", 0, 1)
+
+
+def test_worst_of_one_edge():
+    assert penalty.worst(FIRST, ("rise",)) == (6.0, "rise", 1, 1)
+    assert penalty.worst(SECOND, ("fall",)) == (11.0, "fall", 1, 0)
+
+
+def test_worst_takes_the_greatest_even_when_every_penalty_is_negative():
+    assert penalty.worst([[(-3.0, -2.0)], [(-1.5, -4.0)]]) == (-1.5, "rise", 1, 0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(PenaltyError, match="no penalty"):
+        penalty.worst([])
 
 
 def test_liberty_point_reads_the_normal_arc_by_edge():
-    assert penalty.liberty_penalty(library(), "etl_dlyt2_1", "etl_dly2_1") == (pytest.approx(5.0), pytest.approx(10.0))
+    assert penalty.liberty_penalty(library(), "etl_dlyt2_1", "etl_dly2_1", 0.0966, 0.0234) == (
+        pytest.approx(5.0), pytest.approx(10.0))
+    assert penalty.liberty_penalty(library(), "etl_dlyt2_1", "etl_dly2_1", 0.0186, 0.001) == (
+        pytest.approx(0.0), pytest.approx(0.0))
 
 
 def test_liberty_point_in_either_order_of_the_edges():
@@ -55,7 +83,14 @@ def test_liberty_point_in_either_order_of_the_edges():
                       'index_2 ("0.001, 0.0234"); values ("0.1, 0.1", "0.1, 0.22");',
                       'values ("0.1, 0.1", "0.1, 0.22"); }\n        cell_fall (t) { index_1 ("0.0186, 0.0966"); '
                       'index_2 ("0.001, 0.0234"); values ("0.1, 0.1", "0.1, 0.21");')
-    assert penalty.liberty_penalty(swapped, "etl_dlyt2_1", "etl_dly2_1") == (pytest.approx(10.0), pytest.approx(5.0))
+    assert penalty.liberty_penalty(swapped, "etl_dlyt2_1", "etl_dly2_1", 0.0966, 0.0234) == (
+        pytest.approx(10.0), pytest.approx(5.0))
+
+
+@pytest.mark.parametrize("slew,load", [(0.0966, 0.0365), (2.5074, 0.0234)])
+def test_liberty_point_off_the_tables_fails(slew, load):
+    with pytest.raises(PenaltyError, match="holds no entry"):
+        penalty.liberty_penalty(library(), "etl_dlyt2_1", "etl_dly2_1", slew, load)
 
 
 def test_swapped_edges_disagree():
@@ -71,12 +106,12 @@ def test_disagreement_just_past_one_point(offset, found):
 
 def test_test_cell_without_a_normal_arc_fails():
     with pytest.raises(PenaltyError, match="when"):
-        penalty.liberty_penalty(library('when : "!T";', 'when : "D";'), "etl_dlyt2_1", "etl_dly2_1")
+        penalty.liberty_penalty(library('when : "!T";', 'when : "D";'), "etl_dlyt2_1", "etl_dly2_1", 0.0186, 0.001)
 
 
 def test_missing_base_cell_fails():
     with pytest.raises(PenaltyError, match="etl_dly4_1"):
-        penalty.liberty_penalty(library(), "etl_dlyt2_1", "etl_dly4_1")
+        penalty.liberty_penalty(library(), "etl_dlyt2_1", "etl_dly4_1", 0.0186, 0.001)
 
 
 def test_unknown_cell_fails(capsys):
@@ -104,14 +139,36 @@ GOOD = {"delay_rise": 1e-10, "delay_fall": 1.2e-10, "transition_rise": 5e-11, "t
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    def install(values):
+    """Put an ngspice on PATH that prints values, changed where the deck's title matches a pattern."""
+    def install(values, changes=()):
         folder = tmp_path / "bin"
         folder.mkdir(exist_ok=True)
+        lines = ["#!/bin/sh", "title=$(head -n 1 deck.sp)"]
+        lines += ["%s='%s'" % item for item in values.items()]
+        lines.append('case "$title" in')
+        for pattern, changed in changes:
+            lines.append("  %s) %s ;;" % (pattern, " ".join("%s='%s'" % item for item in changed.items())))
+        lines.append("esac")
+        lines += ["echo \"%s = $%s\"" % (name, name) for name in values]
         script = folder / "ngspice"
-        script.write_text("#!/bin/sh\n" + "".join("echo '%s = %s'\n" % item for item in values.items()))
+        script.write_text("\n".join(lines) + "\n")
         script.chmod(0o755)
         monkeypatch.setenv("PATH", "%s%s%s" % (folder, os.pathsep, os.environ["PATH"]))
     return install
+
+
+def entry(cell, slew, load):
+    """A case pattern for the decks of one cell at one table entry."""
+    return '"* %s "*"input slew %s ns, load %s pF"*' % (cell, slew, load)
+
+
+def with_normal_arc(rise, fall):
+    """The case Liberty with the !T arc of etl_dlyt2_1 given new rise and fall values."""
+    text = (CASES / "penalty.lib").read_text()
+    for old, new in (('values ("0.1, 0.1", "0.1, 0.21")', rise), ('values ("0.1, 0.1", "0.1, 0.22")', fall)):
+        assert text.count(old) == 1
+        text = text.replace(old, 'values (%s)' % new)
+    return text
 
 
 def bench(tmp_path, capsys, lib_text=None):
@@ -133,41 +190,75 @@ def bench(tmp_path, capsys, lib_text=None):
     return code, capsys.readouterr()
 
 
-def equal_lib():
-    """The case Liberty with the normal arc equal to the base cell's at the checked entry."""
-    return (CASES / "penalty.lib").read_text().replace('"0.1, 0.21"', '"0.1, 0.2"').replace('"0.1, 0.22"', '"0.1, 0.2"')
-
-
 def test_bench_prints_its_figures(tmp_path, capsys, fake_ngspice):
     fake_ngspice(GOOD)
-    code, out = bench(tmp_path, capsys, equal_lib())
+    code, out = bench(tmp_path, capsys, (CASES / "penalty.lib").read_text())
     assert code == 0, out.err
+    assert "penalty: 147 runs" in out.out
     assert "delay_penalty_pct = 0.000" in out.out
+    assert "delay_penalty_slew_ns = 0.0186" in out.out and "delay_penalty_load_pf = 0.001" in out.out
     assert "area_penalty_pct = 100.000" in out.out
+
+
+# the worst at one entry and edge, a smaller penalty at another, and the same the other way round
+WORST_CASES = {
+    "fall at the Verilog entry": (
+        [(entry("etl_dlyt2_1", 0.0966, 0.0234), {"delay_fall": "1.44e-10"}),
+         (entry("etl_dlyt2_1", 0.0186, 0.0234), {"delay_rise": "1.1e-10"})],
+        with_normal_arc('"0.1, 0.11", "0.1, 0.2"', '"0.1, 0.1", "0.1, 0.24"'),
+        ("falling", 0.0966, 0.0234, 10.0, 20.0)),
+    "rise at the fastest slew": (
+        [(entry("etl_dlyt2_1", 0.0966, 0.0234), {"delay_fall": "1.32e-10"}),
+         (entry("etl_dlyt2_1", 0.0186, 0.0234), {"delay_rise": "1.2e-10"})],
+        with_normal_arc('"0.1, 0.12", "0.1, 0.2"', '"0.1, 0.1", "0.1, 0.22"'),
+        ("rising", 0.0186, 0.0234, 20.0, 10.0)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(WORST_CASES))
+def test_bench_finds_the_worst_wherever_it_is(tmp_path, capsys, fake_ngspice, case):
+    changes, lib_text, (edge, slew, load, rise, fall) = WORST_CASES[case]
+    fake_ngspice(GOOD, changes)
+    code, out = bench(tmp_path, capsys, lib_text)
+    assert code == 0, out.err
+    assert "worst +20.00%% on the %s edge at slew %g ns and load %g pF" % (edge, slew, load) in out.out
+    assert "delay_penalty_pct = 20.000" in out.out
+    assert "delay_penalty_rise_pct = %.3f" % rise in out.out
+    assert "delay_penalty_fall_pct = %.3f" % fall in out.out
+    assert "delay_penalty_slew_ns = %g" % slew in out.out and "delay_penalty_load_pf = %g" % load in out.out
+    assert "liberty_penalty_pct = 20.000" in out.out
+
+
+@pytest.mark.parametrize("runs,tables", [("fall at the Verilog entry", "rise at the fastest slew"),
+                                         ("rise at the fastest slew", "fall at the Verilog entry")])
+def test_liberty_whose_worst_sits_elsewhere_fails(tmp_path, capsys, fake_ngspice, runs, tables):
+    fake_ngspice(GOOD, WORST_CASES[runs][0])
+    code, out = bench(tmp_path, capsys, WORST_CASES[tables][1])
+    assert code == 1 and "the penalty disagrees" in out.err
+
+
+def test_worst_off_the_liberty_grid_fails(tmp_path, capsys, fake_ngspice):
+    fake_ngspice(GOOD, [(entry("etl_dlyt2_1", 2.5074, 0.3), {"delay_rise": "1.5e-10"})])
+    code, out = bench(tmp_path, capsys, (CASES / "penalty.lib").read_text())
+    assert code == 1 and "holds no entry at slew 2.5074 ns and load 0.3 pF" in out.err
 
 
 def test_missing_result_fails(tmp_path, capsys, fake_ngspice):
     fake_ngspice({key: value for key, value in GOOD.items() if key != "delay_fall"})
-    code, out = bench(tmp_path, capsys, equal_lib())
+    code, out = bench(tmp_path, capsys, (CASES / "penalty.lib").read_text())
     assert code == 1 and "delay_fall is missing" in out.err
 
 
 def test_unparsed_result_fails(tmp_path, capsys, fake_ngspice):
     fake_ngspice(dict(GOOD, delay_fall="failed"))
-    code, out = bench(tmp_path, capsys, equal_lib())
+    code, out = bench(tmp_path, capsys, (CASES / "penalty.lib").read_text())
     assert code == 1 and "delay_fall is 'failed', not a number" in out.err
 
 
 def test_unsettled_output_fails(tmp_path, capsys, fake_ngspice):
     fake_ngspice(dict(GOOD, settled_first=0.6))
-    code, out = bench(tmp_path, capsys, equal_lib())
-    assert code == 1 and "had not settled" in out.err
-
-
-def test_liberty_that_disagrees_fails(tmp_path, capsys, fake_ngspice):
-    fake_ngspice(GOOD)
     code, out = bench(tmp_path, capsys, (CASES / "penalty.lib").read_text())
-    assert code == 1 and "the penalty disagrees" in out.err
+    assert code == 1 and "had not settled" in out.err
 
 
 def test_missing_liberty_fails(tmp_path, capsys, fake_ngspice):

@@ -11,13 +11,10 @@ from etlay.characterize.kit import CharacterizeError
 
 # the delay cell that each test-mode cell adds its test path to
 BASE = {"etl_dlyt2_1": "etl_dly2_1", "etl_dlyt4_1": "etl_dly4_1"}
-# input slew entry of the runs, that of the Verilog delays; every load of the table is run
-SLEW_ENTRY = 1
-# the entry that the Liberty files are read at, as a second simulation of one penalty point
-CHECK_LOAD_ENTRY = 1
-# the penalty from the Liberty tables must lie this near the bench's, in percentage points
+# the penalty from the Liberty tables at the worst entry must lie this near the bench's, in percentage points
 AGREE_POINTS = 1.0
 SETTLE_TRIES = 3
+EDGES = ("rise", "fall")
 
 
 class PenaltyError(CharacterizeError):
@@ -39,22 +36,29 @@ def describe(name, netlist, test_mode):
 
 
 def delays(cell, corner, template, folder, count=None):
-    """Rise and fall delay at each load of the slew entry, the slowest side state of each."""
-    slew = template.slews[SLEW_ENTRY]
-    ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
-    keys = [(arc, j, load) for arc in cell.arcs for j, load in enumerate(template.loads)]
-    halves = {index: ramp + decks.window(load) for index, (_, _, load) in enumerate(keys)}
+    """Rise and fall delay at every entry of the table, the slowest side state of each, with the
+    count of runs and their seconds.
+    """
+    keys = [(arc, i, j) for arc in cell.arcs
+            for i in range(len(template.slews)) for j in range(len(template.loads))]
+    ramps = [max(template.ramp(slew, "rise"), template.ramp(slew, "fall")) for slew in template.slews]
+    halves = {index: ramps[i] + decks.window(template.loads[j]) for index, (_, i, j) in enumerate(keys)}
     found = {}
+    runs, seconds = 0, 0.0
     pending = list(range(len(keys)))
     for attempt in range(1, SETTLE_TRIES + 1):
         jobs = []
         for index in pending:
-            arc, j, load = keys[index]
+            arc, i, j = keys[index]
+            slew, load = template.slews[i], template.loads[j]
             deck = decks.grid(cell, arc, corner, template, kit.models(), slew, load, halves[index],
-                              decks.step(ramp, load))
-            jobs.append(spice.Job(Path(folder) / cell.name / arc.label() / ("load%d_try%d" % (j, attempt)),
+                              decks.step(ramps[i], load))
+            folder_name = "slew%d_load%d_try%d" % (i, j, attempt)
+            jobs.append(spice.Job(Path(folder) / cell.name / arc.label() / folder_name,
                                   deck, decks.GRID_NAMES, decks.measured_until(halves[index])))
         outcomes = spice.run_all(jobs, kit.spiceinit(), count)
+        runs += len(jobs)
+        seconds += sum(spent for _, spent in outcomes)
         unsettled = []
         for index, (values, _) in zip(pending, outcomes):
             if decks.settled(values, keys[index][0], corner.vdd):
@@ -66,29 +70,65 @@ def delays(cell, corner, template, folder, count=None):
         if not pending:
             break
     if pending:
-        raise PenaltyError("%s at %s: X had not settled after %d tries" % (cell.name, corner.name, SETTLE_TRIES))
-    table = {}
+        _, i, j = keys[pending[0]]
+        raise PenaltyError("%s at %s: X had not settled after %d tries at slew %g ns, load %g pF"
+                           % (cell.name, corner.name, SETTLE_TRIES, template.slews[i], template.loads[j]))
+
+    # take the slowest side state at each entry
+    table = [[(0.0, 0.0)] * len(template.loads) for _ in template.slews]
     for index, values in found.items():
-        _, j, _ = keys[index]
+        _, i, j = keys[index]
         rise, fall = values["delay_rise"] * 1e9, values["delay_fall"] * 1e9
-        old = table.get(j, (0.0, 0.0))
-        table[j] = (max(old[0], rise), max(old[1], fall))
-    return [table[j] for j in range(len(template.loads))]
+        old = table[i][j]
+        table[i][j] = (max(old[0], rise), max(old[1], fall))
+    return table, runs, seconds
 
 
 def penalties(test_delays, base_delays):
-    """Each load's rise and fall penalty in percent of the base cell's delay."""
-    if len(test_delays) != len(base_delays) or not test_delays:
-        raise PenaltyError("the two cells were run at %d and %d loads" % (len(test_delays), len(base_delays)))
+    """The rise and fall penalty at each entry, in percent of the base cell's delay."""
+    test_shape, base_shape = [len(row) for row in test_delays], [len(row) for row in base_delays]
+    if test_shape != base_shape or not test_shape or 0 in test_shape:
+        raise PenaltyError("the two cells were run at %d and %d entries" % (sum(test_shape), sum(base_shape)))
     found = []
-    for (test_rise, test_fall), (base_rise, base_fall) in zip(test_delays, base_delays):
-        if min(test_rise, test_fall, base_rise, base_fall) <= 0:
-            raise PenaltyError("a delay that is not positive cannot give a penalty")
-        found.append(((test_rise / base_rise - 1) * 100, (test_fall / base_fall - 1) * 100))
+    for test_row, base_row in zip(test_delays, base_delays):
+        row = []
+        for (test_rise, test_fall), (base_rise, base_fall) in zip(test_row, base_row):
+            if min(test_rise, test_fall, base_rise, base_fall) <= 0:
+                raise PenaltyError("a delay that is not positive cannot give a penalty")
+            row.append(((test_rise / base_rise - 1) * 100, (test_fall / base_fall - 1) * 100))
+        found.append(row)
     return found
 
 
-def liberty_penalty(library, test_cell, base_cell, slew_entry=SLEW_ENTRY, load_entry=CHECK_LOAD_ENTRY):
+def worst(found, edges=EDGES):
+    """The greatest penalty over every entry of the given edges, as (percent, edge, slew index, load index);
+    the first in table order wins a tie.
+    """
+    best = None
+    for i, row in enumerate(found):
+        for j, pair in enumerate(row):
+            for edge, value in zip(EDGES, pair):
+                if edge in edges and (best is None or value > best[0]):
+                    best = (value, edge, i, j)
+    if best is None:
+        raise PenaltyError("no penalty was found")
+    return best
+
+
+def _entry(group, slew, load):
+    """A table's value at an input slew and load that its indices hold."""
+    slews, loads = group.vector("index_1"), group.vector("index_2")
+    rows = group.table()
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise PenaltyError("table %s has values that do not fit its indices" % group.kind)
+    i = [index for index, value in enumerate(slews) if abs(value - slew) <= 1e-9]
+    j = [index for index, value in enumerate(loads) if abs(value - load) <= 1e-9]
+    if len(i) != 1 or len(j) != 1:
+        raise PenaltyError("table %s holds no entry at slew %g ns and load %g pF" % (group.kind, slew, load))
+    return rows[i[0]][j[0]]
+
+
+def liberty_penalty(library, test_cell, base_cell, slew, load):
     """The rise and fall penalty from the tables of both cells at one entry, !T arc."""
     try:
         timings = library.one("cell", test_cell).one("pin", "X").all("timing")
@@ -98,8 +138,11 @@ def liberty_penalty(library, test_cell, base_cell, slew_entry=SLEW_ENTRY, load_e
         base = liberty.only_timing(library, base_cell, "X")
         found = []
         for table in ("cell_rise", "cell_fall"):
-            test_value = normal.one(table).table()[slew_entry][load_entry]
-            base_value = base.one(table).table()[slew_entry][load_entry]
+            test_value = _entry(normal.one(table), slew, load)
+            base_value = _entry(base.one(table), slew, load)
+            if min(test_value, base_value) <= 0:
+                raise PenaltyError("%s holds a delay that is not positive at slew %g ns and load %g pF"
+                                   % (table, slew, load))
             found.append((test_value / base_value - 1) * 100)
     except liberty.LibertyError as error:
         raise PenaltyError(str(error))
@@ -109,7 +152,7 @@ def liberty_penalty(library, test_cell, base_cell, slew_entry=SLEW_ENTRY, load_e
 def disagreements(bench, tables, points=AGREE_POINTS):
     """Each edge whose penalty from the bench lies more than points from that of the tables."""
     return ["%s %+.2f%% in the bench against %+.2f%% in the Liberty tables" % (edge, ours, theirs)
-            for edge, ours, theirs in zip(("rise", "fall"), bench, tables) if abs(ours - theirs) > points]
+            for edge, ours, theirs in zip(EDGES, bench, tables) if abs(ours - theirs) > points]
 
 
 def main(argv=None):
@@ -135,27 +178,34 @@ def main(argv=None):
         test_cell = describe(args.cell, netlist, True)
         base_cell = describe(base_name, Path(args.extracted) / (base_name + ".spice"), False)
         folder = Path(args.out) / "penalty" / corner.name
-        print("penalty: %s against %s at %s, input slew %g ns, %d loads"
-              % (args.cell, base_name, corner.name, template.slews[SLEW_ENTRY], len(template.loads)))
-        test_delays = delays(test_cell, corner, template, folder)
-        base_delays = delays(base_cell, corner, template, folder)
+        print("penalty: %s against %s at %s, %d input slews by %d loads, both edges"
+              % (args.cell, base_name, corner.name, len(template.slews), len(template.loads)))
+        test_delays, test_runs, test_seconds = delays(test_cell, corner, template, folder)
+        base_delays, base_runs, base_seconds = delays(base_cell, corner, template, folder)
         found = penalties(test_delays, base_delays)
-        for load, (test, base, (rise, fall)) in zip(template.loads, zip(test_delays, base_delays, found)):
-            print("penalty: load %g pF: rise %.4f against %.4f ns (%+.2f%%), fall %.4f against %.4f ns (%+.2f%%)"
-                  % (load, test[0], base[0], rise, test[1], base[1], fall))
+        for i, slew in enumerate(template.slews):
+            for j, load in enumerate(template.loads):
+                test, base, (rise, fall) = test_delays[i][j], base_delays[i][j], found[i][j]
+                print("penalty: slew %g ns, load %g pF: rise %.4f against %.4f ns (%+.2f%%), "
+                      "fall %.4f against %.4f ns (%+.2f%%)"
+                      % (slew, load, test[0], base[0], rise, test[1], base[1], fall))
+        print("penalty: %d runs in %.1f core-seconds" % (test_runs + base_runs, test_seconds + base_seconds))
+        value, edge, i, j = worst(found)
+        slew, load = template.slews[i], template.loads[j]
+        print("penalty: worst %+.2f%% on the %s edge at slew %g ns and load %g pF"
+              % (value, "rising" if edge == "rise" else "falling", slew, load))
 
-        # second simulation of one point: the characteriser's tables of both cells
+        # second simulation: the characteriser's tables of both cells at the worst entry
         own_path = Path(args.lib_dir) / ("etlay_%s.lib" % corner.label())
         if not own_path.is_file():
             raise PenaltyError("the Liberty %s does not exist" % own_path)
-        from_tables = liberty_penalty(liberty.read(own_path), args.cell, base_name)
-        at_entry = found[CHECK_LOAD_ENTRY]
-        print("penalty: at load %g pF the bench gives rise %+.2f%% and fall %+.2f%%, the Liberty tables "
-              "rise %+.2f%% and fall %+.2f%%" % ((template.loads[CHECK_LOAD_ENTRY],) + at_entry + from_tables))
-        faults = disagreements(at_entry, from_tables)
+        from_tables = liberty_penalty(liberty.read(own_path), args.cell, base_name, slew, load)
+        print("penalty: there the bench gives rise %+.2f%% and fall %+.2f%%, the Liberty tables "
+              "rise %+.2f%% and fall %+.2f%%" % (found[i][j] + from_tables))
+        faults = disagreements(found[i][j], from_tables)
         if faults:
-            raise PenaltyError("at load %g pF the penalty disagrees: %s"
-                               % (template.loads[CHECK_LOAD_ENTRY], "; ".join(faults)))
+            raise PenaltyError("at slew %g ns and load %g pF the penalty disagrees: %s"
+                               % (slew, load, "; ".join(faults)))
 
         test_area = cells.layout_area(Path(args.layouts) / (args.cell + ".gds"), args.cell)
         base_area = cells.layout_area(Path(args.layouts) / (base_name + ".gds"), base_name)
@@ -163,8 +213,12 @@ def main(argv=None):
         print("penalty: error: %s" % error, file=sys.stderr)
         return 1
     print("penalty: area %.4f against %.4f um2" % (test_area, base_area))
-    print("delay_penalty_pct = %.3f" % max(max(pair) for pair in found))
-    print("liberty_penalty_pct = %.3f" % max(from_tables))
+    print("delay_penalty_pct = %.3f" % value)
+    print("delay_penalty_rise_pct = %.3f" % worst(found, ("rise",))[0])
+    print("delay_penalty_fall_pct = %.3f" % worst(found, ("fall",))[0])
+    print("delay_penalty_slew_ns = %g" % slew)
+    print("delay_penalty_load_pf = %g" % load)
+    print("liberty_penalty_pct = %.3f" % from_tables[EDGES.index(edge)])
     print("area_penalty_pct = %.3f" % ((test_area / base_area - 1) * 100))
     return 0
 
