@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from etlay import cells, liberty, netlist, plot
+from etlay import cells, documents, liberty, netlist, plot
 from etlay.benches import hold, testmode
 from etlay.characterize import kit
 
@@ -144,7 +144,11 @@ TEST_ROWS = (
     ("stuck_open", "stuck-open faults detected by one vector, every transistor (%)", "%.0f"),
     ("stuck_open_delay_path", "stuck-open faults detected by one vector, delay path (%)", "%.0f"),
     ("stuck_on", "stuck-on faults detected by one vector, every transistor (%)", "%.0f"),
-    ("delay_penalty", "normal-mode delay over the cell without the test path (%)", "%.1f"),
+    ("delay_penalty", "normal-mode delay over the cell without the test path, worst entry (%)", "%.1f"),
+    ("delay_penalty_rise", "the same, worst on the rising edge of X (%)", "%.1f"),
+    ("delay_penalty_fall", "the same, worst on the falling edge of X (%)", "%.1f"),
+    ("delay_penalty_slew", "input slew of the worst entry (ns)", "%g"),
+    ("delay_penalty_load", "load of the worst entry (pF)", "%g"),
     ("area_penalty", "area over the cell without the test path (%)", "%.0f"),
 )
 
@@ -241,30 +245,6 @@ def comparison(cells, own, theirs, rates, run, command):
     return "\n".join(lines) + "\n"
 
 
-def devices(path, name):
-    """Device lines of a CDL subcircuit: name, kind, drain, gate, source, width and length."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError("schematic %s does not exist" % path)
-    found, inside = [], False
-    for line in netlist.logical_lines(path):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-        elif inside and words[0].lower().startswith(".ends"):
-            break
-        elif inside and words[0][0].upper() == "M":
-            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            if "w" not in sizes or "l" not in sizes:
-                raise DatasheetError("device %s of %s has no w or l" % (words[0], name))
-            found.append((words[0], words[5], words[1], words[2], words[3], sizes["w"], sizes["l"]))
-    if not found:
-        raise DatasheetError("%s in %s has no devices" % (name, path))
-    return found
-
-
 def lef_size(path, name):
     text = Path(path).read_text()
     match = re.search(r"MACRO %s\b.*?SIZE ([0-9.]+) BY ([0-9.]+) ;" % re.escape(name), text, re.S)
@@ -336,7 +316,9 @@ def test_mode(name, own, values):
               "Give D at most %d cells on one %s." % (testmode.D_CELLS, testmode.D_DRIVER),
               "The fault figures count every transistor stuck open (10 Mohm and 1 Gohm) and stuck on (1 ohm",
               "and 10 kohm), each detected when one vector shows it after both prior states at both",
-              "resistances. The fault report (doc/faults_%s.rst) lists every fault." % key, ""]
+              "resistances. The fault report (doc/faults_%s.rst) lists every fault." % key,
+              "The delay penalty is the greatest over every input slew and load of the tables and both",
+              "edges of X, in normal mode at the slower level of D, from the penalty bench's own runs.", ""]
     return lines
 
 
@@ -376,7 +358,7 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name, run_rows=
     lines += ["Schematic", "---------", "", "From %s, drain gate source; widths and lengths in um." % cdl, "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - device", "     - kind", "     - drain", "     - gate", "     - source", "     - W / L"]
-    for device, kind, drain, gate, source, w, l in devices(cdl, name):
+    for device, kind, drain, gate, source, w, l in netlist.devices(cdl, name):
         lines += ["   * - %s" % device, "     - %s" % kind, "     - %s" % drain, "     - %s" % gate,
                   "     - %s" % source, "     - %s / %s" % (w.rstrip("u"), l.rstrip("u"))]
     lines += ["", "Size", "----", "",
@@ -419,44 +401,6 @@ def sheet(name, own, theirs, rates, run, command, cdl, lef, plot_name, run_rows=
     return "\n".join(lines) + "\n"
 
 
-_NUMBER = re.compile(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?")
-CHECK_LIMIT = 0.01
-
-
-def differences(committed, built, limit=CHECK_LIMIT):
-    """Lines where a committed document differs from a fresh one: in words, or a number by more than limit.
-
-    The lines that name the run are left out, because a fresh run has another name.
-    """
-    def kept(text):
-        return [line for line in text.splitlines() if not line.startswith("Figures of:")]
-    old, new = kept(committed), kept(built)
-    if len(old) != len(new):
-        return ["the committed document has %d lines and the fresh one %d" % (len(old), len(new))]
-    found = []
-    for number, (a, b) in enumerate(zip(old, new), 1):
-        if _NUMBER.sub("#", a) != _NUMBER.sub("#", b):
-            found.append("line %d: %r against %r" % (number, a, b))
-            continue
-        for x, y in zip(_NUMBER.findall(a), _NUMBER.findall(b)):
-            x, y = float(x), float(y)
-            if abs(x - y) > limit * max(abs(x), abs(y)):
-                found.append("line %d: %g against %g" % (number, x, y))
-    return found
-
-
-def emit(path, text, check):
-    """Write a document, or with check, compare it with the committed one and return what differs."""
-    path = Path(path)
-    if not check:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        return []
-    if not path.is_file():
-        return ["%s does not exist" % path]
-    return ["%s: %s" % (path, item) for item in differences(path.read_text(), text)]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m etlay.datasheet", description=__doc__.split("\n")[0])
     parser.add_argument("what", choices=("comparison", "sheet"))
@@ -478,14 +422,14 @@ def main(argv=None):
         rates = run_figures(args.values)
         out = Path(args.out)
         if args.what == "comparison":
-            found = emit(out, comparison(args.cells, own, theirs, rates, args.run, command), args.check)
+            found = documents.emit(out, comparison(args.cells, own, theirs, rates, args.run, command), args.check)
         else:
             if len(args.cells) != 1:
                 raise DatasheetError("a datasheet is of one cell")
             name = args.cells[0]
             plot_path = out.with_name(name + "_delay.svg")
-            found = emit(plot_path, delay_plot(own, name, command), args.check)
-            found += emit(out, sheet(name, own, theirs, rates, args.run, command,
+            found = documents.emit(plot_path, delay_plot(own, name, command), args.check)
+            found += documents.emit(out, sheet(name, own, theirs, rates, args.run, command,
                                      Path("cells") / name / (name + ".cdl"), Path("cells") / name / (name + ".lef"),
                                      plot_path.name, run_values(args.values)), args.check)
         if found:
