@@ -4,7 +4,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from etlay import lef, netlist
+from etlay import cells, lef, netlist
 from etlay.lef import LefError
 
 DBU = 0.001
@@ -194,6 +194,8 @@ X_EXTRA_DIFFUSION = {
 }
 # antenna areas of the test pins by hand, um2, the two 0.15 by 0.50 um gates on T and the 0.30 um square
 # pad on D with 0.07 um of strip each side
+# every cell of the test-mode family, whatever pins it is drawn with
+TEST_MODE_CELLS = sorted(name for name, (family, _) in cells.CELLS.items() if family == "dlyt")
 TEST_PINS = {
     "etl_dlyt2_1": {"T": (2 * 0.15 * 0.50, 0.0), "D": (0.0, 0.30 * 0.30 + 2 * 0.07 * 0.15)},
 }
@@ -208,13 +210,26 @@ def test_antenna_areas_match_hand_calculation(cell, cell_name, ports):
                                          abs=1e-4)
 
 
-def test_t_and_d_areas_match_hand_calculation(cell, cell_name, ports):
-    if cell_name not in TEST_PINS:
-        pytest.skip("%s has no test pins" % cell_name)
-    pins = lef.abstract(cell, ports[0])[3]
-    for port, (gate_area, diffusion_area) in TEST_PINS[cell_name].items():
-        print("test_lef: antenna areas of %s" % port)
+@pytest.mark.parametrize("test_cell", TEST_MODE_CELLS)
+def test_t_and_d_areas_match_hand_calculation(test_cell, root):
+    drawn = cells.build(test_cell)
+    ports = netlist.subckt(root / "cells" / test_cell / (test_cell + ".cdl"), test_cell)[0]
+    assert sorted(TEST_PINS[test_cell]) == ["D", "T"], "%s has no hand areas of T and D" % test_cell
+    pins = lef.abstract(drawn, ports)[3]
+    for port, (gate_area, diffusion_area) in TEST_PINS[test_cell].items():
+        print("test_lef: antenna areas of %s on %s" % (port, test_cell))
+        assert port in pins, "%s has lost its pin %s" % (test_cell, port)
         assert pins[port] == (pytest.approx(gate_area, abs=1e-4), pytest.approx(diffusion_area, abs=1e-4))
+
+
+@pytest.mark.parametrize("port", ["T", "D"])
+@pytest.mark.parametrize("test_cell", TEST_MODE_CELLS)
+def test_test_mode_cell_without_its_test_pin_fails(test_cell, port, root):
+    print("test_lef: removing the label of %s from %s" % (port, test_cell))
+    drawn = without_label(cells.build(test_cell), port)
+    ports = netlist.subckt(root / "cells" / test_cell / (test_cell + ".cdl"), test_cell)[0]
+    with pytest.raises(LefError, match="port %s of %s has no labelled pin shape" % (port, test_cell)):
+        lef.abstract(drawn, ports)
 
 
 def test_output_diffusion_area_equals_kit_inverter(cell, cell_name, ports):
