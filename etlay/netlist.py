@@ -1,4 +1,4 @@
-"""Port lists from CDL and SPICE."""
+"""Port lists and devices from CDL and SPICE."""
 
 from pathlib import Path
 
@@ -65,3 +65,27 @@ def subckt(path, name, directions_needed=True):
             raise NetlistError("port %s of %s in %s has no direction on a *.PININFO line"
                                % (port, name, path))
     return ports, {port: directions[port] for port in ports if port in directions}
+
+
+def devices(path, name):
+    """Device lines of a CDL subcircuit: name, kind, drain, gate, source, width and length."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError("schematic %s does not exist" % path)
+    found, inside = [], False
+    for line in logical_lines(path):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0][0].upper() == "M":
+            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in sizes or "l" not in sizes:
+                raise NetlistError("device %s of %s has no w or l" % (words[0], name))
+            found.append((words[0], words[5], words[1], words[2], words[3], sizes["w"], sizes["l"]))
+    if not found:
+        raise NetlistError("%s in %s has no devices" % (name, path))
+    return found

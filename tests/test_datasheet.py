@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from etlay import datasheet, liberty
+from etlay import datasheet, documents, liberty, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -113,14 +113,14 @@ def test_comparison_without_the_chain_rate_fails(gates):
 
 
 def test_schematic_devices_with_continued_lines():
-    found = datasheet.devices(CASES / "ports.cdl", "etl_case_cell")
+    found = netlist.devices(CASES / "ports.cdl", "etl_case_cell")
     assert found == [("MN1", "sg13_lv_nmos", "X", "A", "VSS", "0.74u", "0.13u"),
                      ("MP1", "sg13_lv_pmos", "X", "A", "VDD", "1.12u", "0.13u")]
 
 
 def test_schematic_of_a_missing_cell_fails():
-    with pytest.raises(datasheet.DatasheetError, match="no devices"):
-        datasheet.devices(CASES / "ports.cdl", "nokit_cell")
+    with pytest.raises(netlist.NetlistError, match="no devices"):
+        netlist.devices(CASES / "ports.cdl", "nokit_cell")
 
 
 def test_lef_size(tmp_path):
@@ -133,22 +133,22 @@ def test_lef_size(tmp_path):
 
 def test_check_passes_numbers_within_one_percent_and_other_runs():
     committed = "Figures of: run A.\n   * - 3622 / 4364 = 0.83\n"
-    assert datasheet.differences(committed, "Figures of: run B.\n   * - 3650 / 4364 = 0.83\n") == []
+    assert documents.differences(committed, "Figures of: run B.\n   * - 3650 / 4364 = 0.83\n") == []
 
 
 def test_check_finds_a_number_just_past_one_percent():
     committed = "   * - 3622 / 4364 = 0.83\n"
-    assert datasheet.differences(committed, "   * - 3660 / 4364 = 0.83\n") == ["line 1: 3622 against 3660"]
-    assert datasheet.differences("   * - 3660\n", "   * - 3622\n") == ["line 1: 3660 against 3622"]
+    assert documents.differences(committed, "   * - 3660 / 4364 = 0.83\n") == ["line 1: 3622 against 3660"]
+    assert documents.differences("   * - 3660\n", "   * - 3622\n") == ["line 1: 3660 against 3622"]
 
 
 def test_check_finds_changed_words_and_lines():
-    assert datasheet.differences("kit gate sd1\n", "kit gate buf\n")
-    assert datasheet.differences("a\n", "a\nb\n")
+    assert documents.differences("kit gate sd1\n", "kit gate buf\n")
+    assert documents.differences("a\n", "a\nb\n")
 
 
 def test_check_of_a_missing_document_fails(tmp_path):
-    assert datasheet.emit(tmp_path / "none.rst", "text\n", True) == ["%s does not exist" % (tmp_path / "none.rst")]
+    assert documents.emit(tmp_path / "none.rst", "text\n", True) == ["%s does not exist" % (tmp_path / "none.rst")]
 
 
 def test_typical_delay_read_by_each_table_s_own_loads():

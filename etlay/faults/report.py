@@ -6,7 +6,7 @@ import sys
 import textwrap
 from pathlib import Path
 
-from etlay import datasheet, faults
+from etlay import documents, faults, netlist
 
 CORNERS = ("tt", "ss")
 WIDTH = 110
@@ -47,7 +47,7 @@ def load(path):
 
 def schematic_names(cdl, cell, rows):
     """The schematic name of each extracted transistor, matched by kind, gate, channel terminals and width."""
-    devices = datasheet.devices(cdl, cell)
+    devices = netlist.devices(cdl, cell)
     names = {}
     for row in rows:
         drain, gate, source = row["terminals"]
@@ -168,11 +168,11 @@ def main(argv=None):
             args.run = "the run being checked"
         if not args.run:
             raise ReportError("give --run, the run that made the figures")
-        found = datasheet.emit(args.out, document(args.cell, results, names, args.run, command), args.check)
+        found = documents.emit(args.out, document(args.cell, results, names, args.run, command), args.check)
         if found:
             raise ReportError("the committed report differs from a fresh one (make docs RUN=...):\n  "
                               + "\n  ".join(found))
-    except (ReportError, datasheet.DatasheetError) as error:
+    except (ReportError, netlist.NetlistError) as error:
         print("faults report: error: %s" % error, file=sys.stderr)
         return 1
     return 0
