@@ -1,5 +1,6 @@
 """Liberty reader tests."""
 
+import os
 from pathlib import Path
 
 import pytest
@@ -91,3 +92,38 @@ def test_pin_with_two_timing_groups_fails():
     text = TABLES.replace("timing () {", "timing () { } timing () {")
     with pytest.raises(liberty.LibertyError, match="2 timing groups"):
         liberty.only_timing(liberty.parse(text), "c", "X")
+
+
+# the committed Etlay file and the kit's own
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_reads_the_committed_typical_file():
+    library = liberty.read(ROOT / "lib" / "etlay_typ_1p20V_25C.lib")
+    whens = sorted(timing.get("when") for timing in library.one("cell", "etl_dlyt2_1").one("pin", "X").all("timing"))
+    assert whens == ["!T", "T"]
+    table = liberty.normal_timing(library, "etl_dlyt2_1", "X").one("cell_rise")
+    assert len(table.vector("index_1")) == 7 and len(table.vector("index_2")) == 7
+    assert [len(row) for row in table.table()] == [7] * 7
+
+
+def test_reads_the_kit_typical_file():
+    path = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+            / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    print("test_liberty: reading %s" % path)
+    library = liberty.read(path)
+    assert len(library.all("cell")) == path.read_text().count("\n  cell (")
+    rows = liberty.only_timing(library, "sg13g2_dlygate4sd1_1", "X").one("cell_rise").table()
+    assert [len(row) for row in rows] == [7] * 7
+    when = library.one("cell", "sg13g2_a21o_1").all("leakage_power")[0].get("when")
+    assert liberty.when_literals(when) == [("A1", 0), ("A2", 0), ("B1", 0)]
+
+
+def test_unclosed_group_in_a_file_names_the_file(tmp_path):
+    text = (ROOT / "lib" / "etlay_typ_1p20V_25C.lib").read_text().rstrip()
+    assert text.endswith("}")
+    path = tmp_path / "unclosed.lib"
+    path.write_text(text[:-1])
+    with pytest.raises(LibertyError, match=r"%s: expected '\}'" % path):
+        liberty.read(path)

@@ -60,5 +60,19 @@ equal to the locked copy, which `signoff run` compares.
 Every package that the specification names is served here. gdstk and pytest come from PyPI into the venv,
 and python3-venv, make and iverilog come from Debian, which .ci/run installs where they are missing. The
 unit tests run the Verilog models in whichever Icarus Verilog comes first on PATH. The characteriser needs
-ngspice on PATH and the kit's models and .spiceinit under PDK_ROOT. Its Liberty reader is the project's
-own (etlay/liberty.py), so no Liberty package is installed.
+ngspice on PATH and the kit's models and .spiceinit under PDK_ROOT.
+
+The Liberty files are read by the project's own reader (etlay/liberty.py), and no Liberty package is
+installed. liberty-parser 0.0.29 from PyPI, the reader of the librecell project, was tried on the kit's
+sg13g2_stdcell files at 1.20 V, 1.08 V and 1.32 V and on both Etlay files, and read all five correctly:
+every cell group, every `when` string and every 7 by 7 table came out equal to the text. It is not used
+because its licence, GPL-3.0-or-later, does not fit Etlay's Apache-2.0 (see Licence). The characteriser,
+the benches and the datasheet writer would import it, and Apache-2.0 code that imports a GPL library is
+distributed under the GPL as a whole. On an unclosed group it also reports only a line number, counted from
+zero, and not the file.
+
+## Licence
+
+Etlay is licensed under the Apache License 2.0 (LICENSE), the licence of the IHP SG13G2 kit whose cells
+Etlay abuts. Your blocks place Etlay's layouts, LEF, Liberty and Verilog models beside the kit's, so the
+same permissive terms let you tape out and share a block that holds both without further conditions.
