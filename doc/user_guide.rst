@@ -554,13 +554,14 @@ fighting current with X high against both test nMOS alone at the bench's levels 
 output nMOS open against the test nMOS alone as a source follower into 10 Mohm (within 30 mV).
 
 The penalty bench (etlay/benches/penalty.py) runs the extracted etl_dlyt2_1 in normal mode at both levels of
-D and the extracted etl_dly2_1 at every input slew and load of the table, 147 transients at each corner, as
-the characteriser does. At each entry it takes the slower level of D, and it prints the greatest rise or
+D and the extracted etl_dly2_1 at every input slew and load of the table, as the characteriser does. That
+is 147 transients at each corner, and more where an output has to be run again over a longer window. At each entry it takes the slower level of D, and it prints the greatest rise or
 fall penalty over the whole table in percent (delay_penalty_pct), each edge's own greatest
 (delay_penalty_rise_pct, delay_penalty_fall_pct), the input slew and load where the greatest lies
 (delay_penalty_slew_ns, delay_penalty_load_pf) and the area penalty from both layouts (area_penalty_pct).
-As a second simulation it reads both edges' penalties from both cells' tables in lib/ at that entry, and it
-fails when either lies more than one point from its own, or when the tables hold no such entry.
+As a second simulation it reads both edges' penalties from both cells' tables in lib/ at that entry and at
+each edge's own worst entry, and it fails when one lies more than one point from the bench's, or when the
+tables hold no such entry. It prints its core-seconds, the user and system time of its ngspice runs.
 signoff runs both benches at tt and ss on the extracted netlist.
 
 Fault bench

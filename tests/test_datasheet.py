@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from etlay import datasheet, documents, liberty, netlist
+from etlay import datasheet, documents, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -110,17 +110,6 @@ def test_comparison_without_the_chain_rate_fails(gates):
     rates = {corner: {("sg13g2_buf_case", 1): 3000.0} for corner in ("tt", "ss")}
     with pytest.raises(datasheet.DatasheetError, match="no toggle rate of sg13g2_buf_case in a chain"):
         datasheet.comparison_rows(["sg13g2_buf_case"], own, own, rates)
-
-
-def test_schematic_devices_with_continued_lines():
-    found = netlist.devices(CASES / "ports.cdl", "etl_case_cell")
-    assert found == [("MN1", "sg13_lv_nmos", "X", "A", "VSS", "0.74u", "0.13u"),
-                     ("MP1", "sg13_lv_pmos", "X", "A", "VDD", "1.12u", "0.13u")]
-
-
-def test_schematic_of_a_missing_cell_fails():
-    with pytest.raises(netlist.NetlistError, match="no devices"):
-        netlist.devices(CASES / "ports.cdl", "nokit_cell")
 
 
 def test_lef_size(tmp_path):

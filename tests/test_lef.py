@@ -192,10 +192,10 @@ A_BAR = {
 X_EXTRA_DIFFUSION = {
     "etl_dlyt2_1": 0.07 * 0.15,
 }
-# antenna areas of the test pins by hand, um2, the two 0.15 by 0.50 um gates on T and the 0.30 um square
-# pad on D with 0.07 um of strip each side
 # every cell of the test-mode family, whatever pins it is drawn with
 TEST_MODE_CELLS = sorted(name for name, (family, _) in cells.CELLS.items() if family == "dlyt")
+# antenna areas of the test pins by hand, um2, the two 0.15 by 0.50 um gates on T and the 0.30 um square
+# pad on D with 0.07 um of strip each side
 TEST_PINS = {
     "etl_dlyt2_1": {"T": (2 * 0.15 * 0.50, 0.0), "D": (0.0, 0.30 * 0.30 + 2 * 0.07 * 0.15)},
 }
@@ -208,6 +208,10 @@ def test_antenna_areas_match_hand_calculation(cell, cell_name, ports):
     assert pins["X"][0] == 0.0
     assert pins["X"][1] == pytest.approx(0.34 * 0.74 + 0.34 * 1.12 + X_EXTRA_DIFFUSION.get(cell_name, 0.0),
                                          abs=1e-4)
+
+
+def test_library_holds_test_mode_cells():
+    assert TEST_MODE_CELLS, "the library has no cell of the dlyt family, so the test pins go untested"
 
 
 @pytest.mark.parametrize("test_cell", TEST_MODE_CELLS)

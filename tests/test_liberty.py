@@ -1,6 +1,7 @@
 """Liberty reader tests."""
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -109,6 +110,7 @@ def test_reads_the_committed_typical_file():
 
 
 def test_reads_the_kit_typical_file():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds ihp-sg13g2"
     path = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
             / "sg13g2_stdcell_typ_1p20V_25C.lib")
     print("test_liberty: reading %s" % path)
@@ -125,5 +127,5 @@ def test_unclosed_group_in_a_file_names_the_file(tmp_path):
     assert text.endswith("}")
     path = tmp_path / "unclosed.lib"
     path.write_text(text[:-1])
-    with pytest.raises(LibertyError, match=r"%s: expected '\}'" % path):
+    with pytest.raises(LibertyError, match=re.escape("%s: expected '}'" % path)):
         liberty.read(path)

@@ -1,5 +1,7 @@
 """Netlist reader tests."""
 
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,7 +9,8 @@ import pytest
 from etlay import netlist
 from etlay.netlist import NetlistError
 
-CASES = Path(__file__).resolve().parent / "cases" / "ports.cdl"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "ports.cdl"
 # inputs between A and X of the cells with the test path
 TEST_PORTS = {"etl_dlyt2_1": ["T", "D"]}
 
@@ -63,3 +66,20 @@ def test_missing_subckt_fails():
 def test_subckt_without_ports_fails():
     with pytest.raises(NetlistError, match="etl_case_empty .* has no ports"):
         netlist.subckt(CASES, "etl_case_empty")
+
+
+def test_schematic_devices_with_continued_lines():
+    found = netlist.devices(CASES, "etl_case_cell")
+    assert found == [("MN1", "sg13_lv_nmos", "X", "A", "VSS", "0.74u", "0.13u"),
+                     ("MP1", "sg13_lv_pmos", "X", "A", "VDD", "1.12u", "0.13u")]
+
+
+def test_schematic_of_a_missing_cell_fails():
+    with pytest.raises(NetlistError, match="no devices"):
+        netlist.devices(CASES, "nokit_cell")
+
+
+def test_fault_report_does_not_import_the_datasheet():
+    print("test_netlist: importing etlay.faults.report alone")
+    code = "import sys, etlay.faults.report; sys.exit(int('etlay.datasheet' in sys.modules))"
+    assert subprocess.run([sys.executable, "-c", code], cwd=ROOT).returncode == 0

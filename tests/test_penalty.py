@@ -1,6 +1,7 @@
 """Penalty bench tests: the percentages, the Liberty point and bad input."""
 
 import os
+import re
 from pathlib import Path
 
 import gdstk
@@ -140,10 +141,12 @@ GOOD = {"delay_rise": 1e-10, "delay_fall": 1.2e-10, "transition_rise": 5e-11, "t
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """Put an ngspice on PATH that prints values, changed where the deck's title matches a pattern."""
-    def install(values, changes=()):
+    def install(values, changes=(), sleep=None):
         folder = tmp_path / "bin"
         folder.mkdir(exist_ok=True)
         lines = ["#!/bin/sh", "title=$(head -n 1 deck.sp)"]
+        if sleep is not None:
+            lines.append("sleep %g" % sleep)
         lines += ["%s='%s'" % item for item in values.items()]
         lines.append('case "$title" in')
         for pattern, changed in changes:
@@ -227,6 +230,24 @@ def test_bench_finds_the_worst_wherever_it_is(tmp_path, capsys, fake_ngspice, ca
     assert "delay_penalty_fall_pct = %.3f" % fall in out.out
     assert "delay_penalty_slew_ns = %g" % slew in out.out and "delay_penalty_load_pf = %g" % load in out.out
     assert "liberty_penalty_pct = 20.000" in out.out
+
+
+def test_liberty_that_disagrees_at_the_other_edge_s_worst_fails(tmp_path, capsys, fake_ngspice):
+    changes, _, _ = WORST_CASES["fall at the Verilog entry"]
+    fake_ngspice(GOOD, changes)
+    code, out = bench(tmp_path, capsys, with_normal_arc('"0.1, 0.1", "0.1, 0.2"', '"0.1, 0.1", "0.1, 0.24"'))
+    assert code == 1
+    assert "at slew 0.0186 ns and load 0.0234 pF the penalty disagrees: rise +10.00%" in out.err
+
+
+def test_core_seconds_leave_out_waiting(tmp_path, capsys, fake_ngspice):
+    fake_ngspice(GOOD, sleep=0.05)
+    code, out = bench(tmp_path, capsys, (CASES / "penalty.lib").read_text())
+    assert code == 0, out.err
+    line = next(line for line in out.out.splitlines() if line.startswith("penalty: 147 runs"))
+    core, wall = (float(word) for word in re.findall(r"([0-9.]+) (?:core-seconds|s of the runs)", line))
+    print("test_penalty: %s" % line)
+    assert wall >= 147 * 0.05 and core < wall / 4
 
 
 @pytest.mark.parametrize("runs,tables", [("fall at the Verilog entry", "rise at the fastest slew"),

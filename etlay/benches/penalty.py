@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -88,7 +89,7 @@ def penalties(test_delays, base_delays):
     """The rise and fall penalty at each entry, in percent of the base cell's delay."""
     test_shape, base_shape = [len(row) for row in test_delays], [len(row) for row in base_delays]
     if test_shape != base_shape or not test_shape or 0 in test_shape:
-        raise PenaltyError("the two cells were run at %d and %d entries" % (sum(test_shape), sum(base_shape)))
+        raise PenaltyError("the two cells were run at entries of rows %s and %s" % (test_shape, base_shape))
     found = []
     for test_row, base_row in zip(test_delays, base_delays):
         row = []
@@ -149,6 +150,22 @@ def liberty_penalty(library, test_cell, base_cell, slew, load):
     return tuple(found)
 
 
+def checked_entries(found):
+    """The entries whose penalties the Liberty tables must repeat: the worst and each edge's own worst."""
+    entries = []
+    for edges in (EDGES, ("rise",), ("fall",)):
+        _, _, i, j = worst(found, edges)
+        if (i, j) not in entries:
+            entries.append((i, j))
+    return entries
+
+
+def child_seconds():
+    """User and system time of every ended child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def disagreements(bench, tables, points=AGREE_POINTS):
     """Each edge whose penalty from the bench lies more than points from that of the tables."""
     return ["%s %+.2f%% in the bench against %+.2f%% in the Liberty tables" % (edge, ours, theirs)
@@ -180,8 +197,12 @@ def main(argv=None):
         folder = Path(args.out) / "penalty" / corner.name
         print("penalty: %s against %s at %s, %d input slews by %d loads, both edges"
               % (args.cell, base_name, corner.name, len(template.slews), len(template.loads)))
+        # Take core time from the ended ngspice processes, because the runs' wall times add up time
+        # spent waiting for a core.
+        before = child_seconds()
         test_delays, test_runs, test_seconds = delays(test_cell, corner, template, folder)
         base_delays, base_runs, base_seconds = delays(base_cell, corner, template, folder)
+        core_seconds = child_seconds() - before
         found = penalties(test_delays, base_delays)
         for i, slew in enumerate(template.slews):
             for j, load in enumerate(template.loads):
@@ -189,23 +210,30 @@ def main(argv=None):
                 print("penalty: slew %g ns, load %g pF: rise %.4f against %.4f ns (%+.2f%%), "
                       "fall %.4f against %.4f ns (%+.2f%%)"
                       % (slew, load, test[0], base[0], rise, test[1], base[1], fall))
-        print("penalty: %d runs in %.1f core-seconds" % (test_runs + base_runs, test_seconds + base_seconds))
+        print("penalty: %d runs, %.1f core-seconds (%.1f s of the runs' wall time added up)"
+              % (test_runs + base_runs, core_seconds, test_seconds + base_seconds))
         value, edge, i, j = worst(found)
         slew, load = template.slews[i], template.loads[j]
         print("penalty: worst %+.2f%% on the %s edge at slew %g ns and load %g pF"
               % (value, "rising" if edge == "rise" else "falling", slew, load))
 
-        # second simulation: the characteriser's tables of both cells at the worst entry
+        # second simulation: the characteriser's tables of both cells at the worst entry of either edge
         own_path = Path(args.lib_dir) / ("etlay_%s.lib" % corner.label())
         if not own_path.is_file():
             raise PenaltyError("the Liberty %s does not exist" % own_path)
-        from_tables = liberty_penalty(liberty.read(own_path), args.cell, base_name, slew, load)
-        print("penalty: there the bench gives rise %+.2f%% and fall %+.2f%%, the Liberty tables "
-              "rise %+.2f%% and fall %+.2f%%" % (found[i][j] + from_tables))
-        faults = disagreements(found[i][j], from_tables)
-        if faults:
-            raise PenaltyError("at slew %g ns and load %g pF the penalty disagrees: %s"
-                               % (slew, load, "; ".join(faults)))
+        library = liberty.read(own_path)
+        for entry_i, entry_j in checked_entries(found):
+            entry_slew, entry_load = template.slews[entry_i], template.loads[entry_j]
+            tables = liberty_penalty(library, args.cell, base_name, entry_slew, entry_load)
+            if (entry_i, entry_j) == (i, j):
+                from_tables = tables
+            print("penalty: at slew %g ns and load %g pF the bench gives rise %+.2f%% and fall %+.2f%%, "
+                  "the Liberty tables rise %+.2f%% and fall %+.2f%%"
+                  % ((entry_slew, entry_load) + found[entry_i][entry_j] + tables))
+            faults = disagreements(found[entry_i][entry_j], tables)
+            if faults:
+                raise PenaltyError("at slew %g ns and load %g pF the penalty disagrees: %s"
+                                   % (entry_slew, entry_load, "; ".join(faults)))
 
         test_area = cells.layout_area(Path(args.layouts) / (args.cell + ".gds"), args.cell)
         base_area = cells.layout_area(Path(args.layouts) / (base_name + ".gds"), base_name)

@@ -67,12 +67,12 @@ installed. liberty-parser 0.0.29 from PyPI, the reader of the librecell project,
 sg13g2_stdcell files at 1.20 V, 1.08 V and 1.32 V and on both Etlay files, and read all five correctly:
 every cell group, every `when` string and every 7 by 7 table came out equal to the text. It is not used
 because its licence, GPL-3.0-or-later, does not fit Etlay's Apache-2.0 (see Licence). The characteriser,
-the benches and the datasheet writer would import it, and Apache-2.0 code that imports a GPL library is
-distributed under the GPL as a whole. On an unclosed group it also reports only a line number, counted from
-zero, and not the file.
+the benches and the datasheet writer would import it, so whoever passes them on together with it would
+have to do so under the GPL, which a team that runs Etlay inside its own sign-off scripts cannot always
+accept.
 
 ## Licence
 
 Etlay is licensed under the Apache License 2.0 (LICENSE), the licence of the IHP SG13G2 kit whose cells
-Etlay abuts. Your blocks place Etlay's layouts, LEF, Liberty and Verilog models beside the kit's, so the
-same permissive terms let you tape out and share a block that holds both without further conditions.
+Etlay abuts. Your blocks place Etlay's layouts, LEF, Liberty and Verilog models beside the kit's, so a
+block that holds both is shared on the same terms as the kit's own cells.
