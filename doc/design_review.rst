@@ -565,3 +565,69 @@ ngspice logs, ran the hand deck at tt and timed one fault deck at two steps. The
      - found by reading, and not tested
      - noted
 
+
+Repairs after a run on a fresh clone of commit 64be839
+------------------------------------------------------
+
+A run of ``.ci/run`` on a fresh clone of commit 64be839 with an empty HOME passed, and three things were
+found wrong or unfinished. The fixes were then read by one reviewer for about ten minutes at commit 6aac6b5,
+against the plan and the three findings. The reviewer ran the unit tests of the changed files, a stand-in
+ngspice that only sleeps, and the Liberty files through liberty-parser in a scratch venv. The rest was found
+by reading. Rows 1 to 3 are the findings on the fresh clone and rows 4 to 7 the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - The penalty bench ran one input slew (0.0966 ns) and called its worst the worst, 10.6% at tt and
+       12.3% at ss, while the Liberty tables of both cells give 13.6% and 14.3% on the falling edge at
+       0.0186 ns and 0.001 pF.
+     - The bench runs every input slew and load of the tables on both edges and prints the worst with its
+       edge, input slew and load, and each edge's own worst. The Liberty tables are read at those entries.
+     - tests/test_penalty.py (test_worst_is_found_at_its_entry_and_edge,
+       test_bench_finds_the_worst_wherever_it_is and test_liberty_whose_worst_sits_elsewhere_fails, each
+       in both orders), and the fresh-clone CI run of commit 6aac6b5: 13.55% at tt and 14.28% at ss,
+       falling edge, 0.0186 ns, 0.001 pF
+     - closed
+   * - The test of the T and D antenna areas was parametrized over every cell and skipped the two without
+       test pins, so every unit run reported two skips.
+     - It runs over the cells of the test-mode family only, fails when such a cell lacks its T or D pin,
+       and a test fails when the family has no cell.
+     - tests/test_lef.py (test_test_mode_cell_without_its_test_pin_fails, test_library_holds_test_mode_cells);
+       the unit stage of the fresh-clone CI run of commit 6aac6b5 reports 633 passed and no skip
+     - closed
+   * - The project declared no licence, kept its own Liberty parser without trying the one the registry
+       serves, and the fault report read the CDL device table through the datasheet.
+     - Apache-2.0, the kit's licence, in LICENSE and pyproject.toml. liberty-parser 0.0.29 read all five
+       files correctly but is GPL-3.0-or-later, so the own reader stays, and the README says why. The
+       device table is in etlay/netlist.py and the document check in etlay/documents.py.
+     - tests/test_liberty.py (test_reads_the_committed_typical_file, test_reads_the_kit_typical_file,
+       test_unclosed_group_in_a_file_names_the_file), tests/test_netlist.py
+       (test_fault_report_does_not_import_the_datasheet)
+     - closed
+   * - The bench's core-seconds were the runs' wall times added up, 51.8 s at tt beside another run, where
+       its ngspice processes used about 31 s of CPU time. A stand-in ngspice that only sleeps gave 30.2
+       core-seconds.
+     - The bench takes the user and system time of its ended ngspice processes, and prints the added wall
+       time beside it.
+     - tests/test_penalty.py (test_core_seconds_leave_out_waiting)
+     - closed
+   * - The Liberty tables were compared at the worst entry alone, so the other edge's worst, which is
+       printed and bound by a row, was never checked.
+     - The tables are also read at each edge's own worst entry.
+     - tests/test_penalty.py (test_liberty_that_disagrees_at_the_other_edge_s_worst_fails)
+     - closed
+   * - The four new rows of the worst entry named no corners, so they would bind the bench at a third
+       corner.
+     - They carry corners = ["tt", "ss"] with their reason.
+     - signoff validate signoff/etlay.toml
+     - closed
+   * - The README said that Apache-2.0 code importing a GPL library is distributed under the GPL as a
+       whole, which overstates the GPL's reach.
+     - It now says that whoever passes the importing code on with the library must do so under the GPL.
+     - read again
+     - closed

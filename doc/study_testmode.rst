@@ -55,3 +55,34 @@ faulty curves stay near the rails while the good X (dashed) leaves its rail as t
 
 Run ``make study-testmode RUN="make study-testmode at commit ..."`` to repeat the study. It runs 504
 transients and writes doc/study_testmode_results.rst and both plots.
+
+Normal-mode cost
+----------------
+
+With T low the test nMOS are off, but their drains and the route to MT_n1 still load n1 and X. The penalty
+bench (etlay/benches/penalty.py) compares the extracted etl_dlyt2_1 with the extracted etl_dly2_1 at every
+input slew and load of the Liberty tables, on both edges of X. In the fresh-clone CI run of commit 6aac6b5
+the greatest penalty lies on the falling edge at an input slew of 0.0186 ns and a load of 0.001 pF.
+
+.. list-table:: Normal-mode penalty of the test path at the drawn width
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - greatest delay penalty, falling edge (%)
+     - 13.55
+     - 14.28
+   * - greatest delay penalty, rising edge (%)
+     - 12.46
+     - 13.45
+   * - delay penalty at 0.3 pF, rising and falling edge (%)
+     - 1.5 to 4.2 and 2.4 to 5.3
+     - 1.6 to 3.7 and 2.3 to 4.6
+   * - area penalty (%)
+     - 100
+     - 100
+
+The added capacitance lies on n1 and X, so it weighs most with a fast input and a light load, where the
+cell's own nodes set most of the delay. The paper's figures, under 3% in delay and under 15% in area, come from another process
+and larger BiCMOS gates, and are given for comparison only.
