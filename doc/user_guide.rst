@@ -333,8 +333,8 @@ within 10% of its rail. The Liberty states the current on pin D (at most 35.3 uA
 The test path costs delay and area in normal operation. The extracted n1 carries 1.50 fF of wiring against
 0.91 fF in etl_dly2_1 for its route to MT_n1, and both nodes carry a test nMOS drain. Over every input slew
 and load of the tables, the normal-mode delay is up to 13.55% over etl_dly2_1's at tt and 14.28% at ss, on
-the falling edge at 0.0186 ns and 0.001 pF, 9.0% at the Verilog entry (0.0966 ns, 0.0234 pF, tt) and 2.4% to
-5.3% at 0.3 pF (fresh-clone CI run of commit 6aac6b5). The cell is 8 sites wide (3.84 um), 14.5152 um², the area of sg13g2_dlygate4sd1_1 and twice
+the falling edge at 0.0186 ns and 0.001 pF, 9.0% at the Verilog entry (0.0966 ns, 0.0234 pF, tt) and 1.5% to
+5.3% at 0.3 pF on either edge at tt (fresh-clone CI run of commit 6aac6b5). The cell is 8 sites wide (3.84 um), 14.5152 um², the area of sg13g2_dlygate4sd1_1 and twice
 that of etl_dly2_1. The paper's figures (under 3% delay and under 15% area) come from BiCMOS gates in
 another process and are given for comparison only, and the pending list keeps both as unmet goals.
 
