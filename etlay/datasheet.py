@@ -1,11 +1,4 @@
-"""The comparison table with the kit's gates and the one-page datasheets.
-
-Both are made from the committed Liberty of both corners, the kit's Liberty, the CDL and LEF of
-each cell, and the bench figures of one `signoff run` (its spec/values.csv), which the documents name.
-
-    python -m etlay.datasheet comparison etl_dly2_1 --run "..." -o doc/comparison.rst
-    python -m etlay.datasheet sheet etl_dly2_1 --run "..." -o doc/cells/etl_dly2_1.rst
-"""
+"""The comparison table with the kit's gates and the one-page datasheets."""
 
 import argparse
 import csv

@@ -12,7 +12,7 @@ from etlay.characterize.kit import CharacterizeError
 
 # the delay cell that each test-mode cell adds its test path to
 BASE = {"etl_dlyt2_1": "etl_dly2_1", "etl_dlyt4_1": "etl_dly4_1"}
-# the penalty from the Liberty tables at the worst entry must lie this near the bench's, in percentage points
+# the penalty from the Liberty tables at each checked entry must lie this near the bench's, in points
 AGREE_POINTS = 1.0
 SETTLE_TRIES = 3
 EDGES = ("rise", "fall")
