@@ -1,6 +1,5 @@
 """Penalty bench tests: the percentages, the Liberty point and bad input."""
 
-import os
 import re
 from pathlib import Path
 
@@ -14,12 +13,17 @@ from etlay.benches.penalty import PenaltyError
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def library(old=None, new=None):
+def case_text(*replacements):
+    """The case Liberty's text with each (old, new) replaced once."""
     text = (CASES / "penalty.lib").read_text()
-    if old is not None:
-        assert old in text
+    for old, new in replacements:
+        assert text.count(old) == 1, old
         text = text.replace(old, new)
-    return liberty.parse(text)
+    return text
+
+
+def library(old=None, new=None):
+    return liberty.parse(case_text(*([(old, new)] if old is not None else [])))
 
 
 def test_penalties_are_percent_of_the_base_delay():
@@ -88,9 +92,12 @@ def test_liberty_point_in_either_order_of_the_edges():
         pytest.approx(10.0), pytest.approx(5.0))
 
 
-@pytest.mark.parametrize("slew,load", [(0.0966, 0.0365), (2.5074, 0.0234)])
-def test_liberty_point_off_the_tables_fails(slew, load):
-    with pytest.raises(PenaltyError, match="holds no entry"):
+@pytest.mark.parametrize("slew,load,message", [
+    (0.0966, 0.0365, "holds no entry at slew 0.0966 ns and load 0.0365 pF"),
+    (2.5074, 0.0234, "does not hold one row at an input slew of 2.5074 ns"),
+])
+def test_liberty_point_off_the_tables_fails(slew, load, message):
+    with pytest.raises(PenaltyError, match=message):
         penalty.liberty_penalty(library(), "etl_dlyt2_1", "etl_dly2_1", slew, load)
 
 
@@ -139,12 +146,10 @@ GOOD = {"delay_rise": 1e-10, "delay_fall": 1.2e-10, "transition_rise": 5e-11, "t
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def fake_ngspice(fake_path):
     """Put an ngspice on PATH that prints values, changed where the deck's title matches a pattern."""
     def install(values, changes=(), sleep=None):
-        folder = tmp_path / "bin"
-        folder.mkdir(exist_ok=True)
-        lines = ["#!/bin/sh", "title=$(head -n 1 deck.sp)"]
+        lines = ["title=$(head -n 1 deck.sp)"]
         if sleep is not None:
             lines.append("sleep %g" % sleep)
         lines += ["%s='%s'" % item for item in values.items()]
@@ -153,10 +158,7 @@ def fake_ngspice(tmp_path, monkeypatch):
             lines.append("  %s) %s ;;" % (pattern, " ".join("%s='%s'" % item for item in changed.items())))
         lines.append("esac")
         lines += ["echo \"%s = $%s\"" % (name, name) for name in values]
-        script = folder / "ngspice"
-        script.write_text("\n".join(lines) + "\n")
-        script.chmod(0o755)
-        monkeypatch.setenv("PATH", "%s%s%s" % (folder, os.pathsep, os.environ["PATH"]))
+        fake_path("\n".join(lines) + "\n")
     return install
 
 
@@ -167,11 +169,8 @@ def entry(cell, slew, load):
 
 def with_normal_arc(rise, fall):
     """The case Liberty with the !T arc of etl_dlyt2_1 given new rise and fall values."""
-    text = (CASES / "penalty.lib").read_text()
-    for old, new in (('values ("0.1, 0.1", "0.1, 0.21")', rise), ('values ("0.1, 0.1", "0.1, 0.22")', fall)):
-        assert text.count(old) == 1
-        text = text.replace(old, 'values (%s)' % new)
-    return text
+    return case_text(('values ("0.1, 0.1", "0.1, 0.21")', "values (%s)" % rise),
+                     ('values ("0.1, 0.1", "0.1, 0.22")', "values (%s)" % fall))
 
 
 def bench(tmp_path, capsys, lib_text=None):
@@ -261,7 +260,7 @@ def test_liberty_whose_worst_sits_elsewhere_fails(tmp_path, capsys, fake_ngspice
 def test_worst_off_the_liberty_grid_fails(tmp_path, capsys, fake_ngspice):
     fake_ngspice(GOOD, [(entry("etl_dlyt2_1", 2.5074, 0.3), {"delay_rise": "1.5e-10"})])
     code, out = bench(tmp_path, capsys, (CASES / "penalty.lib").read_text())
-    assert code == 1 and "holds no entry at slew 2.5074 ns and load 0.3 pF" in out.err
+    assert code == 1 and "does not hold one row at an input slew of 2.5074 ns" in out.err
 
 
 def test_missing_result_fails(tmp_path, capsys, fake_ngspice):

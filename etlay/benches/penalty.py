@@ -116,17 +116,13 @@ def worst(found, edges=EDGES):
     return best
 
 
-def _entry(group, slew, load):
+def _entry(timing, table, slew, load):
     """A table's value at an input slew and load that its indices hold."""
-    slews, loads = group.vector("index_1"), group.vector("index_2")
-    rows = group.table()
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise PenaltyError("table %s has values that do not fit its indices" % group.kind)
-    i = [index for index, value in enumerate(slews) if abs(value - slew) <= 1e-9]
-    j = [index for index, value in enumerate(loads) if abs(value - load) <= 1e-9]
-    if len(i) != 1 or len(j) != 1:
-        raise PenaltyError("table %s holds no entry at slew %g ns and load %g pF" % (group.kind, slew, load))
-    return rows[i[0]][j[0]]
+    loads, row = liberty.row_at_slew(timing, table, slew)
+    found = [index for index, value in enumerate(loads) if abs(value - load) <= 1e-9]
+    if len(found) != 1:
+        raise PenaltyError("table %s holds no entry at slew %g ns and load %g pF" % (table, slew, load))
+    return row[found[0]]
 
 
 def liberty_penalty(library, test_cell, base_cell, slew, load):
@@ -139,8 +135,8 @@ def liberty_penalty(library, test_cell, base_cell, slew, load):
         base = liberty.only_timing(library, base_cell, "X")
         found = []
         for table in ("cell_rise", "cell_fall"):
-            test_value = _entry(normal.one(table), slew, load)
-            base_value = _entry(base.one(table), slew, load)
+            test_value = _entry(normal, table, slew, load)
+            base_value = _entry(base, table, slew, load)
             if min(test_value, base_value) <= 0:
                 raise PenaltyError("%s holds a delay that is not positive at slew %g ns and load %g pF"
                                    % (table, slew, load))
