@@ -83,6 +83,6 @@ the greatest penalty lies on the falling edge at an input slew of 0.0186 ns and 
      - 100
      - 100
 
-The added capacitance lies on n1 and X, so it weighs most with a fast input and a light load, where the
-cell's own nodes set most of the delay. The paper's figures, under 3% in delay and under 15% in area, come from another process
-and larger BiCMOS gates, and are given for comparison only.
+The added capacitance lies on n1 and X, so it weighs most with a fast input and a light load, where the cell's
+own nodes set most of the delay. The paper's figures, under 3% in delay and under 15% in area, come from
+another process and larger BiCMOS gates, and are given for comparison only.

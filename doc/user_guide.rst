@@ -332,11 +332,12 @@ within 10% of its rail. The Liberty states the current on pin D (at most 35.3 uA
 
 The test path costs delay and area in normal operation. The extracted n1 carries 1.50 fF of wiring against
 0.91 fF in etl_dly2_1 for its route to MT_n1, and both nodes carry a test nMOS drain. Over every input slew
-and load of the tables, the normal-mode delay is up to 13.55% over etl_dly2_1's at tt and 14.28% at ss, on
-the falling edge at 0.0186 ns and 0.001 pF, 9.0% at the Verilog entry (0.0966 ns, 0.0234 pF, tt) and 1.5% to
-5.3% at 0.3 pF on either edge at tt (fresh-clone CI run of commit 6aac6b5). The cell is 8 sites wide (3.84 um), 14.5152 um², the area of sg13g2_dlygate4sd1_1 and twice
-that of etl_dly2_1. The paper's figures (under 3% delay and under 15% area) come from BiCMOS gates in
-another process and are given for comparison only, and the pending list keeps both as unmet goals.
+and load of the tables, the normal-mode delay is up to 13.55% over etl_dly2_1's at tt and 14.28% at ss, on the
+falling edge at 0.0186 ns and 0.001 pF, 9.0% at the Verilog entry (0.0966 ns, 0.0234 pF, tt) and 1.5% to 5.3%
+at 0.3 pF on either edge at tt (fresh-clone CI run of commit 6aac6b5). The cell is 8 sites wide (3.84 um),
+14.5152 um², the area of sg13g2_dlygate4sd1_1 and twice that of etl_dly2_1. The paper's figures (under 3%
+delay and under 15% area) come from BiCMOS gates in another process and are given for comparison only, and the
+pending list keeps both as unmet goals.
 
 The fault bench (below) detects every stuck-open transistor of the cell with one vector at tt and ss, the
 test nMOS included, and half of the stuck-on ones (fresh-clone CI run of commit 0334684). The fault report
@@ -554,15 +555,16 @@ tests/built/test_testmode.py checks the bench at ss against two hand-written dec
 fighting current with X high against both test nMOS alone at the bench's levels (within 5%), and X with the
 output nMOS open against the test nMOS alone as a source follower into 10 Mohm (within 30 mV).
 
-The penalty bench (etlay/benches/penalty.py) runs the extracted etl_dlyt2_1 in normal mode at both levels of
-D and the extracted etl_dly2_1 at every input slew and load of the table, as the characteriser does. That
-is 147 transients at each corner, and more where an output has to be run again over a longer window. At each entry it takes the slower level of D, and it prints the greatest rise or
-fall penalty over the whole table in percent (delay_penalty_pct), each edge's own greatest
-(delay_penalty_rise_pct, delay_penalty_fall_pct), the input slew and load where the greatest lies
-(delay_penalty_slew_ns, delay_penalty_load_pf) and the area penalty from both layouts (area_penalty_pct).
-As a second simulation it reads both edges' penalties from both cells' tables in lib/ at that entry and at
-each edge's own worst entry, and it fails when one lies more than one point from the bench's, or when the
-tables hold no such entry. It prints its core-seconds, the user and system time of its ngspice runs.
+The penalty bench (etlay/benches/penalty.py) runs the extracted etl_dlyt2_1 in normal mode at both levels of D
+and the extracted etl_dly2_1 at every input slew and load of the table, as the characteriser does. That is 147
+transients at each corner, and more where an output has to be run again over a longer window. At each entry it
+takes the slower level of D, and it prints the greatest rise or fall penalty over the whole table in percent
+(delay_penalty_pct), each edge's own greatest (delay_penalty_rise_pct, delay_penalty_fall_pct), the input slew
+and load where the greatest lies (delay_penalty_slew_ns, delay_penalty_load_pf) and the area penalty from both
+layouts (area_penalty_pct). As a second simulation it reads both edges' penalties from both cells' tables in
+lib/ at that entry and at each edge's own worst entry, and it fails when one lies more than one point from the
+bench's, or when the tables hold no such entry. It prints its core-seconds, the user and system time of its
+ngspice runs.
 signoff runs both benches at tt and ss on the extracted netlist.
 
 Fault bench
