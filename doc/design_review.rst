@@ -609,9 +609,10 @@ by reading. Rows 1 to 3 are the findings on the fresh clone and rows 4 to 7 the 
        test_unclosed_group_in_a_file_names_the_file), tests/test_netlist.py
        (test_fault_report_does_not_import_the_datasheet)
      - closed
-   * - The bench's core-seconds were the runs' wall times added up, 51.8 s at tt beside another run, where
-       its ngspice processes used about 31 s of CPU time. A stand-in ngspice that only sleeps gave 30.2
-       core-seconds.
+   * - The bench's core-seconds were the runs' wall times added up. A run of the bench at commit 5de8d82 on
+       the build of commit 64be839, beside a CI run, printed 51.8 s at tt while the whole process used
+       about 31 s of CPU time, and the reviewer's stand-in ngspice that only sleeps gave 30.2 core-seconds
+       at commit 6aac6b5.
      - The bench takes the user and system time of its ended ngspice processes, and prints the added wall
        time beside it.
      - tests/test_penalty.py (test_core_seconds_leave_out_waiting)

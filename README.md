@@ -64,12 +64,12 @@ ngspice on PATH and the kit's models and .spiceinit under PDK_ROOT.
 
 The Liberty files are read by the project's own reader (etlay/liberty.py), and no Liberty package is
 installed. liberty-parser 0.0.29 from PyPI, the reader of the librecell project, was tried on the kit's
-sg13g2_stdcell files at 1.20 V, 1.08 V and 1.32 V and on both Etlay files, and read all five correctly:
-every cell group, every `when` string and every 7 by 7 table came out equal to the text. It is not used
-because its licence, GPL-3.0-or-later, does not fit Etlay's Apache-2.0 (see Licence). The characteriser,
-the benches and the datasheet writer would import it, so whoever passes them on together with it would
-have to do so under the GPL, which a team that runs Etlay inside its own sign-off scripts cannot always
-accept.
+sg13g2_stdcell files at 1.20 V, 1.08 V and 1.32 V and on both Etlay files of commit 64be839, in a venv of its
+own outside the project, and read all five correctly: every cell group, every `when` string and every 7 by 7
+table came out equal to the text. It is not used because its licence, GPL-3.0-or-later, does not fit Etlay's
+Apache-2.0 (see Licence). The characteriser, the benches and the datasheet writer would import it, so whoever
+passes them on together with it would have to do so under the GPL, which a team that runs Etlay inside its own
+sign-off scripts cannot always accept.
 
 ## Licence
 
