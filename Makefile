@@ -5,7 +5,7 @@ $(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
 endif
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
-CELLS := etl_dly2_1 etl_hold_1 etl_dlyt2_1
+CELLS := etl_dly2_1 etl_hold_1 etl_pdly2_1 etl_dlyt2_1
 KIT_CELLS := sg13g2_buf_1 sg13g2_dlygate4sd1_1
 # kit cells that only the toggle bench simulates: its driver, its load and the other delay gates
 BENCH_KIT_CELLS := sg13g2_buf_4 sg13g2_inv_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
@@ -24,9 +24,9 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH = $(CURDIR):$(SITE_PACKAGES)
 export PDK := ihp-sg13g2
 
-SOURCES := etlay/rules.py etlay/template.py etlay/primitives.py etlay/pcells.py $(wildcard etlay/cells/*.py) klayout/build_cells.py
+SOURCES := etlay/rules.py etlay/template.py etlay/primitives.py etlay/matrix.py etlay/pcells.py $(wildcard etlay/cells/*.py) klayout/build_cells.py
 CHARACTERIZER := $(filter-out etlay/characterize/library.py etlay/characterize/budget.py,$(wildcard etlay/characterize/*.py)) \
-  etlay/lef.py etlay/access.py etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py $(wildcard etlay/cells/*.py)
+  etlay/lef.py etlay/access.py etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py etlay/matrix.py $(wildcard etlay/cells/*.py)
 KIT_MODELS := $(KIT)/libs.tech/ngspice/models/cornerMOSlv.lib $(KIT)/libs.tech/ngspice/.spiceinit \
   $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 
@@ -39,7 +39,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.j
 KIT_RESULTS := $(foreach corner,$(CORNERS),$(KIT_CELLS:%=build/char/$(corner)/%/result.json))
 LIBERTY := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
 
-.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 study-hold-sizing study-testmode docs docs-check block trial-hold
+.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 study-hold-sizing study-testmode docs docs-check block trial-hold check-timed
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -115,6 +115,11 @@ reference: $(VENV)/.done
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the committed Verilog model of etl_pdly2_1 against its extracted netlist at each select code
+# The model and the Liberty are never prerequisites here, so that a layout fault shows against the committed model.
+check-timed: $(VENV)/.done build/extracted/etl_pdly2_1.spice
+	$(PYTHON) -m etlay.timed etl_pdly2_1 --netlist build/extracted/etl_pdly2_1.spice --verilog cells/etl_pdly2_1/etl_pdly2_1.v
 
 # the sizing study of etl_dly2_1 (24 minutes on 8 cores at commit 3f52770), outside CI
 study-dly2: extract $(VENV)/.done

@@ -77,11 +77,31 @@ module etlay_block (
   always @(posedge clk)
     dlyt2_q <= dlyt2_out;
 
+  // etl_pdly2_1 lane, one pad on each bit, its tap chosen by a select register loaded from data_in
+  reg  [1:0] pdly2_sel;
+  wire [7:0] pdly2_out;
+  reg  [7:0] pdly2_q;
+
+  always @(posedge clk)
+    pdly2_sel <= data_in[1:0];
+
+  etl_pdly2_1 pdly2_pad_0 (.A(launch[0]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[0]));
+  etl_pdly2_1 pdly2_pad_1 (.A(launch[1]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[1]));
+  etl_pdly2_1 pdly2_pad_2 (.A(launch[2]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[2]));
+  etl_pdly2_1 pdly2_pad_3 (.A(launch[3]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[3]));
+  etl_pdly2_1 pdly2_pad_4 (.A(launch[4]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[4]));
+  etl_pdly2_1 pdly2_pad_5 (.A(launch[5]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[5]));
+  etl_pdly2_1 pdly2_pad_6 (.A(launch[6]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[6]));
+  etl_pdly2_1 pdly2_pad_7 (.A(launch[7]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[7]));
+
+  always @(posedge clk)
+    pdly2_q <= pdly2_out;
+
   // accumulator on every lane
   always @(posedge clk or negedge rst_n)
     if (!rst_n)
       sum <= 8'd0;
     else
-      sum <= sum + (dly2_q ^ hold_q ^ dlyt2_q);
+      sum <= sum + (dly2_q ^ hold_q ^ dlyt2_q ^ pdly2_q);
 
 endmodule

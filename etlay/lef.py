@@ -75,13 +75,31 @@ def merged(cell, name, purpose="drawing"):
     return gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == key], [], "or")
 
 
-def antenna(metal, active, poly, contacts):
-    """Gate and diffusion area reached through Cont from one Metal1 shape."""
-    reached = _touching(contacts, [metal])
+def antenna(metals, active, poly, contacts):
+    """Gate and diffusion area reached through Cont from some Metal1 shapes, each counted once."""
+    reached = _touching(contacts, metals)
     diffusion = gdstk.boolean(active, poly, "not")
     gate_area = _area(gdstk.boolean(_touching(poly, reached), active, "and"))
     diffusion_area = _area(_touching(diffusion, reached))
     return round(gate_area, 4), round(diffusion_area, 4)
+
+
+def joined(cell, shapes, metal1):
+    """The Metal1 shapes that a port's shapes reach through Via1 and Metal2, or through a contact, a poly
+    line and another contact, together with themselves."""
+    hops = []
+    for cut, layer in (("Via1", "Metal2"), ("Cont", "GatPoly")):
+        hops.append((merged(cell, cut), merged(cell, layer)))
+    reached = list(shapes)
+    while True:
+        more = []
+        for cuts, layer in hops:
+            upper = _touching(layer, _touching(cuts, reached))
+            more += [polygon for polygon in _touching(metal1, _touching(cuts, upper))
+                     if not any(polygon is known for known in reached + more)]
+        if not more:
+            return reached
+        reached += more
 
 
 def abstract(cell, ports):
@@ -128,8 +146,7 @@ def abstract(cell, ports):
         if not _touching(pin_shapes, shapes):
             raise LefError("port %s of %s has no Metal1 pin shape" % (port, cell.name))
         pins[port] = [r for polygon in shapes for r in rectangles(polygon.points)]
-        areas = [antenna(polygon, *devices) for polygon in shapes]
-        antennas[port] = (sum(a[0] for a in areas), sum(a[1] for a in areas))
+        antennas[port] = antenna(joined(cell, shapes, metal1), *devices)
     for index, polygon in enumerate(metal1):
         if index not in owner and _touching(pin_shapes, [polygon]):
             raise LefError("Metal1 pin shape at %s carries no label" % (tuple(polygon.points[0]),))

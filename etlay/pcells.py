@@ -2,7 +2,7 @@
 
 import pya
 
-from etlay.cells import dly, dlyt, hold
+from etlay.cells import dly, dlyt, hold, pdly
 
 
 def _insert(cell, layout, drawn):
@@ -62,6 +62,21 @@ class Hold(pya.PCellDeclarationHelper):
         _insert(self.cell, self.layout, hold.build(self.drive))
 
 
+class Pdly(pya.PCellDeclarationHelper):
+    """Programmable delay: taps and output drive as strings."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("taps", self.TypeString, "Taps", default="4")
+        self.param("drive", self.TypeString, "Output drive", default="1")
+
+    def display_text_impl(self):
+        return "pdly(taps=%s, drive=%s)" % (self.taps, self.drive)
+
+    def produce_impl(self):
+        _insert(self.cell, self.layout, pdly.build(self.taps, self.drive))
+
+
 class Etlay(pya.Library):
     def __init__(self):
         super().__init__()
@@ -70,6 +85,7 @@ class Etlay(pya.Library):
         self.layout().register_pcell("dly", Dly())
         self.layout().register_pcell("dlyt", Dlyt())
         self.layout().register_pcell("hold", Hold())
+        self.layout().register_pcell("pdly", Pdly())
         self.register("Etlay")
 
 

@@ -236,8 +236,9 @@ class Sheet:
             for other in nets[index + 1:]:
                 if gdstk.boolean(merged[net], merged[other], "and"):
                     raise LayoutError("Metal1 of %s and %s overlap in %s" % (net, other, name))
-                grown = gdstk.offset(merged[net], rules.M1_b / 2 - 1e-4)
-                if gdstk.boolean(grown, gdstk.offset(merged[other], rules.M1_b / 2 - 1e-4), "and"):
+                # round corners, because the kit's M1.b measures space as Euclidean distance
+                grown = gdstk.offset(merged[net], rules.M1_b / 2 - 1e-4, join="round")
+                if gdstk.boolean(grown, gdstk.offset(merged[other], rules.M1_b / 2 - 1e-4, join="round"), "and"):
                     raise LayoutError("Metal1 of %s and %s are closer than M1_b in %s"
                                       % (net, other, name))
             cell.add(*merged[net])

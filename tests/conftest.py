@@ -21,6 +21,7 @@ LAYERS = {
     "metal1": (8, 0),
     "metal1_pin": (8, 2),
     "metal1_text": (8, 25),
+    "metal2": (10, 0),
 }
 
 

@@ -8,7 +8,7 @@ from etlay import netlist
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 3.78
 # widest drawing of each cell, in sites: that of its nearest kit gate or less
-MAX_SITES = {"etl_dly2_1": 4, "etl_hold_1": 9, "etl_dlyt2_1": 8}
+MAX_SITES = {"etl_dly2_1": 4, "etl_hold_1": 9, "etl_dlyt2_1": 8, "etl_pdly2_1": 64}
 
 
 def test_cell_width_is_whole_sites(cell, boundary_box):

@@ -126,8 +126,21 @@ def test_unlabelled_metal1_is_obstruction(macro, cell, layers):
     points = [label.origin for label in cell.labels]
     unlabelled = [polygon for polygon in metal1 if not polygon.contain_any(*points)]
     assert unlabelled, "the cell has no unlabelled Metal1 (n1)"
-    assert sorted(macro["obstructions"]) == ["Metal1"]
+    assert sorted(macro["obstructions"]) == OBSTRUCTION_LAYERS.get(cell.name, ["Metal1"])
     assert (region(macro["obstructions"]["Metal1"]) ^ polygon_region(unlabelled)).is_empty()
+    if "Metal2" in macro["obstructions"]:
+        metal2 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layers["metal2"]]
+        assert (region(macro["obstructions"]["Metal2"]) ^ polygon_region(metal2)).is_empty()
+
+
+def test_pin_reached_through_metal2_and_poly_counts_every_gate_once(root):
+    """S0 of etl_pdly2_1 drives two select inverters (0.15 and 0.22 um) and a pass gate of each first-level
+    mux (0.30 and 0.30 um), all 0.13 um long, some over Metal2 or a gate's poly only."""
+    drawn = cells.build("etl_pdly2_1")
+    ports = netlist.subckt(root / "cells" / "etl_pdly2_1" / "etl_pdly2_1.cdl", "etl_pdly2_1")[0]
+    pins = lef.abstract(drawn, ports)[3]
+    assert pins["S0"] == (pytest.approx(2 * (0.15 + 0.22) * 0.13 + 2 * (0.30 + 0.30) * 0.13, abs=1e-4), 0.0)
+    assert pins["S1"] == (pytest.approx((0.15 + 0.22) * 0.13 + (0.30 + 0.30) * 0.13, abs=1e-4), 0.0)
 
 
 # faulty layouts
@@ -176,17 +189,22 @@ def test_committed_lef_is_current(root, cell_gds, cdl, cell_name, tmp_path):
     assert without_command(committed.read_text()) == without_command(output.read_text())
 
 
+# layers of the obstructions, where a cell routes on Metal2 as well
+OBSTRUCTION_LAYERS = {"etl_pdly2_1": ["Metal1", "Metal2"]}
+
 # gate area on A by hand, um2: the devices of A's stage, width times length, from each CDL
 GATE_AREA = {
     "etl_dly2_1": 2 * 0.35 * 0.13 + 2 * 0.50 * 0.13,
     "etl_hold_1": 0.30 * 0.13 + 0.30 * 0.13,
     "etl_dlyt2_1": 2 * 0.35 * 0.13 + 2 * 0.50 * 0.13,
+    "etl_pdly2_1": 0.15 * 0.13 + 0.22 * 0.13,
 }
 # the A pin bar of each drawing, as its lower left and upper right corners
 A_BAR = {
     "etl_dly2_1": [(0.52, 1.7), (1.225, 1.99)],
     "etl_hold_1": [(0.52, 1.775), (1.225, 2.065)],
     "etl_dlyt2_1": [(0.52, 1.7), (1.225, 1.99)],
+    "etl_pdly2_1": [(0.135, 1.555), (0.84, 1.845)],
 }
 # diffusion on X beyond the output stage by hand, um2, the 0.07 um of test strip left of the MT_X gate
 X_EXTRA_DIFFUSION = {

@@ -12,7 +12,7 @@ from etlay.netlist import NetlistError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "ports.cdl"
 # inputs between A and X of the cells with the test path
-TEST_PORTS = {"etl_dlyt2_1": ["T", "D"]}
+TEST_PORTS = {"etl_dlyt2_1": ["T", "D"], "etl_pdly2_1": ["S0", "S1"]}
 
 
 def test_ports_in_subckt_order_across_continuation():

@@ -12,7 +12,7 @@ from etlay.netlist import NetlistError
 CASES = Path(__file__).resolve().parent / "cases" / "ports.cdl"
 LIBERTY = Path(__file__).resolve().parent / "cases" / "specify.lib"
 # module ports of the cells with more than A and X
-SIGNAL_PORTS = {"etl_dlyt2_1": "A, T, D, X"}
+SIGNAL_PORTS = {"etl_dlyt2_1": "A, T, D, X", "etl_pdly2_1": "A, S0, S1, X"}
 
 TESTBENCH = """\
 module testbench;

@@ -1,13 +1,14 @@
 """Cell assemblers."""
 
-from etlay.cells import dly, dlyt, hold
+from etlay.cells import dly, dlyt, hold, pdly
 
-FAMILIES = {"dly": dly, "dlyt": dlyt, "hold": hold}
+FAMILIES = {"dly": dly, "dlyt": dlyt, "hold": hold, "pdly": pdly}
 
 # every cell of the library, by family and string parameters
 CELLS = {
     "etl_dly2_1": ("dly", {"stages": "2", "drive": "1"}),
     "etl_hold_1": ("hold", {"drive": "1"}),
+    "etl_pdly2_1": ("pdly", {"taps": "4", "drive": "1"}),
     "etl_dlyt2_1": ("dlyt", {"stages": "2", "drive": "1"}),
 }
 

@@ -51,6 +51,7 @@ class Cell:
     area: float
     arcs: list
     normal: dict = field(default_factory=dict)
+    settle_ns: float = 0.0
 
     def quiet(self):
         """Inputs with no arc to the output, which get pin-level internal power."""
@@ -117,7 +118,8 @@ def etlay_cell(name, extracted="build/extracted", layouts="build/gds"):
         inputs=list(description["inputs"]), output=description["output"],
         function=description["function"], footprint=description["footprint"],
         area=layout_area(Path(layouts) / (name + ".gds"), name),
-        arcs=[Arc(**arc) for arc in description["arcs"]], normal=dict(description.get("normal", {}))))
+        arcs=[Arc(**arc) for arc in description["arcs"]], normal=dict(description.get("normal", {})),
+        settle_ns=float(description.get("settle_ns", 0.0))))
 
 
 def kit_cell(name, library, extracted="build/extracted"):

@@ -16,7 +16,7 @@ def deck(cell, arc, corner, template, models, width, load):
     """Return a deck with one high and one low input pulse of width ns at the 50% points."""
     vdd = corner.vdd
     ramp = template.ramp(template.slews[0], "rise")
-    settle = decks.window(load) + width
+    settle = max(decks.window(load), cell.settle_ns) + width
     high = decks.START_NS
     rest = high + width + ramp + settle
     low = rest + ramp + settle

@@ -138,7 +138,8 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
                 for j, load in enumerate(template.loads):
                     ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
                     points[(arc.key(), variant.label(), i, j)] = {
-                        "arc": variant, "slew": slew, "load": load, "ramp": ramp, "half": ramp + decks.window(load)}
+                        "arc": variant, "slew": slew, "load": load, "ramp": ramp,
+                        "half": ramp + max(decks.window(load), cell.settle_ns)}
     pending = list(points)
     raw = {}
     for attempt in range(1, SETTLE_TRIES + 1):
