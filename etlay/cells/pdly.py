@@ -189,7 +189,7 @@ def area(sizing):
 
 
 def build(taps="4", drive="1", sizing=None):
-    """Draw the chain, the mux and the output stage in one row, routed on Metal1 and poly."""
+    """Draw the chain, the mux and the output stage in one row, routed on Metal1, poly and Metal2."""
     taps, drive = parse(taps, drive)
     placed, columns, router, routes, width = plan(sizing or SIZING[(taps, drive)])
     sheet = p.Sheet()
