@@ -6,11 +6,13 @@ from pathlib import Path
 
 import gdstk
 
-from etlay import access, netlist, primitives, template
+from etlay import access, netlist, primitives, rules, template
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# Metal2 pad of a Via1 across a pin bar: half its length and half its width
+VIA1_PAD = (rules.V1_a / 2 + rules.V1_c1, rules.Mn_a / 2)
 
 
 class LefError(Exception):
@@ -161,6 +163,20 @@ def abstract(cell, ports):
         reason = access.fault(pins[port], width)
         if reason:
             raise LefError("pin %s of %s: %s" % (port, cell.name, reason))
+
+    # refuse Metal2 that leaves no room for the Metal2 pad of a Via1 landed on a pin bar
+    metal2 = merged(cell, "Metal2")
+    for port in ports:
+        if port in SUPPLIES or not metal2:
+            continue
+        for bar in _touching(pin_shapes, [metal1[index] for index, net in owner.items() if net == port]):
+            (x0, y0), (x1, y1) = bar.bounding_box()
+            middle = (y0 + y1) / 2
+            pad = gdstk.rectangle((x0 - VIA1_PAD[0], middle - VIA1_PAD[1]), (x1 + VIA1_PAD[0], middle + VIA1_PAD[1]))
+            keep = gdstk.offset([pad], rules.Mn_b - 1e-4)
+            if gdstk.boolean(keep, metal2, "and"):
+                raise LefError("pin %s of %s: Metal2 of the cell comes within %.2f um of a Via1 landed on its bar at "
+                               "y %.3f um" % (port, cell.name, rules.Mn_b, middle))
 
     obstructions = {"Metal1": [r for index, polygon in enumerate(metal1) if index not in owner
                                for r in rectangles(polygon.points)]}

@@ -32,6 +32,10 @@ class RoutingError(p.LayoutError):
     pass
 
 
+class UnsettledError(RoutingError):
+    """Negotiation ended with crowded nodes; Router.last holds its best round for repair()."""
+
+
 @dataclass
 class Contact:
     """A diffusion contact column: the net on the nMOS row and on the pMOS row."""
@@ -292,7 +296,9 @@ class Router:
         self.columns = columns
         self.top = TRACKS + 1
         self.shape = {}
+        self.upper = {}
         self.owner = {}
+        self.forbidden = set()
         for index, slot in enumerate(columns):
             for level, net in slot.levels.items():
                 self.shape[("m1", index, level)] = self._m1(index, level)
@@ -300,7 +306,8 @@ class Router:
                     self.owner[("m1", index, level)] = net
                 if 0 < level < self.top:
                     self.shape[("v1", index, level)] = self._pad(index, level, VIA1_M1)
-                    self.shape[("m2", index, level)] = self._pad(index, level, VIA1_M2)
+                    self.shape[("m2", index, level)] = self._pad(index, level, (rules.Mn_a / 2, rules.Mn_a / 2))
+                    self.upper[("v1", index, level)] = self._pad(index, level, VIA1_M2)
             if slot.kind == "gate":
                 self.owner[("poly", index)] = slot.n
         self.flags = {}
@@ -340,11 +347,20 @@ class Router:
         return "m2" if node[0] == "m2" else ("poly" if node[0] == "poly" else "m1")
 
     def _clash(self, a, b):
+        """Tell whether two nodes' shapes come closer than their layer's space.
+
+        A Via1 node has a Metal1 pad, which meets Metal1, and a Metal2 pad, which meets Metal2.
+        """
+        kinds = {a[0], b[0]}
+        if kinds == {"v1", "m2"}:
+            via, wire = (a, b) if a[0] == "v1" else (b, a)
+            return _space(self.upper[via], self.shape[wire]) < rules.Mn_b - 1e-9
+        if a[0] == "v1" and b[0] == "v1":
+            return (_space(self.shape[a], self.shape[b]) < max(rules.V1_b, rules.M1_b) - 1e-9
+                    or _space(self.upper[a], self.upper[b]) < rules.Mn_b - 1e-9)
         layer_a, layer_b = self.layer(a), self.layer(b)
         if layer_a != layer_b or layer_a == "poly":
             return False
-        if a[0] == "v1" and b[0] == "v1":
-            return _space(self.shape[a], self.shape[b]) < max(rules.V1_b, rules.M1_b) - 1e-9
         space = rules.Mn_b if layer_a == "m2" else rules.M1_b
         if a[0] == "m1" and b[0] == "m1" and a[1] == b[1]:
             return False
@@ -373,9 +389,19 @@ class Router:
                     raise RoutingError("pin %s at slot %d level %d lands on %s" % (net, index, level, self.owner[key]))
                 self.owner[key] = net
                 touched.append(key)
+        # keep Metal2 clear of the bar, so that a block's router can land a Via1 anywhere on it
+        y = (bar[1] + bar[3]) / 2
+        landing = (bar[0] - VIA1_M2[0], y - rules.Mn_a / 2, bar[2] + VIA1_M2[0], y + rules.Mn_a / 2)
+        for index in range(len(self.columns)):
+            for other in range(1, self.top):
+                for key, shape in ((("m2", index, other), self.shape), (("v1", index, other), self.upper)):
+                    if key in shape and _space(shape[key], landing) < rules.Mn_b - 1e-9:
+                        self.forbidden.add(key)
         self.pins[net] = (bar, level, touched)
 
     def usable(self, node, net):
+        if node in self.forbidden:
+            return False
         owner = self.owner.get(node)
         if owner is not None and owner != net:
             return False
@@ -519,7 +545,7 @@ class Router:
             random.Random(round_number + SEED).shuffle(again)
         result, used, crowded = best
         self.last = best
-        raise RoutingError("routing did not settle after %d rounds: %d crowded nodes, first %s"
+        raise UnsettledError("routing did not settle after %d rounds: %d crowded nodes, first %s"
                            % (ROUNDS, len(crowded), sorted(map(str, crowded))[:6]))
 
 
@@ -598,6 +624,8 @@ def _window(router, nets, result, graph, low, high, budget, rounds, Solver):
 
     users = {}
     for node in inside:
+        if node in router.forbidden:
+            continue
         owner = router.owner.get(node)
         for net in names:
             if owner is not None and owner != net:
@@ -866,11 +894,12 @@ def draw_routes(sheet, columns, routes):
                 sheet.wire(net, x - half, y - WIRE, x + half, y + WIRE)
             elif kind == "v1":
                 sheet.wire(net, x - VIA1_M1[0], y - VIA1_M1[1], x + VIA1_M1[0], y + VIA1_M1[1])
+                metal2.append(p.box("Metal2", x - VIA1_M2[0], y - VIA1_M2[1], x + VIA1_M2[0], y + VIA1_M2[1]))
                 cut = (x - rules.V1_a / 2, y - rules.V1_a / 2, x + rules.V1_a / 2, y + rules.V1_a / 2)
                 if all(_space(cut, other) >= rules.V1_b - 1e-9 for other in vias):
                     vias.append(cut)
             else:
-                metal2.append(p.box("Metal2", x - VIA1_M2[0], y - VIA1_M2[1], x + VIA1_M2[0], y + VIA1_M2[1]))
+                metal2.append(p.box("Metal2", x - rules.Mn_a / 2, y - rules.Mn_a / 2, x + rules.Mn_a / 2, y + rules.Mn_a / 2))
         for cut in vias:
             sheet.add(p.box("Via1", *cut))
         for a, b in edges:

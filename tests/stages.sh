@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Run the unit tests, the build with the test block beside it, the kit reference, signoff and the
+# Run the unit tests, the build with the test block beside it, the kit reference, the timed check of
+# etl_pdly2_1, signoff and the
 # documents' check against its run, print the faults that no single vector detects, and print the wall
 # time and cores of each stage.
 set -u
@@ -38,6 +39,7 @@ if [ $status -eq 0 ]; then
   tail -n 25 build/block_flow.txt
 fi
 [ $status -eq 0 ] && { stage reference "$cores" $make reference || status=1; }
+[ $status -eq 0 ] && { stage timed 4 $make check-timed || status=1; }
 [ $status -eq 0 ] && { stage signoff "$cores" signoff run signoff/etlay.toml || status=1; }
 if [ -d build/signoff/etlay/spec/faults_dlyt2 ]; then
   echo "== faults that no single vector detects"

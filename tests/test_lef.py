@@ -303,3 +303,33 @@ def test_pin_shape_without_label_fails(cell, ports, boundary_box, layers):
         cell.add(gdstk.rectangle((x1 + 1, 1), (x1 + 1.2, 1.3), layer=number, datatype=datatype))
     with pytest.raises(LefError, match="pin shape at .* carries no label"):
         lef.write(cell, *ports, "test")
+
+
+def test_metal2_over_a_pin_bar_fails(root, layers):
+    """A Metal2 line 0.20 um above S0's bar leaves no room for the Metal2 pad of a Via1 landed on it."""
+    drawn = cells.build("etl_pdly2_1")
+    ports = netlist.subckt(root / "cells" / "etl_pdly2_1" / "etl_pdly2_1.cdl", "etl_pdly2_1")[0]
+    bars = [polygon.bounding_box() for polygon in drawn.polygons
+            if (polygon.layer, polygon.datatype) == layers["metal1_pin"]]
+    pin = [label.origin for label in drawn.labels if label.text == "S0"][0]
+    (x0, y0), (x1, y1) = [box for box in bars if box[0][0] <= pin[0] <= box[1][0] and box[0][1] <= pin[1] <= box[1][1]][0]
+    middle = (y0 + y1) / 2
+    print("test_lef: a Metal2 line across the S0 bar of etl_pdly2_1 at y %.3f um" % (middle + 0.40))
+    drawn.add(gdstk.rectangle((x0, middle + 0.30), (x1, middle + 0.50), layer=layers["metal2"][0],
+                              datatype=layers["metal2"][1]))
+    with pytest.raises(LefError, match="pin S0 of etl_pdly2_1: Metal2 of the cell comes within 0.21 um"):
+        lef.abstract(drawn, ports)
+
+
+def test_metal2_just_clear_of_a_pin_bar_passes(root, layers):
+    """The same line 0.21 um clear of the Via1 pad, whose Metal2 reaches 0.10 um above the bar's middle."""
+    drawn = cells.build("etl_pdly2_1")
+    ports = netlist.subckt(root / "cells" / "etl_pdly2_1" / "etl_pdly2_1.cdl", "etl_pdly2_1")[0]
+    pin = [label.origin for label in drawn.labels if label.text == "S0"][0]
+    bars = [polygon.bounding_box() for polygon in drawn.polygons
+            if (polygon.layer, polygon.datatype) == layers["metal1_pin"]]
+    (x0, y0), (x1, y1) = [box for box in bars if box[0][0] <= pin[0] <= box[1][0] and box[0][1] <= pin[1] <= box[1][1]][0]
+    middle = (y0 + y1) / 2
+    drawn.add(gdstk.rectangle((x0, middle + 0.31), (x1, middle + 0.51), layer=layers["metal2"][0],
+                              datatype=layers["metal2"][1]))
+    assert "S0" in lef.abstract(drawn, ports)[2]

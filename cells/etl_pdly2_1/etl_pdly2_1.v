@@ -11,11 +11,11 @@ module etl_pdly2_1 (A, S0, S1, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.326, 0.354);
-    if (!S1 && !S0) (A => X) = (0.547, 0.461);
-    if (!S1 && S0) (A => X) = (0.741, 0.711);
-    if (S1 && !S0) (A => X) = (0.997, 0.988);
-    if (S1 && S0) (A => X) = (1.220, 1.265);
+    specparam PATHPULSE$A$X = (0.347, 0.377);
+    if (!S1 && !S0) (A => X) = (0.565, 0.474);
+    if (!S1 && S0) (A => X) = (0.780, 0.747);
+    if (S1 && !S0) (A => X) = (1.036, 1.023);
+    if (S1 && S0) (A => X) = (1.249, 1.293);
   endspecify
 endmodule
 `endcelldefine

@@ -123,22 +123,25 @@ def strips(sizing):
             Gate("t3", s.delay_length, s.delay_nmos, s.delay_pmos),
             Gate("t3", s.delay_length, s.delay_nmos, s.delay_pmos),
             Contact("VSS", "VDD")]
-    rows = [
-        inverter("A", "a1"),
-        [Contact("VSS", "VDD"), Gate("a1", length, s.buffer_nmos, s.buffer_pmos), Contact("t0", "t0")],
-        element("t0", "e1", "t1"),
-        inverter("S0", "s0b"),
-        *mux("t0", "t1", "S0", "s0b", "m0"),
-        element("t1", "e2", "t2"),
-        element("t2", "e3", "t3"),
-        inverter("S0", "s0c", space=0.0),
-        *mux("t2", "t3", "S0", "s0c", "m1"),
-        load,
-        inverter("S1", "s1b"),
-        *mux("m0", "m1", "S1", "s1b", "y"),
-        [Contact("VSS", "VDD"), Gate("y", length, s.pass_nmos, s.pass_pmos), Contact("yb", "yb")],
-        [Contact("VSS", "VDD"), Gate("yb", length, s.output_nmos, s.output_pmos), Contact("X", "X")],
-    ]
+    parts = {
+        "input": inverter("A", "a1"),
+        "buffer": [Contact("VSS", "VDD"), Gate("a1", length, s.buffer_nmos, s.buffer_pmos), Contact("t0", "t0")],
+        "e1": element("t0", "e1", "t1"),
+        "inv0": inverter("S0", "s0b"),
+        "mux0": mux("t0", "t1", "S0", "s0b", "m0"),
+        "e2": element("t1", "e2", "t2"),
+        "e3": element("t2", "e3", "t3"),
+        "inv0c": inverter("S0", "s0c"),
+        "mux1": mux("t2", "t3", "S0", "s0c", "m1"),
+        "load": load,
+        "inv1": inverter("S1", "s1b"),
+        "muxf": mux("m0", "m1", "S1", "s1b", "y"),
+        "out1": [Contact("VSS", "VDD"), Gate("y", length, s.pass_nmos, s.pass_pmos), Contact("yb", "yb")],
+        "out2": [Contact("VSS", "VDD"), Gate("yb", length, s.output_nmos, s.output_pmos), Contact("X", "X")],
+    }
+    rows = []
+    for part in ORDER:
+        rows += parts[part] if part.startswith("mux") else [parts[part]]
 
     # a bridge between every two strips gives the router room to cross a net under another
     bridged = []
@@ -149,15 +152,18 @@ def strips(sizing):
     return bridged
 
 
+# order of the parts along the row
+ORDER = ("input", "buffer", "e1", "inv0", "mux0", "e2", "e3", "inv0c", "mux1", "load", "inv1", "muxf", "out1", "out2")
+
 # extra room between a pass gate and the mux output, so that a contact on the gate keeps M1_b from it
 GATE_ROOM = matrix.FLAG
 
 # room left of a pin's supply column for the part of its bar that reaches past that column
 PIN_SPACE = 0.30
 
-# pins: net, the slot it sits on (the first flag of its net, or for X its drain column), its track and
-# where the bar lies against that slot
-PINS = (("A", 3, "right"), ("S0", 3, "right"), ("S1", 3, "right"), ("X", 5, "left"))
+# pins: net, the slot it sits on (which flag of its net, counted from the left, or for X its drain
+# column), its track and where the bar lies against that slot
+PINS = (("A", 0, 3, "right"), ("S0", 0, 5, "right"), ("S1", 0, 5, "right"), ("X", 0, 5, "left"))
 
 
 def plan(sizing):
@@ -166,17 +172,17 @@ def plan(sizing):
     placed, right = matrix.place(strips(sizing), left)
     columns = matrix.levels(matrix.slots(placed))
     pins = []
-    for net, level, anchor in PINS:
+    for net, order, level, anchor in PINS:
         kind = "contact" if net == "X" else "flag"
         found = [index for index, slot in enumerate(columns) if slot.kind == kind and net in (slot.n, slot.p)]
-        pins.append((net, found[0], level, anchor))
+        pins.append((net, found[order], level, anchor))
     router = matrix.Router(columns, pins)
     nets = matrix.terminals(columns)
     for net, (_, _, nodes) in router.pins.items():
         nets.setdefault(net, []).append(set(nodes))
     try:
         routes = router.route(nets)
-    except matrix.RoutingError:
+    except matrix.UnsettledError:
         routes = matrix.repair(router, nets, router.last[0], router.last[2])
     reach = max([right] + [bar[2] + matrix.rules.M1_b / 2 - left for bar, _, _ in router.pins.values()])
     width = p.sites_for(reach + left) * template.SITE_WIDTH
