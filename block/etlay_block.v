@@ -78,11 +78,13 @@ module etlay_block (
     dlyt2_q <= dlyt2_out;
 
   // etl_pdly2_1 lane, one pad on each bit, its tap chosen by a select register loaded from data_in
+  // The select register loads on the falling edge, half a period after launch moves A, because a code
+  // changed while an edge is in the chain gives X an extra pulse.
   reg  [1:0] pdly2_sel;
   wire [7:0] pdly2_out;
   reg  [7:0] pdly2_q;
 
-  always @(posedge clk)
+  always @(negedge clk)
     pdly2_sel <= data_in[1:0];
 
   etl_pdly2_1 pdly2_pad_0 (.A(launch[0]), .S0(pdly2_sel[0]), .S1(pdly2_sel[1]), .X(pdly2_out[0]));

@@ -632,3 +632,57 @@ by reading. Rows 1 to 3 are the findings on the fresh clone and rows 4 to 7 the 
      - It now says that whoever passes the importing code on with the library must do so under the GPL.
      - read again
      - closed
+
+Review of etl_pdly2_1 and its layout router
+-------------------------------------------
+
+etl_pdly2_1 brought a change to the architecture: a gate-matrix layer (etlay/matrix.py) that places the
+cell's diffusion strips and routes them by negotiated congestion on Metal1, poly and Metal2, with a
+windowed SAT repair (python-sat), Metal2 inside a cell, a second S0 inverter, a MOS-capacitor load on t3
+and a settle hint for the characteriser. One reviewer read it for about ten minutes at commit 5ccd053
+against the plan and the cell's requirements, ran the unit tests of the router and the timed check, ran
+the timed check on a copy of the extracted netlist with S0 and S1 exchanged (it failed, one delay element
+off at codes 1 and 2) and measured the row without bridges. The rest was found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 30 10
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - The cell is 64 sites, 116.12 um², against 81.648 um² for sg13g2_mux4_1 with three
+       sg13g2_dlygate4sd1_1, so its area goal fails. The 16 bridges cost about 14 sites, and many strips
+       start with a supply column of their own.
+     - Place a bridge only where the router needs one, and mirror neighbouring strips so that they share
+       a supply column. Keep the goal at 81.648.
+     - the goal etl_pdly2_1.area_um2 in signoff/etlay.toml and its row in signoff/pending; a first try
+       at dropping the bridges that the routing leaves unused did not route
+     - open
+   * - The datasheet and the comparison row were missing, and ``make docs`` stopped on the cell's four
+       arcs, because the documents assumed one arc or an arc when "!T".
+     - etlay/datasheet.py reads a programmable cell's arcs by select code and sets the cell beside the
+       kit composite (the mux and k delay gates for code k, into the typical load).
+     - doc/cells/etl_pdly2_1.rst and the composite table of doc/comparison.rst, checked by
+       ``make docs-check``
+     - fixed
+   * - The cell's horizontal Metal2 blocks the platform's vertical Metal2 over most of its width, so a
+       column of these cells walls Metal2 off, and nothing checks that a pin's via can leave the cell.
+     - Metal2 is kept clear over every pin bar, and etlay/lef.py refuses Metal2 near a pin bar. The
+       cell is to be redrawn on Metal1 and poly alone with a denser placement.
+     - tests/test_lef.py (test_metal2_over_a_pin_bar_fails, test_metal2_just_clear_of_a_pin_bar_passes),
+       the routed check of the test block; the redrawing is the row plan:pdly:metal2 of signoff/pending
+     - open
+   * - The committed pending list still excused every check of etl_pdly2_1 and both planted faults as
+       "not drawn yet".
+     - The rows are removed and the plan rows brought up to date in the same commit as the documents.
+     - signoff run of commit 5ccd053: every drawn, models and routed item of etl_pdly2_1 passes at tt
+       and ss, and both planted faults are caught
+     - fixed
+   * - Characterisation took 1,562 core-seconds at both corners for this one cell, and the flat 3.0 ns
+       settle hint lengthens every light-load window while code 3 at ss still needed second tries.
+     - Record the figure against the plan's budget; scale the first window by the arc's measured delay
+       when the budget is taken up.
+     - the characteriser's printed runs and core-seconds, and the row plan:budget:characterisation
+     - open

@@ -230,6 +230,49 @@ the output gate). The second delay gate reaches back under the n3 contacts by a 
 stub of n2. The A pin bar lies above the n1 route over the input gate, and the X pin bar above the n3 route
 over the output gate.
 
+etl_pdly2_1
+-----------
+
+etl_pdly2_1 is a programmable delay cell. An input buffer gives tap t0, and three equal delay elements
+(a stacked delay inverter and an inverter each) give taps t1 to t3. A transmission-gate mux picks the tap
+that the code S1 S0 names, t0 and t1 by S0 onto one node, t2 and t3 by S0 onto another and those by S1,
+and an inverter pair sized as sg13g2_inv_1 drives X. Tap t3 is loaded by a copy of the next element's
+input gates held at the rails, so that every tap sees the same load. The delay rises with the code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - A
+     - input
+     - the signal to delay
+   * - S0, S1
+     - input
+     - the select code, S1 the more significant bit
+   * - X
+     - output
+     - follows A after the selected tap
+
+The cell is 64 sites wide. Its 48 devices stand in 15 diffusion strips in one row, and the router of
+etlay/matrix.py joins them on Metal1, poly and Metal2, with a free poly line between every two strips.
+The Metal2 is declared as obstruction in the LEF and is kept clear over each pin bar, so that a block's
+router can land a Via1 anywhere on it. The LEF gives each pin the gate area that it reaches through
+Metal2 and poly as well.
+
+The Liberty holds one A to X arc for each code (when "!S1&!S0" and so on), and S0 and S1 carry
+capacitance and internal power but no arc. The Verilog model has a conditional specify path for each
+code. Icarus Verilog applies those delays only with ``-gspecify``, and ``make check-timed`` runs the
+model that way at every code against ngspice on the extracted cell. Delays at each code, and the cell
+beside the kit composite (sg13g2_mux4_1 with three sg13g2_dlygate4sd1_1), are in its datasheet
+doc/cells/etl_pdly2_1.rst.
+
+Change S1 and S0 only after A has been stable for the longest tap delay, and let them settle before
+the next edge of A. A code changed while an edge is in the chain gives X an extra pulse. The Liberty
+and the Verilog model do not yet carry this rule as a constraint, so the designer must keep it. The
+test block loads its select register on the falling clock edge for this reason.
+
 etl_dlyt2_1
 -----------
 

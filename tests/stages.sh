@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
 # Run the unit tests, the build with the test block beside it, the kit reference, the timed check of
-# etl_pdly2_1, signoff and the
-# documents' check against its run, print the faults that no single vector detects, and print the wall
-# time and cores of each stage.
+# etl_pdly2_1, signoff and the documents' check against its run, print the faults that no single vector
+# detects, and print the wall time and cores of each stage.
 set -u
 make=${1:-make}
 status=0

@@ -1,7 +1,9 @@
 * etl_pdly2_1 programmable delay cell, X follows A after the tap that S1:S0 selects
-* input buffer A to t0, three equal delay elements t0 to t1 to t2 to t3 (a stacked delay inverter and an
-* inverter each), a load on t3 of the next element's input gates, held at the rails, S0 inverted once for each mux of the first level and S1 once, a
-* transmission-gate 4:1 mux (t0, t1 onto m0 and t2, t3 onto m1 by S0, then m0, m1 onto y by S1) and an
+* input buffer from A to t0, and three equal delay elements from t0 to t3, each a stacked delay inverter
+* and an inverter
+* load on t3: the next element's input gates, held at the rails
+* select inverters: S0 once for each first-level mux, S1 once
+* transmission-gate 4:1 mux: t0 and t1 onto m0 and t2 and t3 onto m1 by S0, then m0 and m1 onto y by S1
 * output inverter pair, the last sized as sg13g2_inv_1
 
 .SUBCKT etl_pdly2_1 A S0 S1 X VDD VSS

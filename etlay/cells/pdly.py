@@ -42,8 +42,8 @@ BUILT = set(SIZING)
 # select code of each tap, and the condition of its arc
 CODES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
-# least time that a table run leaves X to settle after an edge of A: the longest tap takes about 1.1 ns
-# at tt and more at ss, beyond the characteriser's first guess
+# least time that a table run leaves X to settle after an edge of A, because the longest tap takes 1.3 ns
+# at tt into the typical load and over 2 ns at ss, beyond the characteriser's first guess
 SETTLE_NS = 3.0
 
 

@@ -13,10 +13,11 @@ the project's own ngspice runs at tt and ss, and a one-page datasheet (doc/cells
 | etl_dly2_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, datasheet doc/cells/etl_dly2_1.rst, placed and routed in the test block |
 | etl_hold_1 | A X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss, Verilog model with specify paths, toggle rate, hold delay per area against sg13g2_dlygate4sd3_1, datasheet doc/cells/etl_hold_1.rst, placed and routed in the test block |
 | etl_dlyt2_1 | A T D X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF, Liberty at tt and ss with a normal-mode and a test-mode arc, Verilog model with conditional specify paths, toggle rate, test-mode levels and detection time, delay and area penalty of the test path, stuck-open and stuck-on fault injection with the fault report doc/faults_dlyt2.rst, datasheet doc/cells/etl_dlyt2_1.rst, placed and routed in the test block |
-| etl_pdly2_1, etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
+| etl_pdly2_1 | A S0 S1 X VDD VSS | drawn, DRC and LVS clean in the kit's decks, LEF (with Metal2 obstructions), Liberty at tt and ss with one arc for each select code, Verilog model with conditional specify paths, checked against ngspice at each code by `make check-timed`, datasheet doc/cells/etl_pdly2_1.rst, placed and routed in the test block with its selects from a register |
+| etl_dly2_2, etl_dly4_1, etl_dly4_2, etl_hold_2, etl_pdly3_1, etl_dlyt4_1 | see doc/user_guide.rst | planned, listed in signoff/pending |
 
-X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1, etl_hold_1 and
-etl_dlyt2_1, the layout rules that every cell keeps, the characterisation and the benches. doc/comparison.rst
+X follows A in every cell. The user guide (doc/user_guide.rst) describes etl_dly2_1, etl_hold_1,
+etl_pdly2_1 and etl_dlyt2_1, the layout rules that every cell keeps, the characterisation and the benches. doc/comparison.rst
 sets each cell beside its nearest kit gate, doc/study_dly2.rst and doc/study_hold.rst are the sizing studies
 of etl_dly2_1 and etl_hold_1, doc/study_testmode.rst is the test nMOS width study of etl_dlyt2_1, and doc/faults_dlyt2.rst lists every
 injected fault of etl_dlyt2_1 with its best vector and verdict.
@@ -27,13 +28,17 @@ You need the tools of an IHP SG13G2 design machine on PATH: KLayout 0.30 (whose 
 the PCells), Magic, Netgen, ngspice with the kit's OSDI models, Icarus Verilog, OpenROAD and Yosys, and
 `signoff`, the project's sign-off command. PDK_ROOT must name the folder that holds ihp-sg13g2, and
 FLOW_HOME the flow folder of OpenROAD-flow-scripts. The Makefile makes a venv from KLayout's own Python,
-with gdstk and pytest from PyPI.
+with gdstk, python-sat and pytest from PyPI.
 
 | command | what it does |
 |---|---|
 | `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/*.lib, build/lef/CELL.lef and build/verilog/CELL.v |
 | `make test` | runs the unit tests (pytest), the build with `make block` beside it, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle, test-mode and fault benches, the planted faults and the routed check of the block), the faults that no single vector detects and `make docs-check`, and prints the wall time and cores of each stage, the characterisation core-seconds and the pending list |
 | `make block` | takes the test block (block/, a register pipeline padded with Etlay cells) through OpenROAD-flow-scripts on the ihp-sg13g2 platform into build/block/, with the committed LEF and Liberty and the built GDS, then checks (etlay/block.py) that the final netlist holds every Etlay instance of the block's Verilog as the same cell and no other, with the same ports, each port connected onward and VDD and VSS on the supply nets, that the database holds the same instances, and that every drawn cell is used. FLOW_HOME must name the flow folder |
+
+`make check-timed` runs the Verilog model of etl_pdly2_1 in Icarus Verilog with `-gspecify` at every select
+code and fails, printing "etl_pdly2_1 timed check failed", where a delay is more than half a delay element
+off ngspice on the extracted netlist. It never rebuilds the model, and `make test` runs it.
 
 `make views` copies the built LEF and Verilog over the committed ones in cells/CELL/, and the built Liberty
 into lib/, where signoff's rebuilt check compares them with each fresh build. After a `signoff run`,
@@ -57,10 +62,14 @@ equal to the locked copy, which `signoff run` compares.
 
 ## Packages
 
-Every package that the specification names is served here. gdstk and pytest come from PyPI into the venv,
-and python3-venv, make and iverilog come from Debian, which .ci/run installs where they are missing. The
+Every package that the specification names is served here. gdstk, python-sat and pytest come from PyPI into
+the venv, and python3-venv, make and iverilog come from Debian, which .ci/run installs where they are missing. The
 unit tests run the Verilog models in whichever Icarus Verilog comes first on PATH. The characteriser needs
 ngspice on PATH and the kit's models and .spiceinit under PDK_ROOT.
+
+python-sat (MIT licence) gives the router of etlay/matrix.py a SAT solver (CaDiCaL), with which it
+settles the last crowded spots of a cell's routing exactly. It is pinned at 1.9.dev24, because every
+release of it on PyPI is a development release.
 
 The Liberty files are read by the project's own reader (etlay/liberty.py), and no Liberty package is
 installed. liberty-parser 0.0.29 from PyPI, the reader of the librecell project, was tried on the kit's
