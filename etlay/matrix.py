@@ -765,28 +765,6 @@ def _component(start, nodes, graph):
     return found
 
 
-def _trees(taken, nets, graph, router):
-    """Each net's part joined to its first terminal, with dangling ends that no terminal needs cut."""
-    result = {}
-    for net, nodes in taken.items():
-        root = next(iter(sorted(nets[net][0], key=str)))
-        keep = _component(root, nodes, graph)
-        needed = {node for group in nets[net] for node in group}
-        needed |= {node for node, owner in router.owner.items() if owner == net and node in keep}
-        changed = True
-        while changed:
-            changed = False
-            for node in list(keep):
-                if node in needed:
-                    continue
-                if sum(1 for other in graph.get(node, ()) if other in keep) <= 1:
-                    keep.discard(node)
-                    changed = True
-        edges = {(a, b) for a in keep for b in graph.get(a, ()) if b in keep and str(a) < str(b)}
-        result[net] = (keep, edges)
-    return result
-
-
 def terminals(columns, pins=()):
     """Each signal net's terminals: its contact rows, its gates' poly and its pin bar."""
     found = {}
