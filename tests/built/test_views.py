@@ -40,10 +40,20 @@ def committed_specify(cell):
     return PATH.findall(text)
 
 
+def levels(condition):
+    """The input levels that a specify condition such as !S1 && S0 names."""
+    found = {}
+    for literal in [item.strip() for item in condition.split("&&")] if condition else []:
+        if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", literal):
+            pytest.fail("the test reads no path under %r" % condition)
+        found[literal.lstrip("!")] = 0 if literal.startswith("!") else 1
+    return found
+
+
 def normal_path(cell):
     """Rise and fall of the path that holds with every other input low."""
     found = [(rise, fall) for condition, rise, fall in committed_specify(cell)
-             if condition in ("", "!T")]
+             if not any(levels(condition).values())]
     assert len(found) == 1, "%s has %d paths for normal operation" % (cell, len(found))
     return found[0]
 
@@ -60,14 +70,16 @@ def test_specify_is_the_typical_entry_to_the_picosecond(cell):
     assert committed_specify(cell) == expected
 
 
-def ties(cell, level=0):
-    """Port bindings that hold every input but A at a level."""
+def ties(cell, held=None):
+    """Port bindings that hold every input but A at its level in held, else low."""
+    held = held or {}
     ports, directions = netlist.subckt(ROOT / "cells" / cell / (cell + ".cdl"), cell)
-    return "".join(", .%s(1'b%d)" % (port, level) for port in ports if directions[port] == "I" and port != "A")
+    return "".join(", .%s(1'b%d)" % (port, held.get(port, 0)) for port in ports
+                   if directions[port] == "I" and port != "A")
 
 
-def simulate(cell, width, tmp_path, level=0):
-    (tmp_path / "testbench.v").write_text(TESTBENCH.format(cell=cell, width=width, ties=ties(cell, level)))
+def simulate(cell, width, tmp_path, held=None):
+    (tmp_path / "testbench.v").write_text(TESTBENCH.format(cell=cell, width=width, ties=ties(cell, held)))
     model = ROOT / "cells" / cell / (cell + ".v")
     subprocess.run(["iverilog", "-gspecify", "-o", "run.vvp", str(model), "testbench.v"],
                    cwd=tmp_path, check=True, capture_output=True, text=True)
@@ -82,11 +94,10 @@ def test_wide_pulse_passes(cell, tmp_path):
 
 def test_each_condition_gives_its_path_delay(cell, tmp_path):
     paths = committed_specify(cell)
-    for condition, rise, _ in paths:
-        level = 1 if condition == "T" else 0
-        if condition not in ("", "!T", "T"):
-            pytest.fail("the test reads no path under %r" % condition)
-        assert simulate(cell, 1.0, tmp_path, level)[1] == "rise=%s" % rise
+    for condition, rise, fall in paths:
+        # keep the pulse wider than the path, which the model's inertial delay would otherwise swallow
+        width = 1.0 + max(float(rise), float(fall))
+        assert simulate(cell, width, tmp_path, levels(condition))[1] == "rise=%s" % rise
 
 
 def short_pulse(cell):
