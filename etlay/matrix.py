@@ -765,8 +765,8 @@ def _component(start, nodes, graph):
     return found
 
 
-def terminals(columns, pins=()):
-    """Each signal net's terminals: its contact rows, its gates' poly and its pin bar."""
+def terminals(columns):
+    """Each signal net's terminals: its contact rows and its gates' poly; a pin bar is added by the cell."""
     found = {}
     for index, slot in enumerate(columns):
         if slot.kind == "contact":
