@@ -1,12 +1,9 @@
 """Timed check of a programmable delay cell."""
 
 import argparse
-import os
 import re
-import signal
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from etlay import liberty, netlist, verilog
@@ -17,7 +14,6 @@ PORTS = ("A", "S0", "S1", "X", "VDD", "VSS")
 CODES = (0, 1, 2, 3)
 EDGES = ("rise", "fall")
 NAMES = ("delay_rise", "delay_fall")
-SPICE_SECONDS = 600
 ICARUS_SECONDS = 60
 # testbench times in ns within each code's span, far longer than any path delay
 CODE_NS = 40
@@ -106,43 +102,7 @@ def deck(cell, code, corner, template, models, slew, load):
     return "\n".join(lines) + "\n", end
 
 
-def children():
-    """Return the process ids of this process's own children."""
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rpartition(")")[2].split()
-        except OSError:
-            continue
-        if len(fields) > 1 and fields[1] == str(os.getpid()):
-            found.append(int(stat.parent.name))
-    return found
-
-
-def run_jobs(jobs, init, seconds=SPICE_SECONDS):
-    """Run the decks side by side, ending every ngspice process that runs past seconds."""
-    pool = ThreadPoolExecutor(max_workers=1)
-    future = pool.submit(spice.run_all, jobs, init, min(len(jobs), spice.workers()))
-    try:
-        return future.result(timeout=seconds)
-    except TimeoutError:
-        # Kill until the pool has ended, because a worker can start the next deck while the last is killed.
-        while not future.done():
-            for pid in children():
-                try:
-                    os.kill(pid, signal.SIGKILL)
-                except ProcessLookupError:
-                    pass
-            try:
-                future.exception(timeout=1)
-            except TimeoutError:
-                pass
-        raise TimedError("ngspice ran for more than %d s" % seconds)
-    finally:
-        pool.shutdown(wait=False)
-
-
-def spice_delays(cell, corner, template, folder, seconds=SPICE_SECONDS, log=print):
+def spice_delays(cell, corner, template, folder, log=print):
     """Return the 50% A to X delay in ns of each code and edge from ngspice."""
     i, j = verilog.SPECIFY_ENTRY
     slew, load = template.slews[i], template.loads[j]
@@ -153,7 +113,7 @@ def spice_delays(cell, corner, template, folder, seconds=SPICE_SECONDS, log=prin
         jobs.append(spice.Job(Path(folder) / ("code%d" % code), text, NAMES, end))
     log("timed: ngspice, %s at %s, input slew %g ns, load %g pF, %d runs in %s"
         % (cell.name, corner.name, slew, load, len(jobs), folder))
-    outcomes = run_jobs(jobs, kit.spiceinit(), seconds)
+    outcomes = spice.run_all(jobs, kit.spiceinit(), min(len(jobs), spice.workers()))
     found = {}
     for code, (values, _) in zip(CODES, outcomes):
         found[code] = {edge: values["delay_" + edge] * 1e9 for edge in EDGES}

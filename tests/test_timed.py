@@ -243,18 +243,6 @@ def test_bad_ngspice_run_fails(tmp_path, fake_path, capsys, script, reason):
     assert captured.out.splitlines()[-1] == "etl_pdly2_1 timed check failed"
 
 
-def test_ngspice_time_out_fails_and_ends_the_run(tmp_path, fake_path, monkeypatch):
-    netlist, _ = case_files(tmp_path)
-    fake_path("exec sleep 30\n")
-    monkeypatch.setenv("ETLAY_JOBS", "1")
-    cell = timed.Cell("etl_pdly2_1", netlist)
-    corner = timed.kit.corner("tt", LIMITS)
-    template = timed.kit.template(timed.liberty.read(timed.kit.kit_liberty(corner)))
-    with pytest.raises(TimedError, match="ran for more than 1 s"):
-        timed.spice_delays(cell, corner, template, tmp_path / "timed", seconds=1)
-    assert timed.children() == []
-
-
 @pytest.mark.parametrize("missing", ["netlist", "model"])
 def test_missing_input_file_fails(tmp_path, capsys, missing):
     netlist, model = case_files(tmp_path)
