@@ -6,8 +6,8 @@ endif
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS := etl_dly2_1 etl_hold_1 etl_pdly2_1 etl_dlyt2_1
-# kit cells characterised here: the reference gates and those that the documents compare, with the mux of
-# the composite that does a programmable cell's job
+# kit cells characterised by make kit-figures: the reference gates and those that the documents compare,
+# with the mux of the composite that does a programmable cell's job
 KIT_CELLS := sg13g2_buf_1 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd3_1 sg13g2_mux4_1
 # kit cells that only the toggle bench simulates: its driver, its load and the other delay gate
 BENCH_KIT_CELLS := sg13g2_buf_4 sg13g2_inv_1 sg13g2_dlygate4sd2_1
@@ -27,7 +27,7 @@ export KLAYOUT_PYTHONPATH = $(CURDIR):$(SITE_PACKAGES)
 export PDK := ihp-sg13g2
 
 SOURCES := etlay/rules.py etlay/template.py etlay/primitives.py etlay/matrix.py etlay/pcells.py $(wildcard etlay/cells/*.py) klayout/build_cells.py
-CHARACTERIZER := $(filter-out etlay/characterize/library.py etlay/characterize/budget.py,$(wildcard etlay/characterize/*.py)) \
+CHARACTERIZER := $(filter-out etlay/characterize/library.py etlay/characterize/budget.py etlay/characterize/kitfigures.py etlay/characterize/drift.py,$(wildcard etlay/characterize/*.py)) \
   etlay/lef.py etlay/access.py etlay/liberty.py etlay/netlist.py etlay/rules.py etlay/template.py etlay/primitives.py etlay/matrix.py $(wildcard etlay/cells/*.py)
 KIT_MODELS := $(KIT)/libs.tech/ngspice/models/cornerMOSlv.lib $(KIT)/libs.tech/ngspice/.spiceinit \
   $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -38,11 +38,12 @@ LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice) $(BENCH_KIT_CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%/result.json))
-KIT_RESULTS := $(foreach corner,$(CORNERS),$(KIT_CELLS:%=build/char/$(corner)/%/result.json))
 LIBERTY := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
-KIT_LIBERTY := build/lib/kit_typ_1p20V_25C.lib build/lib/kit_slow_1p08V_125C.lib
+# the kit cells' committed figures, which make kit-figures writes outside CI
+KIT_FIGURES := lib/kit
+KIT_LIBERTY := $(KIT_FIGURES)/kit_typ_1p20V_25C.lib $(KIT_FIGURES)/kit_slow_1p08V_125C.lib
 
-.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 study-hold-sizing study-testmode docs docs-check block trial-hold check-timed
+.PHONY: all venv gds extract characterize lib lef verilog views test unit reference signoff clean study-dly2 study-hold-sizing study-testmode docs docs-check block trial-hold check-timed kit-figures
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -71,7 +72,7 @@ $(KIT_EXTRACTED): build/extracted/%.spice: $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 # one result a cell and corner, so that an edit recharacterises only its cell
-characterize: $(RESULTS) $(KIT_RESULTS)
+characterize: $(RESULTS)
 
 define corner_rules
 $(CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: build/extracted/%.spice build/gds/%.gds $(CHARACTERIZER) $(KIT_MODELS) $(LIMITS) $(VENV)/.done
@@ -82,7 +83,7 @@ $(KIT_CELLS:%=build/char/$(1)/%/result.json): build/char/$(1)/%/result.json: bui
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
-lib: $(LIBERTY) $(KIT_LIBERTY)
+lib: $(LIBERTY)
 
 build/lib/$(TYPICAL).lib: $(CELLS:%=build/char/tt/%/result.json) etlay/characterize/library.py
 	$(PYTHON) -m etlay.characterize.library --corner tt -o $@ $(CELLS)
@@ -90,12 +91,16 @@ build/lib/$(TYPICAL).lib: $(CELLS:%=build/char/tt/%/result.json) etlay/character
 build/lib/$(SLOW).lib: $(CELLS:%=build/char/ss/%/result.json) etlay/characterize/library.py
 	$(PYTHON) -m etlay.characterize.library --corner ss -o $@ $(CELLS)
 
-# the kit cells as characterised here, which the documents set beside Etlay's
-build/lib/kit_typ_1p20V_25C.lib: $(KIT_CELLS:%=build/char/tt/%/result.json) etlay/characterize/library.py
-	$(PYTHON) -m etlay.characterize.library --corner tt --name kit -o $@ $(KIT_CELLS)
+# the kit cells as characterised here, which the documents set beside Etlay's, and the kit gates' toggle
+# rates, all committed under lib/kit (about 4 minutes with 3 ngspice runs at a time, 510 core-seconds), outside CI
+kit-figures: $(VENV)/.done $(KIT_EXTRACTED) $(KIT_LIBERTY)
+	$(PYTHON) -m etlay.benches.kit_toggle -o $(KIT_FIGURES)/kit_toggle.csv
 
-build/lib/kit_slow_1p08V_125C.lib: $(KIT_CELLS:%=build/char/ss/%/result.json) etlay/characterize/library.py
-	$(PYTHON) -m etlay.characterize.library --corner ss --name kit -o $@ $(KIT_CELLS)
+$(KIT_FIGURES)/kit_typ_1p20V_25C.lib: $(KIT_CELLS:%=build/char/tt/%/result.json) etlay/characterize/library.py
+	$(PYTHON) -m etlay.characterize.library --corner tt --name kit --made-by "make kit-figures" -o $@ $(KIT_CELLS)
+
+$(KIT_FIGURES)/kit_slow_1p08V_125C.lib: $(KIT_CELLS:%=build/char/ss/%/result.json) etlay/characterize/library.py
+	$(PYTHON) -m etlay.characterize.library --corner ss --name kit --made-by "make kit-figures" -o $@ $(KIT_CELLS)
 
 lef: $(LEF)
 
@@ -151,14 +156,14 @@ study-testmode: extract $(VENV)/.done
 # the comparison table, the datasheets and the fault report from the last signoff run; RUN names that run
 docs: $(VENV)/.done
 	@test -n "$(RUN)" || { echo "make docs: give RUN=\"signoff run of commit ...\""; exit 1; }
-	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --run "$(RUN)" -o doc/comparison.rst
-	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --run "$(RUN)" -o doc/cells/$$cell.rst || exit 1; done
+	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --kit-dir $(KIT_FIGURES) --run "$(RUN)" -o doc/comparison.rst
+	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --kit-dir $(KIT_FIGURES) --run "$(RUN)" -o doc/cells/$$cell.rst || exit 1; done
 	$(PYTHON) -m etlay.faults.report etl_dlyt2_1 --run "$(RUN)" -o doc/faults_dlyt2.rst
 
 # the committed documents against the last signoff run: words equal, numbers within 1%
 docs-check: $(VENV)/.done
-	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --check -o doc/comparison.rst
-	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --check -o doc/cells/$$cell.rst || exit 1; done
+	$(PYTHON) -m etlay.datasheet comparison $(CELLS) --kit-dir $(KIT_FIGURES) --check -o doc/comparison.rst
+	for cell in $(CELLS); do $(PYTHON) -m etlay.datasheet sheet $$cell --kit-dir $(KIT_FIGURES) --check -o doc/cells/$$cell.rst || exit 1; done
 	$(PYTHON) -m etlay.faults.report etl_dlyt2_1 --check -o doc/faults_dlyt2.rst
 
 # the test block, from its Verilog to build/block/6_final.gds through OpenROAD-flow-scripts, with the

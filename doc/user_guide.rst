@@ -537,13 +537,22 @@ port names of that netlist's ``.subckt`` line. Each run has its own folder under
 build/char/CORNER/CELL/runs, with the kit's .spiceinit, one thread and a fixed seed, and the runs go to a
 pool of one worker for each usable core (``ETLAY_JOBS`` sets another count).
 
-One transient for each table entry walks the input up and down once with a straight ramp. Its largest time
-step is a tenth of the input ramp, held under 2 ps plus 0.1 ps for each fF of load, so that the sharp
-output edge at a light load is followed too. An entry whose output has not come within 2% of the rail
-before the next edge is run again with twice the window, at most three times, and the run fails after
-that. The entry with the slowest ramp and the largest load, where the step is coarsest, is run again at a
-5 ps step, and the run fails when a delay or slew differs by more than 1%. The pulse limits are searched
-by a fixed count of three rounds of seven widths.
+One transient for each table entry walks the input up and down once with a straight ramp. The step is set
+by ngspice's local truncation error, under a largest step of 50 ps, with tolerances tighter than the
+default (reltol 1e-4, trtol 1, and chgtol 1e-16 C instead of 1e-14 C). The step is then fine across every
+edge inside the cell and at its output and coarse between them, so a long settle window costs little. The
+default charge tolerance is larger than the charge on the output of a lightly loaded cell, which is why
+it is lowered. The seven loads of one input slew run one after another in one ngspice process, each with
+its own window, so that the models are read once a row. An entry whose output has not come within 2% of
+the rail before the next edge is run again with twice the window, at most three times, and the run fails
+after that. A row that ngspice cannot finish is run again entry by entry.
+
+The fastest entry of every arc and side state (smallest slew and load), where the edges are sharpest, is
+run again at a 1 ps largest step with ngspice's default tolerances. The characterisation fails when a
+delay or slew of that run differs from the table's by more than 1% and by more than 1 ps. The pulse limits
+of the Verilog model are bisected for every side state side by side, in nine rounds from the fastest ramp
+to twice the delay, so that each limit is found to a 512th of that span. One run serves both limits while
+their brackets are equal.
 
 ngspice was seen to stop with a time step too small exactly at the stop time of some runs. Every
 measurement is therefore made in the deck's control block, and such a stop is accepted only after the
@@ -553,11 +562,27 @@ Results go to build/char/CORNER/CELL/result.json, one for each cell and corner, 
 the corner files from them, so that an edit to one cell recharacterises that cell alone. ``make views``
 copies the built Liberty, LEF and Verilog over the committed ones, where signoff's rebuilt check compares
 them with each fresh build. ``make test`` prints the runs and core-seconds of the cells characterised in
-its build (build/char/ledger.tsv), counted as the summed wall time of the one-thread runs.
+its build (build/char/ledger.tsv). A core-second here is user and system time of the ended ngspice
+processes, so time spent waiting for a core is not counted. Each result also holds the core-seconds of its
+stages (leakage, tables, step check, pulses and pins).
+
+To see how far a new characterisation moved the figures, compare the committed Liberty with the one
+just built (here at tt, for one cell)::
+
+    build/venv/bin/python -m etlay.characterize.drift lib/etlay_typ_1p20V_25C.lib build/lib/etlay_typ_1p20V_25C.lib etl_dly2_1 --explain 10 --corner tt
+
+It prints, for delays and slews, energies, capacitances and leakage, how many entries moved by more than
+1% (and, for delays and slews, by more than 1 ps), and the worst entry with its arc, slew and load. With
+``--explain`` it runs the entries that moved furthest once more at a 1 ps largest step and says which of
+the two figures lies closer. It exits with 1 when any figure moved past its bound.
 
 The kit's sg13g2_buf_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd3_1 and sg13g2_mux4_1 are characterised by
-the same code from their own extracted netlists, and ``make lib`` writes them to build/lib/kit_typ_1p20V_25C.lib
-and build/lib/kit_slow_1p08V_125C.lib. The mux is taken from each data pin at the select code that passes
+the same code from their own extracted netlists, outside CI, by ``make kit-figures``. It writes
+lib/kit/kit_typ_1p20V_25C.lib and lib/kit/kit_slow_1p08V_125C.lib, with the kit gates' toggle rates in
+lib/kit/kit_toggle.csv, and these files are committed. Run it again whenever the characteriser or the
+toggle bench changes. In CI, ``make reference`` simulates one table entry (input slew 0.174 ns, load
+0.039 pF) of every kit cell, and of each data arc of the mux, at each corner with the characteriser's own
+code, and fails when a delay or slew differs from the committed Liberty by more than 1%. The mux is taken from each data pin at the select code that passes
 it, with the other data pins low, and its selects get their capacitance and pin power with every data pin
 low. Each unselected data pin is also walked at every code with the other data pins low, which gives the
 composite the energy of the taps that X does not follow. ``make reference`` (tests/built) compares one delay entry and one slew entry of each gate and of
@@ -586,36 +611,102 @@ The toggle bench (etlay/benches/toggle.py) gives the highest input frequency at 
 still swings past 10% and 90% of VDD. A kit sg13g2_buf_4 drives A from a square wave with 10 ps edges, X
 drives four kit sg13g2_inv_1, and a frequency passes when X reaches both levels in each of the last ten of
 twenty periods. Every cell is an extracted netlist connected by the port names of its ``.subckt`` line.
-
-The search starts from the rate whose half period is the cell's slower Liberty delay plus its slower output
-slew (at the fastest input slew and the load of the four inverters), and brackets it by a factor of 4
-either way. The first round runs both ends of the bracket and four frequencies spaced evenly in log
-between them, and three more rounds run four frequencies each inside the last pass and the first failure,
-18 transients in all for each cell and corner. The largest time step is a two-hundredth of the period.
-The search fails, rather than report a rate, when the bottom of the bracket fails, the top passes, or a
-frequency passes above one that failed. The bench prints the highest frequency that passed.
-
-signoff runs the bench at tt and ss as the [[bench]] toggle. One run measures etl_dly2_1 and, beside it,
-the kit's sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1, sg13g2_dlygate4sd3_1 and sg13g2_buf_1, so that the
-comparison table (doc/comparison.rst) and the datasheets (doc/cells/) set both sides from one run.
-Under signoff the bench takes the corner from SIGNOFF_CORNER, the models from SIGNOFF_HEADER and the
-Etlay cell from SIGNOFF_NETLIST, and the kit cells from build/extracted, which ``make extract`` writes.
-``build/venv/bin/python -m etlay.benches.toggle etl_dly2_1 --corner tt`` runs it outside signoff, on build/extracted.
-
-tests/built/test_toggle.py checks the bench's rate for etl_dly2_1 at tt against a second simulation: forty
-periods at a fixed 1 ps step pass 2% below the rate and fail 2% above the lowest frequency at which the
-bench saw the cell fail. It also checks the rate against a hand estimate, 1 / (2 delay) with the slower
-Liberty delay at the bench's load and the fastest input slew, a rule of thumb read off this cell's runs:
-the rate must lie within 0.75 to 1.33 times the estimate, which a doubled or halved rate leaves. An
-estimate from the output slew alone (a 10% to 90% swing of X in each half period) came out 1.63 times the
-bench's rate at commit 3f52770 and is not used.
+The largest time step is a hundredth of the period.
 
 In a chain whose cells rise and fall at unequal speeds a pulse shrinks at every cell, so a chain toggles
 more slowly than one of its cells. The bench therefore also measures each cell as a chain of eight alike,
 driven by the same sg13g2_buf_4, with the four sg13g2_inv_1 on the last X, which alone is judged, and
-prints ``chain8_toggle_mhz``. The chain starts from the same bracket as its cell alone and runs in the same
-rounds, so the bench runs 180 transients at each corner. The built test checks the chain's rate against
-the long fixed-step run in the same way.
+prints ``chain8_toggle_mhz``.
+
+The search starts from an estimate, the rate whose half period is the cell's slower Liberty delay plus its
+slower output slew, at the fastest input slew and the load of the four inverters. Only the arcs that the
+cell's tied inputs allow are taken, so etl_dlyt2_1 with T and D low is estimated from its ``!T`` arc. The
+first bracket reaches from 1.35 to 1.8 times the estimate for a cell alone and from 0.6 to 0.95 times it
+for the chain. These factors were read off the rates of etl_dly2_1, etl_hold_1 and etl_dlyt2_1 at tt and
+ss.
+
+The first round runs both ends of the bracket. Where both ends pass, the next round runs one frequency
+above the top by the bracket's own span, and where both fail, one below the bottom, at most three times.
+Six more rounds then each run the midpoint, in log, of the highest pass and the lowest failure. A search
+therefore takes 8 transients and one more for each widening, and ends with its lowest failure within
+0.45% of its highest pass for a cell alone and within 0.72% for the chain. The search fails, rather than
+report a rate, when the rate still lies outside the bracket after three widenings, or when a frequency
+passes above one that failed. The bench prints the highest frequency that passed.
+
+At tt, runs of etl_dly2_1, etl_hold_1 and etl_dlyt2_1, alone and in the chain, 1% below and 1% above
+their rates gave the same verdicts at a hundredth and at a two-hundredth of the period, with the levels at
+the passing frequency within 3 mV of each other. A fiftieth of the period moved those levels by up to
+20 mV and is not used. On the same netlists, a search of 18 runs to 0.45% at a two-hundredth of the period
+gives rates of the three cells within 0.35% of this bench's at tt and ss.
+
+signoff runs the bench at tt and ss as the [[bench]] entries toggle (etl_dly2_1), toggle_hold (etl_hold_1)
+and toggle_dlyt2 (etl_dlyt2_1 with T and D low). The kit's sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1,
+sg13g2_dlygate4sd3_1 and sg13g2_buf_1 are searched in the same way, alone and in the chain, at every corner
+of signoff/etlay.limits.toml by ``make kit-figures`` outside CI, which runs
+``build/venv/bin/python -m etlay.benches.kit_toggle -o lib/kit/kit_toggle.csv`` (158 transients and
+271 core-seconds at tt and ss). The committed file lib/kit/kit_toggle.csv holds one row for each corner,
+gate and chain length.
+
+.. list-table:: Columns of lib/kit/kit_toggle.csv
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - corner, gate, chain
+     - the corner of the limits file, the kit gate, and 1 for the gate alone or 8 for the chain
+   * - rate_mhz
+     - the toggle rate, the highest frequency that passed
+   * - failed_mhz
+     - the lowest frequency that failed
+   * - high_v, low_v
+     - the check point, the least high level and the greatest low level of X over the judged periods,
+       simulated at rate_mhz
+
+The toggle bench of etl_dly2_1 does not search the kit gates. At its corner it simulates the check point
+of each gate, alone and in the chain, once more, and fails when a level lies more than 1% from the
+committed one, or when the file is missing, cannot be read, or lacks a corner, gate or chain length. It
+then prints the committed rates under the names that the rows of signoff/etlay.toml read
+(``sg13g2_dlygate4sd1_1_toggle_mhz``, ``sg13g2_dlygate4sd1_1_chain8_toggle_mhz`` and so on), and its log
+names the file and each confirmed point. The comparison table (doc/comparison.rst), the datasheets and the
+goals set both sides from these figures. Run ``make kit-figures`` again after a change to the bench's deck,
+the kit netlists or the corners, because the check points then move and the bench fails.
+
+Under signoff the bench takes the corner from SIGNOFF_CORNER, the models from SIGNOFF_HEADER and the
+Etlay cell from SIGNOFF_NETLIST, and the kit cells from build/extracted, which ``make extract`` writes.
+``build/venv/bin/python -m etlay.benches.toggle etl_dly2_1 --corner tt`` runs it outside signoff, on build/extracted.
+
+Each bench prints its run count and its own core-seconds, the user and system time of its ended ngspice
+processes, as a line such as ``toggle: 24 runs, 38.1 core-seconds`` and as the figures ``toggle_runs`` and
+``toggle_core_seconds``. With two ngspice processes at a time on the extracted netlists of commit 7adbf66,
+the three benches took 203 core-seconds at tt and ss.
+
+.. list-table:: Runs and core-seconds of the toggle benches
+   :header-rows: 1
+
+   * - bench
+     - runs at each corner
+     - core-seconds at tt
+     - core-seconds at ss
+   * - toggle (etl_dly2_1 and the eight kit check points)
+     - 24
+     - 38.1
+     - 39.1
+   * - toggle_hold (etl_hold_1)
+     - 16
+     - 33.1
+     - 32.6
+   * - toggle_dlyt2 (etl_dlyt2_1)
+     - 16
+     - 29.4
+     - 30.4
+
+tests/built/test_toggle.py checks the bench's rate for etl_dly2_1 at tt against a second simulation: forty
+periods at a fixed 1 ps step pass 2% below the rate and fail 2% above the lowest frequency at which the
+bench saw the cell fail, for the cell alone and for the chain. It also checks the rate against a hand
+estimate, 1 / (2 delay) with the slower Liberty delay at the bench's load and the fastest input slew, a
+rule of thumb read off this cell's runs: the rate must lie within 0.75 to 1.33 times the estimate, which a
+doubled or halved rate leaves. An estimate from the output slew alone (a 10% to 90% swing of X in each half
+period) came out 1.63 times the bench's rate at commit 3f52770 and is not used.
 
 Test-mode and penalty benches
 -----------------------------
@@ -680,11 +771,17 @@ The fault bench (etlay/faults) injects a stuck-open and a stuck-on fault into ev
 extracted cell, one at a time, and looks for one input vector that exposes each. The fault models are those
 of "Fault Characterization and Testability Issue of Low Capacitance Full-Swing BiCMOS Logic Circuits"
 (Rahman, Faisal and Rashid, Section 2.1). A stuck-open fault is a resistor in series with the transistor's
-first terminal as the extraction writes it, simulated at 10 Mohm and at 1 Gohm. A stuck-on fault is a
-resistor across the channel, simulated at 1 ohm and at 10 kohm. The cell sits where the test-mode bench
-puts it: X drives a kit sg13g2_inv_1 (the capture stage), and D comes through one kit sg13g2_buf_4 that
-also drives five more good cells. The cell under test has a VDD source of its own, whose current is the
-supply current that the bench monitors.
+drain, simulated at 10 Mohm and at 1 Gohm. A stuck-on fault is a resistor across the channel, simulated at
+1 ohm and at 10 kohm. The cell sits where the test-mode bench puts it: X drives a kit sg13g2_inv_1 (the
+capture stage), and D comes through one kit sg13g2_buf_4 that also drives five more good cells. The cell
+under test has a VDD source of its own, whose current is the supply current that the bench monitors.
+
+The extraction may write a transistor's drain and source either way round (in etl_dlyt2_1 it writes the
+source first for MN1A, MN1B, MP1A, MP1B and MT_X). The bench therefore matches each extracted transistor to
+its device in the cell's schematic (cells/CELL/CELL.cdl, or ``--cdl``) by its gate, its bulk and the pair
+of its channel nets in either order, and by model and width where those nets leave more than one device.
+The resistor is placed on the terminal that carries the schematic device's drain net. A transistor that
+matches no schematic device, or more than one, stops the bench with an error.
 
 A vector is one input state (A, T, D), held for the test period of 100 ns. Each of the eight vectors is
 applied twice, once after a normal-mode state with A low and once after one with A high, with D already at
@@ -704,7 +801,9 @@ one where both prior states set it.
 Current monitoring reads the supply of one cell, as the paper does for one gate. In a block every cell in
 test mode fights its test nMOS at once, so the fall of about 30 uA that shows an open test nMOS can be seen
 only where the supply current of one cell, or of a few, is measured. The report marks these faults
-"current fall".
+"current fall". The stuck-on faults of MN2, MP2 and MT_X at 10 kohm also rest on the supply current of
+the cell alone, because they move the capture level by at most 2 mV at tt and ss and are shown by a rise
+of that current to between 73 and 105 uA ("current rise").
 
 .. list-table:: Fault bench figures
    :header-rows: 1
@@ -724,6 +823,9 @@ only where the supply current of one cell, or of a few, is measured. The report 
    * - faults_runs, faults_run_s
      - transients, and the sum of their ngspice wall seconds, which are core-seconds only while each run
        has a core of its own
+     - none
+   * - faults_core_seconds
+     - user and system time of the bench's ended ngspice processes
      - none
 
 The bench prints one line for each fault and writes every judged fault to faults.json in its run folder.

@@ -325,8 +325,9 @@ def test_rows(values, key):
     return rows
 
 
-def libraries(lib_dir="lib", kit_dir="build/lib"):
-    """Etlay's Liberty, the kit cells as characterised here, and the kit's own Liberty, by corner."""
+def libraries(lib_dir="lib", kit_dir="lib/kit"):
+    """Etlay's Liberty, the kit cells as characterised here (committed by make kit-figures), and the kit's
+    own Liberty, by corner."""
     corners = kit.corners()
     own, measured, theirs = {}, {}, {}
     for name in CORNERS:
@@ -334,7 +335,7 @@ def libraries(lib_dir="lib", kit_dir="build/lib"):
         own[name] = liberty.read(Path(lib_dir) / ("etlay_%s.lib" % corner.label()))
         path = Path(kit_dir) / ("kit_%s.lib" % corner.label())
         if not path.is_file():
-            raise DatasheetError("the kit cells characterised here, %s, do not exist (run make lib)" % path)
+            raise DatasheetError("the kit cells characterised here, %s, do not exist (run make kit-figures)" % path)
         measured[name] = liberty.read(path)
         theirs[name] = liberty.read(kit.kit_liberty(corner))
     return own, measured, theirs
@@ -452,7 +453,7 @@ METHOD_TEXT = [
 def comparison(cells, own, measured, theirs, rates, run, command):
     fixed = [name for name in cells if not programmable(name)]
     rows = comparison_rows(fixed, own, measured, theirs, rates)
-    lines = generated(command, ["lib/etlay_*.lib", "build/lib/kit_*.lib", "the kit's sg13g2_stdcell Liberty",
+    lines = generated(command, ["lib/etlay_*.lib", "lib/kit/kit_*.lib", "the kit's sg13g2_stdcell Liberty",
                                 "the signoff run's spec/values.csv"])
     lines += ["Comparison with the kit's gates", "===============================", "",
               "Each Etlay cell beside its nearest kit gate, the sg13g2 delay gate or buffer closest in typical",
@@ -460,9 +461,11 @@ def comparison(cells, own, measured, theirs, rates, run, command):
               "The hold delay per area is the lesser of the rise and fall delay at input slew 0.0186 ns into a",
               "load of the cell's own pin A, over its area. OpenROAD's hold repair ranks buffers by this figure",
               "at an input slew of its own.",
-              "The toggle rates of both cells come from one run of the toggle bench (A driven by sg13g2_buf_4,",
-              "X loading four sg13g2_inv_1, every period of the last ten of twenty past 10% and 90% of VDD),",
-              "on extracted netlists of both, for one cell and for the last of a chain of %d alike." % CHAIN, "",
+              "The toggle rates of both cells come from the toggle bench (A driven by sg13g2_buf_4, X loading",
+              "four sg13g2_inv_1, every period of the last ten of twenty past 10% and 90% of VDD), on extracted",
+              "netlists of both, for one cell and for the last of a chain of %d alike. The kit gates' rates are" % CHAIN,
+              "those of make kit-figures (lib/kit/kit_toggle.csv), and the signoff run simulates one point of",
+              "each again and prints them only when its swing agrees within 1%.", "",
               "Figures of: %s." % run, ""]
     lines += comparison_table(rows)
     for name in cells:
@@ -624,7 +627,7 @@ def _head(name, own, run, command, cdl, lef, source):
         summary = cells.summary(name)
     except ValueError as error:
         raise DatasheetError(str(error))
-    lines = generated(command, ["lib/etlay_*.lib", "build/lib/kit_*.lib", "the kit's sg13g2_stdcell Liberty",
+    lines = generated(command, ["lib/etlay_*.lib", "lib/kit/kit_*.lib", "the kit's sg13g2_stdcell Liberty",
                                 str(cdl), str(lef), "the signoff run's spec/values.csv"])
     lines += [name, "=" * len(name), "",
               "%s: X follows A" % summary,
@@ -701,7 +704,7 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/etlay/spec/values.csv")
     parser.add_argument("--run", help="the run that made the figures, as the documents name it")
     parser.add_argument("--lib-dir", default="lib")
-    parser.add_argument("--kit-dir", default="build/lib", help="the folder of the kit cells' Liberty characterised here")
+    parser.add_argument("--kit-dir", default="lib/kit", help="the folder of the kit cells' Liberty characterised here")
     parser.add_argument("-o", "--out", required=True)
     parser.add_argument("--check", action="store_true",
                         help="compare with the committed document instead of writing it (numbers within 1%%)")

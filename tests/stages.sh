@@ -10,13 +10,19 @@ table=build/stages.txt
 : > "$table"
 cores=$(nproc)
 
+# Each stage runs in a subshell whose last word is bash's times, so that the user and system time of
+# every process that the stage waited for is its core time.
 stage() {
   local name=$1 threads=$2; shift 2
   local start=$(date +%s)
+  local clock=build/stage_$name.times
   echo "== stage $name on $threads cores: $*"
-  "$@"
+  ( "$@"; code=$?; times > "$clock"; exit $code )
   local code=$?
-  printf '%-10s %5ds  %2d cores  exit %d\n' "$name" $(( $(date +%s) - start )) "$threads" "$code" >> "$table"
+  local core=$(awk 'NR == 2 { total = 0; for (field = 1; field <= 2; field++) { split($field, part, "m");
+    sub("s", "", part[2]); total += part[1] * 60 + part[2] } printf "%.1f", total }' "$clock")
+  printf '%-10s %5ds  %2d cores  exit %d  %6s core-seconds\n' "$name" $(( $(date +%s) - start )) "$threads" \
+    "$code" "${core:-unread}" >> "$table"
   return $code
 }
 
@@ -48,9 +54,8 @@ fi
 
 echo "== stage times (block and build run side by side)"
 cat "$table"
-awk '$1 == "block" { printf "block      %5d core-seconds (wall time times cores), against a budget of 600\n", $2 * $3 }' "$table"
-echo "== characterisation core-seconds (ngspice runs of this build)"
-build/venv/bin/python -m etlay.characterize.budget || status=1
+echo "== characterisation core-seconds (ngspice runs of this build), and each stage beside its budget"
+build/venv/bin/python -m etlay.characterize.budget --stages "$table" || status=1
 echo "== pending"
 cat signoff/pending
 exit $status

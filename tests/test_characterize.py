@@ -168,6 +168,20 @@ def test_deck_measures_a_negative_arc_the_other_way():
     assert "meas tran delay_fall trig v(A) val=0.6 rise=1 targ v(X) val=0.6 fall=1" in text
 
 
+def test_table_deck_lets_the_error_set_the_step():
+    text = decks.grid(cell(["A", "X", "VDD", "VSS"]), cells.Arc("A", "positive_unate"), CORNER, TEMPLATE,
+                      "models.lib", 0.0186, 0.001, 2.0, decks.COARSE_STEP_NS, decks.TOLERANCES)
+    assert ".option reltol=1e-4 chgtol=1e-16 trtol=1" in text
+    assert [line for line in text.splitlines() if line.startswith("tran ")] == ["tran 0.00105n 4.15n 0 0.05n"]
+
+
+def test_fine_deck_keeps_the_default_tolerances():
+    text = decks.grid(cell(["A", "X", "VDD", "VSS"]), cells.Arc("A", "positive_unate"), CORNER, TEMPLATE,
+                      "models.lib", 0.0186, 0.001, 2.0, decks.FINE_STEP_NS)
+    assert ".option" not in text
+    assert [line for line in text.splitlines() if line.startswith("tran ")] == ["tran 0.0005n 4.052n 0 0.001n"]
+
+
 def test_step_follows_ramp_and_load():
     assert decks.step(0.05, 0.3) == pytest.approx(0.005)
     assert decks.step(4.0, 0.001) == pytest.approx(0.0021)
@@ -195,18 +209,43 @@ def test_states_cover_every_input():
 
 # checks and figures
 
-FINE = {"delay_rise": 1.000e-10, "delay_fall": 2.000e-10, "transition_rise": 3.000e-10, "transition_fall": 4.000e-10}
+FINE = {"delay_rise": 2.000e-10, "delay_fall": 4.000e-10, "transition_rise": 3.000e-11, "transition_fall": 5.000e-11}
 
 
 def test_step_check_within_one_percent_passes():
-    coarse = dict(FINE, delay_rise=1.0099e-10)
-    assert run.agree(coarse, FINE) == []
+    assert run.agree(dict(FINE, delay_rise=2.018e-10), FINE) == []
+    assert run.agree(dict(FINE, delay_fall=3.964e-10), FINE) == []
 
 
-@pytest.mark.parametrize("value", [1.0101e-10, 0.9899e-10])
+@pytest.mark.parametrize("value", [2.022e-10, 1.978e-10])
 def test_step_check_just_past_one_percent_fails(value):
     faults = run.agree(dict(FINE, delay_rise=value), FINE)
-    assert len(faults) == 1 and "delay_rise" in faults[0] and "0.1 ns at the 5 ps step" in faults[0]
+    assert len(faults) == 1 and "delay_rise" in faults[0] and "0.2 ns at the 1 ps step" in faults[0]
+
+
+def test_step_check_within_one_picosecond_passes():
+    # 1% of a 30 ps edge is 0.3 ps, so the 1 ps floor decides
+    assert run.agree(dict(FINE, transition_rise=3.09e-11, transition_fall=4.91e-11), FINE) == []
+
+
+@pytest.mark.parametrize("value", [3.11e-11, 2.89e-11])
+def test_step_check_just_past_one_picosecond_fails(value):
+    faults = run.agree(dict(FINE, transition_rise=value), FINE)
+    assert len(faults) == 1 and "transition_rise" in faults[0]
+
+
+@pytest.mark.parametrize("side", ["table", "fine"])
+def test_step_check_with_a_missing_figure_fails(side):
+    partial = {name: value for name, value in FINE.items() if name != "transition_fall"}
+    table, fine = (partial, FINE) if side == "table" else (FINE, partial)
+    faults = run.agree(table, fine)
+    assert faults == ["transition_fall is missing from the %s run" % side]
+
+
+def test_step_check_rerun_that_prints_no_figure_fails(fake_path, tmp_path):
+    fake_path("echo 'delay_rise = 2e-10'\necho 'delay_fall = failed'\n")
+    with pytest.raises(SimulationError, match="delay_fall is 'failed', not a number"):
+        spice.run(spice.Job(tmp_path / "fine", "* deck\n", run.CHECKED), "")
 
 
 def test_capacitance_range_in_both_orders():
@@ -269,6 +308,72 @@ def test_pulse_bracket_narrows_to_the_first_pass():
 def test_pulse_that_fails_after_a_narrower_pass_fails():
     with pytest.raises(CharacterizeError, match="fails after a narrower one passed"):
         pulse.narrow((0.0, 1.0), [0.2, 0.4, 0.6], [True, False, True])
+
+
+def pulse_runs(reject_ns, error_ns, calls):
+    """A stand-in for the pulse runs: both output pulses whole above error_ns, runts above reject_ns."""
+    def run_all(jobs, spiceinit, count=None, kit_name=None):
+        calls.append(len(jobs))
+        outcomes = []
+        for job in jobs:
+            width = float(job.deck.split(" pulse of ")[1].split(" ns")[0])
+            swing = 1.2 if width > error_ns else (0.7 if width > reject_ns else 0.3)
+            outcomes.append(({"first_max": swing, "first_min": 0.0, "second_max": 1.2, "second_min": 1.2 - swing}, 0.1))
+        return outcomes
+    return run_all
+
+
+@pytest.mark.parametrize("limits", [((0.3, 0.4), (0.2, 0.5)), ((0.2, 0.5), (0.3, 0.4))])
+def test_pulse_bisection_finds_each_side_state_limit(limits, monkeypatch, tmp_path):
+    calls = []
+    thresholds = {"S0_0": limits[0], "S0_1": limits[1]}
+
+    def run_all(jobs, spiceinit, count=None, kit_name=None):
+        outcomes = []
+        for job in jobs:
+            label = "S0_0" if "S00" in str(job.folder) else "S0_1"
+            outcomes += pulse_runs(*thresholds[label], calls)([job], spiceinit)
+        return outcomes
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    mux = cells.Cell("etl_case_cell", Path("c.spice"), ["A", "S0", "X", "VDD", "VSS"], ["A", "S0"], "X", "A", "", 1.0,
+                     [cells.Arc("A", "positive_unate", "!S0", {"S0": 0}), cells.Arc("A", "positive_unate", "S0", {"S0": 1})])
+    arcs = [arc.variants()[0] for arc in mux.arcs]
+    widest = [1.0, 1.0]
+    found, runs, _ = pulse.limits(mux, arcs, CORNER, TEMPLATE, "models.lib", "", [tmp_path / "S00", tmp_path / "S01"],
+                                  "ihp-sg13g2", 1, widest)
+    resolution = (1.0 - TEMPLATE.ramp(TEMPLATE.slews[0], "rise")) / 2 ** pulse.ROUNDS
+    for item, (reject, error) in zip(found, limits):
+        assert reject < item["reject_ns"] <= reject + resolution
+        assert error < item["error_ns"] <= error + resolution
+    # two ends, then one or two runs a side state in each round, one while both brackets are equal
+    assert 4 + pulse.ROUNDS * 2 < runs < 4 + pulse.ROUNDS * 4
+    assert sum(calls) == runs
+
+
+def test_pulse_brackets_that_stay_equal_share_one_run(monkeypatch, tmp_path):
+    # The criteria split at the first run above 0.3 ns and below 0.30001 ns, which bisection of
+    # [0.031, 1] reaches only in its last round.
+    calls = []
+    monkeypatch.setattr(spice, "run_all", pulse_runs(0.3, 0.30001, calls))
+    one = cell(["A", "X", "VDD", "VSS"])
+    found, runs, _ = pulse.limits(one, one.arcs, CORNER, TEMPLATE, "models.lib", "", [tmp_path], "ihp-sg13g2", 1, [1.0])
+    assert runs == 2 + pulse.ROUNDS
+    assert 0.3 < found[0]["reject_ns"] and 0.30001 < found[0]["error_ns"]
+
+
+def test_pulse_bracket_that_does_not_decide_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_all", pulse_runs(0.3, 2.0, []))
+    one = cell(["A", "X", "VDD", "VSS"])
+    with pytest.raises(CharacterizeError, match="the error limit of the pulse is not between"):
+        pulse.limits(one, one.arcs, CORNER, TEMPLATE, "models.lib", "", [tmp_path], "ihp-sg13g2", 1, [1.0])
+
+
+def test_pulse_deck_lets_the_error_set_the_step():
+    text, _ = pulse.deck(cell(["A", "X", "VDD", "VSS"]), cells.Arc("A", "positive_unate"), CORNER, TEMPLATE,
+                         "models.lib", 0.2, 0.0234)
+    assert ".option %s" % decks.TOLERANCES in text
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")] == ["0.05n"]
 
 
 def test_pulse_criteria_need_both_polarities():
@@ -496,3 +601,60 @@ def test_bad_quiet_states_fail(states, message):
     case.quiet_states = states
     with pytest.raises(CharacterizeError, match=message):
         cells._check(case)
+
+
+STAGE_TABLE = """venv          1s   1 cores  exit 0     0.5 core-seconds
+unit        110s   1 cores  exit 0   108.0 core-seconds
+gds          20s   1 cores  exit 0    19.0 core-seconds
+block       170s   2 cores  exit 0   300.0 core-seconds
+build       120s   8 cores  exit 0   700.0 core-seconds
+reference    90s   8 cores  exit 0   400.0 core-seconds
+timed         4s   4 cores  exit 0     8.0 core-seconds
+signoff     300s   8 cores  exit 0  1500.0 core-seconds
+"""
+
+
+def bench_log(folder, bench, corner, text):
+    path = folder / "spec" / bench / corner / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_budget_sets_each_stage_beside_its_budget(tmp_path, capsys):
+    (tmp_path / "ledger.tsv").write_text("tt\tetl_case_cell\t10\t400.0\nss\tetl_case_cell\t10\t100.0\n")
+    (tmp_path / "stages.txt").write_text(STAGE_TABLE)
+    bench_log(tmp_path, "toggle", "tt", "toggle_mhz = 3600\ntoggle_core_seconds = 40.0\n")
+    bench_log(tmp_path, "toggle", "ss", "toggle_core_seconds = 60.0\n")
+    bench_log(tmp_path, "faults_dlyt4", "tt", "faults: error: no netlist\n")
+    assert budget.main(["--results", str(tmp_path), "--stages", str(tmp_path / "stages.txt"),
+                        "--signoff", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    rows = {line[:58].strip(): line[58:].split() for line in lines if len(line) > 58 and line[58:].split()}
+    # the build less the characterisation, with the GDS
+    assert rows["GDS and extraction"] == ["219", "150"]
+    assert rows["characterisation of Etlay's cells"] == ["500", "600"]
+    assert rows["reference tests of the built views"] == ["408", "450"]
+    assert rows["signoff's own checks, re-simulation and planted faults"] == ["1400", "850"]
+    assert rows["benches and the fault study"] == ["100", "700"]
+    assert any("faults_dlyt4" in line and "none printed" in line for line in lines)
+
+
+def test_budget_with_a_garbled_stage_line_fails(tmp_path, capsys):
+    (tmp_path / "stages.txt").write_text(STAGE_TABLE.replace("  8.0 core-seconds", "  unread core-seconds"))
+    bench_log(tmp_path, "toggle", "tt", "toggle_core_seconds = 40.0\n")
+    assert budget.main(["--results", str(tmp_path), "--stages", str(tmp_path / "stages.txt"),
+                        "--signoff", str(tmp_path)]) == 1
+    assert "has no core-seconds" in capsys.readouterr().err
+
+
+def test_budget_without_a_stage_or_bench_fails(tmp_path, capsys):
+    (tmp_path / "stages.txt").write_text(STAGE_TABLE.replace("timed ", "timer "))
+    bench_log(tmp_path, "toggle", "tt", "toggle_core_seconds = 40.0\n")
+    args = ["--results", str(tmp_path), "--stages", str(tmp_path / "stages.txt"), "--signoff", str(tmp_path)]
+    assert budget.main(args) == 1
+    assert "no stage timed" in capsys.readouterr().err
+    (tmp_path / "stages.txt").write_text(STAGE_TABLE)
+    assert budget.main(args[:4] + ["--signoff", str(tmp_path / "none")]) == 1
+    assert "holds no bench log" in capsys.readouterr().err
+    assert budget.main(args[:2] + ["--stages", str(tmp_path / "none.txt")]) == 1
+    assert "does not exist" in capsys.readouterr().err

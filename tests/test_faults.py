@@ -1,6 +1,8 @@
 """Fault bench tests: the fault models, the vector sequence, detection, judgement and failing runs."""
 
+import dataclasses
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -53,7 +55,7 @@ def test_every_transistor_gets_four_faults():
         "open_X0_10 Mohm", "open_X0_1 Gohm", "on_X0_1 ohm", "on_X0_10 kohm"]
 
 
-def test_open_is_in_series_with_the_first_terminal():
+def test_open_is_in_series_with_the_first_terminal_where_no_drain_is_named():
     text = faults.faulty_text(read(), "faulty", Fault(device("X3"), "open", 1e9))
     assert "Rfault X fault_open 1e+09" in text
     assert "X3 fault_open n1 VSS VSS sg13_lv_nmos" in text
@@ -78,6 +80,102 @@ def test_netlist_with_no_transistor_fails(tmp_path):
     empty = testmode.Netlist("etl_dlyt2_1", ("A", "T", "D", "X", "VDD", "VSS"), ("Cw0 A VSS 1e-16",))
     with pytest.raises(FaultError, match="has no transistor"):
         faults.judge(empty, {}, {}, VDD)
+
+
+# drains from the schematic
+
+MATCH_NETLIST = CASES / "faults_match.spice"
+MATCH_CDL = CASES / "faults_match.cdl"
+COMMITTED_CDL = CASES.parent.parent / "cells" / "etl_dlyt2_1" / "etl_dlyt2_1.cdl"
+
+
+def matched(netlist=MATCH_NETLIST, cdl=MATCH_CDL):
+    cell = testmode.read_netlist(netlist, "etl_dlyt2_1")
+    return faults.oriented(cell, faults.schematic_devices(cdl, "etl_dlyt2_1"))
+
+
+def edited(tmp_path, path, old, new):
+    text = path.read_text()
+    assert old in text
+    edited_path = tmp_path / path.name
+    edited_path.write_text(text.replace(old, new))
+    return edited_path
+
+
+def test_each_transistor_matches_its_schematic_device_by_nets_then_width():
+    cell, found = matched()
+    assert {name: item.name for name, item in found.items()} == {"X0": "MN2", "X1": "MN1", "X2": "MP", "X3": "MT"}
+    assert [(item.name, item.drain, item.source) for item in cell.devices()] == [
+        ("X0", "X", "VSS"), ("X1", "X", "VSS"), ("X2", "X", "VDD"), ("X3", "X", "D")]
+
+
+def test_open_goes_on_the_second_terminal_where_the_drain_is_written_second():
+    cell, _ = matched()
+    swapped = next(item for item in cell.devices() if item.name == "X2")
+    text = faults.faulty_text(cell, "faulty", Fault(swapped, "open", 1e9))
+    assert "Rfault X fault_open 1e+09" in text
+    assert "X2 VDD A fault_open VDD sg13_lv_pmos" in text
+    assert text.count("fault_open") == 2
+
+
+def test_open_stays_on_the_first_terminal_where_the_drain_is_written_first():
+    cell, _ = matched()
+    text = faults.faulty_text(cell, "faulty", Fault(cell.devices()[1], "open", 10e6))
+    assert "Rfault X fault_open 1e+07" in text
+    assert "X1 fault_open A VSS VSS sg13_lv_nmos" in text
+
+
+def test_committed_cell_takes_five_drains_from_the_second_terminal():
+    cell, found = matched(NETLIST, COMMITTED_CDL)
+    assert {name: item.name for name, item in found.items()} == {
+        "X0": "MT_n1", "X1": "MP1B", "X2": "MN1B", "X3": "MN2",
+        "X4": "MP1A", "X5": "MP2", "X6": "MN1A", "X7": "MT_X"}
+    second = [item.name for item in cell.devices() if cell.lines[item.index].split()[1] != item.drain]
+    assert second == ["X1", "X2", "X4", "X6", "X7"]
+    text = faults.faulty_text(cell, "faulty", Fault(next(item for item in cell.devices() if item.name == "X6"),
+                                                    "open", 10e6))
+    assert "Rfault n1 fault_open 1e+07" in text
+    assert "X6 ns1 A fault_open VSS sg13_lv_nmos" in text
+
+
+def test_unmatched_transistor_fails(tmp_path):
+    netlist = edited(tmp_path, MATCH_NETLIST, "X3 D T X VSS", "X3 D T X VDD")
+    with pytest.raises(FaultError, match="X3 .* matches no device of the schematic"):
+        matched(netlist)
+
+
+def test_ambiguous_transistor_fails(tmp_path):
+    netlist = edited(tmp_path, MATCH_NETLIST, "w=0.74u", "w=0.35u")
+    cdl = edited(tmp_path, MATCH_CDL, "w=0.74u", "w=0.35u")
+    with pytest.raises(FaultError, match="X0 .* matches MN1, MN2 of the schematic alike"):
+        matched(netlist, cdl)
+
+
+def test_width_of_no_candidate_fails(tmp_path):
+    netlist = edited(tmp_path, MATCH_NETLIST, "w=0.74u", "w=0.5u")
+    with pytest.raises(FaultError, match="X0 .* matches MN1, MN2 of the schematic by its nets, and none"):
+        matched(netlist)
+
+
+def test_missing_or_garbled_schematic_fails(tmp_path):
+    with pytest.raises(FaultError, match="does not exist"):
+        faults.schematic_devices(tmp_path / "absent.cdl", "etl_dlyt2_1")
+    with pytest.raises(FaultError, match="has no .subckt line for etl_other"):
+        faults.schematic_devices(MATCH_CDL, "etl_other")
+    with pytest.raises(FaultError, match="cannot read the transistor line"):
+        faults.schematic_devices(edited(tmp_path, MATCH_CDL, "w=0.15u ", ""), "etl_dlyt2_1")
+    with pytest.raises(FaultError, match="cannot read the width"):
+        faults.schematic_devices(edited(tmp_path, MATCH_CDL, "w=0.15u", "w=wide"), "etl_dlyt2_1")
+
+
+def test_drain_off_the_channel_or_not_named_fails():
+    cell = dataclasses.replace(read(), drains=tuple((item.name, "VDD") for item in read().devices()))
+    with pytest.raises(testmode.ModeBenchError, match="X0 of etl_dlyt2_1 has no channel terminal on its drain"):
+        cell.devices()
+    with pytest.raises(testmode.ModeBenchError, match="X1 of etl_dlyt2_1 has no drain net named"):
+        dataclasses.replace(read(), drains=(("X0", "n1"),)).devices()
+    with pytest.raises(testmode.ModeBenchError, match="X3 of etl_dlyt2_1 has no channel terminal on VDD"):
+        read().text("faulty", dataclasses.replace(device("X3"), drain="VDD"))
 
 
 # vector sequence
@@ -308,12 +406,12 @@ def test_readings_without_a_strobe_fail():
         faults.readings(values)
 
 
-def run_bench(tmp_path, capsys):
+def run_bench(tmp_path, capsys, cdl=COMMITTED_CDL):
     extracted = tmp_path / "extracted"
     extracted.mkdir(exist_ok=True)
     (extracted / "etl_dlyt2_1.spice").write_text(NETLIST.read_text())
     kit_stand_ins(extracted)
-    code = bench.main(["etl_dlyt2_1", "--corner", "ss", "--extracted", str(extracted),
+    code = bench.main(["etl_dlyt2_1", "--corner", "ss", "--extracted", str(extracted), "--cdl", str(cdl),
                        "--out", str(tmp_path / "out"), "--limits", str(kit.LIMITS)])
     return code, capsys.readouterr()
 
@@ -356,8 +454,22 @@ def test_bench_judges_a_run_and_prints_its_figures(tmp_path, capsys, fake_path):
     assert "stuck_open_pct = 0.0000" in out.out
     assert "faults_runs = 33" in out.out
     assert "0 of 16 faults detected, 16 missed" in out.out
+    assert "faults: X6 is MN1A, drain n1 on its second channel terminal" in out.out
+    assert re.search(r"^faults: 33 runs, \d+\.\d core-seconds \(\d+\.\d s of the runs' wall time added up\)$",
+                     out.out, re.M)
+    assert re.search(r"^faults_core_seconds = \d+\.\d$", out.out, re.M)
     data = json.loads((tmp_path / "out" / "faults.json").read_text())
     assert data["corner"] == "ss" and len(data["faults"]) == 16
+    assert next(row for row in data["faults"] if row["device"] == "X6")["terminals"] == ["n1", "A", "ns1"]
+
+
+def test_bench_with_a_transistor_the_schematic_lacks_fails(tmp_path, capsys, fake_path):
+    fake_path(echo({name: "0.5" for name in faults.measure_names()}))
+    cdl = edited(tmp_path, COMMITTED_CDL, "MP2 X n1 VDD VDD", "MP2 X A VDD VDD")
+    code, out = run_bench(tmp_path, capsys, cdl=cdl)
+    assert code == 1
+    assert "X5 (sg13_lv_pmos X n1 VDD VDD w=1.12u) matches no device of the schematic" in out.err
+    assert "stuck_open_pct" not in out.out
 
 
 

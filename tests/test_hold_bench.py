@@ -1,5 +1,6 @@
 """Hold figure tests."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -120,3 +121,20 @@ def test_no_corner_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert hold.main(["etl_hold_1"]) == 1
     assert "no corner: give --corner or set SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_bench_prints_its_runs_and_core_seconds(tmp_path, capsys, fake_path):
+    # The run repeats the committed figure, so the Liberty agrees with it.
+    found = hold.figure(liberty.read(ROOT / "lib" / "etlay_typ_1p20V_25C.lib"), "etl_hold_1")
+    values = {"delay_rise": found.rise_ns * 1e-9, "delay_fall": found.fall_ns * 1e-9,
+              "transition_rise": 1e-10, "transition_fall": 1e-10, "charge_supply_first": 1e-15,
+              "charge_supply_second": 1e-15, "charge_input_first": 0.0, "charge_input_second": 4.2e-15,
+              "settled_first": 1.2, "settled_second": 0.0}
+    fake_path("".join("echo '%s = %g'\n" % item for item in values.items()))
+    netlist = tmp_path / "etl_hold_1.spice"
+    netlist.write_text(".subckt etl_hold_1 A X VDD VSS\n.ends etl_hold_1\n")
+    assert hold.main(["etl_hold_1", "--corner", "tt", "--netlist", str(netlist), "--lib-dir", str(ROOT / "lib"),
+                      "--out", str(tmp_path / "out")]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^hold: 1 run, \d+\.\d core-seconds$", out, re.M)
+    assert re.search(r"^hold_core_seconds = \d+\.\d$", out, re.M)

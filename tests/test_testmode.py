@@ -1,5 +1,6 @@
 """Test-mode bench tests: netlist reading, fault insertion, level judgement and figures."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -86,25 +87,25 @@ def wave(points):
 
 
 def test_detection_time_counts_from_the_test_edge():
-    found = testmode.detect_time(wave([(99.0, 1.08), (100.0, 1.08), (100.5, 0.6), (101.0, 0.2), (200.0, 0.0)]),
+    found = testmode.detect_time(wave([(0.0, 1.08), (1.0, 1.08), (1.5, 0.6), (2.0, 0.2), (101.0, 0.0)]),
                                  True, VDD)
     assert found == pytest.approx(1.0 - testmode.EDGE_NS / 2)
 
 
 def test_detection_time_takes_the_last_entry():
-    found = testmode.detect_time(wave([(100.0, 1.08), (101.0, 0.2), (102.0, 0.9), (104.0, 0.1), (200.0, 0.1)]),
+    found = testmode.detect_time(wave([(1.0, 1.08), (2.0, 0.2), (3.0, 0.9), (5.0, 0.1), (101.0, 0.1)]),
                                  True, VDD)
     assert found == pytest.approx(4.0 - testmode.EDGE_NS / 2)
 
 
 def test_detection_time_of_a_low_good_output():
-    found = testmode.detect_time(wave([(100.0, 0.0), (103.0, 0.9), (200.0, 1.0)]), False, VDD)
+    found = testmode.detect_time(wave([(1.0, 0.0), (4.0, 0.9), (101.0, 1.0)]), False, VDD)
     assert found == pytest.approx(3.0 - testmode.EDGE_NS / 2)
 
 
 def test_output_that_ends_on_the_good_side_fails():
     with pytest.raises(ModeBenchError, match="does not end past"):
-        testmode.detect_time(wave([(100.0, 1.08), (101.0, 0.2), (200.0, 0.9)]), True, VDD)
+        testmode.detect_time(wave([(1.0, 1.08), (2.0, 0.2), (101.0, 0.9)]), True, VDD)
 
 
 # waveform file
@@ -240,3 +241,14 @@ def test_run_without_waveform_fails(tmp_path, capsys, fake_path):
     code, out = bench(tmp_path, capsys)
     assert code == 1
     assert "capture.txt was not written" in out.err
+
+
+def test_bench_prints_its_runs_and_core_seconds(tmp_path, capsys, fake_path):
+    # Every run gives the same levels, so every open is missed.
+    fake_path("echo 'capture_v = 1.08'\necho 'x_v = 0.01'\necho 'd_v = 0.02'\necho 'd_ua = 1e-5'\n"
+              "printf '0 1.08\\n2e-07 1.08\\n' > capture.txt\n")
+    code, out = bench(tmp_path, capsys)
+    assert code == 0, out.err
+    assert re.search(r"^testmode: 28 runs, \d+\.\d core-seconds$", out.out, re.M)
+    assert re.search(r"^testmode_core_seconds = \d+\.\d$", out.out, re.M)
+    assert "testmode_runs = 28" in out.out

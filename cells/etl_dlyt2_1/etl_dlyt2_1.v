@@ -13,7 +13,7 @@ module etl_dlyt2_1 (A, T, D, X);
   specify
     specparam PATHPULSE$A$X = (0.146, 0.222);
     if (!T) (A => X) = (0.208, 0.229);
-    if (T) (A => X) = (0.215, 0.347);
+    if (T) (A => X) = (0.216, 0.347);
   endspecify
 endmodule
 `endcelldefine

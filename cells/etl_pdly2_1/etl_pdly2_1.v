@@ -14,7 +14,7 @@ module etl_pdly2_1 (A, S0, S1, X);
     specparam PATHPULSE$A$X = (0.347, 0.377);
     if (!S1 && !S0) (A => X) = (0.565, 0.474);
     if (!S1 && S0) (A => X) = (0.780, 0.747);
-    if (S1 && !S0) (A => X) = (1.036, 1.023);
+    if (S1 && !S0) (A => X) = (1.036, 1.024);
     if (S1 && S0) (A => X) = (1.249, 1.293);
   endspecify
 endmodule

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from etlay import liberty
+from etlay.benches import child_seconds
 from etlay.characterize import cells, decks, kit, spice
 from etlay.characterize.kit import CharacterizeError
 
@@ -61,7 +62,10 @@ def figure(library, name, input_pin="A", output_pin="X"):
 
 
 def simulate(name, netlist, corner, template, load_pf, folder):
-    """Run the netlist once at the figure's entry: its rise and fall delay and its pin A capacitance."""
+    """Run the netlist once at the figure's entry.
+
+    Returns its rise and fall delay, its pin A capacitance and the run count.
+    """
     path = Path(netlist)
     if not path.is_file():
         raise HoldError("the netlist %s of %s does not exist" % (path, name))
@@ -74,7 +78,7 @@ def simulate(name, netlist, corner, template, load_pf, folder):
     # widen the window as the characteriser does where X has not settled
     for attempt in range(1, SETTLE_TRIES + 1):
         deck = decks.grid(cell, arc, corner, template, kit.models(), slew, load_pf, half,
-                          decks.step(ramp, load_pf))
+                          decks.COARSE_STEP_NS, decks.TOLERANCES)
         values, _ = spice.run(spice.Job(Path(folder) / ("try%d" % attempt), deck, decks.GRID_NAMES,
                                         decks.measured_until(half)), kit.spiceinit())
         if decks.settled(values, arc, corner.vdd):
@@ -83,7 +87,7 @@ def simulate(name, netlist, corner, template, load_pf, folder):
     else:
         raise HoldError("%s at %s: X had not settled after %d tries" % (name, corner.name, SETTLE_TRIES))
     capacitance = (values["charge_input_second"] - values["charge_input_first"]) / 2 / corner.vdd * 1e12
-    return values["delay_rise"] * 1e9, values["delay_fall"] * 1e9, capacitance
+    return values["delay_rise"] * 1e9, values["delay_fall"] * 1e9, capacitance, attempt
 
 
 def disagreements(figure_found, rise_ns, fall_ns, share=AGREE_SHARE, floor_ns=AGREE_NS):
@@ -118,10 +122,13 @@ def main(argv=None):
 
         # Run the cell's netlist at the same entry, so that the Liberty figure is checked against it.
         netlist = args.netlist or "build/extracted/%s.spice" % args.cell
-        rise, fall, capacitance = simulate(args.cell, netlist, corner, kit.template(kit_library),
-                                           ours.capacitance_pf, Path(args.out) / "hold" / corner.name)
+        before = child_seconds()
+        rise, fall, capacitance, runs = simulate(args.cell, netlist, corner, kit.template(kit_library),
+                                                 ours.capacitance_pf, Path(args.out) / "hold" / corner.name)
+        core_seconds = child_seconds() - before
         print("hold: %s in ngspice from %s: rise %.4f ns, fall %.4f ns, pin A %.4f fF"
               % (args.cell, netlist, rise, fall, capacitance * 1e3))
+        print("hold: %d run%s, %.1f core-seconds" % (runs, "" if runs == 1 else "s", core_seconds))
         faults = disagreements(ours, rise, fall)
         if faults:
             raise HoldError("the Liberty of %s disagrees with its netlist at the figure's entry: %s"
@@ -139,6 +146,7 @@ def main(argv=None):
         print("%sdelay_per_area_ps_um2 = %.3f" % (label, item.per_area()))
     print("simulated_delay_ns = %.4f" % min(rise, fall))
     print("simulated_capacitance_ff = %.4f" % (capacitance * 1e3))
+    print("hold_core_seconds = %.1f" % core_seconds)
     return 0
 
 

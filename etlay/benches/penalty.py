@@ -2,11 +2,11 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 from etlay import liberty
+from etlay.benches import child_seconds
 from etlay.characterize import cells, decks, kit, spice
 from etlay.characterize.kit import CharacterizeError
 
@@ -53,7 +53,7 @@ def delays(cell, corner, template, folder, count=None):
             arc, i, j = keys[index]
             slew, load = template.slews[i], template.loads[j]
             deck = decks.grid(cell, arc, corner, template, kit.models(), slew, load, halves[index],
-                              decks.step(ramps[i], load))
+                              decks.COARSE_STEP_NS, decks.TOLERANCES)
             folder_name = "slew%d_load%d_try%d" % (i, j, attempt)
             jobs.append(spice.Job(Path(folder) / cell.name / arc.label() / folder_name,
                                   deck, decks.GRID_NAMES, decks.measured_until(halves[index])))
@@ -156,12 +156,6 @@ def checked_entries(found):
     return entries
 
 
-def child_seconds():
-    """User and system time of every ended child process so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def disagreements(bench, tables, points=AGREE_POINTS):
     """Each edge whose penalty from the bench lies more than points from that of the tables."""
     return ["%s %+.2f%% in the bench against %+.2f%% in the Liberty tables" % (edge, ours, theirs)
@@ -193,8 +187,6 @@ def main(argv=None):
         folder = Path(args.out) / "penalty" / corner.name
         print("penalty: %s against %s at %s, %d input slews by %d loads, both edges"
               % (args.cell, base_name, corner.name, len(template.slews), len(template.loads)))
-        # Take core time from the ended ngspice processes, because the runs' wall times add up time
-        # spent waiting for a core.
         before = child_seconds()
         test_delays, test_runs, test_seconds = delays(test_cell, corner, template, folder)
         base_delays, base_runs, base_seconds = delays(base_cell, corner, template, folder)
@@ -244,6 +236,7 @@ def main(argv=None):
     print("delay_penalty_load_pf = %g" % load)
     print("liberty_penalty_pct = %.3f" % from_tables[EDGES.index(edge)])
     print("area_penalty_pct = %.3f" % ((test_area / base_area - 1) * 100))
+    print("penalty_core_seconds = %.1f" % core_seconds)
     return 0
 
 

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from etlay.benches import toggle
+from etlay.benches import child_seconds, toggle
 from etlay.cells import dlyt
 from etlay.characterize import cells, kit, spice
 from etlay.characterize.kit import CharacterizeError
@@ -27,6 +27,9 @@ FAULTY_SHARE = 0.3
 OPEN_OHMS = 10e6
 EDGE_NS = 0.1
 STEP_NS = 0.05
+# T rises this long after the start. The transient starts from the DC state of normal mode with the
+# vector's A and D, so a longer normal-mode period changes no figure.
+TEST_EDGE_NS = 1.0
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 VECTORS = ((0, 0), (0, 1), (1, 0), (1, 1))
 
@@ -43,25 +46,41 @@ class Device:
     drain: str
     gate: str
     source: str
+    bulk: str
     model: str
     width: str
 
 
 @dataclass(frozen=True)
 class Netlist:
-    """One subcircuit of an extracted netlist, kept as lines so that a fault can be written into it."""
+    """One subcircuit of an extracted netlist, kept as lines so that a fault can be written into it.
+
+    A device's drain is its first terminal, unless drains names its drain net in a (device, net) pair,
+    because the extractor may write drain and source either way round.
+    """
     name: str
     ports: tuple
     lines: tuple
+    drains: tuple = ()
 
     def devices(self):
+        drains = dict(self.drains)
         found = []
         for index, line in enumerate(self.lines):
             words = line.split()
             if not words or not words[0][0] in "Xx" or len(words) < 6 or words[5] not in MOS_MODELS:
                 continue
             width = next((word[2:] for word in words[6:] if word.startswith("w=")), "")
-            found.append(Device(index, words[0], words[1], words[2], words[3], words[5], width))
+            drain, source = words[1], words[3]
+            if drains:
+                if words[0] not in drains:
+                    raise ModeBenchError("%s of %s has no drain net named" % (words[0], self.name))
+                if drains[words[0]] not in (drain, source):
+                    raise ModeBenchError("%s of %s has no channel terminal on its drain net %s"
+                                         % (words[0], self.name, drains[words[0]]))
+                if drains[words[0]] != drain:
+                    drain, source = source, drain
+            found.append(Device(index, words[0], drain, words[2], source, words[4], words[5], width))
         return found
 
     def test_devices(self):
@@ -76,7 +95,10 @@ class Netlist:
         for index, line in enumerate(self.lines):
             if open_device is not None and index == open_device.index:
                 words = line.split()
-                words[1] = "fault_open"
+                if open_device.drain not in (words[1], words[3]):
+                    raise ModeBenchError("%s of %s has no channel terminal on %s"
+                                         % (open_device.name, self.name, open_device.drain))
+                words[1 if words[1] == open_device.drain else 3] = "fault_open"
                 out.append("Rfault %s fault_open %g" % (open_device.drain, ohms))
                 line = " ".join(words)
             out.append(line)
@@ -126,10 +148,10 @@ def kit_instance(label, name, kit_netlists, nets):
 
 
 def deck(cell, corner, header, kit_netlists, vector, open_device=None, others=D_CELLS - 1):
-    """One transient: normal mode for a test period, then T rises and the vector is held for another."""
+    """One transient: normal mode, then T rises and the vector is held for a test period."""
     a, d = vector
     vdd = corner.vdd
-    end = 2 * PERIOD_NS
+    end = TEST_EDGE_NS + PERIOD_NS
     lines = ["* test-mode bench: %s at %s, A=%d D=%d, %s" % (
         cell.name, corner.name, a, d, "open %s" % open_device.name if open_device else "good")]
     lines += header
@@ -141,7 +163,7 @@ def deck(cell, corner, header, kit_netlists, vector, open_device=None, others=D_
         "Vdd VDD 0 %g" % vdd,
         "Vss VSS 0 0",
         "Va a 0 %g" % (vdd if a else 0),
-        "Vt t 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (PERIOD_NS, PERIOD_NS + EDGE_NS, vdd),
+        "Vt t 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (TEST_EDGE_NS, TEST_EDGE_NS + EDGE_NS, vdd),
         "Vdsource dsource 0 %g" % (vdd if d else 0),
         kit_instance("driver", D_DRIVER, kit_netlists, {"A": "dsource", "X": "d"}),
         "Vdsense d d_dut 0",
@@ -201,7 +223,7 @@ def detected(good, faulty, vdd):
             or (good <= FAULTY_SHARE * vdd and faulty >= GOOD_SHARE * vdd))
 
 
-def detect_time(wave, high, vdd, start_ns=PERIOD_NS):
+def detect_time(wave, high, vdd, start_ns=TEST_EDGE_NS):
     """Time from the test edge until the faulty capture output last enters the faulty band.
 
     The output must end in that band; a wave that never leaves the good side fails.
@@ -308,20 +330,27 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="the netlist that holds the cell (default: SIGNOFF_NETLIST, else build/extracted)")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--cdl", help="the schematic whose drains the opens go on (default: cells/CELL/CELL.cdl)")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or "build/bench/testmode")
     parser.add_argument("--limits", default=str(kit.LIMITS))
     args = parser.parse_args(argv)
     try:
         corner = kit.corner(args.corner, args.limits)
         netlist = args.netlist or str(Path(args.extracted) / (args.cell + ".spice"))
-        cell = read_netlist(netlist, args.cell)
+        # Put each open on its schematic device's drain, as the fault bench does. The import is here
+        # because the fault bench imports this module.
+        from etlay import faults
+        cdl = args.cdl or str(Path("cells") / args.cell / (args.cell + ".cdl"))
+        cell, _ = faults.oriented(read_netlist(netlist, args.cell), faults.schematic_devices(cdl, args.cell))
         kit_netlists = [kit_netlist(name, args.extracted) for name in (CAPTURE, D_DRIVER)]
         print("testmode: %s at %s, %d delay-path opens of %g Mohm, %d good cells on D through %s"
               % (args.cell, corner.name, len(cell.path_devices()), OPEN_OHMS / 1e6, D_CELLS, D_DRIVER))
         header_file = os.environ.get("SIGNOFF_HEADER")
         header = toggle.signoff_header(header_file) if header_file else toggle.model_header(corner, kit.models())
+        before = child_seconds()
         results, runs = simulate(cell, corner, header, kit_netlists,
                                  Path(args.out) / "testmode" / corner.name, kit.spiceinit())
+        core_seconds = child_seconds() - before
         rows = judge(cell, results, corner.vdd)
         for row in rows:
             print("testmode: open %s (%s %s-%s, w=%s) A=%d T=1 D=%d: capture good %.4f V faulty %.4f V, "
@@ -338,9 +367,11 @@ def main(argv=None):
     except CharacterizeError as error:
         print("testmode: error: %s" % error, file=sys.stderr)
         return 1
+    print("testmode: %d runs, %.1f core-seconds" % (runs, core_seconds))
     for name, value in found.items():
         print("%s = %.4f" % (name, value))
     print("testmode_runs = %d" % runs)
+    print("testmode_core_seconds = %.1f" % core_seconds)
     return 0
 
 

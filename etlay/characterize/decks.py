@@ -3,7 +3,13 @@
 import itertools
 
 START_NS = 0.05
-FINE_STEP_NS = 0.005
+# Table runs let the local truncation error set the step, which then is fine across every edge and
+# coarse between them. The charge tolerance is set far below ngspice's default of 10 fC, because the
+# output of a lightly loaded cell holds only a few fC and its edge would otherwise be stepped over.
+COARSE_STEP_NS = 0.05
+TOLERANCES = "reltol=1e-4 chgtol=1e-16 trtol=1"
+# the second simulation of the fastest entry of every arc, at ngspice's default tolerances
+FINE_STEP_NS = 0.001
 
 GRID_NAMES = (
     "delay_rise", "delay_fall", "transition_rise", "transition_fall",
@@ -47,56 +53,96 @@ def measured_until(half):
     return START_NS + 2 * half
 
 
-def grid(cell, arc, corner, template, models, slew, load, half, largest_step):
-    """Return a deck for one table point that walks the input up and down once."""
+def grid(cell, arc, corner, template, models, slew, load, half, largest_step, tolerances=None):
+    """Return a deck for one table point that walks the input up and down once.
+
+    tolerances, if given, is an option line's text, such as TOLERANCES.
+    """
+    return _table_deck(cell, arc, corner, template, models, slew, [load], [half], largest_step, tolerances, False)
+
+
+def grid_row(cell, arc, corner, template, models, slew, loads, halves, largest_step, tolerances=None):
+    """Return a deck that runs the table points of one input slew at each load in turn, each with its own
+    window, in one ngspice process, so that the models are read once. Each point's figures carry its
+    place in loads as a suffix (delay_rise_0); row_values splits them."""
+    if len(loads) != len(halves) or not loads:
+        raise ValueError("a row needs one window for each of its loads")
+    return _table_deck(cell, arc, corner, template, models, slew, loads, halves, largest_step, tolerances, True)
+
+
+def row_names(count):
+    return tuple("%s_%d" % (name, index) for index in range(count) for name in GRID_NAMES)
+
+
+def row_values(values, index):
+    """One point's figures of a row run, under the names of a single run."""
+    return {name: values["%s_%d" % (name, index)] for name in GRID_NAMES}
+
+
+def _table_deck(cell, arc, corner, template, models, slew, loads, halves, largest_step, tolerances, row):
     vdd = corner.vdd
     thresholds = template.thresholds
     rise, fall = template.ramp(slew, "rise"), template.ramp(slew, "fall")
-    first = START_NS + half
-    end = measured_until(half)
-    stop = end + 2 * largest_step
     related, output = arc.related, cell.output
-    lines = header("%s %s at %s: input slew %g ns, load %g pF" % (cell.name, arc.key(), corner.name, slew, load),
-                    cell, corner, models)
+
+    def ramp_points(half):
+        first = START_NS + half
+        return "0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0" % (START_NS, START_NS + rise, vdd, first, vdd, first + fall)
+
+    if row:
+        title = "%s %s at %s: input slew %g ns, loads %s pF" % (
+            cell.name, arc.key(), corner.name, slew, " ".join("%g" % load for load in loads))
+    else:
+        title = "%s %s at %s: input slew %g ns, load %g pF" % (cell.name, arc.key(), corner.name, slew, loads[0])
+    lines = header(title, cell, corner, models)
     for pin, level in sorted(arc.side.items()):
         lines.append("Vside_%s %s 0 %g" % (pin, pin, vdd if level else 0))
-    lines.append("Vin %s 0 pwl(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)"
-                 % (related, START_NS, START_NS + rise, vdd, first, vdd, first + fall))
-    lines.append("Cload %s 0 %gp" % (output, load))
+    lines.append("Vin %s 0 pwl(%s)" % (related, ramp_points(halves[0])))
+    lines.append("Cload %s 0 %gp" % (output, loads[0]))
+    if tolerances:
+        lines.append(".option %s" % tolerances)
 
     # Measure in the control block, because ngspice can stop with a time step too small
     # right at the stop time, and then only the control block still reads the waveforms.
     lines.append(".control")
-    lines.append("tran %.6gn %.6gn 0 %.6gn" % (largest_step / 2, stop, largest_step))
+    first_step = min(largest_step, step(max(rise, fall), min(loads))) / 2
+    for index, (load, half) in enumerate(zip(loads, halves)):
+        suffix = "_%d" % index if row else ""
+        first = START_NS + half
+        end = measured_until(half)
+        if index:
+            lines.append("destroy all")
+            lines.append("alter cload = %gp" % load)
+            lines.append("alter @vin[pwl] = [ %s ]" % ramp_points(half))
+        lines.append("tran %.6gn %.6gn 0 %.6gn" % (first_step, end + 2 * largest_step, largest_step))
 
-    # output edges: a positive arc rises first
-    edges = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
-    for input_edge, output_edge in zip(("rise", "fall"), edges):
-        trigger = vdd * thresholds["input_threshold_pct_" + input_edge] / 100
-        target = vdd * thresholds["output_threshold_pct_" + output_edge] / 100
-        lower = vdd * thresholds["slew_lower_threshold_pct_" + output_edge] / 100
-        upper = vdd * thresholds["slew_upper_threshold_pct_" + output_edge] / 100
-        lines.append("meas tran delay_%s trig v(%s) val=%g %s=1 targ v(%s) val=%g %s=1"
-                     % (output_edge, related, trigger, input_edge, output, target, output_edge))
-        begin, finish = (lower, upper) if output_edge == "rise" else (upper, lower)
-        lines.append("meas tran transition_%s trig v(%s) val=%g %s=1 targ v(%s) val=%g %s=1"
-                     % (output_edge, output, begin, output_edge, output, finish, output_edge))
-    for name, (begin, finish) in (("first", (START_NS, first)), ("second", (first, end))):
-        lines.append("meas tran charge_supply_%s integ i(Vdd) from=%.6gn to=%.6gn" % (name, begin, finish))
-        lines.append("meas tran charge_input_%s integ i(Vin) from=%.6gn to=%.6gn" % (name, begin, finish))
-        lines.append("meas tran settled_%s find v(%s) at=%.6gn" % (name, output, finish))
+        # output edges: a positive arc rises first
+        edges = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+        for input_edge, output_edge in zip(("rise", "fall"), edges):
+            trigger = vdd * thresholds["input_threshold_pct_" + input_edge] / 100
+            target = vdd * thresholds["output_threshold_pct_" + output_edge] / 100
+            lower = vdd * thresholds["slew_lower_threshold_pct_" + output_edge] / 100
+            upper = vdd * thresholds["slew_upper_threshold_pct_" + output_edge] / 100
+            lines.append("meas tran delay_%s%s trig v(%s) val=%g %s=1 targ v(%s) val=%g %s=1"
+                         % (output_edge, suffix, related, trigger, input_edge, output, target, output_edge))
+            begin, finish = (lower, upper) if output_edge == "rise" else (upper, lower)
+            lines.append("meas tran transition_%s%s trig v(%s) val=%g %s=1 targ v(%s) val=%g %s=1"
+                         % (output_edge, suffix, output, begin, output_edge, output, finish, output_edge))
+        for name, (begin, finish) in (("first", (START_NS, first)), ("second", (first, end))):
+            lines.append("meas tran charge_supply_%s%s integ i(Vdd) from=%.6gn to=%.6gn" % (name, suffix, begin, finish))
+            lines.append("meas tran charge_input_%s%s integ i(Vin) from=%.6gn to=%.6gn" % (name, suffix, begin, finish))
+            lines.append("meas tran settled_%s%s find v(%s) at=%.6gn" % (name, suffix, output, finish))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pin_power(cell, pin, state, corner, template, models, slew):
+def pin_power(cell, pin, state, corner, template, models, slew, largest_step=COARSE_STEP_NS, tolerances=TOLERANCES):
     """Return a deck that walks an input with no arc up and down once, the others held at state."""
     vdd = corner.vdd
     rise, fall = template.ramp(slew, "rise"), template.ramp(slew, "fall")
     half = max(rise, fall) + PIN_WINDOW_NS
     first = START_NS + half
     end = measured_until(half)
-    largest_step = step(max(rise, fall), 0)
     lines = header("%s pin %s at %s: input slew %g ns, %s" % (
         cell.name, pin, corner.name, slew, " ".join("%s=%d" % item for item in sorted(state.items()))),
         cell, corner, models)
@@ -104,8 +150,11 @@ def pin_power(cell, pin, state, corner, template, models, slew):
         lines.append("Vside_%s %s 0 %g" % (other, other, vdd if level else 0))
     lines.append("Vin %s 0 pwl(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)"
                  % (pin, START_NS, START_NS + rise, vdd, first, vdd, first + fall))
+    if tolerances:
+        lines.append(".option %s" % tolerances)
     lines.append(".control")
-    lines.append("tran %.6gn %.6gn 0 %.6gn" % (largest_step / 2, end + 2 * largest_step, largest_step))
+    first_step = min(largest_step, step(max(rise, fall), 0)) / 2
+    lines.append("tran %.6gn %.6gn 0 %.6gn" % (first_step, end + 2 * largest_step, largest_step))
     for name, (begin, finish) in (("first", (START_NS, first)), ("second", (first, end))):
         lines.append("meas tran charge_supply_%s integ i(Vdd) from=%.6gn to=%.6gn" % (name, begin, finish))
         lines.append("meas tran charge_input_%s integ i(Vin) from=%.6gn to=%.6gn" % (name, begin, finish))

@@ -3,8 +3,8 @@
 from etlay.characterize import decks, spice
 from etlay.characterize.kit import CharacterizeError
 
-ROUNDS = 3
-WIDTHS = 7
+# bisection rounds, each of which halves both brackets of every side state
+ROUNDS = 9
 # load of the pulse runs: the table entry of the Verilog delays
 LOAD_ENTRY = 1
 # an output pulse that crosses the middle is not rejected; one past both of these is whole
@@ -30,8 +30,9 @@ def deck(cell, arc, corner, template, models, width, load):
               (low + width + ramp, vdd)]
     lines.append("Vin %s 0 pwl(%s)" % (arc.related, " ".join("%.6gn %g" % point for point in points)))
     lines.append("Cload %s 0 %gp" % (cell.output, load))
+    lines.append(".option %s" % decks.TOLERANCES)
     lines.append(".control")
-    lines.append("tran %.6gn %.6gn 0 %.6gn" % (ramp / 20, end + 0.01, ramp / 10))
+    lines.append("tran %.6gn %.6gn 0 %.6gn" % (ramp / 20, end + 0.01, decks.COARSE_STEP_NS))
     lines.append("meas tran first_max max v(%s) from=%.6gn to=%.6gn" % (cell.output, high, rest))
     lines.append("meas tran first_min min v(%s) from=%.6gn to=%.6gn" % (cell.output, high, rest))
     lines.append("meas tran second_max max v(%s) from=%.6gn to=%.6gn" % (cell.output, low, end))
@@ -56,7 +57,7 @@ def reached(values, sense, vdd):
 
 
 def narrow(bracket, widths, verdicts):
-    """Return the bracket (widest failing, narrowest passing) after one round."""
+    """Return the bracket (widest failing, narrowest passing) after the given runs."""
     failing, passing = bracket
     seen_pass = False
     for width, passed in sorted(zip(widths, verdicts)):
@@ -70,40 +71,58 @@ def narrow(bracket, widths, verdicts):
     return failing, passing
 
 
-def limits(cell, arc, corner, template, models, init, folder, kit_name, count, widest):
-    """Search, by a fixed count of rounds, the pulse widths at which the output is not rejected and is whole."""
+def limits(cell, arcs, corner, template, models, init, folders, kit_name, count, widest):
+    """Bisect, by a fixed count of rounds, the pulse widths at which the output is not rejected and is
+    whole, for every side state in arcs side by side.
+
+    folders and widest give each side state's run folder and the widest pulse tried. Every run tells
+    both criteria, so each bracket is narrowed by all runs of its side state. Returns one limit a side
+    state, the run count and the runs' seconds.
+    """
     load = template.loads[LOAD_ENTRY]
     narrowest = template.ramp(template.slews[0], "rise")
-    brackets = {criterion: (narrowest, widest) for criterion in CRITERIA}
+    seen = [[] for _ in arcs]
     runs = 0
     seconds = 0.0
 
-    def simulate(widths, label):
+    def simulate(requests, label):
         nonlocal runs, seconds
         jobs = []
-        for index, width in enumerate(widths):
-            text, end = deck(cell, arc, corner, template, models, width, load)
-            jobs.append(spice.Job(folder / ("%s_%d" % (label, index)), text, NAMES, end))
+        for number, (index, width) in enumerate(requests):
+            text, end = deck(cell, arcs[index], corner, template, models, width, load)
+            jobs.append(spice.Job(folders[index] / ("%s_%d" % (label, number)), text, NAMES, end))
         outcomes = spice.run_all(jobs, init, count, kit_name)
         runs += len(jobs)
         seconds += sum(spent for _, spent in outcomes)
-        return [reached(values, arc.sense, corner.vdd) for values, _ in outcomes]
+        for (index, width), (values, _) in zip(requests, outcomes):
+            seen[index].append((width, reached(values, arcs[index].sense, corner.vdd)))
 
-    # both ends of the bracket must decide
-    low_end, high_end = simulate([narrowest, widest], "ends")
-    for criterion in CRITERIA:
-        if low_end[criterion] or not high_end[criterion]:
-            raise CharacterizeError("%s at %s: the %s limit of the pulse is not between %.4g and %.4g ns"
-                                    % (cell.name, corner.name, criterion, narrowest, widest))
+    def bracket(index, criterion):
+        widths = [width for width, _ in seen[index]]
+        verdicts = [verdict[criterion] for _, verdict in seen[index]]
+        return narrow((narrowest, widest[index]), widths, verdicts)
+
+    # both ends of every bracket must decide
+    simulate([(index, width) for index in range(len(arcs)) for width in (narrowest, widest[index])], "ends")
+    for index, arc in enumerate(arcs):
+        (_, low_end), (_, high_end) = seen[index]
+        for criterion in CRITERIA:
+            if low_end[criterion] or not high_end[criterion]:
+                raise CharacterizeError("%s at %s, arc %s with %s: the %s limit of the pulse is not between %.4g and %.4g ns"
+                                        % (cell.name, corner.name, arc.key(), arc.label(), criterion,
+                                           narrowest, widest[index]))
+
+    # Both brackets start alike and narrow together until a run splits them, and one run serves both
+    # while they are equal.
     for round_index in range(ROUNDS):
-        widths = {}
-        for criterion, (failing, passing) in brackets.items():
-            widths[criterion] = [failing + (passing - failing) * (k + 1) / (WIDTHS + 1) for k in range(WIDTHS)]
-        flat = widths["reject"] + widths["error"]
-        verdicts = simulate(flat, "round%d" % round_index)
-        for offset, criterion in enumerate(CRITERIA):
-            chunk = verdicts[offset * WIDTHS:(offset + 1) * WIDTHS]
-            brackets[criterion] = narrow(brackets[criterion], widths[criterion],
-                                         [verdict[criterion] for verdict in chunk])
-    return {"slew": template.slews[0], "load": load,
-            "reject_ns": brackets["reject"][1], "error_ns": brackets["error"][1]}, runs, seconds
+        requests = []
+        for index in range(len(arcs)):
+            for width in sorted({sum(bracket(index, criterion)) / 2 for criterion in CRITERIA}):
+                requests.append((index, width))
+        simulate(requests, "round%d" % round_index)
+
+    found = []
+    for index in range(len(arcs)):
+        found.append({"slew": template.slews[0], "load": load,
+                      "reject_ns": bracket(index, "reject")[1], "error_ns": bracket(index, "error")[1]})
+    return found, runs, seconds

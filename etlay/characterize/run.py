@@ -14,20 +14,26 @@ from etlay.characterize.kit import CharacterizeError
 SETTLE_TRIES = 3
 # one line a characterisation, emptied by the test stages before a build
 LEDGER = "ledger.tsv"
-# the slowest ramp into the largest load has the coarsest step
-CHECK_POINT = (6, 6)
+# The fastest entry (smallest slew and load) has the sharpest edges, where the step matters most. Its
+# second simulation at the fine step must agree within 1% or 1 ps.
+CHECK_POINT = (0, 0)
 CHECK_LIMIT = 0.01
+CHECK_FLOOR_NS = 0.001
 CHECKED = ("delay_rise", "delay_fall", "transition_rise", "transition_fall")
 TABLES = {"delay_rise": "cell_rise", "delay_fall": "cell_fall",
           "transition_rise": "rise_transition", "transition_fall": "fall_transition"}
 
 
-def agree(coarse, fine, limit=CHECK_LIMIT):
-    """List every checked figure whose coarse value is more than limit off the fine one."""
+def agree(coarse, fine, limit=CHECK_LIMIT, floor_ns=CHECK_FLOOR_NS):
+    """List every checked figure whose table value is more than limit, and more than floor_ns, off the
+    fine one. Values are in seconds, as ngspice prints them."""
     faults = []
     for name in CHECKED:
-        if abs(coarse[name] - fine[name]) > limit * abs(fine[name]):
-            faults.append("%s is %.4g ns at the table's step and %.4g ns at the %g ps step"
+        if name not in coarse or name not in fine:
+            faults.append("%s is missing from the %s run" % (name, "table" if name not in coarse else "fine"))
+            continue
+        if abs(coarse[name] - fine[name]) > max(limit * abs(fine[name]), floor_ns * 1e-9):
+            faults.append("%s is %.5g ns at the table's step and %.5g ns at the %g ps step"
                           % (name, coarse[name] * 1e9, fine[name] * 1e9, decks.FINE_STEP_NS * 1000))
     return faults
 
@@ -85,6 +91,103 @@ def _point(values, arc, corner, slew, load, half, leakage_of):
     return entry
 
 
+def table_entry(cell, variant, corner, template, i, j, folder, kit_name=kit.KIT, count=None):
+    """Simulate one table entry of one side state as the characteriser does, with its settle retries.
+
+    Returns the entry's delays and slews in ns under their table names.
+    """
+    models = kit.models(kit_name)
+    init = kit.spiceinit(kit_name)
+    slew, load = template.slews[i], template.loads[j]
+    ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
+    half = ramp + max(decks.window(load), cell.settle_ns)
+    for attempt in range(1, SETTLE_TRIES + 1):
+        deck = decks.grid(cell, variant, corner, template, models, slew, load, half, decks.COARSE_STEP_NS,
+                          decks.TOLERANCES)
+        job = spice.Job(Path(folder) / ("slew%d_load%d_try%d" % (i, j, attempt)), deck, decks.GRID_NAMES,
+                        decks.measured_until(half))
+        (values, _), = spice.run_all([job], init, count, kit_name)
+        if decks.settled(values, variant, corner.vdd):
+            return {TABLES[name]: values[name] * 1e9 for name in CHECKED}
+        half *= 2
+    raise CharacterizeError("%s at %s, arc %s with %s: the output had not settled after %d tries at slew %g ns, load %g pF"
+                            % (cell.name, corner.name, variant.key(), variant.label(), SETTLE_TRIES, slew, load))
+
+
+def table_runs(cell, corner, template, models, init, points, runs, kit_name=kit.KIT, count=None, levels=None,
+               log=print):
+    """Simulate table points, keyed (arc key, side label, slew index, load index), each a dict of its arc,
+    slew, load and window (half), with the window doubled where the output had not settled.
+
+    levels, if given, tells an arc's output levels for the settle check. Returns each point's figures,
+    the run count and the runs' seconds.
+    """
+    count_runs = 0
+    seconds = 0.0
+    pending = list(points)
+    raw = {}
+    for attempt in range(1, SETTLE_TRIES + 1):
+        # one run a row of loads at each slew, each point with its own window
+        rows = {}
+        for key in pending:
+            rows.setdefault(key[:3], []).append(key)
+        jobs = []
+        for (arc_key, label, i), keys in rows.items():
+            point = points[keys[0]]
+            deck = decks.grid_row(cell, point["arc"], corner, template, models, point["slew"],
+                                  [points[key]["load"] for key in keys], [points[key]["half"] for key in keys],
+                                  decks.COARSE_STEP_NS, decks.TOLERANCES)
+            jobs.append(spice.Job(runs / arc_key / label / ("slew%d_try%d" % (i, attempt)), deck,
+                                  decks.row_names(len(keys))))
+        log("characterize: %s at %s, %d table points in %d row runs (try %d) on %d workers"
+            % (cell.name, corner.name, len(pending), len(jobs), attempt, count or spice.workers()))
+        outcomes = spice.run_each(jobs, init, count, kit_name)
+        count_runs += len(jobs)
+        found, retry = {}, []
+        for keys, outcome in zip(rows.values(), outcomes):
+            if isinstance(outcome, spice.SimulationError):
+                log("characterize: %s at %s, a row run failed and its points run one by one: %s"
+                    % (cell.name, corner.name, outcome))
+                retry += keys
+                continue
+            values, spent = outcome
+            seconds += spent
+            for index, key in enumerate(keys):
+                found[key] = decks.row_values(values, index)
+
+        # Run the points of a failed row one by one, where a time step too small after the last
+        # measured window is accepted.
+        jobs = []
+        for key in retry:
+            point = points[key]
+            deck = decks.grid(cell, point["arc"], corner, template, models, point["slew"], point["load"],
+                              point["half"], decks.COARSE_STEP_NS, decks.TOLERANCES)
+            jobs.append(spice.Job(runs / key[0] / key[1] / ("slew%d_load%d_try%d" % (key[2], key[3], attempt)),
+                                  deck, decks.GRID_NAMES, decks.measured_until(point["half"])))
+        outcomes = spice.run_all(jobs, init, count, kit_name) if jobs else []
+        count_runs += len(jobs)
+        for key, (values, spent) in zip(retry, outcomes):
+            seconds += spent
+            found[key] = values
+
+        unsettled = []
+        for key in pending:
+            arc = points[key]["arc"]
+            if decks.settled(found[key], arc, corner.vdd, levels(arc) if levels else None):
+                raw[key] = found[key]
+            else:
+                points[key]["half"] *= 2
+                unsettled.append(key)
+        pending = unsettled
+        if not pending:
+            break
+    if pending:
+        arc_key, label, i, j = pending[0]
+        raise CharacterizeError("%s at %s, arc %s with %s: the output had not settled after %d tries at slew %g ns, load %g pF"
+                                % (cell.name, corner.name, arc_key, label, SETTLE_TRIES, template.slews[i], template.loads[j]))
+    return raw, count_runs, seconds
+
+
 def leakage_states(cell, corner, models, init, runs, count=None, kit_name=kit.KIT):
     """Simulate every input state at DC: the leakage items, the run count and the core-seconds."""
     states = decks.states(cell)
@@ -110,13 +213,24 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
     result_path = folder / "result.json"
     result_path.unlink(missing_ok=True)
     started = time.perf_counter()
+    core_before = spice.child_seconds()
     seconds = 0.0
     count_runs = 0
+    stages = {}
+    last = [core_before]
+
+    def mark(stage):
+        """Book the core-seconds since the last mark to a stage."""
+        now = spice.child_seconds()
+        stages[stage] = round(stages.get(stage, 0.0) + now - last[0], 2)
+        last[0] = now
 
     # leakage in every input state
     leakage, runs_used, spent = leakage_states(cell, corner, models, init, runs, count, kit_name)
     count_runs += runs_used
     seconds += spent
+
+    mark("leakage")
 
     def leakage_item(state):
         for item in leakage:
@@ -146,37 +260,14 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
                     points[(arc.key(), variant.label(), i, j)] = {
                         "arc": variant, "slew": slew, "load": load, "ramp": ramp,
                         "half": ramp + max(decks.window(load), cell.settle_ns)}
-    pending = list(points)
-    raw = {}
-    for attempt in range(1, SETTLE_TRIES + 1):
-        jobs = []
-        for key in pending:
-            point = points[key]
-            deck = decks.grid(cell, point["arc"], corner, template, models, point["slew"], point["load"],
-                              point["half"], decks.step(point["ramp"], point["load"]))
-            jobs.append(spice.Job(runs / key[0] / key[1] / ("slew%d_load%d_try%d" % (key[2], key[3], attempt)),
-                                  deck, decks.GRID_NAMES, decks.measured_until(point["half"])))
-        log("characterize: %s at %s, %d table runs (try %d) on %d workers"
-            % (cell.name, corner.name, len(jobs), attempt, count or spice.workers()))
-        outcomes = spice.run_all(jobs, init, count, kit_name)
-        count_runs += len(jobs)
-        seconds += sum(spent for _, spent in outcomes)
-        unsettled = []
-        for key, (values, _) in zip(pending, outcomes):
-            if decks.settled(values, points[key]["arc"], corner.vdd, levels(points[key]["arc"])):
-                raw[key] = values
-            else:
-                points[key]["half"] *= 2
-                unsettled.append(key)
-        pending = unsettled
-        if not pending:
-            break
-    if pending:
-        arc_key, label, i, j = pending[0]
-        raise CharacterizeError("%s at %s, arc %s with %s: the output had not settled after %d tries at slew %g ns, load %g pF"
-                                % (cell.name, corner.name, arc_key, label, SETTLE_TRIES, template.slews[i], template.loads[j]))
+    raw, runs_used, spent = table_runs(cell, corner, template, models, init, points, runs, kit_name, count, levels,
+                                       log)
+    count_runs += runs_used
+    seconds += spent
 
-    # step check: one point of every side state again at the fine step
+    mark("tables")
+
+    # step check: the fastest entry of every side state again at the fine step and default tolerances
     checked = [(arc, variant) for arc in cell.arcs for variant in arc.variants()]
     jobs = []
     for arc, variant in checked:
@@ -201,18 +292,28 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
                        "table": {name: raw[key][name] * 1e9 for name in CHECKED},
                        "fine": {name: fine[name] * 1e9 for name in CHECKED}})
 
+    mark("step check")
+
     # pulse limits of the Verilog model, which is timed at the typical corner
     pulses = []
     if cell.name in library_cells.CELLS and corner.process == "tt":
+        widest, folders = [], []
         for arc, variant in checked:
             values = raw[(arc.key(), variant.label(), 0, pulse.LOAD_ENTRY)]
-            widest = 2 * max(values["delay_rise"], values["delay_fall"]) * 1e9 + template.ramp(template.slews[0], "rise")
-            found, runs_used, spent = pulse.limits(cell, variant, corner, template, models, init,
-                                                   runs / arc.key() / variant.label() / "pulse", kit_name, count, widest)
-            count_runs += runs_used
-            seconds += spent
-            found.update(arc=arc.key(), related=arc.related, side=variant.side)
-            pulses.append(found)
+            widest.append(2 * max(values["delay_rise"], values["delay_fall"]) * 1e9
+                          + template.ramp(template.slews[0], "rise"))
+            folders.append(runs / arc.key() / variant.label() / "pulse")
+        log("characterize: %s at %s, pulse limits of %d side states in %d rounds"
+            % (cell.name, corner.name, len(checked), pulse.ROUNDS))
+        found, runs_used, spent = pulse.limits(cell, [variant for _, variant in checked], corner, template, models,
+                                               init, folders, kit_name, count, widest)
+        count_runs += runs_used
+        seconds += spent
+        for (arc, variant), item in zip(checked, found):
+            item.update(arc=arc.key(), related=arc.related, side=variant.side)
+            pulses.append(item)
+
+    mark("pulses")
 
     # tables from the worst side state of each entry, edge and table, and pin capacitance
     arcs = []
@@ -275,11 +376,13 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         if counted:
             rises.setdefault(pin, []).append(-values["charge_input_first"] / vdd * 1e12)
             falls.setdefault(pin, []).append(values["charge_input_second"] / vdd * 1e12)
+    mark("pins")
     for pin in quiet:
         if pin in cell.quiet():
             pins[pin] = capacitance_summary(rises[pin], falls[pin])
         pins[pin]["internal_power"] = list(quiet[pin].values())
 
+    core_seconds = spice.child_seconds() - core_before
     result = {
         "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
         "temp": corner.temp, "netlist": str(cell.netlist), "ports": cell.ports, "inputs": cell.inputs,
@@ -287,12 +390,15 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         "template": template.name, "power_template": template.power_template,
         "thresholds": template.thresholds, "slews": list(template.slews), "loads": list(template.loads),
         "arcs": arcs, "pins": pins, "leakage": leakage, "normal": cell.normal, "step_checks": checks, "pulses": pulses,
-        "runs": count_runs, "core_seconds": round(seconds, 2),
+        "runs": count_runs, "core_seconds": round(core_seconds, 2), "run_seconds": round(seconds, 2),
+        "stage_core_seconds": stages,
     }
     folder.mkdir(parents=True, exist_ok=True)
     result_path.write_text(json.dumps(result, indent=1) + "\n")
     with open(Path(out) / LEDGER, "a") as ledger:
-        ledger.write("%s\t%s\t%d\t%.2f\n" % (corner.name, cell.name, count_runs, seconds))
-    log("characterize: %s at %s, %d runs, %.1f core-seconds in %.1f s, wrote %s"
-        % (cell.name, corner.name, count_runs, seconds, time.perf_counter() - started, result_path))
+        ledger.write("%s\t%s\t%d\t%.2f\n" % (corner.name, cell.name, count_runs, core_seconds))
+    log("characterize: %s at %s, %d runs, %.1f core-seconds (%.1f s of the runs' wall time added up) in %.1f s, wrote %s"
+        % (cell.name, corner.name, count_runs, core_seconds, seconds, time.perf_counter() - started, result_path))
+    log("characterize: %s at %s, core-seconds by stage: %s"
+        % (cell.name, corner.name, ", ".join("%s %.1f" % item for item in stages.items())))
     return result

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -58,6 +59,16 @@ def late_stop(text, measured_until_ns):
     return float(stops[0]) * 1e9 > measured_until_ns
 
 
+def child_seconds():
+    """User and system time of every ended child process so far.
+
+    Core time is taken from the ended ngspice processes, because the runs' wall times add up time
+    spent waiting for a core.
+    """
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def workers():
     """Return the worker count: ETLAY_JOBS, else the usable cores."""
     text = os.environ.get("ETLAY_JOBS", "")
@@ -87,6 +98,19 @@ def run(job, spiceinit, kit=KIT):
     if result.returncode != 0 and not late_stop(result.stdout + result.stderr, job.measured_until_ns):
         raise SimulationError("ngspice exited with %d in %s (see %s)" % (result.returncode, folder, log))
     return measures(result.stdout, job.names, str(log)), seconds
+
+
+def run_each(jobs, spiceinit, count=None, kit=KIT):
+    """Run jobs like run_all, but hand back each failed job's error in its place instead of stopping."""
+    def guarded(job):
+        try:
+            return run(job, spiceinit, kit)
+        except SimulationError as error:
+            return error
+
+    count = count or workers()
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(guarded, jobs))
 
 
 def run_all(jobs, spiceinit, count=None, kit=KIT):

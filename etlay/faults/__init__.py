@@ -1,11 +1,13 @@
 """Stuck-open and stuck-on fault injection."""
 
+import dataclasses
 import itertools
 import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from etlay import netlist
 from etlay.benches import testmode
 from etlay.characterize import spice
 from etlay.characterize.kit import CharacterizeError
@@ -72,6 +74,91 @@ def ohm_text(ohms):
         if ohms >= scale:
             return "%g %s" % (ohms / scale, unit)
     return "%g ohm" % ohms
+
+
+@dataclass(frozen=True)
+class SchematicDevice:
+    """A transistor of the cell's schematic, with its width in um."""
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float
+
+
+def microns(text):
+    """A width such as 0.35u, 350n or 3.5e-07 in um."""
+    scales = {"u": 1.0, "n": 1e-3}
+    try:
+        if text[-1:].lower() in scales:
+            return float(text[:-1]) * scales[text[-1].lower()]
+        return float(text) * 1e6
+    except ValueError:
+        raise FaultError("cannot read the width %r" % text)
+
+
+def schematic_devices(path, name):
+    """Every transistor of one subcircuit of a CDL schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise FaultError("the schematic %s of %s does not exist" % (path, name))
+    found, inside = [], False
+    for line in netlist.logical_lines(path):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0][0].upper() == "M":
+            width = next((word[2:] for word in words[6:] if word.lower().startswith("w=")), None)
+            if len(words) < 6 or width is None:
+                raise FaultError("cannot read the transistor line %r of %s in %s" % (line, name, path))
+            found.append(SchematicDevice(*words[:6], microns(width)))
+    if not inside:
+        raise FaultError("%s has no .subckt line for %s" % (path, name))
+    if not found:
+        raise FaultError("%s in %s has no transistor" % (name, path))
+    return found
+
+
+def schematic_device(device, schematic):
+    """The one schematic device of an extracted transistor.
+
+    It is found by gate, bulk and both channel nets in either order, and by model and width where those
+    nets leave more than one.
+    """
+    by_nets = [item for item in schematic if item.gate == device.gate and item.bulk == device.bulk
+               and {item.drain, item.source} == {device.drain, device.source}]
+    found = by_nets
+    if len(by_nets) > 1:
+        found = [item for item in by_nets if item.model == device.model
+                 and abs(item.width - microns(device.width)) < 1e-6]
+    if len(found) == 1:
+        return found[0]
+    if not by_nets:
+        how = "no device of the schematic by its gate, bulk and channel nets"
+    elif not found:
+        how = "%s of the schematic by its nets, and none of them by model and width" % ", ".join(
+            item.name for item in by_nets)
+    else:
+        how = "%s of the schematic alike" % ", ".join(item.name for item in found)
+    raise FaultError("extracted transistor %s (%s %s %s %s %s w=%s) matches %s"
+                     % (device.name, device.model, device.drain, device.gate, device.source, device.bulk,
+                        device.width, how))
+
+
+def oriented(cell, schematic):
+    """The extracted cell with each transistor's drain on the net of its schematic device's drain.
+
+    Returns the cell and the schematic device of each transistor by name.
+    """
+    matched = {device.name: schematic_device(device, schematic) for device in cell.devices()}
+    drains = tuple((name, item.drain) for name, item in matched.items())
+    return dataclasses.replace(cell, drains=drains), matched
 
 
 def faults(cell):

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from etlay import faults
-from etlay.benches import testmode, toggle
+from etlay.benches import child_seconds, testmode, toggle
 from etlay.characterize import kit
 from etlay.characterize.kit import CharacterizeError
 
@@ -36,6 +36,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="the netlist that holds the cell (default: SIGNOFF_NETLIST, else build/extracted)")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--cdl", help="the cell's schematic, which names each transistor's drain "
+                                      "(default: cells/CELL/CELL.cdl)")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"),
                         help="the run folder (default: SIGNOFF_DIR, else build/bench/faults_CELL/CORNER)")
     parser.add_argument("--limits", default=str(kit.LIMITS))
@@ -49,17 +51,30 @@ def main(argv=None):
                                     % (args.step_ns, faults.PERIOD_NS))
         out = Path(args.out or Path("build/bench") / ("faults_" + args.cell) / corner.name)
         netlist = args.netlist or str(Path(args.extracted) / (args.cell + ".spice"))
-        cell = testmode.read_netlist(netlist, args.cell)
+        cdl = args.cdl or str(Path("cells") / args.cell / (args.cell + ".cdl"))
+        cell, matched = faults.oriented(testmode.read_netlist(netlist, args.cell),
+                                        faults.schematic_devices(cdl, args.cell))
         kit_netlists = [testmode.kit_netlist(name, args.extracted) for name in (faults.CAPTURE, faults.D_DRIVER)]
         every = faults.faults(cell)
         print("faults: %s at %s, %d transistors, %d faults, %d vectors after both prior states, "
               "%d good cells on D through %s"
               % (args.cell, corner.name, len(cell.devices()), len(every), len(faults.VECTORS),
                  faults.D_CELLS, faults.D_DRIVER))
+
+        # drains from the schematic
+        print("faults: drains from %s" % cdl)
+        for device in cell.devices():
+            written = cell.lines[device.index].split()
+            print("faults: %s is %s, drain %s on its %s channel terminal"
+                  % (device.name, matched[device.name].name, device.drain,
+                     "first" if written[1] == device.drain else "second"))
+
         header_file = os.environ.get("SIGNOFF_HEADER")
         header = toggle.signoff_header(header_file) if header_file else toggle.model_header(corner, kit.models())
+        before = child_seconds()
         good, faulty, runs, seconds = faults.simulate(cell, corner, header, kit_netlists, out / "runs",
                                                       kit.spiceinit(), step_ns=args.step_ns)
+        core_seconds = child_seconds() - before
         verdicts = faults.judge(cell, good, faulty, corner.vdd)
         found = faults.figures(verdicts)
         faults.write_record(out / "faults.json", faults.record(verdicts, found, corner, runs, seconds))
@@ -70,11 +85,14 @@ def main(argv=None):
         print("faults: %s" % describe(verdict))
     misses = [verdict for verdict in verdicts if not verdict.detected]
     print("faults: %d of %d faults detected, %d missed" % (len(verdicts) - len(misses), len(verdicts), len(misses)))
+    print("faults: %d runs, %.1f core-seconds (%.1f s of the runs' wall time added up)"
+          % (runs, core_seconds, seconds))
     for name, value in found.items():
         print("%s = %.4f" % (name, value))
     print("faults_runs = %d" % runs)
     # The runs' wall seconds are core-seconds only while each run has a core of its own.
     print("faults_run_s = %.1f" % seconds)
+    print("faults_core_seconds = %.1f" % core_seconds)
     return 0
 
 

@@ -103,8 +103,8 @@ def document(cell, results, names, run, command):
              "", title, "=" * len(title), "",
              "Figures of: %s" % run, ""]
     lines += [textwrap.fill(
-        "Every transistor of the extracted %s is made stuck open by a resistor in series with its first "
-        "terminal (10 Mohm and 1 Gohm) and stuck on by a resistor across its channel (1 ohm and 10 kohm). "
+        "Every transistor of the extracted %s is made stuck open by a resistor in series with the terminal "
+        "that is its schematic device's drain (10 Mohm and 1 Gohm) and stuck on by a resistor across its channel (1 ohm and 10 kohm). "
         "Each of the eight input states (A, T, D) is held for %g ns after a normal-mode state with A=0 and "
         "again after one with A=1, with D driven by one kit %s that carries %d cells. A fault is detected when "
         "one vector shows it after both prior states at both resistances, at the output of a kit %s that X "

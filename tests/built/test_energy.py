@@ -50,22 +50,42 @@ def deck(name, netlist, corner, slew, load_pf, thresholds):
     ]) + "\n"
 
 
+def kit_figures(corner):
+    """The kit cells as characterised here, from the committed Liberty that make kit-figures writes."""
+    path = ROOT / "lib" / "kit" / ("kit_%s.lib" % corner.label())
+    assert path.is_file(), "%s does not exist (make kit-figures)" % path
+    return liberty.read(path)
+
+
+def characterised(name, corner):
+    """Table indices, thresholds and rise and fall energy tables of a cell's arc from A: an Etlay cell's from
+    its result in the build, a kit cell's from the committed Liberty."""
+    if name.startswith("sg13g2_"):
+        library = kit_figures(corner)
+        template = kit.template(library)
+        power = library.one("cell", name).one("pin", "X").one("internal_power")
+        assert power.get("related_pin") == "A" and not power.get("when")
+        tables = {table: power.one(table).table() for table in ("rise_power", "fall_power")}
+        return template.slews, template.loads, template.thresholds, tables
+    path = ROOT / "build" / "char" / corner.name / name / "result.json"
+    assert path.is_file(), "%s is not characterised (make characterize)" % path
+    result = json.loads(path.read_text())
+    return result["slews"], result["loads"], result["thresholds"], result["arcs"][0]["tables"]
+
+
 @pytest.mark.parametrize("name", ["etl_dly2_1", "sg13g2_dlygate4sd1_1"])
 def test_energy_matches_a_second_simulation(name, tmp_path):
     corner = kit.corners(ROOT / "signoff" / "etlay.limits.toml")["tt"]
-    path = ROOT / "build" / "char" / "tt" / name / "result.json"
-    assert path.is_file(), "%s is not characterised (make characterize)" % path
-    result = json.loads(path.read_text())
+    slews, loads, thresholds, tables = characterised(name, corner)
     i, j = ENTRY
-    slew, load = result["slews"][i], result["loads"][j]
-    text = deck(name, ROOT / "build" / "extracted" / (name + ".spice"), corner, slew, load, result["thresholds"])
+    slew, load = slews[i], loads[j]
+    text = deck(name, ROOT / "build" / "extracted" / (name + ".spice"), corner, slew, load, thresholds)
     values, _ = spice.run(spice.Job(tmp_path / "energy", text, ("charge_supply_first", "charge_supply_second")),
                           kit.spiceinit())
 
     # the rising output charges the load from VDD, so its CV2 comes off the first edge
     rise = (-corner.vdd * values["charge_supply_first"] - load * 1e-12 * corner.vdd ** 2) * 1e12
     fall = -corner.vdd * values["charge_supply_second"] * 1e12
-    tables = result["arcs"][0]["tables"]
     ours = {"rise_power": tables["rise_power"][i][j], "fall_power": tables["fall_power"][i][j]}
     print("energy: %s second simulation rise %.5f pJ, fall %.5f pJ; characterised %.5f and %.5f pJ"
           % (name, rise, fall, ours["rise_power"], ours["fall_power"]))
@@ -74,8 +94,10 @@ def test_energy_matches_a_second_simulation(name, tmp_path):
     assert ours["fall_power"] == pytest.approx(fall, rel=TOLERANCE)
 
     # the figure that the documents print, from the Liberty that they read
-    prefix = "kit" if name.startswith("sg13g2_") else "etlay"
-    library = liberty.read(ROOT / "build" / "lib" / ("%s_%s.lib" % (prefix, corner.label())))
+    if name.startswith("sg13g2_"):
+        library = kit_figures(corner)
+    else:
+        library = liberty.read(ROOT / "build" / "lib" / ("etlay_%s.lib" % corner.label()))
     printed = datasheet.energy(library, name, liberty.normal_timing(library, name, "X"), slew, load)
     print("energy: %s prints %.2f fJ against %.2f fJ" % (name, printed, (rise + fall) * 1e3))
     assert printed == pytest.approx((rise + fall) * 1e3, rel=TOLERANCE)
@@ -115,9 +137,8 @@ def composite_deck(corner, code, slew, load_pf, thresholds):
 @pytest.mark.parametrize("code", [0, 3])
 def test_composite_energy_matches_a_second_simulation(code, tmp_path):
     corner = kit.corners(ROOT / "signoff" / "etlay.limits.toml")["tt"]
-    library = liberty.read(ROOT / "build" / "lib" / ("kit_%s.lib" % corner.label()))
-    result = json.loads((ROOT / "build" / "char" / "tt" / datasheet.COMPOSITE_GATE / "result.json").read_text())
-    text = composite_deck(corner, code, datasheet.SLEW_NS, datasheet.LOAD_PF, result["thresholds"])
+    library = kit_figures(corner)
+    text = composite_deck(corner, code, datasheet.SLEW_NS, datasheet.LOAD_PF, kit.template(library).thresholds)
     values, _ = spice.run(spice.Job(tmp_path / "composite", text, ("charge_supply",)), kit.spiceinit())
 
     # X rises once in the cycle, so the load's CV2 comes off once

@@ -1,12 +1,11 @@
-"""Kit cells characterised here against the kit's own typical Liberty."""
+"""Kit cells characterised here, in the committed lib/kit Liberty, against the kit's own typical Liberty."""
 
-import json
 from pathlib import Path
 
 import pytest
 
 from etlay import liberty
-from etlay.characterize import kit
+from etlay.characterize import cells, kit
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1")
@@ -33,14 +32,28 @@ CAPACITANCE_BAND = (0.8, 1.6)
 
 
 @pytest.fixture(scope="module")
-def kit_library():
-    return liberty.read(kit.kit_liberty(kit.corners(ROOT / "signoff" / "etlay.limits.toml")["tt"]))
+def typical():
+    return kit.corners(ROOT / "signoff" / "etlay.limits.toml")["tt"]
 
 
-def result(cell):
-    path = ROOT / "build" / "char" / "tt" / cell / "result.json"
-    assert path.is_file(), "%s is not characterised (make characterize)" % path
-    return json.loads(path.read_text())
+@pytest.fixture(scope="module")
+def kit_library(typical):
+    return liberty.read(kit.kit_liberty(typical))
+
+
+@pytest.fixture(scope="module")
+def ours(typical):
+    """The kit cells as characterised here, from the committed Liberty that make kit-figures writes."""
+    path = ROOT / "lib" / "kit" / ("kit_%s.lib" % typical.label())
+    assert path.is_file(), "%s does not exist (make kit-figures)" % path
+    return liberty.read(path)
+
+
+def our_timing(ours, cell, related="A"):
+    timings = [timing for timing in ours.one("cell", cell).one("pin", "X").all("timing")
+               if timing.get("related_pin") == related and not timing.get("when")]
+    assert len(timings) == 1
+    return timings[0]
 
 
 def near(ours, kits, own, other):
@@ -52,21 +65,22 @@ def near(ours, kits, own, other):
 @pytest.mark.parametrize("cell", KIT_CELLS)
 @pytest.mark.parametrize("pair,entry", [(("cell_rise", "cell_fall"), DELAY_ENTRY),
                                         (("rise_transition", "fall_transition"), SLEW_ENTRY)])
-def test_table_entry_matches_kit(kit_library, cell, pair, entry):
+def test_table_entry_matches_kit(kit_library, ours, cell, pair, entry):
     timing = kit_library.one("cell", cell).one("pin", "X").one("timing")
     i, j = entry
     kits = {name: timing.one(name).table()[i][j] for name in pair}
-    tables = result(cell)["arcs"][0]["tables"]
+    timing = our_timing(ours, cell)
     for own, other in (pair, pair[::-1]):
-        near(tables[own][i][j], kits, own, other)
+        near(timing.one(own).table()[i][j], kits, own, other)
 
 
 @pytest.mark.parametrize("cell", KIT_CELLS)
 @pytest.mark.parametrize("name", TABLES)
-def test_whole_table_within_band(kit_library, cell, name):
+def test_whole_table_within_band(kit_library, ours, cell, name):
     kits = kit_library.one("cell", cell).one("pin", "X").one("timing").one(name).table()
-    ours = result(cell)["arcs"][0]["tables"][name]
-    ratios = [(ours[i][j] / kits[i][j], i, j) for i in range(len(kits)) for j in range(len(kits[0]))]
+    table = our_timing(ours, cell).one(name).table()
+    assert len(table) == len(kits) and all(len(row) == len(kits[0]) for row in table)
+    ratios = [(table[i][j] / kits[i][j], i, j) for i in range(len(kits)) for j in range(len(kits[0]))]
     low, high = min(ratios), max(ratios)
     print("reference: %s %s ratio %.3f at %s to %.3f at %s" % (cell, name, low[0], low[1:], high[0], high[1:]))
     assert TABLE_BAND[0] <= low[0] and high[0] <= TABLE_BAND[1]
@@ -74,30 +88,30 @@ def test_whole_table_within_band(kit_library, cell, name):
 
 @pytest.mark.parametrize("cell", KIT_CELLS)
 @pytest.mark.parametrize("edge", ["rise_capacitance", "fall_capacitance"])
-def test_input_capacitance_matches_kit(kit_library, cell, edge):
+def test_input_capacitance_matches_kit(kit_library, ours, cell, edge):
     kits = kit_library.one("cell", cell).one("pin", "A").number(edge)
-    ours = result(cell)["pins"]["A"][edge]
-    print("reference: %s %s ours %.5f pF, kit %.5f pF" % (cell, edge, ours, kits))
+    figure = ours.one("cell", cell).one("pin", "A").number(edge)
+    print("reference: %s %s ours %.5f pF, kit %.5f pF" % (cell, edge, figure, kits))
     low, high = CAPACITANCE_BAND
-    assert low <= ours / kits <= high
+    assert low <= figure / kits <= high
 
 
-def test_kit_cell_ports_are_in_kit_order():
-    words = (ROOT / "build" / "extracted" / "sg13g2_buf_1.spice").read_text().split(".subckt", 1)[1].split()
+def test_kit_cell_ports_are_in_kit_order(kit_library):
+    extracted = ROOT / "build" / "extracted"
+    words = (extracted / "sg13g2_buf_1.spice").read_text().split(".subckt", 1)[1].split()
     assert words[1:5] == ["X", "A", "VDD", "VSS"]
-    assert result("sg13g2_buf_1")["ports"] == ["X", "A", "VDD", "VSS"]
+    assert cells.describe("sg13g2_buf_1", kit_library, extracted).ports == ["X", "A", "VDD", "VSS"]
 
 
 @pytest.mark.parametrize("data", ["A0", "A1", "A2", "A3"])
 @pytest.mark.parametrize("pair,entry", [(("cell_rise", "cell_fall"), DELAY_ENTRY),
                                         (("rise_transition", "fall_transition"), SLEW_ENTRY)])
-def test_mux_data_arc_matches_kit(kit_library, data, pair, entry):
+def test_mux_data_arc_matches_kit(kit_library, ours, data, pair, entry):
     timings = [timing for timing in kit_library.one("cell", MUX).one("pin", "X").all("timing")
                if timing.get("related_pin").strip('"') == data and not timing.get("when")]
     assert len(timings) == 1
-    arcs = [arc for arc in result(MUX)["arcs"] if arc["related"] == data]
-    assert len(arcs) == 1
+    timing = our_timing(ours, MUX, data)
     i, j = entry
     kits = {name: timings[0].one(name).table()[i][j] for name in pair}
     for own, other in (pair, pair[::-1]):
-        near(arcs[0]["tables"][own][i][j], kits, own, other)
+        near(timing.one(own).table()[i][j], kits, own, other)

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def test_input_capacitance_within_the_target():
-    own, measured, theirs = datasheet.libraries(ROOT / "lib", ROOT / "build" / "lib")
+    own, measured, theirs = datasheet.libraries(ROOT / "lib", ROOT / "lib" / "kit")
     pairs = datasheet.capacitance_pairs(sorted(cells.CELLS), own, measured, theirs)
     for name, gate, corner, ours, kits in pairs:
         print("target: %s at %s has %.2f fF on A against %.2f fF of %s, %.2f times"

@@ -32,9 +32,17 @@ with gdstk, python-sat and pytest from PyPI.
 
 | command | what it does |
 |---|---|
-| `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/etlay_*.lib, build/lib/kit_*.lib (the kit cells that the documents compare, characterised the same way), build/lef/CELL.lef and build/verilog/CELL.v |
-| `make test` | runs the unit tests (pytest), the build with `make block` beside it, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle, test-mode and fault benches, the planted faults and the routed check of the block), the faults that no single vector detects and `make docs-check`, and prints the wall time and cores of each stage, the characterisation core-seconds and the pending list |
+| `make` | sets up the venv where it is missing, and builds every view from source: build/gds/CELL.gds (klayout -zz), build/extracted/CELL.spice (`signoff extract`, also for the kit cells that are compared), build/char/CORNER/CELL/result.json (ngspice), build/lib/etlay_*.lib, build/lef/CELL.lef and build/verilog/CELL.v |
+| `make test` | runs the unit tests (pytest), the build with `make block` beside it, the kit reference and toggle tests (tests/built), `signoff run signoff/etlay.toml` (with the toggle, test-mode and fault benches, the planted faults and the routed check of the block), the faults that no single vector detects and `make docs-check`, and prints the wall time, cores and core-seconds of each stage beside the plan's budget (which gates nothing), the characterisation core-seconds of each cell and corner, each bench's own core-seconds and the pending list |
 | `make block` | takes the test block (block/, a register pipeline padded with Etlay cells) through OpenROAD-flow-scripts on the ihp-sg13g2 platform into build/block/, with the committed LEF and Liberty and the built GDS, then checks (etlay/block.py) that the final netlist holds every Etlay instance of the block's Verilog as the same cell and no other, with the same ports, each port connected onward and VDD and VSS on the supply nets, that the database holds the same instances, and that every drawn cell is used. Then etlay/closure.py fails on a negative worst setup or hold slack read at full precision from the finish-stage metrics, on any detailed-route or antenna violation of the route stage, and on any failing rule of the kit's density deck on build/block/6_final.gds that block/density_unmet.txt does not list, on a listed rule that passes and on a listed rule whose density moved by more than one point. FLOW_HOME must name the flow folder |
+
+`make kit-figures` characterises the kit cells that the documents compare (sg13g2_buf_1,
+sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd3_1 and the composite's sg13g2_mux4_1) by Etlay's own code and
+searches the toggle rates of the kit delay gates and sg13g2_buf_1, alone and in a chain of eight. It
+writes lib/kit/kit_*.lib and lib/kit/kit_toggle.csv, which are committed, and takes about 2 minutes on 8
+cores. CI does not run it: `make reference` simulates one table entry of each kit cell again, and the
+toggle bench one toggle point of each kit gate, and each fails when it differs from the committed figure
+by more than 1%. Run it again whenever the characteriser or the toggle bench changes.
 
 `make check-timed` runs the Verilog model of etl_pdly2_1 in Icarus Verilog with `-gspecify` at every select
 code and fails, printing "etl_pdly2_1 timed check failed", where a delay is more than half a delay element
