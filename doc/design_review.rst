@@ -82,26 +82,29 @@ or run passes.
      - open
    * - B1
      - Characterisation at a fixed 5 ps step costs about 7,300 core-seconds.
-     - one transient a grid point for both edges, step from the input slew and the load, one 5 ps point per
-       arc (etlay/characterize)
-     - ``make test`` prints the core-seconds of every result. etl_dly2_1 took 148 runs and 35.3
-       core-seconds at both corners (see the budget section below), and the step check agreed within 0.03%.
-       The projection for the ten cells is over the plan's 2,600 core-seconds, so the finding stays open
-       and signoff/pending holds it as plan:budget:characterisation.
-     - open
+     - one transient a grid point for both edges; the step set by ngspice's error control under a 50 ps
+       largest step with tight tolerances; the seven loads of a slew in one ngspice process; the fastest
+       entry of every arc again at a 1 ps step; pulse limits bisected (etlay/characterize)
+     - the four drawn cells took 402 core-seconds at tt and ss in make views at commit d1d966b on 8 cores
+       (1,580 in the CI ledger of commit 7adbf66), the step check of every arc passed within 1% or 1 ps,
+       and every delay and slew of both Liberty files lies within 1% or 1 ps of commit 7adbf66 (etlay.characterize.drift,
+       worst 0.72 of the bound). The ten-cell projection does not close (finding F3), so
+       plan:budget:characterisation stays in signoff/pending.
+     - closed for the four cells, open for ten
    * - B2
      - One run for each vector and prior state makes 3,072 fault runs.
      - one transient a fault and resistance through the characteriser's pool
-     - the faults bench prints faults_runs = 33 and faults_run_s at each corner in the signoff log (fresh-clone CI run of commit 0334684);
-       run alone at a 5 ns step it takes about 33 core-seconds a corner (user and system time at commit
-       6a07163), and under signoff, where the benches share the cores, faults_run_s reads 256 and 258 s in
-       that run; the benches as a whole are over their budget (plan:budget:benches)
-     - closed for the fault campaign, open for the benches
+     - the faults bench prints faults_runs = 33 and faults_core_seconds at each corner: 36.8 at tt and
+       36.5 at ss in the signoff run of commit d1d966b on 8 cores, where every bench and the fault study
+       took 421 core-seconds against the plan's 700
+     - closed
    * - B3
      - Two cores need about 105 minutes.
-     - block routed beside characterisation from the committed LEF and Liberty, study-hold outside CI
-     - a CI run with two workers
-     - open
+     - block routed beside characterisation from the committed LEF and Liberty, study-hold outside CI,
+       the kit cells' figures made outside CI by make kit-figures
+     - a CI run with two workers, ``taskset -c 0,1 bash .ci/run`` on a fresh clone (see "Characterisation
+       and bench budget" below)
+     - open until that run is recorded
    * - B4
      - Serial toggle searches take 4 to 9 minutes that more cores do not shorten.
      - four frequencies a round from the bracket that delay and slew give
@@ -144,6 +147,14 @@ or run passes.
        command is run with -zz and a script, because this machine has no display, so the library browser
        of a KLayout window was not opened
      - closed
+   * - F3
+     - The ten-cell column does not close with etl_pdly3_1, and the select bench has no row.
+     - the characteriser and benches at a third of their cost (see B1, B2 and "Characterisation and bench
+       budget" below); the select bench is not built yet (plan:case:select_change)
+     - the four drawn cells at 402 core-seconds; etl_pdly3_1 projected from etl_pdly2_1's 1.5
+       core-milliseconds a device and simulated nanosecond at tt and 1.2 at ss to about 2,900 at three
+       corners, more than the 1,300 that the other nine cells leave of the column's 2,000
+     - open (plan:budget:characterisation)
    * - T5
      - The four T=1 states of etl_dlyt2_1, in which a good cell fights its test nMOS, would lift its mean
        leakage about 600 times over the kit gate's.
@@ -779,3 +790,68 @@ that shows the fix.
      - the closure lines of make block in the fresh-clone CI run
      - closed
 
+
+Characterisation and bench budget
+---------------------------------
+
+The characteriser, the benches and the kit cells' comparison figures were brought to about a third of
+their cost before the fast corner. Core-seconds are the user and system time of the ended ngspice
+processes (make test prints them), taken from make views at commit d1d966b on 8 cores for the cells and
+from the signoff run of that commit for the benches. The figures of commit 7adbf66 are those of its CI
+ledger, which summed the runs' wall times, and of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - commit 7adbf66
+     - commit d1d966b
+   * - etl_pdly2_1 at tt and ss
+     - 1,289
+     - 331 (205 at tt, of which the pulse limits 68, and 126 at ss)
+   * - etl_dly2_1, etl_hold_1 and etl_dlyt2_1 at tt and ss
+     - 291
+     - 71
+   * - kit cells of the documents
+     - 537, in CI
+     - 211, outside CI (make kit-figures)
+   * - toggle benches at tt and ss
+     - 1,745
+     - 221, of which the eight kit check points of each corner are part
+   * - testmode, faults, penalty and hold benches at tt and ss
+     - 274
+     - 200
+
+Four changes carry the characterisation. ngspice's error control sets the step of every table, pin and
+pulse run under a 50 ps largest step, with reltol 1e-4, trtol 1 and chgtol 1e-16 C, so the step is fine
+across every edge and coarse between them. At the default chgtol of 1e-14 C a lightly loaded output's edge
+was stepped over (a 20 ps largest step gave a 32.3 ps slew where a 1 ps step gives 27.9 ps). The seven
+loads of one slew run in one ngspice process, each with its own window, which saves reading the models six
+times a row. The pulse limits are bisected for every side state side by side, one run serving both limits
+while their brackets are equal, to the same 512th of the span as the three rounds of seven widths before.
+The fastest entry of every arc runs again at a 1 ps largest step at ngspice's default tolerances, and must
+agree within 1% or 1 ps.
+
+Two candidates of the plan were measured and not taken. A settle window from the arc's own delay saves
+nothing under error control: halving the idle window of a code-00 run of etl_pdly2_1 changed its time by
+1%. The middle codes of etl_pdly2_1 cannot be taken from the offset between codes, because in its tables
+of commit 7adbf66 that offset moves over the table by 10.7 ps for cell_fall at code 11 (1% is 8.2 ps) and
+by 9.9 ps at code 01 (1% is 2.7 ps), so the scheme would fall back to full tables.
+
+Every delay, slew, capacitance and leakage of both Liberty files lies within 1% or 1 ps of commit 7adbf66
+(``python -m etlay.characterize.drift``, worst 0.72 of the bound, the rise slew of etl_dlyt2_1's ``!T``
+arc at input slew 2.5074 ns into 0.0234 pF at tt). Of the 1,792 energy entries, 42 at tt and 31 at ss
+moved by more than 1%, and ``--explain`` ran each again at a 1 ps step. For the 55 of them above 1 fJ, the
+new figure lies within 2.7% (tt) and 3.3% (ss) of the 1 ps run, where the figures of commit 7adbf66 lay up
+to 9.3% and 6.2% off it (the worst, etl_dlyt2_1's ``!T`` rise energy at 0.3294 ns into 0.3 pF at tt, is
+3.50 fJ against 3.19 fJ before and 3.51 fJ at 1 ps). The internal energy at a heavy load is the small
+difference of the supply charge and the load's CV², which the old step of up to 32 ps resolved poorly. The
+other 18 lie below 1 fJ (test-mode rise energies and pin energies near zero), where the new figures are
+within 0.05 fJ of the 1 ps run. In 44 of the 73 cases the old figure lies closer to the 1 ps run, each by
+less than these bounds.
+
+The toggle search starts from a bracket of 1.35 to 1.8 times the rate that the Liberty delay and slew give
+(0.6 to 0.95 for a chain of eight), widens it by its own span up to three times where the rate lies
+outside, and bisects it six times at 100 steps a period. Its rates moved by at most 0.35% against the
+committed ones. The kit gates' rates are committed in lib/kit/kit_toggle.csv, and each signoff run
+simulates their check points again.

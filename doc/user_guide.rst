@@ -842,10 +842,9 @@ a settled cell (about 1 uA where the cell leaks 0.1 nA). Its largest step is a t
 ``--step-ns`` 0.25, 1 and 5 at tt and 1 and 5 at ss gave the same verdicts, best vectors and ways of
 detection at each corner, with capture levels within 8 uV and supply currents above 0.1 uA within 0.01%.
 
-Run alone on 8 cores, the bench takes about 33 core-seconds a corner for etl_dlyt2_1 (user and system time
-at commit 6a07163), 67 for both corners. The plan gives 900 core-seconds to every bench and the fault study
-together, and the other benches already take about 1,890, most of it in the toggle searches, so the
-pending list keeps the bench budget open (plan:budget:benches).
+In the signoff run of commit d1d966b on 8 cores the bench took 36.8 core-seconds at tt and 36.5 at ss for
+etl_dlyt2_1. Every bench and the fault study together took 421 core-seconds at tt and ss, within the 700
+that the plan gives them.
 
 tests/built/test_faults.py runs the good cell, the output pMOS stuck open at 10 Mohm and the first-stage
 nMOS at VSS stuck on at 1 ohm at tt and ss, and compares them at A=1, T=1, D=0 after both prior states
