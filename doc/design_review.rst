@@ -811,7 +811,7 @@ ledger, which summed the runs' wall times, and of signoff/pending.
      - 331 (205 at tt, of which the pulse limits 68, and 126 at ss)
    * - etl_dly2_1, etl_hold_1 and etl_dlyt2_1 at tt and ss
      - 291
-     - 71
+     - 70
    * - kit cells of the documents
      - 537, in CI
      - 211, outside CI (make kit-figures)
