@@ -836,7 +836,9 @@ Two candidates of the plan were measured and not taken. A settle window from the
 nothing under error control: halving the idle window of a code-00 run of etl_pdly2_1 changed its time by
 1%. The middle codes of etl_pdly2_1 cannot be taken from the offset between codes, because in its tables
 of commit 7adbf66 that offset moves over the table by 10.7 ps for cell_fall at code 11 (1% is 8.2 ps) and
-by 9.9 ps at code 01 (1% is 2.7 ps), so the scheme would fall back to full tables.
+by 9.9 ps at code 01 (1% is 2.7 ps), and in those of commit d1d966b by 8.6 ps and 9.2 ps at tt, so the
+scheme would fall back to full tables. At code 01 the offset is least at the slowest input slew and
+greatest at the fastest, so it depends on the input ramp and cannot be taken as a constant.
 
 Every delay, slew, capacitance and leakage of both Liberty files lies within 1% or 1 ps of commit 7adbf66
 (``python -m etlay.characterize.drift``, worst 0.72 of the bound, the rise slew of etl_dlyt2_1's ``!T``
@@ -855,3 +857,51 @@ The toggle search starts from a bracket of 1.35 to 1.8 times the rate that the L
 outside, and bisects it six times at 100 steps a period. Its rates moved by at most 0.35% against the
 committed ones. The kit gates' rates are committed in lib/kit/kit_toggle.csv, and each signoff run
 simulates their check points again.
+
+Review of the characterisation and bench budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One fresh reviewer read the change of commit d1d966b against the plan and the budget finding F3 for about
+ten minutes, ran the drift comparison and a few of its fine-step runs, and stopped at four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 30 16
+
+   * - failing case
+     - fix
+     - test or run that shows it
+     - state
+   * - Energy entries moved by more than 1%, up to 15% on test-mode rise energies near zero at ss, and
+       for some of them the figure of commit 7adbf66 lies closer to a 1 ps run; the step check judges
+       delays and slews alone.
+     - every energy entry that moved past 1% was run again at a 1 ps step (``python -m
+       etlay.characterize.drift --explain``); the step check now records the rise and fall energy of both
+       runs in result.json and prints them, unjudged, because the plan bounds delays and slews there and
+       a light-load energy is a small difference of the supply charge and the leakage over its window
+     - the 73 runs of --explain at commit d1d966b (see "Characterisation and bench budget" above): above
+       1 fJ the new figures lie within 3.3% of the 1 ps run against up to 9.3% for the old ones, and
+       below 1 fJ within 0.05 fJ; the printed energies of the step check in the build log
+     - recorded, not judged
+   * - etl_pdly3_1 does not fit the ten-cell column, and the change did not say so.
+     - the projection from etl_pdly2_1's measured cost per device and simulated nanosecond, and the
+       measured offsets between codes that rule out the middle codes from an offset, in
+       plan:budget:characterisation
+     - signoff/pending and finding F3 above
+     - open
+   * - The CI check of the committed kit figures compared delays and slews only, so a characteriser
+       fault in capacitance or energy would pass against a stale lib/kit, and the file's generated-file
+       line was not checked.
+     - etlay/characterize/kitfigures.py also compares the rise and fall energy of the entry within 1%,
+       and the entry's input capacitance against the committed capacitance range widened by 1%, and
+       reads only a file that begins with the make kit-figures line
+     - tests/test_kitfigures.py, and tests/built/test_kit_figures.py in make reference
+     - closed
+   * - The printed budget merges signoff's own checks and the planted faults into one row against 850
+       core-seconds.
+     - the planted faults' check is printed on a line of its own with its wall time from signoff's
+       report.json; its core time cannot be told apart, because only the signoff stage as a whole is
+       timed by core
+     - tests/test_characterize.py::test_budget_sets_each_stage_beside_its_budget and
+       test_budget_without_the_faults_time_fails
+     - open for the core time of the planted faults

@@ -580,15 +580,20 @@ The kit's sg13g2_buf_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd3_1 and sg13g2_mu
 the same code from their own extracted netlists, outside CI, by ``make kit-figures``. It writes
 lib/kit/kit_typ_1p20V_25C.lib and lib/kit/kit_slow_1p08V_125C.lib, with the kit gates' toggle rates in
 lib/kit/kit_toggle.csv, and these files are committed. Run it again whenever the characteriser or the
-toggle bench changes. In CI, ``make reference`` simulates one table entry (input slew 0.174 ns, load
-0.039 pF) of every kit cell, and of each data arc of the mux, at each corner with the characteriser's own
-code, and fails when a delay or slew differs from the committed Liberty by more than 1%. The mux is taken from each data pin at the select code that passes
-it, with the other data pins low, and its selects get their capacitance and pin power with every data pin
-low. Each unselected data pin is also walked at every code with the other data pins low, which gives the
-composite the energy of the taps that X does not follow. ``make reference`` (tests/built) compares one delay entry and one slew entry of each gate and of
-each data pin of the mux, rise and fall, with the kit's typical Liberty within 5%, every entry of the
-gates' four tables within 10%, and the gates' input capacitance within a factor of 0.8 to 1.6. At the
-fastest input slews and light loads the delays come out up to 8% below the kit's. The cause is not
+toggle bench changes. The mux is taken from each data pin at the select code that passes it, with the
+other data pins low, and its selects get their capacitance and pin power with every data pin low. Each
+unselected data pin is also walked at every code with the other data pins low, which gives the composite
+the energy of the taps that X does not follow.
+
+In CI, ``make reference`` (tests/built) simulates one table entry (input slew 0.174 ns, load 0.039 pF) of
+every kit cell, and of each data arc of the mux, at each corner with the characteriser's own code. It fails
+when a delay, slew or energy of that entry differs from the committed Liberty by more than 1%, when the
+input's rise or fall capacitance lies more than 1% outside the range that the committed pin gives for the
+arc's entries (rise_capacitance_range, fall_capacitance_range), or when a committed file does not begin
+with the line that ``make kit-figures`` writes. It also compares one delay entry and one slew entry of each
+gate and of each data pin of the mux, rise and fall, with the kit's typical Liberty within 5%, every entry
+of the gates' four tables within 10%, and the gates' input capacitance within a factor of 0.8 to 1.6. At
+the fastest input slews and light loads the delays come out up to 8% below the kit's. The cause is not
 established, because the kit's Liberty does not state its driver waveform, while Etlay drives a straight
 ramp as signoff's arcs check does. It also runs etl_dly2_1 and sg13g2_dlygate4sd1_1 once more through both
 edges at input slew 0.0966 ns into 0.0234 pF, at a fixed 1 ps step, and requires the characterised rise

@@ -626,6 +626,7 @@ def test_budget_sets_each_stage_beside_its_budget(tmp_path, capsys):
     bench_log(tmp_path, "toggle", "tt", "toggle_mhz = 3600\ntoggle_core_seconds = 40.0\n")
     bench_log(tmp_path, "toggle", "ss", "toggle_core_seconds = 60.0\n")
     bench_log(tmp_path, "faults_dlyt4", "tt", "faults: error: no netlist\n")
+    (tmp_path / "report.json").write_text('{"checks": {"faults": {"status": "pass", "seconds": 65.3}}}')
     assert budget.main(["--results", str(tmp_path), "--stages", str(tmp_path / "stages.txt"),
                         "--signoff", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -637,6 +638,18 @@ def test_budget_sets_each_stage_beside_its_budget(tmp_path, capsys):
     assert rows["signoff's own checks, re-simulation and planted faults"] == ["1400", "850"]
     assert rows["benches and the fault study"] == ["100", "700"]
     assert any("faults_dlyt4" in line and "none printed" in line for line in lines)
+    assert any("planted faults (budget 250 of the 850 above) took 65 s of wall time" in line for line in lines)
+
+
+def test_budget_without_the_faults_time_fails(tmp_path, capsys):
+    (tmp_path / "stages.txt").write_text(STAGE_TABLE)
+    bench_log(tmp_path, "toggle", "tt", "toggle_core_seconds = 40.0\n")
+    args = ["--results", str(tmp_path), "--stages", str(tmp_path / "stages.txt"), "--signoff", str(tmp_path)]
+    assert budget.main(args) == 1
+    assert "report.json does not exist" in capsys.readouterr().err
+    (tmp_path / "report.json").write_text('{"checks": {"spec": {"seconds": 1}}}')
+    assert budget.main(args) == 1
+    assert "has no time of its faults check" in capsys.readouterr().err
 
 
 def test_budget_with_a_garbled_stage_line_fails(tmp_path, capsys):

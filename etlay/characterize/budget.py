@@ -1,6 +1,7 @@
 """Characterisation core-seconds of one build, and each stage's against its budget."""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -83,14 +84,30 @@ def stage_budget(stage_times, ledger_seconds, bench_times):
     return [(label, seconds, budget) for (label, budget), seconds in zip(BUDGETS, measured)]
 
 
+def check_seconds(folder, name):
+    """The wall seconds of one check in a signoff run's report.json."""
+    path = Path(folder) / "report.json"
+    try:
+        return float(json.loads(path.read_text())["checks"][name]["seconds"])
+    except FileNotFoundError:
+        raise ValueError("the signoff report %s does not exist" % path)
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError("the signoff report %s has no time of its %s check: %s" % (path, name, error))
+
+
 def print_budget(stage_path, signoff_folder, ledger_rows):
     stage_times = stages(stage_path)
     bench_times = benches(signoff_folder)
     if not bench_times:
         raise ValueError("the signoff run in %s holds no bench log" % signoff_folder)
+    rows = stage_budget(stage_times, sum(row[3] for row in ledger_rows), bench_times)
+    faults_wall = check_seconds(signoff_folder, "faults")
     print("%-58s %13s %8s" % ("stage", "core-seconds", "budget"))
-    for label, seconds, budget in stage_budget(stage_times, sum(row[3] for row in ledger_rows), bench_times):
+    for label, seconds, budget in rows:
         print("%-58s %13.0f %8d" % (label, seconds, budget))
+    # Only the stage as a whole is timed by core, so the planted faults show their wall time.
+    print("  the planted faults (budget 250 of the %d above) took %.0f s of wall time in signoff's faults check"
+          % (BUDGETS[4][1], faults_wall))
     for (bench, corner), seconds in sorted(bench_times.items()):
         shown = "%.1f" % seconds if seconds is not None else "none printed"
         print("  bench %-20s at %-3s %s core-seconds" % (bench, corner, shown))

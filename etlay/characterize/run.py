@@ -91,10 +91,12 @@ def _point(values, arc, corner, slew, load, half, leakage_of):
     return entry
 
 
-def table_entry(cell, variant, corner, template, i, j, folder, kit_name=kit.KIT, count=None):
+def table_entry(cell, variant, corner, template, i, j, folder, kit_name=kit.KIT, count=None, leakage_of=None):
     """Simulate one table entry of one side state as the characteriser does, with its settle retries.
 
-    Returns the entry's delays and slews in ns under their table names.
+    Returns the entry's delays and slews in ns under their table names. Given leakage_of, the power that
+    VDD alone gives in an input state in W, it returns the whole entry as the tables take it: with the
+    rise and fall energy in pJ and the input's rise and fall capacitance in pF.
     """
     models = kit.models(kit_name)
     init = kit.spiceinit(kit_name)
@@ -108,6 +110,8 @@ def table_entry(cell, variant, corner, template, i, j, folder, kit_name=kit.KIT,
                         decks.measured_until(half))
         (values, _), = spice.run_all([job], init, count, kit_name)
         if decks.settled(values, variant, corner.vdd):
+            if leakage_of is not None:
+                return _point(values, variant, corner, slew, load, half, leakage_of)
             return {TABLES[name]: values[name] * 1e9 for name in CHECKED}
         half *= 2
     raise CharacterizeError("%s at %s, arc %s with %s: the output had not settled after %d tries at slew %g ns, load %g pF"
@@ -287,10 +291,21 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         if faults:
             raise CharacterizeError("%s at %s, arc %s with %s: the step check failed: %s"
                                     % (cell.name, corner.name, arc.key(), variant.label(), "; ".join(faults)))
-        checks.append({"arc": arc.key(), "side": variant.side, "slew": points[key]["slew"],
-                       "load": points[key]["load"],
+        # Record the energies of both runs beside the judged delays and slews, unjudged, because at
+        # a light load they are a small difference of the supply charge and leakage over the window.
+        point = points[key]
+        energies = {}
+        for label, values in (("table", raw[key]), ("fine", fine)):
+            entry = _point(values, variant, corner, point["slew"], point["load"], point["half"], leakage_of)
+            energies[label] = {name: entry[name] for name in ("rise_power", "fall_power")}
+        checks.append({"arc": arc.key(), "side": variant.side, "slew": point["slew"], "load": point["load"],
                        "table": {name: raw[key][name] * 1e9 for name in CHECKED},
-                       "fine": {name: fine[name] * 1e9 for name in CHECKED}})
+                       "fine": {name: fine[name] * 1e9 for name in CHECKED},
+                       "energy_pj": energies})
+        log("characterize: %s at %s, arc %s with %s, step check passed; energy at the fine step: rise %.5g "
+            "against %.5g pJ, fall %.5g against %.5g pJ (not judged)"
+            % (cell.name, corner.name, arc.key(), variant.label(), energies["table"]["rise_power"],
+               energies["fine"]["rise_power"], energies["table"]["fall_power"], energies["fine"]["fall_power"]))
 
     mark("step check")
 
