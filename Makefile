@@ -92,7 +92,7 @@ build/lib/$(SLOW).lib: $(CELLS:%=build/char/ss/%/result.json) etlay/characterize
 	$(PYTHON) -m etlay.characterize.library --corner ss -o $@ $(CELLS)
 
 # the kit cells as characterised here, which the documents set beside Etlay's, and the kit gates' toggle
-# rates, all committed under lib/kit (about 4 minutes with 3 ngspice runs at a time, 510 core-seconds), outside CI
+# rates, all committed under lib/kit (about 2 minutes and 430 core-seconds on 8 cores at commit d1d966b), outside CI
 kit-figures: $(VENV)/.done $(KIT_EXTRACTED) $(KIT_LIBERTY)
 	$(PYTHON) -m etlay.benches.kit_toggle -o $(KIT_FIGURES)/kit_toggle.csv
 

@@ -102,9 +102,9 @@ or run passes.
      - Two cores need about 105 minutes.
      - block routed beside characterisation from the committed LEF and Liberty, study-hold outside CI,
        the kit cells' figures made outside CI by make kit-figures
-     - a CI run with two workers, ``taskset -c 0,1 bash .ci/run`` on a fresh clone (see "Characterisation
-       and bench budget" below)
-     - open until that run is recorded
+     - ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit df5b050 with an empty HOME passed in 16.1
+       minutes (see "Characterisation and bench budget" below), against 44.6 minutes at commit 7adbf66
+     - closed for the four central cells
    * - B4
      - Serial toggle searches take 4 to 9 minutes that more cores do not shorten.
      - four frequencies a round from the bracket that delay and slew give
@@ -798,7 +798,8 @@ The characteriser, the benches and the kit cells' comparison figures were brough
 their cost before the fast corner. Core-seconds are the user and system time of the ended ngspice
 processes (make test prints them), taken from make views at commit d1d966b on 8 cores for the cells and
 from the signoff run of that commit for the benches. The figures of commit 7adbf66 are those of its CI
-ledger, which summed the runs' wall times, and of signoff/pending.
+ledger, which summed the runs' wall times, and of signoff/pending. In the fresh-clone CI run of commit
+8daccd9 on 8 cores, the ledger gave 392 core-seconds for the four cells and the benches printed 420.
 
 .. list-table::
    :header-rows: 1
@@ -814,7 +815,7 @@ ledger, which summed the runs' wall times, and of signoff/pending.
      - 70
    * - kit cells of the documents
      - 537, in CI
-     - 211, outside CI (make kit-figures)
+     - 144, outside CI (make kit-figures at commit d1d966b, with 283 more for the kit gates' toggle searches)
    * - toggle benches at tt and ss
      - 1,745
      - 221, of which the eight kit check points of each corner are part
@@ -851,6 +852,44 @@ difference of the supply charge and the load's CV², which the old step of up to
 other 18 lie below 1 fJ (test-mode rise energies and pin energies near zero), where the new figures are
 within 0.05 fJ of the 1 ps run. In 44 of the 73 cases the old figure lies closer to the 1 ps run, each by
 less than these bounds.
+
+A fresh clone of commit df5b050, under /work beside a copy of shared/, run with an empty HOME as
+``taskset -c 0,1 bash .ci/run``, passed in 16 minutes 5 seconds, with signoff's lock check passing. Its
+stages, on two cores (the block on one, beside the build):
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time on 2 cores
+     - commit 7adbf66, 2 cores
+     - core-seconds
+     - plan's budget
+   * - unit
+     - 107 s
+     - 125 s
+     - 116
+     -
+   * - build (GDS, extraction, characterisation)
+     - 19 s and 304 s
+     - 994 s
+     - 37 without the characterisation, 380 in it
+     - 150 and 600
+   * - block, beside the build
+     - 291 s on one core
+     - 400 s
+     - 206
+     - 450
+   * - reference and timed check
+     - 148 s
+     - 219 s
+     - 176
+     - 450
+   * - signoff
+     - 366 s
+     - 1,292 s
+     - 290 for its own checks and planted faults, 404 for the benches
+     - 850 and 700
 
 The toggle search starts from a bracket of 1.35 to 1.8 times the rate that the Liberty delay and slew give
 (0.6 to 0.95 for a chain of eight), widens it by its own span up to three times where the rate lies

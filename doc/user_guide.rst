@@ -649,7 +649,7 @@ and toggle_dlyt2 (etl_dlyt2_1 with T and D low). The kit's sg13g2_dlygate4sd1_1,
 sg13g2_dlygate4sd3_1 and sg13g2_buf_1 are searched in the same way, alone and in the chain, at every corner
 of signoff/etlay.limits.toml by ``make kit-figures`` outside CI, which runs
 ``build/venv/bin/python -m etlay.benches.kit_toggle -o lib/kit/kit_toggle.csv`` (158 transients and
-271 core-seconds at tt and ss). The committed file lib/kit/kit_toggle.csv holds one row for each corner,
+283 core-seconds at tt and ss in make kit-figures at commit d1d966b). The committed file lib/kit/kit_toggle.csv holds one row for each corner,
 gate and chain length.
 
 .. list-table:: Columns of lib/kit/kit_toggle.csv
@@ -681,9 +681,9 @@ Etlay cell from SIGNOFF_NETLIST, and the kit cells from build/extracted, which `
 ``build/venv/bin/python -m etlay.benches.toggle etl_dly2_1 --corner tt`` runs it outside signoff, on build/extracted.
 
 Each bench prints its run count and its own core-seconds, the user and system time of its ended ngspice
-processes, as a line such as ``toggle: 24 runs, 38.1 core-seconds`` and as the figures ``toggle_runs`` and
-``toggle_core_seconds``. With two ngspice processes at a time on the extracted netlists of commit 7adbf66,
-the three benches took 203 core-seconds at tt and ss.
+processes, as a line such as ``toggle: 24 runs, 43.1 core-seconds`` and as the figures ``toggle_runs`` and
+``toggle_core_seconds``. In the fresh-clone CI run of commit 8daccd9 on 8 cores the three benches took
+222 core-seconds at tt and ss.
 
 .. list-table:: Runs and core-seconds of the toggle benches
    :header-rows: 1
@@ -694,16 +694,16 @@ the three benches took 203 core-seconds at tt and ss.
      - core-seconds at ss
    * - toggle (etl_dly2_1 and the eight kit check points)
      - 24
-     - 38.1
-     - 39.1
+     - 43.1
+     - 43.4
    * - toggle_hold (etl_hold_1)
      - 16
-     - 33.1
-     - 32.6
+     - 35.0
+     - 35.9
    * - toggle_dlyt2 (etl_dlyt2_1)
      - 16
-     - 29.4
-     - 30.4
+     - 32.5
+     - 32.3
 
 tests/built/test_toggle.py checks the bench's rate for etl_dly2_1 at tt against a second simulation: forty
 periods at a fixed 1 ps step pass 2% below the rate and fail 2% above the lowest frequency at which the
@@ -718,9 +718,12 @@ Test-mode and penalty benches
 
 The test-mode bench (etlay/benches/testmode.py) runs the extracted etl_dlyt2_1 with X driving a kit
 sg13g2_inv_1, the capture stage, and D driven through a kit sg13g2_buf_4 that also drives five more good
-cells. Each run holds A and D for a test period of 100 ns with T low, then raises T and holds the vector
-for another period. The bench runs the good cell and each of the six delay-path transistors opened by a
-10 Mohm resistor in series with its drain, every vector for each, and takes for each open the vector that
+cells. Each run starts from the DC state of normal mode with A and D at the vector's levels, raises T
+after 1 ns and holds the vector for a test period of 100 ns. A longer normal-mode lead changes no figure,
+because the transient starts settled. With the opens on the extracted device's first terminal, the lead
+of 1 ns gave the figures of the datasheet of commit 8153e15, which a lead of 100 ns had made, to the
+precision printed there (detect_ns 0.725 against 0.72 ns at tt). The bench runs the good cell and each of the six delay-path transistors opened by a 10 Mohm
+resistor in series with the terminal that is its schematic device's drain, every vector for each, and takes for each open the vector that
 separates the good and faulty capture levels most. An open is detected when the good capture level lies
 above 70% of VDD and the faulty one below 30%, or the reverse. Levels are counted from the rail that a
 fault pulls the capture output to, which is VSS where A is low, because X follows A and the capture stage
@@ -755,7 +758,12 @@ the rows of signoff/etlay.toml judge, while a result that ngspice does not give 
 
 tests/built/test_testmode.py checks the bench at ss against two hand-written decks in tests/cases: the
 fighting current with X high against both test nMOS alone at the bench's levels (within 5%), and X with the
-output nMOS open against the test nMOS alone as a source follower into 10 Mohm (within 30 mV).
+output nMOS open against the test nMOS alone as a source follower into 10 Mohm (within 30 mV). The bench
+prints its run count and its own core-seconds (``testmode_runs``, ``testmode_core_seconds``), about 40 a
+corner in the fresh-clone CI run of commit 8daccd9.
+
+Placing the opens on the schematic drain moved detect_ns at tt from 0.725 ns, with each open on the
+extracted device's first terminal, to 0.675 ns. The other figures kept their values.
 
 The penalty bench (etlay/benches/penalty.py) runs the extracted etl_dlyt2_1 in normal mode at both levels of D
 and the extracted etl_dly2_1 at every input slew and load of the table, as the characteriser does. That is 147

@@ -66,6 +66,12 @@ runs the test block with etl_hold_1 offered to hold repair and reports which cel
 to 4 minutes on 2 cores, outside CI). While you work on one cell, `signoff run
 signoff/etlay.toml --only drawn,models` is the quicker loop.
 
+CI (`.ci/run`, which installs what is missing and calls `make test`) must end within an hour on two
+cores as well as on eight. A fresh clone of commit df5b050 with an empty HOME passed
+`taskset -c 0,1 bash .ci/run` in 16 minutes, and a fresh clone of commit 8daccd9 passed `bash .ci/run` on
+8 cores in 9 minutes. `make test` prints each stage's wall time, cores and core-seconds beside the plan's
+budget for the stage, and gates nothing on them, because times on these machines move from run to run.
+
 ## Sign-off
 
 Only a run of `signoff run signoff/etlay.toml` whose last line is SIGNOFF PASS is signed off. A last line of
