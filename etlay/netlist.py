@@ -67,8 +67,8 @@ def subckt(path, name, directions_needed=True):
     return ports, {port: directions[port] for port in ports if port in directions}
 
 
-def devices(path, name):
-    """Device lines of a CDL subcircuit: name, kind, drain, gate, source, width and length."""
+def device_lines(path, name):
+    """The transistor lines of a CDL subcircuit, each split into words, and whether the subcircuit was found."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError("schematic %s does not exist" % path)
@@ -82,10 +82,18 @@ def devices(path, name):
         elif inside and words[0].lower().startswith(".ends"):
             break
         elif inside and words[0][0].upper() == "M":
-            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            if "w" not in sizes or "l" not in sizes:
-                raise NetlistError("device %s of %s has no w or l" % (words[0], name))
-            found.append((words[0], words[5], words[1], words[2], words[3], sizes["w"], sizes["l"]))
+            found.append(words)
+    return found, inside
+
+
+def devices(path, name):
+    """Device lines of a CDL subcircuit: name, kind, drain, gate, source, width and length."""
+    found = []
+    for words in device_lines(path, name)[0]:
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise NetlistError("device %s of %s has no w or l" % (words[0], name))
+        found.append((words[0], words[5], words[1], words[2], words[3], sizes["w"], sizes["l"]))
     if not found:
         raise NetlistError("%s in %s has no devices" % (name, path))
     return found

@@ -101,23 +101,16 @@ def microns(text):
 
 def schematic_devices(path, name):
     """Every transistor of one subcircuit of a CDL schematic."""
-    path = Path(path)
-    if not path.is_file():
-        raise FaultError("the schematic %s of %s does not exist" % (path, name))
-    found, inside = [], False
-    for line in netlist.logical_lines(path):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-        elif inside and words[0].lower().startswith(".ends"):
-            break
-        elif inside and words[0][0].upper() == "M":
-            width = next((word[2:] for word in words[6:] if word.lower().startswith("w=")), None)
-            if len(words) < 6 or width is None:
-                raise FaultError("cannot read the transistor line %r of %s in %s" % (line, name, path))
-            found.append(SchematicDevice(*words[:6], microns(width)))
+    try:
+        lines, inside = netlist.device_lines(path, name)
+    except netlist.NetlistError as error:
+        raise FaultError("%s, the schematic of %s" % (error, name))
+    found = []
+    for words in lines:
+        width = next((word[2:] for word in words[6:] if word.lower().startswith("w=")), None)
+        if len(words) < 6 or width is None:
+            raise FaultError("cannot read the transistor line %r of %s in %s" % (" ".join(words), name, path))
+        found.append(SchematicDevice(*words[:6], microns(width)))
     if not inside:
         raise FaultError("%s has no .subckt line for %s" % (path, name))
     if not found:
