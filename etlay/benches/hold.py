@@ -7,7 +7,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from etlay import liberty
-from etlay.benches import child_seconds
 from etlay.characterize import cells, decks, kit, spice
 from etlay.characterize.kit import CharacterizeError
 
@@ -122,10 +121,10 @@ def main(argv=None):
 
         # Run the cell's netlist at the same entry, so that the Liberty figure is checked against it.
         netlist = args.netlist or "build/extracted/%s.spice" % args.cell
-        before = child_seconds()
+        before = spice.child_seconds()
         rise, fall, capacitance, runs = simulate(args.cell, netlist, corner, kit.template(kit_library),
                                                  ours.capacitance_pf, Path(args.out) / "hold" / corner.name)
-        core_seconds = child_seconds() - before
+        core_seconds = spice.child_seconds() - before
         print("hold: %s in ngspice from %s: rise %.4f ns, fall %.4f ns, pin A %.4f fF"
               % (args.cell, netlist, rise, fall, capacitance * 1e3))
         print("hold: %d run%s, %.1f core-seconds" % (runs, "" if runs == 1 else "s", core_seconds))

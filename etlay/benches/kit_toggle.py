@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from etlay import liberty
-from etlay.benches import child_seconds, toggle
-from etlay.characterize import kit
+from etlay.benches import toggle
+from etlay.characterize import kit, spice
 from etlay.characterize.kit import CharacterizeError
 
 COMMAND = "build/venv/bin/python -m etlay.benches.kit_toggle"
@@ -61,7 +61,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(kit.LIMITS))
     args = parser.parse_args(argv)
     rows, runs = [], 0
-    before = child_seconds()
+    before = spice.child_seconds()
     output = Path(args.output)
     try:
         corners = kit.corners(args.limits)
@@ -79,7 +79,7 @@ def main(argv=None):
     except (CharacterizeError, liberty.LibertyError) as error:
         print("kit_toggle: error: %s" % error, file=sys.stderr)
         return 1
-    print("kit_toggle: %d runs, %.1f core-seconds" % (runs, child_seconds() - before))
+    print("kit_toggle: %d runs, %.1f core-seconds" % (runs, spice.child_seconds() - before))
     print("kit_toggle: wrote %d rows to %s" % (len(rows), output))
     return 0
 

@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 from etlay import liberty
-from etlay.benches import child_seconds
 from etlay.characterize import cells, decks, kit, spice
 from etlay.characterize.kit import CharacterizeError
 
@@ -187,10 +186,10 @@ def main(argv=None):
         folder = Path(args.out) / "penalty" / corner.name
         print("penalty: %s against %s at %s, %d input slews by %d loads, both edges"
               % (args.cell, base_name, corner.name, len(template.slews), len(template.loads)))
-        before = child_seconds()
+        before = spice.child_seconds()
         test_delays, test_runs, test_seconds = delays(test_cell, corner, template, folder)
         base_delays, base_runs, base_seconds = delays(base_cell, corner, template, folder)
-        core_seconds = child_seconds() - before
+        core_seconds = spice.child_seconds() - before
         found = penalties(test_delays, base_delays)
         for i, slew in enumerate(template.slews):
             for j, load in enumerate(template.loads):

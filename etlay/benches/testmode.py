@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from etlay.benches import child_seconds, toggle
+from etlay.benches import toggle
 from etlay.cells import dlyt
 from etlay.characterize import cells, kit, spice
 from etlay.characterize.kit import CharacterizeError
@@ -347,10 +347,10 @@ def main(argv=None):
               % (args.cell, corner.name, len(cell.path_devices()), OPEN_OHMS / 1e6, D_CELLS, D_DRIVER))
         header_file = os.environ.get("SIGNOFF_HEADER")
         header = toggle.signoff_header(header_file) if header_file else toggle.model_header(corner, kit.models())
-        before = child_seconds()
+        before = spice.child_seconds()
         results, runs = simulate(cell, corner, header, kit_netlists,
                                  Path(args.out) / "testmode" / corner.name, kit.spiceinit())
-        core_seconds = child_seconds() - before
+        core_seconds = spice.child_seconds() - before
         rows = judge(cell, results, corner.vdd)
         for row in rows:
             print("testmode: open %s (%s %s-%s, w=%s) A=%d T=1 D=%d: capture good %.4f V faulty %.4f V, "

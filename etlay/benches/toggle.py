@@ -9,7 +9,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from etlay import liberty
-from etlay.benches import child_seconds
 from etlay.characterize import cells, kit, spice
 from etlay.characterize.kit import CharacterizeError
 
@@ -439,7 +438,7 @@ def main(argv=None):
         print("toggle: %s at %s, estimate %.1f MHz from %s, %d steps a period"
               % (args.cell, corner.name, estimate, etlay_liberty(corner, args.lib_dir), STEPS_PER_PERIOD))
 
-        before = child_seconds()
+        before = spice.child_seconds()
         found = search([dut], driver, load, corner, header, {args.cell: estimate}, folder, kit.spiceinit(),
                        chains=(1, CHAIN))
         runs = sum(item.runs for item in found)
@@ -450,7 +449,7 @@ def main(argv=None):
         if gates:
             runs += confirm_kit(gates, figures, driver, load, corner, header, folder, kit.spiceinit(),
                                 args.kit_figures)
-        core_seconds = child_seconds() - before
+        core_seconds = spice.child_seconds() - before
     except (CharacterizeError, liberty.LibertyError) as error:
         print("toggle: error: %s" % error, file=sys.stderr)
         return 1

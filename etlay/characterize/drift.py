@@ -156,21 +156,7 @@ def fine_figure(entry, corner, folder, extracted="build/extracted", layouts="bui
     result_path = Path(results) / corner.name / entry.cell / "result.json"
     if not result_path.is_file():
         raise DriftError("%s does not exist (run make characterize)" % result_path)
-    leakage = json.loads(result_path.read_text())["leakage"]
-
-    def leakage_item(state):
-        for item in leakage:
-            if all(item["state"][name] == level for name, level in state.items()):
-                return item
-        raise DriftError("no leakage state of %s matches %s" % (entry.cell, state))
-
-    def leakage_of(state):
-        return leakage_item(state)["supply_pw"] * 1e-12
-
-    def levels(arc):
-        found = [leakage_item(dict(arc.side, **{arc.related: level}))["output_v"] for level in (0, 1)]
-        return max(found), min(found)
-
+    leakage_of, levels = run.leakage_lookup(json.loads(result_path.read_text())["leakage"])
     template = kit.template(liberty.read(kit.kit_liberty(corner)))
     run_folder = Path(folder) / entry.cell
 
@@ -187,29 +173,17 @@ def fine_figure(entry, corner, folder, extracted="build/extracted", layouts="bui
         deck, half = decks.pin_power(cell, pin, state, corner, template, kit.models(), slew, decks.FINE_STEP_NS, None)
         values, _ = spice.run(spice.Job(run_folder / ("pin_%s_%s_slew%d" % (pin, when.replace("!", "n"), j)), deck,
                                         decks.PIN_NAMES, decks.measured_until(half)), kit.spiceinit())
-        high, low = dict(state, **{pin: 1}), dict(state, **{pin: 0})
-        charge, level = (values["charge_supply_first"], high) if table == "rise_power" else (values["charge_supply_second"], low)
-        return (-corner.vdd * charge - leakage_of(level) * half * 1e-9) * 1e12
+        rise, fall = run.pin_energies(values, pin, state, corner.vdd, half, leakage_of)
+        return rise if table == "rise_power" else fall
 
     arcs = [arc for arc in cell.arcs if arc.related == related and arc.when == when]
     if len(arcs) != 1 or entry.kind not in ("time", "energy"):
         raise DriftError("%s has no single arc from %s when %s to simulate" % (entry.cell, related, when or "-"))
-    slew, load = template.slews[i], template.loads[j]
-    ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
     figures = []
     for variant in arcs[0].variants():
-        half = ramp + max(decks.window(load), cell.settle_ns)
-        for attempt in range(1, run.SETTLE_TRIES + 1):
-            deck = decks.grid(cell, variant, corner, template, kit.models(), slew, load, half, decks.FINE_STEP_NS)
-            job = spice.Job(run_folder / variant.label() / ("slew%d_load%d_try%d" % (i, j, attempt)),
-                            deck, decks.GRID_NAMES, decks.measured_until(half))
-            values, _ = spice.run(job, kit.spiceinit())
-            if decks.settled(values, variant, corner.vdd, levels(variant)):
-                break
-            half *= 2
-        else:
-            raise DriftError("%s %s did not settle at the fine step" % (entry.cell, entry.place))
-        figures.append(run._point(values, variant, corner, slew, load, half, leakage_of)[table])
+        found = run.table_entry(cell, variant, corner, template, i, j, run_folder, leakage_of=leakage_of,
+                                levels=levels, largest_step=decks.FINE_STEP_NS, tolerances=None)
+        figures.append(found[table])
     return max(figures)
 
 

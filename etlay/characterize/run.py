@@ -91,35 +91,27 @@ def _point(values, arc, corner, slew, load, half, leakage_of):
     return entry
 
 
-def table_entry(cell, variant, corner, template, i, j, folder, kit_name=kit.KIT, count=None, leakage_of=None):
+def table_entry(cell, variant, corner, template, i, j, folder, kit_name=kit.KIT, count=None, leakage_of=None,
+                levels=None, largest_step=decks.COARSE_STEP_NS, tolerances=decks.TOLERANCES):
     """Simulate one table entry of one side state as the characteriser does, with its settle retries.
 
     Returns the entry's delays and slews in ns under their table names. Given leakage_of, the power that
     VDD alone gives in an input state in W, it returns the whole entry as the tables take it: with the
     rise and fall energy in pJ and the input's rise and fall capacitance in pF.
     """
-    models = kit.models(kit_name)
-    init = kit.spiceinit(kit_name)
     slew, load = template.slews[i], template.loads[j]
     ramp = max(template.ramp(slew, "rise"), template.ramp(slew, "fall"))
-    half = ramp + max(decks.window(load), cell.settle_ns)
-    for attempt in range(1, SETTLE_TRIES + 1):
-        deck = decks.grid(cell, variant, corner, template, models, slew, load, half, decks.COARSE_STEP_NS,
-                          decks.TOLERANCES)
-        job = spice.Job(Path(folder) / ("slew%d_load%d_try%d" % (i, j, attempt)), deck, decks.GRID_NAMES,
-                        decks.measured_until(half))
-        (values, _), = spice.run_all([job], init, count, kit_name)
-        if decks.settled(values, variant, corner.vdd):
-            if leakage_of is not None:
-                return _point(values, variant, corner, slew, load, half, leakage_of)
-            return {TABLES[name]: values[name] * 1e9 for name in CHECKED}
-        half *= 2
-    raise CharacterizeError("%s at %s, arc %s with %s: the output had not settled after %d tries at slew %g ns, load %g pF"
-                            % (cell.name, corner.name, variant.key(), variant.label(), SETTLE_TRIES, slew, load))
+    key = (variant.key(), variant.label(), i, j)
+    point = {"arc": variant, "slew": slew, "load": load, "half": ramp + max(decks.window(load), cell.settle_ns)}
+    raw, _, _ = table_runs(cell, corner, template, kit.models(kit_name), kit.spiceinit(kit_name), {key: point},
+                           Path(folder), kit_name, count, levels, lambda text: None, largest_step, tolerances)
+    if leakage_of is not None:
+        return _point(raw[key], variant, corner, slew, load, point["half"], leakage_of)
+    return {TABLES[name]: raw[key][name] * 1e9 for name in CHECKED}
 
 
 def table_runs(cell, corner, template, models, init, points, runs, kit_name=kit.KIT, count=None, levels=None,
-               log=print):
+               log=print, largest_step=decks.COARSE_STEP_NS, tolerances=decks.TOLERANCES):
     """Simulate table points, keyed (arc key, side label, slew index, load index), each a dict of its arc,
     slew, load and window (half), with the window doubled where the output had not settled.
 
@@ -140,7 +132,7 @@ def table_runs(cell, corner, template, models, init, points, runs, kit_name=kit.
             point = points[keys[0]]
             deck = decks.grid_row(cell, point["arc"], corner, template, models, point["slew"],
                                   [points[key]["load"] for key in keys], [points[key]["half"] for key in keys],
-                                  decks.COARSE_STEP_NS, decks.TOLERANCES)
+                                  largest_step, tolerances)
             jobs.append(spice.Job(runs / arc_key / label / ("slew%d_try%d" % (i, attempt)), deck,
                                   decks.row_names(len(keys))))
         log("characterize: %s at %s, %d table points in %d row runs (try %d) on %d workers"
@@ -165,7 +157,7 @@ def table_runs(cell, corner, template, models, init, points, runs, kit_name=kit.
         for key in retry:
             point = points[key]
             deck = decks.grid(cell, point["arc"], corner, template, models, point["slew"], point["load"],
-                              point["half"], decks.COARSE_STEP_NS, decks.TOLERANCES)
+                              point["half"], largest_step, tolerances)
             jobs.append(spice.Job(runs / key[0] / key[1] / ("slew%d_load%d_try%d" % (key[2], key[3], attempt)),
                                   deck, decks.GRID_NAMES, decks.measured_until(point["half"])))
         outcomes = spice.run_all(jobs, init, count, kit_name) if jobs else []
@@ -190,6 +182,35 @@ def table_runs(cell, corner, template, models, init, points, runs, kit_name=kit.
         raise CharacterizeError("%s at %s, arc %s with %s: the output had not settled after %d tries at slew %g ns, load %g pF"
                                 % (cell.name, corner.name, arc_key, label, SETTLE_TRIES, template.slews[i], template.loads[j]))
     return raw, count_runs, seconds
+
+
+def leakage_lookup(leakage):
+    """From the leakage items, the power that VDD alone gives in an input state (which the energies are
+    taken beyond) and the output's high and low DC levels in an arc's two input states.
+
+    An input at one in test mode feeds a fighting node too, but its source is no supply.
+    """
+    def leakage_item(state):
+        for item in leakage:
+            if all(item["state"][pin] == level for pin, level in state.items()):
+                return item
+        raise CharacterizeError("no leakage run matches state %s" % state)
+
+    def leakage_of(state):
+        return leakage_item(state)["supply_pw"] * 1e-12
+
+    def levels(arc):
+        found = [leakage_item(dict(arc.side, **{arc.related: level}))["output_v"] for level in (0, 1)]
+        return max(found), min(found)
+
+    return leakage_of, levels
+
+
+def pin_energies(values, pin, state, vdd, half, leakage_of):
+    """The rise and fall energy in pJ of a walk of an input with no arc, the others held at state."""
+    high, low = dict(state, **{pin: 1}), dict(state, **{pin: 0})
+    return ((-vdd * values["charge_supply_first"] - leakage_of(high) * half * 1e-9) * 1e12,
+            (-vdd * values["charge_supply_second"] - leakage_of(low) * half * 1e-9) * 1e12)
 
 
 def leakage_states(cell, corner, models, init, runs, count=None, kit_name=kit.KIT):
@@ -235,24 +256,7 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
     seconds += spent
 
     mark("leakage")
-
-    def leakage_item(state):
-        for item in leakage:
-            if all(item["state"][pin] == level for pin, level in state.items()):
-                return item
-        raise CharacterizeError("no leakage run matches state %s" % state)
-
-    def leakage_of(state):
-        """The power that VDD alone gives in a state, which the energies are taken beyond.
-
-        An input at one in test mode feeds a fighting node too, but its source is no supply.
-        """
-        return leakage_item(state)["supply_pw"] * 1e-12
-
-    def levels(arc):
-        """The output's high and low DC levels in an arc's two input states."""
-        found = [leakage_item(dict(arc.side, **{arc.related: level}))["output_v"] for level in (0, 1)]
-        return max(found), min(found)
+    leakage_of, levels = leakage_lookup(leakage)
 
     # table points of every side state, with the settle window widened where the output had not settled
     points = {}
@@ -384,10 +388,8 @@ def characterize(cell, corner, template, out="build/char", kit_name=kit.KIT, cou
         group = quiet.setdefault(pin, {}).setdefault(when, {"when": when, "side": state,
                                                             "rise_power": [None] * len(template.slews),
                                                             "fall_power": [None] * len(template.slews)})
-        high, low = dict(state, **{pin: 1}), dict(state, **{pin: 0})
         vdd = corner.vdd
-        group["rise_power"][i] = (-vdd * values["charge_supply_first"] - leakage_of(high) * half * 1e-9) * 1e12
-        group["fall_power"][i] = (-vdd * values["charge_supply_second"] - leakage_of(low) * half * 1e-9) * 1e12
+        group["rise_power"][i], group["fall_power"][i] = pin_energies(values, pin, state, vdd, half, leakage_of)
         if counted:
             rises.setdefault(pin, []).append(-values["charge_input_first"] / vdd * 1e12)
             falls.setdefault(pin, []).append(values["charge_input_second"] / vdd * 1e12)

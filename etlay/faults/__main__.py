@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 from etlay import faults
-from etlay.benches import child_seconds, testmode, toggle
-from etlay.characterize import kit
+from etlay.benches import testmode, toggle
+from etlay.characterize import kit, spice
 from etlay.characterize.kit import CharacterizeError
 
 
@@ -71,10 +71,10 @@ def main(argv=None):
 
         header_file = os.environ.get("SIGNOFF_HEADER")
         header = toggle.signoff_header(header_file) if header_file else toggle.model_header(corner, kit.models())
-        before = child_seconds()
+        before = spice.child_seconds()
         good, faulty, runs, seconds = faults.simulate(cell, corner, header, kit_netlists, out / "runs",
                                                       kit.spiceinit(), step_ns=args.step_ns)
-        core_seconds = child_seconds() - before
+        core_seconds = spice.child_seconds() - before
         verdicts = faults.judge(cell, good, faulty, corner.vdd)
         found = faults.figures(verdicts)
         faults.write_record(out / "faults.json", faults.record(verdicts, found, corner, runs, seconds))
