@@ -826,7 +826,9 @@ ledger, which summed the runs' wall times, and of signoff/pending. In the fresh-
 Four changes carry the characterisation. ngspice's error control sets the step of every table, pin and
 pulse run under a 50 ps largest step, with reltol 1e-4, trtol 1 and chgtol 1e-16 C, so the step is fine
 across every edge and coarse between them. At the default chgtol of 1e-14 C a lightly loaded output's edge
-was stepped over (a 20 ps largest step gave a 32.3 ps slew where a 1 ps step gives 27.9 ps). The seven
+was stepped over (a 20 ps largest step gave a 32.3 ps slew where a 1 ps step gives 27.9 ps, in single
+runs of etl_pdly2_1's code-11 entry at input slew 0.0186 ns into 0.001 pF on the extracted netlist of
+commit 7adbf66). The seven
 loads of one slew run in one ngspice process, each with its own window, which saves reading the models six
 times a row. The pulse limits are bisected for every side state side by side, one run serving both limits
 while their brackets are equal, to the same 512th of the span as the three rounds of seven widths before.
@@ -835,7 +837,7 @@ agree within 1% or 1 ps.
 
 Two candidates of the plan were measured and not taken. A settle window from the arc's own delay saves
 nothing under error control: halving the idle window of a code-00 run of etl_pdly2_1 changed its time by
-1%. The middle codes of etl_pdly2_1 cannot be taken from the offset between codes, because in its tables
+1% (single runs at input slew 0.0186 ns into 0.001 pF on the extracted netlist of commit 7adbf66). The middle codes of etl_pdly2_1 cannot be taken from the offset between codes, because in its tables
 of commit 7adbf66 that offset moves over the table by 10.7 ps for cell_fall at code 11 (1% is 8.2 ps) and
 by 9.9 ps at code 01 (1% is 2.7 ps), and in those of commit d1d966b by 8.6 ps and 9.2 ps at tt, so the
 scheme would fall back to full tables. At code 01 the offset is least at the slowest input slew and

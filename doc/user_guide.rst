@@ -638,9 +638,9 @@ therefore takes 8 transients and one more for each widening, and ends with its l
 report a rate, when the rate still lies outside the bracket after three widenings, or when a frequency
 passes above one that failed. The bench prints the highest frequency that passed.
 
-At tt, runs of etl_dly2_1, etl_hold_1 and etl_dlyt2_1, alone and in the chain, 1% below and 1% above
-their rates gave the same verdicts at a hundredth and at a two-hundredth of the period, with the levels at
-the passing frequency within 3 mV of each other. A fiftieth of the period moved those levels by up to
+At tt, runs of the bench of commit d1d966b on etl_dly2_1, etl_hold_1 and etl_dlyt2_1, alone and in the
+chain, 1% below and 1% above their rates gave the same verdicts at a hundredth and at a two-hundredth of
+the period, with the levels at the passing frequency within 3 mV of each other. A fiftieth of the period moved those levels by up to
 20 mV and is not used. On the same netlists, a search of 18 runs to 0.45% at a two-hundredth of the period
 gives rates of the three cells within 0.35% of this bench's at tt and ss.
 
@@ -763,7 +763,8 @@ prints its run count and its own core-seconds (``testmode_runs``, ``testmode_cor
 corner in the fresh-clone CI run of commit 8daccd9.
 
 Placing the opens on the schematic drain moved detect_ns at tt from 0.725 ns, with each open on the
-extracted device's first terminal, to 0.675 ns. The other figures kept their values.
+extracted device's first terminal, to 0.675 ns (0.68 ns in the datasheet of the signoff run of commit
+d1d966b). The other figures kept their values.
 
 The penalty bench (etlay/benches/penalty.py) runs the extracted etl_dlyt2_1 in normal mode at both levels of D
 and the extracted etl_dly2_1 at every input slew and load of the table, as the characteriser does. That is 147
@@ -816,7 +817,8 @@ test mode fights its test nMOS at once, so the fall of about 30 uA that shows an
 only where the supply current of one cell, or of a few, is measured. The report marks these faults
 "current fall". The stuck-on faults of MN2, MP2 and MT_X at 10 kohm also rest on the supply current of
 the cell alone, because they move the capture level by at most 2 mV at tt and ss and are shown by a rise
-of that current to between 73 and 105 uA ("current rise").
+of that current to between 73 and 105 uA ("current rise"), in the fault report of the signoff run of
+commit d1d966b.
 
 .. list-table:: Fault bench figures
    :header-rows: 1
