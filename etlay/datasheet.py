@@ -557,7 +557,8 @@ def test_mode(name, own, values):
               "Give D at most %d cells on one %s." % (testmode.D_CELLS, testmode.D_DRIVER),
               "The fault figures count every transistor stuck open (10 Mohm and 1 Gohm) and stuck on (1 ohm",
               "and 10 kohm), each detected when one vector shows it after both prior states at both",
-              "resistances. The fault report (doc/faults_%s.rst) lists every fault." % key,
+              "resistances, at the capture stage or by a rise of the cell's supply current. A fall of that",
+              "current detects nothing. The fault report (doc/faults_%s.rst) lists every fault and miss." % key,
               "The delay penalty is the greatest over every input slew and load of the tables and both",
               "edges of X, in normal mode at the slower level of D, from the penalty bench's own runs.", ""]
     return lines

@@ -250,11 +250,12 @@ def test_current_detection_just_past_each_threshold_in_both_directions(good, fau
     assert bool(faults.current_change(good, faulty)) is found
 
 
-def test_application_names_each_way_it_shows():
+def test_application_names_each_way_it_shows_and_a_fall_is_none():
     good, faulty = Reading(HIGH, 30e-6, 0.05), Reading(LOW, 0.1e-6, 0.05)
-    assert faults.way(good, faulty, VDD) == "logic and current fall"
-    assert faults.way(good, Reading(HIGH, 0.1e-6, 0.05), VDD) == "current fall"
+    assert faults.way(good, faulty, VDD) == "logic"
+    assert faults.way(good, Reading(HIGH, 0.1e-6, 0.05), VDD) == ""
     assert faults.way(Reading(HIGH, 1e-10, 0.05), Reading(HIGH, 2e-6, 0.05), VDD) == "current rise"
+    assert faults.way(Reading(HIGH, 1e-10, 0.05), Reading(LOW, 2e-6, 0.05), VDD) == "logic and current rise"
     assert faults.way(good, Reading(LOW, 30e-6, 0.05), VDD) == "logic"
     assert faults.way(good, Reading(HIGH, 30e-6, 0.05), VDD) == ""
 
@@ -274,6 +275,40 @@ def test_current_exactly_100_times_the_other_is_not_over_it():
 
 
 # judgement
+
+def current_readings(good_a, faulty_a):
+    """Good and faulty readings of one open of X1 with equal levels and the given supply currents."""
+    cell = cell_of(("X1", "A"))
+    good = {key: Reading(HIGH, good_a, 0.05) for key in good_readings()}
+    faulty = {fault.label(): {key: Reading(HIGH, faulty_a, 0.05) for key in good} for fault in faults.faults(cell)}
+    return cell, good, faulty
+
+
+@pytest.mark.parametrize("good_a, faulty_a, detected, change", [
+    (30e-6, 30e-6 / (faults.CURRENT_RATIO * 1.001), False, "fall"),
+    (30e-6 / (faults.CURRENT_RATIO * 1.001), 30e-6, True, "rise"),
+])
+def test_fall_just_past_the_ratio_detects_nothing_and_a_rise_does(good_a, faulty_a, detected, change):
+    cell, good, faulty = current_readings(good_a, faulty_a)
+    item = verdict(faults.judge(cell, good, faulty, VDD), "X1", "open")
+    assert item.detected is detected
+    assert [application.current for application in item.applications] == [change, change]
+    assert [application.by for application in item.applications] == ["current rise" if detected else ""] * 2
+
+
+def test_open_test_nmos_seen_only_as_a_fall_lowers_the_stuck_open_share():
+    cell = cell_of(("X1", "A"), ("X0", "T"))
+    good = {key: Reading(reading.capture_v, 30e-6, 0.05) for key, reading in good_readings().items()}
+    faulty = {}
+    for fault in faults.faults(cell):
+        faulty[fault.label()] = {key: Reading(reading.capture_v, 0.1e-6, 0.05) for key, reading in good.items()}
+        if fault.device.name == "X1" and fault.kind == "open":
+            faulty[fault.label()][((0, 1, 0), 0)] = Reading(LOW, 0.1e-6, 0.05)
+            faulty[fault.label()][((0, 1, 0), 1)] = Reading(LOW, 0.1e-6, 0.05)
+    found = faults.figures(faults.judge(cell, good, faulty, VDD))
+    assert found["stuck_open_pct"] == pytest.approx(50.0)
+    assert found["stuck_open_delay_path_pct"] == pytest.approx(100.0)
+
 
 def cell_of(*names):
     return testmode.Netlist("etl_dlyt2_1", ("A", "T", "D", "X", "VDD", "VSS"),
@@ -537,6 +572,15 @@ def test_report_fails_on_missing_or_garbled_results(tmp_path, capsys):
     assert report.main(["etl_dlyt2_1", "--results", path, "--cdl", str(CDL), "--misses"]) == 1
     assert "ss/faults.json do not exist" in capsys.readouterr().err
     (tmp_path / "ss" / "faults.json").write_text('{"corner": "ss", "faults": []}\n')
+    assert report.main(["etl_dlyt2_1", "--results", path, "--cdl", str(CDL), "--misses"]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    data = json.loads((tmp_path / "tt" / "faults.json").read_text())
+    data["faults"][0]["applications"][0]["current"] = "drop"
+    (tmp_path / "ss" / "faults.json").write_text(json.dumps(data))
+    assert report.main(["etl_dlyt2_1", "--results", path, "--cdl", str(CDL), "--misses"]) == 1
+    assert "current change 'drop'" in capsys.readouterr().err
+    del data["faults"][0]["applications"][0]["current"]
+    (tmp_path / "ss" / "faults.json").write_text(json.dumps(data))
     assert report.main(["etl_dlyt2_1", "--results", path, "--cdl", str(CDL), "--misses"]) == 1
     assert "cannot be read" in capsys.readouterr().err
     (tmp_path / "ss" / "faults.json").write_text("{garbled\n")

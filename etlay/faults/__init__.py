@@ -300,8 +300,7 @@ def current_change(good, faulty):
     """'rise' when the faulty supply current is over 100 times the good one and at least 1 uA above it,
     'fall' for the reverse, else ''.
 
-    A fall counts as a rise does, because an open test nMOS removes the current with which a good
-    cell fights it. Currents are taken by magnitude.
+    Currents are taken by magnitude.
     """
     good, faulty = abs(good), abs(faulty)
     if faulty > CURRENT_RATIO * good and faulty - good >= CURRENT_LEAST_A:
@@ -312,13 +311,16 @@ def current_change(good, faulty):
 
 
 def way(good, faulty, vdd):
-    """How one application of a vector shows the fault: by logic, by a current rise or fall, both or neither ('')."""
+    """How one application of a vector shows the fault: by logic, by a current rise, both or neither ('').
+
+    A fall of the supply current shows nothing, because an IDDQ test flags only a raised current and
+    every other cell of a block fights its test nMOS at the same time.
+    """
     by = []
     if logic_detected(good.capture_v, faulty.capture_v, vdd):
         by.append("logic")
-    change = current_change(good.idd_a, faulty.idd_a)
-    if change:
-        by.append("current " + change)
+    if current_change(good.idd_a, faulty.idd_a) == "rise":
+        by.append("current rise")
     return " and ".join(by)
 
 
@@ -332,6 +334,7 @@ class Application:
     faulty: Reading
     by: str
     margin: float
+    current: str
 
 
 @dataclass
@@ -375,7 +378,8 @@ def judge(cell, good, faulty, vdd):
                         first, second = good[key], faulty[label][key]
                         applications.append(Application(
                             vector, prior, ohms, first, second, way(first, second, vdd),
-                            logic_margin(first.capture_v, second.capture_v, vdd)))
+                            logic_margin(first.capture_v, second.capture_v, vdd),
+                            current_change(first.idd_a, second.idd_a)))
                 shown = sum(1 for application in applications if application.by)
                 rank = (shown, min(application.margin for application in applications))
                 if best is None or rank > best[0]:
@@ -435,7 +439,8 @@ def record(verdicts, found, corner, runs, seconds):
             "applications": [{"ohms": application.ohms, "prior": application.prior,
                               "good_v": application.good.capture_v, "faulty_v": application.faulty.capture_v,
                               "good_a": application.good.idd_a, "faulty_a": application.faulty.idd_a,
-                              "by": application.by} for application in verdict.applications],
+                              "by": application.by, "current": application.current}
+                             for application in verdict.applications],
         })
     return {"corner": corner.name, "vdd": corner.vdd, "runs": runs, "run_seconds": round(seconds, 1),
             "figures": found, "faults": rows}

@@ -16,10 +16,12 @@ def describe(verdict):
     device = verdict.device
     parts = []
     for application in verdict.applications:
-        parts.append("%s after A=%d: capture good %.4f V faulty %.4f V, supply good %.4g uA faulty %.4g uA, %s"
+        fall = ", current fall not counted" if application.current == "fall" else ""
+        parts.append("%s after A=%d: capture good %.4f V faulty %.4f V, supply good %.4g uA faulty %.4g uA%s, %s"
                      % (faults.ohm_text(application.ohms), application.prior, application.good.capture_v,
                         application.faulty.capture_v, application.good.idd_a * 1e6,
-                        application.faulty.idd_a * 1e6, "by " + application.by if application.by else "not shown"))
+                        application.faulty.idd_a * 1e6, fall,
+                        "by " + application.by if application.by else "not shown"))
     return "%s %s (%s %s %s %s) A=%d T=%d D=%d: %s; %s" % (
         faults.KIND_NAMES[verdict.kind], device.name, device.model, device.drain, device.gate, device.source,
         verdict.vector[0], verdict.vector[1], verdict.vector[2], "; ".join(parts),

@@ -38,6 +38,9 @@ def load(path):
                 row[key]
             if row["kind"] not in faults.KIND_NAMES or len(row["applications"]) != 2:
                 raise ValueError("fault row %r" % row["device"])
+            for application in row["applications"]:
+                if application["current"] not in ("rise", "fall", ""):
+                    raise ValueError("current change %r of %r" % (application["current"], row["device"]))
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError("fault results %s cannot be read: %s" % (path, error))
     if not data["faults"]:
@@ -92,7 +95,8 @@ def corner_rows(data, names):
                 "%d %d %d" % tuple(row["vector"]), "%d" % application["prior"],
                 "%.3f" % application["good_v"], "%.3f" % application["faulty_v"],
                 "%.4g" % (application["good_a"] * 1e6), "%.4g" % (application["faulty_a"] * 1e6),
-                application["by"] or "not shown", "detected" if row["detected"] else "missed"))
+                application["current"] or "none", application["by"] or "not shown",
+                "detected" if row["detected"] else "missed"))
     return rows
 
 
@@ -108,8 +112,9 @@ def document(cell, results, names, run, command):
         "Each of the eight input states (A, T, D) is held for %g ns after a normal-mode state with A=0 and "
         "again after one with A=1, with D driven by one kit %s that carries %d cells. A fault is detected when "
         "one vector shows it after both prior states at both resistances, at the output of a kit %s that X "
-        "drives (good above %d%% and faulty below %d%% of VDD, or the reverse) or in the supply current of "
-        "the cell (one over %g times the other and at least %g uA apart)."
+        "drives (good above %d%% and faulty below %d%% of VDD, or the reverse) or by a rise of the cell's "
+        "supply current (the faulty current over %g times the good one and at least %g uA above it). A fall "
+        "of the supply current detects nothing, because an IDDQ test flags only a raised current."
         % (cell, faults.PERIOD_NS, faults.D_DRIVER, faults.D_CELLS, faults.CAPTURE, faults.GOOD_SHARE * 100,
            faults.FAULTY_SHARE * 100, faults.CURRENT_RATIO, faults.CURRENT_LEAST_A * 1e6), WIDTH), ""]
     lines += ["Figures", "-------", ""]
@@ -127,9 +132,10 @@ def document(cell, results, names, run, command):
         lines += [heading, "-" * len(heading), ""]
         lines += [textwrap.fill("Each fault takes its best vector, and each resistance the weaker of its two "
                                 "prior states. Levels are at the capture stage's output in V, and supply "
-                                "currents in uA.", WIDTH), ""]
+                                "currents in uA. Current gives a rise or a fall of the supply current past "
+                                "the bound, and only a rise shows a fault.", WIDTH), ""]
         lines += table(("Device", "Extracted", "Fault", "R", "A T D", "After A", "Good V", "Faulty V",
-                        "Good uA", "Faulty uA", "Shown by", "Verdict"), corner_rows(results[corner], names))
+                        "Good uA", "Faulty uA", "Current", "Shown by", "Verdict"), corner_rows(results[corner], names))
         lines.append("")
     return "\n".join(lines)
 

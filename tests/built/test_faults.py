@@ -74,7 +74,9 @@ def test_hand_deck_shows_the_open_and_hides_the_stuck_on_stack_device(bench, pri
     corner, readings, folder = bench
     found = hand(corner, folder, readings["good"][(VECTOR, prior)].d_v, prior)
     good = faults.Reading(found["good_v"], found["good_ua"] * 1e-6, 0.0)
-    shown = faults.way(good, faults.Reading(found["open_v"], found["open_ua"] * 1e-6, 0.0), corner.vdd)
+    opened = faults.Reading(found["open_v"], found["open_ua"] * 1e-6, 0.0)
+    shown = faults.way(good, opened, corner.vdd)
     hidden = faults.way(good, faults.Reading(found["on_v"], found["on_ua"] * 1e-6, 0.0), corner.vdd)
-    assert shown == "logic and current fall"
+    assert shown == "logic"
+    assert faults.current_change(good.idd_a, opened.idd_a) == "fall"
     assert hidden == ""
