@@ -41,10 +41,9 @@ or run passes.
      - A delay-path-only stuck-open figure hides the test nMOS opens.
      - spec rows dlyt2_stuck_open and dlyt4_stuck_open over every transistor, and the delay-path rows
        beside them (declared in signoff/etlay.toml)
-     - the faults bench counts every transistor in stuck_open_pct (100% at tt and ss, fresh-clone CI run of commit 0334684); the two
-       test nMOS opens are caught only by a fall of the cell's own supply current, which the fault report
-       marks and the user guide explains; tests/test_faults.py
-       (test_shares_leave_the_test_nmos_out_of_the_delay_path)
+     - the faults bench counts every transistor in stuck_open_pct (75% at tt and ss, signoff run of commit
+       97a8f03); the two test nMOS opens are missed, printed with the misses and kept in signoff/pending;
+       tests/test_faults.py (test_shares_leave_the_test_nmos_out_of_the_delay_path)
      - closed
    * - L5
      - An S0 and S1 swap changes no logic value, and Icarus without ``-gspecify`` passes it.
@@ -480,13 +479,9 @@ simulation of etl_dly2_1. For the parts not built yet, the rule that answers the
      - closed for etl_dlyt2_1
    * - An open test nMOS is never caught by a rise in supply current, so stuck_open_pct cannot reach 90%
        and no release can be cut.
-     - Count a single-vector fall of supply current of at least 1 uA at both fault resistances, and size
-       the test nMOS so that its fighting current exceeds that at ss.
-     - the row dlyt2_fight of the testmode bench holds each test nMOS's fighting current at 1 uA or more
-       (13.4 uA at ss); the faults bench counts a fall (tests/test_faults.py,
-       test_current_detection_just_past_each_threshold_in_both_directions) and detects both test nMOS
-       opens at 10 Mohm and 1 Gohm at tt and ss by it (fresh-clone CI run of commit 0334684)
-     - closed
+     - A fall counts for nothing. Three circuit attempts failed, so 75% is pending.
+     - tests/test_faults.py (test_fall_just_past_the_ratio_detects_nothing_and_a_rise_does)
+     - open
    * - The Verilog model rejects every pulse shorter than its path delay, while etl_dly2_1 passes a pulse
        of 0.133 ns past 50% and one of 0.204 ns whole (typical corner, 0.0186 ns slew, 0.0234 pF).
      - The characteriser measures both pulse limits, and the model carries them as ``PATHPULSE$``.
@@ -580,13 +575,9 @@ ngspice logs, ran the hand deck at tt and timed one fault deck at two steps. The
    * - The current rule counts a fall, so both test nMOS opens count as detected (stuck_open_pct 100%
        instead of 75% by a rise alone), although every cell of a block fights its test nMOS at once and
        a chip's supply current would hide the fall of one cell.
-     - Not changed, because the plan's case on an open test nMOS asks the bench to count a fall of at
-       least 1 uA. The bench and the report now name each current detection as a rise or a fall, and the
-       user guide states that a fall can be seen only where one cell's supply, or a few cells', is
-       measured.
-     - tests/test_faults.py (test_application_names_each_way_it_shows), and the fault report's rows of
-       MT_n1 and MT_X (current fall, fresh-clone CI run of commit 0334684)
-     - kept, limitation stated
+     - A fall now counts for nothing, as the second review's case on the open test nMOS states.
+     - tests/test_faults.py (test_application_names_each_way_it_shows_and_a_fall_is_none)
+     - closed
    * - The fault report was not committed, so docs-check would fail, and the misses were printed only
        when every stage before had passed.
      - The report is generated from the signoff run and committed, and CI prints the misses whenever

@@ -23,8 +23,8 @@ Levels at the capture stage are counted from the rail that a fault pulls them to
 above 70% of VDD and a faulty one below 30% at every width. The detection time runs from T rising until
 the faulty capture output last enters its faulty band, and it must lie within half the test period (50 ns),
 so that the capture can be strobed before the period ends. A width is taken only where both conditions hold
-at tt and at ss, the least fighting current of a test nMOS is at least 1 uA (so that current monitoring can
-see its open), and D keeps within 10% of its rail. For each such width the room left under each condition
+at tt and at ss, the least fighting current of a test nMOS is at least 1 uA (the bench's row dlyt2_fight),
+and D keeps within 10% of its rail. For each such width the room left under each condition
 is taken as a share of its bound (10% of VDD for X, 50 ns for detection), and the rule takes the width
 whose least share over both conditions and both corners is greatest. The study fails when that width is
 not the drawn one.

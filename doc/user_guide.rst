@@ -387,9 +387,11 @@ at 0.3 pF on either edge at tt (fresh-clone CI run of commit 6aac6b5). The cell 
 delay and under 15% area) come from BiCMOS gates in another process and are given for comparison only, and the
 pending list keeps both as unmet goals.
 
-The fault bench (below) detects every stuck-open transistor of the cell with one vector at tt and ss, the
-test nMOS included, and half of the stuck-on ones (fresh-clone CI run of commit 0334684). The fault report
-(doc/faults_dlyt2.rst) gives each fault's best vector, capture levels, supply currents and verdict.
+The fault bench (below) detects six of the eight stuck-open transistors (75%) with one vector at tt and ss,
+every one in the delay path, and half of the stuck-on ones (signoff run of commit 97a8f03). An open MT_n1
+or MT_X changes no capture level and only lowers the cell's own supply current, which an IDDQ test does not
+flag, so both are missed and the specification's 90% is not met. The fault report (doc/faults_dlyt2.rst)
+gives each fault's best vector, capture levels, supply currents and verdict.
 
 In test mode X is slower, because each stage fights its test nMOS on one edge. The Liberty holds two arcs
 from A to X, ``when "!T"`` and ``when "T"``, each with its ``sdf_cond``, and the Verilog model has the
@@ -805,20 +807,20 @@ all 32 periods for the good cell and one for each fault and resistance, so a cel
 level and the supply current are strobed 1 ns before each period ends.
 
 One application of a vector shows a fault when the good and faulty capture levels lie in opposite bands
-(one above 70% of VDD and the other below 30%), or when one supply current is over 100 times the other and
-at least 1 uA above it. Currents are compared by magnitude, and a fall counts as a rise does, because an
-open test nMOS only removes the current with which a good cell fights it. A fault is detected when one
-vector shows it in all four of its applications: after both prior states, at both ends of its resistance
-range. At 1 Gohm a floating node keeps its charge through a whole prior state, so the 10 Mohm end is the
+(one above 70% of VDD and the other below 30%), or when the faulty supply current is over 100 times the good
+one and at least 1 uA above it. Currents are compared by magnitude. A fall of the supply current past the
+same bounds shows nothing, because an IDDQ test flags only a raised current, and the paper counts current
+monitoring as an increase of I_DDQ. The bench prints such a fall beside the fault, and the report gives it
+in its Current column. A fault is detected when one vector shows it in all four of its applications: after
+both prior states, at both ends of its resistance range. At 1 Gohm a floating node keeps its charge through a whole prior state, so the 10 Mohm end is the
 one where both prior states set it.
 
-Current monitoring reads the supply of one cell, as the paper does for one gate. In a block every cell in
-test mode fights its test nMOS at once, so the fall of about 30 uA that shows an open test nMOS can be seen
-only where the supply current of one cell, or of a few, is measured. The report marks these faults
-"current fall". The stuck-on faults of MN2, MP2 and MT_X at 10 kohm also rest on the supply current of
-the cell alone, because they move the capture level by at most 2 mV at tt and ss and are shown by a rise
-of that current to between 73 and 105 uA ("current rise"), in the fault report of the signoff run of
-commit d1d966b.
+Current monitoring reads the supply of one cell, as the paper does for one gate. The stuck-on faults of
+MN2, MP2 and MT_X at 10 kohm rest on that current alone, because they move the capture level by at most
+2 mV at tt and ss and are shown by a rise of the current to between 73 and 105 uA ("current rise" in the
+fault report of the signoff run of commit 97a8f03). In a block every good cell in test mode draws the
+current with which it fights its test nMOS, so such a rise is seen only where the supply current of one
+cell, or of a few, is measured.
 
 .. list-table:: Fault bench figures
    :header-rows: 1
@@ -867,10 +869,15 @@ with a hand-written deck in tests/cases (faults_second.sp), the cell written fro
 held at the bench's level. The capture levels agree within 20 mV and the supply currents within 5%, and
 the deck shows the open by logic and by current and leaves the stuck-on nMOS unseen, as the bench does.
 
-etl_dlyt2_1 misses only the stuck-on faults of the four transistors of its first stage's stacks (MN1A,
-MN1B, MP1A and MP1B). A shorted transistor in a stack of two leaves its partner to switch the stage, so the
-cell keeps its logic and draws no more current and is only faster. No static vector detects them, and the
-specification sets no bound on stuck_on_pct, which signoff records as the stretch row dlyt2_stuck_on.
+etl_dlyt2_1 misses the stuck-open faults of its two test nMOS and the stuck-on faults of the four
+transistors of its first stage's stacks (MN1A, MN1B, MP1A and MP1B). An open MT_n1 or MT_X leaves the
+stage to drive its node as in a good cell, so every capture level stays that of the good cell and the supply
+current only falls (MT_n1 at A=0, T=1, D=0 from 31.35 to 0.116 uA at tt and 10 Mohm, in the fault report
+of the signoff run of commit d1d966b, whose cell is the one drawn now). That holds
+stuck_open_pct at 75% against the row dlyt2_stuck_open's 90%, which the pending list keeps as unmet. A
+shorted transistor in a stack of two leaves its partner to switch the stage, so the cell keeps its logic
+and draws no more current and is only faster. No static vector detects them, and the specification sets no
+bound on stuck_on_pct, which signoff records as the stretch row dlyt2_stuck_on.
 
 The planted fault dlyt2_test_drain_contact (tests/faults/dlyt2_test_drain_contact.patch) leaves the drain
 contact of MT_n1 out of the generator and gives that drain its own net in the schematic. The copy passes
