@@ -390,8 +390,8 @@ pending list keeps both as unmet goals.
 The fault bench (below) detects six of the eight stuck-open transistors (75%) with one vector at tt and ss,
 every one in the delay path, and half of the stuck-on ones (signoff run of commit 97a8f03). An open MT_n1
 or MT_X changes no capture level and only lowers the cell's own supply current, which an IDDQ test does not
-flag, so both are missed and the specification's 90% is not met. The fault report (doc/faults_dlyt2.rst)
-gives each fault's best vector, capture levels, supply currents and verdict.
+flag, so both are missed and the row dlyt2_stuck_open (at least 90%) stays on the pending list. The fault
+report (doc/faults_dlyt2.rst) gives each fault's best vector, capture levels, supply currents and verdict.
 
 In test mode X is slower, because each stage fights its test nMOS on one edge. The Liberty holds two arcs
 from A to X, ``when "!T"`` and ``when "T"``, each with its ``sdf_cond``, and the Verilog model has the
@@ -812,8 +812,8 @@ one and at least 1 uA above it. Currents are compared by magnitude. A fall of th
 same bounds shows nothing, because an IDDQ test flags only a raised current, and the paper counts current
 monitoring as an increase of I_DDQ. The bench prints such a fall beside the fault, and the report gives it
 in its Current column. A fault is detected when one vector shows it in all four of its applications: after
-both prior states, at both ends of its resistance range. At 1 Gohm a floating node keeps its charge through a whole prior state, so the 10 Mohm end is the
-one where both prior states set it.
+both prior states, at both ends of its resistance range. At 1 Gohm a floating node keeps its charge through
+a whole prior state, so the 10 Mohm end is the one where both prior states set it.
 
 Current monitoring reads the supply of one cell, as the paper does for one gate. The stuck-on faults of
 MN2, MP2 and MT_X at 10 kohm rest on that current alone, because they move the capture level by at most
@@ -867,17 +867,14 @@ tests/built/test_faults.py runs the good cell, the output pMOS stuck open at 10 
 nMOS at VSS stuck on at 1 ohm at tt and ss, and compares them at A=1, T=1, D=0 after both prior states
 with a hand-written deck in tests/cases (faults_second.sp), the cell written from its schematic and D
 held at the bench's level. The capture levels agree within 20 mV and the supply currents within 5%, and
-the deck shows the open by logic and by current and leaves the stuck-on nMOS unseen, as the bench does.
+the deck shows the open by logic, with a fall of the supply current that counts for nothing, and leaves the
+stuck-on nMOS unseen, as the bench does.
 
-etl_dlyt2_1 misses the stuck-open faults of its two test nMOS and the stuck-on faults of the four
-transistors of its first stage's stacks (MN1A, MN1B, MP1A and MP1B). An open MT_n1 or MT_X leaves the
-stage to drive its node as in a good cell, so every capture level stays that of the good cell and the supply
-current only falls (MT_n1 at A=0, T=1, D=0 from 31.35 to 0.116 uA at tt and 10 Mohm, in the fault report
-of the signoff run of commit d1d966b, whose cell is the one drawn now). That holds
-stuck_open_pct at 75% against the row dlyt2_stuck_open's 90%, which the pending list keeps as unmet. A
-shorted transistor in a stack of two leaves its partner to switch the stage, so the cell keeps its logic
-and draws no more current and is only faster. No static vector detects them, and the specification sets no
-bound on stuck_on_pct, which signoff records as the stretch row dlyt2_stuck_on.
+Besides the open test nMOS (see etl_dlyt2_1), the cell misses the stuck-on faults of the four transistors
+of its first stage's stacks (MN1A, MN1B, MP1A and MP1B). A shorted transistor in a stack of two leaves its
+partner to switch the stage, so the cell keeps its logic and draws no more current and is only faster. No
+static vector detects them, and the specification sets no bound on stuck_on_pct, which signoff records as
+the stretch row dlyt2_stuck_on.
 
 The planted fault dlyt2_test_drain_contact (tests/faults/dlyt2_test_drain_contact.patch) leaves the drain
 contact of MT_n1 out of the generator and gives that drain its own net in the schematic. The copy passes
