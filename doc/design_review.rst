@@ -489,6 +489,12 @@ simulation of etl_dly2_1. For the parts not built yet, the rule that answers the
      - tests/built/test_views.py (the expected failure test_pulse_the_cell_passes_reaches_x), and the
        pulse limits in build/char/tt/etl_dly2_1/result.json
      - fixed in the model, open in Icarus (plan:miss:icarus_pathpulse)
+   * - The PATHPULSE$ pair held for one pulse polarity, and a cell's error limit was the least over its
+       arcs.
+     - Reject limit from either polarity, error from both, each from rest; least reject, greatest error
+       over arcs.
+     - tests/built/test_pathpulse.py
+     - closed
    * - A toggle rate measured on one cell hides the pulse shrinking along a chain of cells with unequal
        rise and fall delays.
      - Measure toggle_mhz at the end of a chain of eight identical cells, for Etlay and kit cells alike.

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -53,8 +54,11 @@ def paths(library, name):
 def pulse_limits(path, name):
     """Return a PATHPULSE$ specparam line for each input of a characterisation result.
 
-    Verilog takes one pair of limits for a path whatever its condition, so a cell with
-    several arcs from one input gets the least limits over them.
+    Verilog takes one pair of limits for a path whatever its condition, so a cell with several arcs
+    from one input gets the least reject limit and the greatest error limit over them: a narrower pulse
+    is rejected at every arc and a wider one passes whole at every arc. The reject limit is rounded
+    down and the error limit up to the timescale precision, so that rounding only widens the band in
+    which the output goes unknown.
     """
     path = Path(path)
     if not path.is_file():
@@ -63,20 +67,31 @@ def pulse_limits(path, name):
         result = json.loads(path.read_text())
         if result["cell"] != name:
             raise netlist.NetlistError("result %s is of %s, not %s" % (path, result["cell"], name))
-        least = {}
+        found = {}
         for item in result["pulses"]:
             pin = item["related"]
             reject, error = float(item["reject_ns"]), float(item["error_ns"])
-            if pin in least:
-                reject, error = min(reject, least[pin][0]), min(error, least[pin][1])
-            least[pin] = (reject, error)
+            if pin in found:
+                reject, error = min(reject, found[pin][0]), max(error, found[pin][1])
+            found[pin] = (reject, error)
         output = result["output"]
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise netlist.NetlistError("result %s cannot be read: %s" % (path, error))
-    if not least:
+    if not found:
         raise netlist.NetlistError("result %s holds no pulse limits" % path)
-    return ["specparam PATHPULSE$%s$%s = (%s, %s);" % (pin, output, number(reject), number(error))
-            for pin, (reject, error) in sorted(least.items())]
+    return ["specparam PATHPULSE$%s$%s = (%s, %s);" % (pin, output, picoseconds(reject, math.floor),
+                                                       picoseconds(error, math.ceil))
+            for pin, (reject, error) in sorted(found.items())]
+
+
+def picoseconds(value, direction):
+    """Write a figure in ns at the timescale precision of 1 ps, rounded by direction (math.floor or
+    math.ceil); a figure within a thousandth of a picosecond of a whole one is taken as that one."""
+    steps = value * 1000
+    whole = round(steps)
+    if abs(steps - whole) > 1e-3:
+        whole = direction(steps)
+    return "%.3f" % (whole / 1000)
 
 
 def model(name, ports, directions, command, specify=()):

@@ -344,11 +344,38 @@ def test_pulse_bisection_finds_each_side_state_limit(limits, monkeypatch, tmp_pa
                                   "ihp-sg13g2", 1, widest)
     resolution = (1.0 - TEMPLATE.ramp(TEMPLATE.slews[0], "rise")) / 2 ** pulse.ROUNDS
     for item, (reject, error) in zip(found, limits):
-        assert reject < item["reject_ns"] <= reject + resolution
+        assert reject - resolution < item["reject_ns"] <= reject
         assert error < item["error_ns"] <= error + resolution
     # two ends, then one or two runs a side state in each round, one while both brackets are equal
     assert 4 + pulse.ROUNDS * 2 < runs < 4 + pulse.ROUNDS * 4
     assert sum(calls) == runs
+
+
+def polarity_runs(high, low):
+    """A stand-in whose high and low pulses each cross the middle above their first figure and pass
+    whole above their second."""
+    def swing(width, limits):
+        return 1.2 if width > limits[1] else (0.7 if width > limits[0] else 0.3)
+
+    def run_all(jobs, spiceinit, count=None, kit_name=None):
+        outcomes = []
+        for job in jobs:
+            width = float(job.deck.split(" pulse of ")[1].split(" ns")[0])
+            outcomes.append(({"first_max": swing(width, high), "first_min": 0.0, "second_max": 1.2,
+                              "second_min": 1.2 - swing(width, low)}, 0.1))
+        return outcomes
+    return run_all
+
+
+@pytest.mark.parametrize("high,low", [((0.3, 0.4), (0.2, 0.5)), ((0.2, 0.5), (0.3, 0.4))])
+def test_pulse_limits_take_the_sooner_polarity_to_reject_and_the_later_to_pass_whole(high, low, monkeypatch,
+                                                                                     tmp_path):
+    monkeypatch.setattr(spice, "run_all", polarity_runs(high, low))
+    one = cell(["A", "X", "VDD", "VSS"])
+    found, _, _ = pulse.limits(one, one.arcs, CORNER, TEMPLATE, "models.lib", "", [tmp_path], "ihp-sg13g2", 1, [1.0])
+    resolution = (1.0 - TEMPLATE.ramp(TEMPLATE.slews[0], "rise")) / 2 ** pulse.ROUNDS
+    assert 0.2 - resolution < found[0]["reject_ns"] <= 0.2
+    assert 0.5 < found[0]["error_ns"] <= 0.5 + resolution
 
 
 def test_pulse_brackets_that_stay_equal_share_one_run(monkeypatch, tmp_path):
@@ -359,7 +386,7 @@ def test_pulse_brackets_that_stay_equal_share_one_run(monkeypatch, tmp_path):
     one = cell(["A", "X", "VDD", "VSS"])
     found, runs, _ = pulse.limits(one, one.arcs, CORNER, TEMPLATE, "models.lib", "", [tmp_path], "ihp-sg13g2", 1, [1.0])
     assert runs == 2 + pulse.ROUNDS
-    assert 0.3 < found[0]["reject_ns"] and 0.30001 < found[0]["error_ns"]
+    assert found[0]["reject_ns"] <= 0.3 and 0.30001 < found[0]["error_ns"]
 
 
 def test_pulse_bracket_that_does_not_decide_fails(monkeypatch, tmp_path):
@@ -376,15 +403,48 @@ def test_pulse_deck_lets_the_error_set_the_step():
     assert [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")] == ["0.05n"]
 
 
-def test_pulse_criteria_need_both_polarities():
+def test_pulse_deck_drives_each_polarity_into_its_own_copy_from_rest():
+    mux = cells.Cell("etl_case_cell", Path("c.spice"), ["A", "S0", "X", "VDD", "VSS"], ["A", "S0"], "X", "A", "", 1.0,
+                     [cells.Arc("A", "positive_unate", "S0", {"S0": 1})])
+    text, end = pulse.deck(mux, mux.arcs[0], CORNER, TEMPLATE, "models.lib", 0.2, 0.0234)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("X")] == ["Xdut_high A_high S0 X_high VDD VSS etl_case_cell",
+                                                                "Xdut_low A_low S0 X_low VDD VSS etl_case_cell"]
+    assert "Vside_S0 S0 0 1.2" in lines
+    sources = {line.split()[1]: line.split("pwl(")[1].rstrip(")").split() for line in lines if line.startswith("Vin_")}
+    # each input rests at its own level from the start and returns to it after the pulse
+    assert sources["A_high"][:2] == ["0n", "0"] and sources["A_high"][-1] == "0"
+    assert sources["A_low"][:2] == ["0n", "1.2"] and sources["A_low"][-1] == "1.2"
+    assert sorted(line.split()[1] for line in lines if line.startswith("Cload_")) == ["X_high", "X_low"]
+    measured = {line.split()[2]: line.split()[4] for line in lines if line.startswith("meas tran")}
+    assert measured == {"first_max": "v(X_high)", "first_min": "v(X_high)", "second_max": "v(X_low)",
+                        "second_min": "v(X_low)"}
+
+
+def test_pulse_reject_needs_either_polarity_and_error_both():
     whole = {"first_max": 1.15, "first_min": 0.0, "second_max": 1.2, "second_min": 0.05}
     assert pulse.reached(whole, "positive_unate", 1.2) == {"reject": True, "error": True}
     runt_low = dict(whole, second_min=0.5)
     assert pulse.reached(runt_low, "positive_unate", 1.2) == {"reject": True, "error": False}
     runt_high = dict(whole, first_max=0.7)
     assert pulse.reached(runt_high, "positive_unate", 1.2) == {"reject": True, "error": False}
-    lost = dict(whole, first_max=0.5)
-    assert pulse.reached(lost, "positive_unate", 1.2)["reject"] is False
+    # one polarity lost and the other crossing the middle, in both orders
+    assert pulse.reached(dict(whole, first_max=0.5), "positive_unate", 1.2) == {"reject": True, "error": False}
+    assert pulse.reached(dict(whole, second_min=0.7), "positive_unate", 1.2) == {"reject": True, "error": False}
+    # just under and just over the middle on both pulses
+    both_lost = dict(whole, first_max=0.59, second_min=0.61)
+    assert pulse.reached(both_lost, "positive_unate", 1.2) == {"reject": False, "error": False}
+    assert pulse.reached(dict(both_lost, first_max=0.61), "positive_unate", 1.2)["reject"] is True
+    assert pulse.reached(dict(both_lost, second_min=0.59), "positive_unate", 1.2)["reject"] is True
+
+
+def test_pulse_criteria_of_a_negative_arc_read_the_inverted_pulses():
+    # a negative arc answers the high input pulse with a low output pulse
+    whole = {"first_max": 1.2, "first_min": 0.05, "second_max": 1.15, "second_min": 0.0}
+    assert pulse.reached(whole, "negative_unate", 1.2) == {"reject": True, "error": True}
+    lost = dict(whole, first_min=1.2, second_max=0.0)
+    assert pulse.reached(lost, "negative_unate", 1.2) == {"reject": False, "error": False}
+    assert pulse.reached(dict(lost, second_max=1.0), "negative_unate", 1.2) == {"reject": True, "error": False}
 
 
 # cell descriptions

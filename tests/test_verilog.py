@@ -79,15 +79,26 @@ def write_result(path, pulses):
 
 def test_pulse_limits_become_pathpulse(tmp_path):
     path = write_result(tmp_path / "result.json", [{"arc": "A", "related": "A", "reject_ns": 0.1327, "error_ns": 0.2044}])
-    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.133, 0.204);"]
+    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.132, 0.205);"]
+
+
+# a figure more than a thousandth of a picosecond off a whole one is rounded outward, a nearer one is taken
+# as the whole one
+@pytest.mark.parametrize("reject,error,written", [(0.133998, 0.204002, "(0.133, 0.205)"),
+                                                  (0.134, 0.204, "(0.134, 0.204)"),
+                                                  (0.1339995, 0.2040005, "(0.134, 0.204)"),
+                                                  (0.134002, 0.203998, "(0.134, 0.204)")])
+def test_pulse_limits_round_outward_to_the_picosecond(tmp_path, reject, error, written):
+    path = write_result(tmp_path / "result.json", [{"arc": "A", "related": "A", "reject_ns": reject, "error_ns": error}])
+    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = %s;" % written]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_pulse_limits_take_the_least_over_arcs(tmp_path, order):
+def test_pulse_limits_take_the_least_reject_and_greatest_error_over_arcs(tmp_path, order):
     pulses = [{"arc": "A_nS0", "related": "A", "reject_ns": 0.2, "error_ns": 0.25},
               {"arc": "A_S0", "related": "A", "reject_ns": 0.15, "error_ns": 0.3}]
     path = write_result(tmp_path / "result.json", pulses[::order])
-    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.150, 0.250);"]
+    assert verilog.pulse_limits(path, "etl_case_cell") == ["specparam PATHPULSE$A$X = (0.150, 0.300);"]
 
 
 def test_result_without_pulses_fails(tmp_path):

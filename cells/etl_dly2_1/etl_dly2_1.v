@@ -9,7 +9,7 @@ module etl_dly2_1 (A, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.139, 0.203);
+    specparam PATHPULSE$A$X = (0.110, 0.204);
     (A => X) = (0.194, 0.210);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ module etl_dlyt2_1 (A, T, D, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.146, 0.222);
+    specparam PATHPULSE$A$X = (0.079, 0.450);
     if (!T) (A => X) = (0.208, 0.229);
     if (T) (A => X) = (0.216, 0.347);
   endspecify

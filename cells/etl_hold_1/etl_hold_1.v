@@ -9,7 +9,7 @@ module etl_hold_1 (A, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.484, 0.528);
+    specparam PATHPULSE$A$X = (0.318, 0.528);
     (A => X) = (0.773, 0.752);
   endspecify
 endmodule

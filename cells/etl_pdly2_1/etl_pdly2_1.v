@@ -11,7 +11,7 @@ module etl_pdly2_1 (A, S0, S1, X);
   buf (X, A);
 
   specify
-    specparam PATHPULSE$A$X = (0.347, 0.377);
+    specparam PATHPULSE$A$X = (0.254, 0.439);
     if (!S1 && !S0) (A => X) = (0.565, 0.474);
     if (!S1 && S0) (A => X) = (0.780, 0.747);
     if (S1 && !S0) (A => X) = (1.036, 1.024);
