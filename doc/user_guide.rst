@@ -520,14 +520,23 @@ because the OpenROAD hold repair only takes buffers whose footprint marks them a
 
 The Verilog model in cells/CELL/CELL.v holds a specify path for each arc of the typical Liberty. Each
 delay is the table entry at an input slew of 0.0966 ns and a load of 0.0234 pF (index 2 of each axis),
-rise first, rounded to the model's timescale precision of 1 ps. A ``PATHPULSE$`` specparam gives the narrowest input pulses that the extracted cell passes at
-the typical corner, measured with a 0.0186 ns input slew into the same load. A pulse narrower than the
-first limit never reaches X, one between the limits gives X an unknown value, and a wider one passes
-whole.
+rise first, rounded to the model's timescale precision of 1 ps. A ``PATHPULSE$`` specparam gives a pair
+of pulse widths on A for the extracted cell at the typical corner, with a 0.0186 ns input slew into the
+same load. They are bisected with a high and a low pulse, each from rest, at every side state of every
+arc from A. The first (reject) limit is the widest pulse that took X past 50% of VDD in none of these
+runs, and the second (error) limit the narrowest that passed whole in all of them, past 90% and back past
+10% of VDD or the other way round. The reject limit is rounded down and the error limit up to 1 ps. A
+pulse narrower than the first limit never reaches X, one between the limits gives X an unknown value,
+and a wider one passes whole. The model holds one pair for A to X whatever the other inputs are, so the
+pair of etl_pdly2_1 spans its four codes and that of etl_dlyt2_1 both modes; etl_dlyt2_1's pair of
+0.079 and 0.450 ns comes from test mode with D low (signoff run of commit 4bf41f5).
+tests/built/test_pathpulse.py runs each polarity and side state of every cell 2 ps under the reject
+limit and 2 ps over the error limit of its committed model. Only pulses from rest are run, so the pair
+says nothing of a pulse that follows an earlier edge of A within a few nanoseconds.
 
 Note that Icarus Verilog 13 ignores ``PATHPULSE$`` and rejects every pulse narrower than the path delay,
-so in Icarus a pulse of etl_dly2_1 between 0.139 and 0.194 ns (the reject limit and the shorter delay in the
-fresh-clone CI run of commit f7a7e9e) is lost although the cell passes it. Run
+so in Icarus a pulse of etl_dly2_1 between 0.110 and 0.194 ns (the reject limit and the shorter delay in
+the signoff run of commit 4bf41f5) is lost where the limits give X an unknown value or the pulse. Run
 Icarus with ``-gspecify``, because without it the specify delays are ignored as well.
 
 Characterisation
