@@ -97,7 +97,8 @@ def test_pulses_outside_the_limits_keep_to_the_model(name, setting, tmp_path):
         moved = swing(values, corner.vdd, rising)
         print("pathpulse: %s with %s, %s pulse of %.3f ns (%s): X moves %.1f%% of VDD"
               % (name, state.label(), "high" if high else "low", width, kind, 100 * moved))
-        if kind == "under reject" and moved > 0.5:
+        crossed = values["peak_max"] > 0.5 * corner.vdd if rising else values["peak_min"] < 0.5 * corner.vdd
+        if kind == "under reject" and crossed:
             wrong.append("%s with %s: a %s pulse of %.3f ns, under the reject limit %.3f, takes X %.1f%% of VDD"
                          % (name, state.label(), "high" if high else "low", width, reject, 100 * moved))
         if kind == "over error":

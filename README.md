@@ -68,8 +68,9 @@ signoff/etlay.toml --only drawn,models` is the quicker loop.
 
 CI (`.ci/run`, which installs what is missing and calls `make test`) must end within an hour on two
 cores as well as on eight. A fresh clone of commit 7b3bc39 with an empty HOME passed
-`taskset -c 0,1 bash .ci/run` in 33 minutes, and `bash .ci/run` on 8 cores in 18 minutes. `make test` prints each stage's wall time, cores and core-seconds beside the plan's
-budget for the stage, and gates nothing on them, because times on these machines move from run to run.
+`taskset -c 0,1 bash .ci/run` in 33 minutes, and `bash .ci/run` on 8 cores in 18 minutes. `make test`
+prints each stage's wall time, cores and core-seconds beside the plan's budget for the stage, and gates
+nothing on them, because times on these machines move from run to run.
 
 ## Sign-off
 
